@@ -1,0 +1,243 @@
+Design review findings
+======================
+
+UNSURE searches constraints by bisection, fits delays over supply and
+temperature, and runs every point in ngspice under a count limit, so most
+failure cases found in the plan concern the search, the fits and the run
+budget. The plan was examined once before design work (entries R1 to R12
+and M1 to M6, from *Design review of the architecture*) and a second time
+from the plan and the specification alone (S1 to S5, the cases of issue 7,
+where nothing was simulated). Every fix below is part of the design in
+*UNSURE architecture*, except the S rules, which the pending rows carry
+until their parts are built.
+
+Each entry names what covers it. Where its part is not built yet, that is
+the row of ``signoff/pending`` that stands for it, and the row is replaced
+by a test or run in the change that builds the part.
+
+First review
+------------
+
+R1 to R12 are serious, M1 to M6 are minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 33 30
+
+   * - Entry
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - R1
+     - DFFHQNx1 setup at 0.30 V (D rising, 40 ps slews, 0.72 fF). The
+       planned fixed 500 ps reference was already 10.5% into the pushout,
+       so setup came out about 95 ps optimistic.
+     - The reference is taken at the far end of a bracket that scales with
+       the settled delay and must agree within 1% with a run at twice that
+       offset. The bracket doubles at most three times, then the point
+       fails.
+     - ``brief:arc:DFFHQNx1/setup_rising`` and
+       ``brief:arc:DFFHQNx1/hold_rising``
+   * - R2
+     - Fourteen halvings sized for the widest 0.7 V bracket leave a
+       3.4 ps step at 0.30 V. The unscaled 16 ps neighbour bracket misses
+       neighbours that differ by about 400 ps there.
+     - The halving count is ceil(log2(width / 0.1 ps)), fixed before the
+       search. First and neighbour brackets scale with the settled-delay
+       ratio.
+     - ``brief:arc:DFFHQNx1/setup_rising`` and
+       ``brief:check:setup-hold-linear-sweep``
+   * - R3
+     - With k refined on each arc, least squares returns -k and the same
+       curve. A flipped sign of k leaves the inversion supply of DFFHQNx1
+       CLK to QN (near 0.61 V) where it was.
+     - Vth and k come from device runs, extraction fails unless k > 0, and
+       both stay fixed in every arc fit.
+     - ``brief:fault:vth-sign`` and ``brief:usecase:2-scaling``
+   * - R4
+     - The lowest training supply (0.30 V) lay above the 0.28 V threshold
+       and no point kept out of the fit lay below 0.475 V, so a wrong
+       subthreshold branch passed every gate.
+     - Training at 0.20 and 0.25 V at 25 and 85 C, a point kept out of the
+       fit at 0.225 V, and each form fitted on its own side of Vth(T)
+       before the boundary is found.
+     - ``brief:usecase:2-scaling`` and ``brief:check:held-out-supplies``
+   * - R5
+     - A transposed read of the shipped tables was caught by no check,
+       because signoff reads the kit tables itself and the findings gate
+       did not run in CI. On constraint tables both axes span 5 to 320 ps,
+       so a swap shows nothing there.
+     - The median of measured against parsed shipped tables is a CI gate
+       on every arc of the CI sample whose axes differ. The planted fault
+       names DFFHQNx1 CLK to QN at tt.
+     - ``unsure check-median`` in CI (median at most 25% at tt, ff and
+       ss) and the off-grid interpolation of ``tests/test_tables.py`` on a
+       table whose corners all differ. The fault is
+       ``brief:fault:transposed-index``.
+   * - R6
+     - With the step tied to a 5 ps input edge, a 0.40 V run took 14,416
+       time points and 126 s, and 0.30 V runs did not finish. CI came to
+       several times its 60 minutes on 2 cores.
+     - KLU and Gear in every deck, input edges resolved by PWL
+       breakpoints, and a maximum step of 1/200 of the expected settled
+       window. The budget counts runs and states the measured time per
+       run.
+     - ``tests/test_simulation.py::test_quarter_step_agrees`` (within
+       0.2% at 0.7 V) and the budget note with its measured time per run.
+       The lower supplies come with ``brief:usecase:2-scaling``.
+   * - R7
+     - Fourteen fixed halvings, two bracket ends and a reference make 17
+       runs a point, not about 10.
+     - The search stops on resolution (9 halvings from a neighbour's
+       bracket, about 12 runs with the references), and settled values
+       are shared between points.
+     - ``brief:arc:DFFHQNx1/setup_rising``
+   * - R8
+     - Scaled libraries that keep the TT header's 0.7 V and 25 C fail the
+       condition check of signoff at near_threshold_typ (voltage) and
+       hot_85c (temperature).
+     - The nominal conditions, ``voltage_map``, ``operating_conditions``
+       and the input and output voltage groups carry the use's own supply
+       and temperature. Thresholds, units, templates and the driver
+       waveform stay from TT.
+     - ``brief:corner:near_threshold_typ``, ``brief:corner:hot_85c`` and
+       ``brief:check:uses-configuration``
+   * - R9
+     - With DFFHQNx1 and DHLx2 alone, Yosys ``clockgate`` converted no
+       flops and raised no error. A DFFHQNx1-only library stopped
+       ``dfflibmap`` on a latch.
+     - ICGx2 joins the CI sample at tt, ff and ss. The timed path and the
+       mapped design follow the library's content, and ``clockgate`` must
+       convert a nonzero count where an ICG is present.
+     - ``brief:cell:ICGx2``, ``brief:check:timed-path`` and
+       ``brief:check:mapping``
+   * - R10
+     - The shipped DFFHQNx1 tt tables are 7 to 9% faster than ngspice
+       while ICGx2 side states differ by about 1%, so the min-as-max rule
+       would flag every table without ``when``.
+     - The table's median ratio is removed first. The rule decides only
+       where the side-state spread exceeds twice the residual scatter and
+       reports ``undecided`` elsewhere.
+     - ``brief:usecase:1-findings``
+   * - R11
+     - A limit of 200,000 time points let a stalled 0.40 V run take about
+       29 minutes and 1 GB. One 0.30 V run with all nodes saved held
+       156 MB.
+     - Runs halt at 20 times the expected count and never past 100,000.
+       Only probed nodes are saved and each plot is destroyed after
+       reading. The limit is a count so that results do not depend on the
+       machine's speed.
+     - ``tests/test_simulation.py::test_halted_run_fails_and_is_not_cached``
+   * - R12
+     - Fitting constraints at every point over 24 conditions is about a
+       million runs, days rather than the stated hours.
+     - Constraints are fitted on the 3 by 3 subgrid, and the full run is
+       budgeted in run counts (about 100,000 and 130,000 for use cases 1
+       and 2).
+     - ``brief:usecase:2-scaling``
+   * - M1
+     - The operating point of the prepared DFFHQNx1 fails with the default
+       solver because of 1e-5 ohm straps, and a deck at 0.55 V and 25 C
+       stopped with "timestep too small".
+     - KLU in every deck, then a fixed ladder of gmin and source stepping.
+     - ``tests/test_simulation.py::test_operating_point_tt`` and
+       ``::test_operating_point_0p55v``. The other cells come with their
+       ``brief:cell`` rows.
+   * - M2
+     - The cache key left out the measurement code and the count limit,
+       so a fixed bug or a planted fault under ``unsure/measure/`` would
+       read stale entries.
+     - Both are part of the key, and halted or interrupted runs are not
+       cached.
+     - ``tests/test_simulation.py::test_measure_change_misses_cache``
+   * - M3
+     - The ranking compared percent with picoseconds.
+     - Each error is divided by its own bound before ranking.
+     - ``brief:usecase:4-rank`` and ``brief:fault:best-as-worst``
+   * - M4
+     - The ICG enable hold looked only at the GCLK rise, so a pulse that
+       rose on time and then collapsed passed.
+     - GCLK must stay above 90% of VDD until CLK falls. S1 tightens this.
+     - ``brief:cell:ICGx2``
+   * - M5
+     - The subthreshold sign could not be identified because s and n
+       entered only as s/n.
+     - One slope b for each point, which must come out negative. S5 adds
+       the temperature term.
+     - ``brief:usecase:2-scaling``
+   * - M6
+     - The signoff time was understated, at 30 transients or more for each
+       cell and corner.
+     - About 50 s of CPU for each cell-corner is budgeted and measured in
+       CI. If signoff stalls at near_threshold_typ, the ``[spice]`` options
+       of the uses configuration set Gear.
+     - ``brief:check:uses-configuration``
+
+Second review
+-------------
+
+These cases were found by reading the plan, and nothing was simulated.
+All five hold for the plan as written and all are serious, because each one
+lets a wrong number pass a gate or be written. None of their parts is built
+yet, so each rule below goes into the design with its part and stands on
+the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Entry
+     - Failing case
+     - Rule for the design
+     - Covered by
+   * - S1
+     - The flop pass condition asks only that QN reaches the captured
+       level in time. With a 320 ps clock slew, D can change while the
+       master is still partly open, and QN reaches the level and then
+       falls back, so hold is written too small. For ICG pulse width with
+       CLK high for 20 ps and a 30 ps CLK to GCLK delay, CLK has fallen
+       before GCLK rises, and the 90% condition tests nothing.
+     - A flop output must keep the captured level until the next active
+       edge. ICG GCLK must exceed 90% of VDD and stay there until the fall
+       of CLK has propagated to it.
+     - ``brief:review:S1``
+   * - S2
+     - Settled values are shared by clock slew, load and data edge, but
+       latch setup is judged on D to Q, which follows the data slew. With
+       25 ps settled at 5 ps data slew and 60 ps at 320 ps (example
+       figures), the 5 ps point may borrow 66 ps as its limit and its
+       setup comes out too small with no error.
+     - Latch setup shares a settled D to Q value only between points that
+       also have the same data slew.
+     - ``brief:review:S2``
+   * - S3
+     - The cause rules ignore the accepted netlist offset. Measured rise
+       and fall of 40 and 48 ps against correct shipped tables of 50 and
+       60 ps name a rise/fall swap that does not exist. A table off by
+       1000 with the usual 0.8 offset has a ratio of 800, which the unit
+       rule does not accept.
+     - The median ratio common to both edges is divided out before the
+       swap and transpose rules. A swap must match in both directions. The
+       unit rule accepts ratios within 25% of a power of ten.
+     - ``brief:review:S3``
+   * - S4
+     - Both fitted forms keep one sign at every supply, while setup and
+       hold can change sign between supplies. At 0.225 V a 15 ps setup
+       grows to about 1.5 ns, where 2 ps is about 0.1%, tighter than the
+       time-step error allowed.
+     - Each constraint point gets a fitted signed constant. Constraints are
+       fitted, and compared at points kept out of the fit, at 0.40 V and
+       above only, still to 2 ps. Subthreshold constraints are listed as
+       not built.
+     - ``brief:review:S4``
+   * - S5
+     - One b for each point stands for s/(n kT/q), which falls about 17%
+       from 25 to 85 C. A single A and b then miss the 0.20 and 0.25 V
+       training points at 25 and 85 C by over 7% and the 0.225 V point
+       at 25 C by about 9%. The only 85 C point of CI near threshold is
+       0.25 V, where b has little effect, so CI can pass while the full
+       run fails.
+     - The subthreshold exponent is b (298.15 K / T) (Vdd - Vth(T)). A
+       point kept out of the fit at 0.225 V and 85 C is added to the CI
+       and full runs.
+     - ``brief:review:S5``

@@ -1,0 +1,100 @@
+"""Command line: unsure characterize, unsure check-median."""
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+
+from . import kit
+from .characterize import DELAY_TABLES, Characterization, Profile, ProfileError
+from .liberty import write
+from .liberty.read import LibertyError, read_library
+from .spice.ngspice import NgspiceError
+
+
+def _commit():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "uncommitted"
+
+
+def characterize(arguments):
+    profile = Profile.load(arguments.profile)
+    job = Characterization(profile, arguments.jobs, arguments.corners, arguments.cells)
+    started = time.time()
+    job.plan()
+    job.measure_grid()
+    job.refine()
+    job.measure_capacitance()
+    results = job.results()
+
+    results_folder = kit.BUILD / "results"
+    results_folder.mkdir(parents=True, exist_ok=True)
+    results.to_csv(results_folder / f"{profile.name}.csv", index=False)
+
+    missing = []
+    for corner in job.corners:
+        shipped = read_library(corner.liberty)
+        name = f"unsure_seq_r_{corner.name}"
+        comment = (f"Measured by UNSURE in ngspice from {kit.NETLIST.format(flavour='R')} and "
+                   f"{kit.MODELS.format(process=corner.process.upper())}, profile {profile.name}, commit {_commit()}")
+        library = write.header(name, shipped, comment)
+        for cell_name in job.cells:
+            cell = shipped.cell(kit.full_name(cell_name))
+            arcs = [arc for arc in job.arcs if arc.corner is corner and arc.cell is cell]
+            pins = {}
+            for arc in arcs:
+                if not arc.complete() or arc.failures:
+                    missing.append(f"{cell.name}/{arc.name}/{corner.name}: {len(arc.failures)} failed points")
+                    continue
+                tables = {table_name: arc.table(table_name) for table_name in DELAY_TABLES}
+                pins.setdefault(arc.timing.pin, (None, []))[1].append((arc.timing, tables))
+            for pin, states in job.capacitance.get((corner.name, cell.name), {}).items():
+                failed = [state for state, figures in states.items() if "failure" in figures]
+                if failed:
+                    missing.append(f"{cell.name}/{pin} capacitance/{corner.name}: failed in {', '.join(failed)}")
+                    continue
+                figures = {"rise": [entry["rise_capacitance"] for entry in states.values()],
+                           "fall": [entry["fall_capacitance"] for entry in states.values()]}
+                pins[pin] = (figures, pins.get(pin, (None, []))[1])
+            if not pins:
+                continue
+            ordered = {name: pins[name] for name in cell.pins if name in pins}
+            library.groups.append(write.cell_group(cell, kit.lef_area(cell_name), ordered))
+        path = write.write(library, kit.BUILD / "lib" / corner.name / f"{name}.lib")
+        print(f"wrote {path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path}")
+
+    counts = job.counts
+    print(f"runs: {counts['simulated']} simulated, {counts['cached']} read from cache, {counts['failed']} failed "
+          f"in {time.time() - started:.0f} s with {arguments.jobs} workers")
+    for line in missing:
+        print(f"left out: {line}")
+    return 1 if counts["failed"] or missing else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="unsure")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("characterize", help="measure a profile's cells and write Liberty")
+    run.add_argument("--profile", default="default")
+    run.add_argument("--corners", nargs="+")
+    run.add_argument("--cells", nargs="+")
+    run.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    median = commands.add_parser("check-median", help="median error of measured against shipped tables")
+    median.add_argument("--profile", default="ci")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "characterize":
+            return characterize(arguments)
+        from .compare.median import check_median
+        return check_median(arguments)
+    except (kit.KitError, LibertyError, ProfileError, NgspiceError, ValueError) as error:
+        print(f"unsure: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

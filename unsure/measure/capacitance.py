@@ -1,0 +1,102 @@
+"""Input pin capacitance as charge over swing, rise and fall, in each storage state."""
+
+from .. import decks
+from ..spice.pool import Job
+from .flop import STEPS_PER_WINDOW, window_estimate
+from .stimulus import Storage, edge_shape
+from .waveform import charge
+
+SETTLE_WINDOWS = 3.0          # each phase lasts this many expected output windows
+
+
+class PinCapacitance:
+    """Plans the capacitance runs of a flop's clock and data pins."""
+
+    def __init__(self, library, cell, corner, netlist, ports, clock_to_output):
+        self.library, self.cell, self.corner, self.netlist, self.ports = library, cell, corner, netlist, ports
+        self.storage = Storage(cell)
+        template = clock_to_output.tables["cell_rise"]
+        self.transition = float(template.index_1[len(template.index_1) // 2])
+        self.fast = float(template.index_1[0])
+        self.window = window_estimate(clock_to_output, self.transition, float(template.index_2[0]))
+
+    def states(self):
+        """(pin, state label, levels of the other inputs) for every planned run."""
+        clock = self.storage.clock
+        data = [name for name in self.storage.inputs if name != clock]
+        plans = [(clock, f"{name}={level}", {name: level}) for name in data for level in (0, 1)]
+        inactive = 0 if self.storage.active_rising else 1
+        plans += [(name, f"{clock}={level}", {clock: level}) for name in data for level in (inactive, 1 - inactive)]
+        return plans
+
+    def job(self, pin, state, levels):
+        scale = self.library.time_scale
+        phase = SETTLE_WINDOWS * self.window
+        shape = {True: edge_shape(self.library, self.cell.pins[pin], True),
+                 False: edge_shape(self.library, self.cell.pins[pin], False)}
+        full = max(shape[True][-1][0], shape[False][-1][0])
+        clock = self.storage.clock
+        inactive = 0 if self.storage.active_rising else 1
+        sources, probes = [], []
+
+        # Measured pin: rise then fall, after the state has been set
+        if pin == clock:
+            # A first pulse stores the data level; the second pulse is measured.
+            first, rise_at = 10.0, 10.0 + 2 * (full * self.transition + phase)
+            edges = [(first, inactive == 0), (first + full * self.transition + phase, inactive == 1),
+                     (rise_at, inactive == 0), (rise_at + full * self.transition + phase, inactive == 1)]
+            measured = edges[2:]
+        else:
+            level = levels[clock]
+            clock_edges = [(10.0, inactive == 0)]
+            if level == inactive:
+                clock_edges.append((10.0 + full * self.fast + phase, inactive == 1))
+            sources.append(self._source(clock, inactive, clock_edges, self.fast))
+            rise_at = 10.0 + 2 * (full * self.fast + phase)
+            edges = [(rise_at, True), (rise_at + full * self.transition + phase, False)]
+            measured = edges
+        start_level = inactive if pin == clock else 0
+        sources.insert(0, self._source(pin, start_level, edges, self.transition))
+        for name, level in levels.items():
+            if name != clock or pin == clock:
+                sources.append(f"v{name.lower()} {name.lower()} 0 {{{level}*vdd}}")
+        tstop = measured[-1][0] + full * self.transition + phase
+
+        ports = " ".join(self.ports)
+        deck = decks.render(
+            "pin_capacitance.sp", cell=self.cell.name, pin=pin, state=state, models=self.corner.models,
+            netlist=self.netlist, temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
+            point_params=".param tmax=1 tstop=1", sources="\n".join(sources), ports=ports,
+            measured_source=f"v{pin.lower()}", probes=" ".join(probes))
+        tmax = self.window / STEPS_PER_WINDOW * scale
+        windows = [(start * scale, (start + full * self.transition + phase) * scale, rising) for start, rising in measured]
+        return Job(
+            corner=self.corner.name, deck=deck, params=(("tmax", tmax), ("tstop", tstop * scale)),
+            probes=(f"i(v{pin.lower()})",), tstop=tstop * scale, tmax=tmax,
+            extract="unsure.measure.capacitance:measure",
+            arguments={"source": f"v{pin.lower()}", "windows": windows, "vdd": self.corner.vdd,
+                       "cap_scale": self.library.cap_scale},
+            inputs=(str(self.netlist), str(self.corner.models)),
+            label={"pin": pin, "state": state},
+        )
+
+    def _source(self, pin, start_level, edges, transition):
+        shapes = {True: edge_shape(self.library, self.cell.pins[pin], True),
+                  False: edge_shape(self.library, self.cell.pins[pin], False)}
+        parts = [f"{start:.6f}" for start, _ in edges]
+        pwl = decks.pwl([(part, f"{transition:g}", rising, shapes[rising]) for part, (_, rising) in zip(parts, edges)],
+                        bool(start_level), time_scale=f"{self.library.time_scale:.6g}")
+        return f"v{pin.lower()} {pin.lower()} 0 pwl({pwl})"
+
+
+def measure(vectors, params, arguments):
+    """Rise and fall capacitance from the charge that the measured source delivers over each edge."""
+    time = vectors["time"]
+    current = vectors[f"i({arguments['source']})"]
+    figures = {}
+    for start, end, rising in arguments["windows"]:
+        # ngspice counts a source's current positive into its + node from the circuit
+        delivered = -charge(time, current, start, end)
+        swing = arguments["vdd"] if rising else -arguments["vdd"]
+        figures["rise_capacitance" if rising else "fall_capacitance"] = delivered / swing / arguments["cap_scale"]
+    return figures

@@ -1,0 +1,164 @@
+"""Clock-to-output arcs of edge-triggered flops."""
+
+from .. import decks
+from ..liberty.read import LibertyError
+from ..spice.pool import Job
+from .stimulus import Storage, edge_shape
+from .waveform import MeasureError, crossing, transition
+
+STEPS_PER_WINDOW = 200       # maximum step is the expected window over this
+FIRST_EDGE_PS = 10.0
+
+
+def window_estimate(timing, transition_value, load):
+    """Expected settled delay plus output slew, the larger of the two output edges."""
+    tables = timing.tables
+    return max(tables["cell_rise"].at(transition_value, load) + tables["rise_transition"].at(transition_value, load),
+               tables["cell_fall"].at(transition_value, load) + tables["fall_transition"].at(transition_value, load))
+
+
+def timeline(clock_full, fast_full, data_full, window):
+    """Edge start times (library time unit) of the three active edges and the data changes between them."""
+    times = {"ta1": FIRST_EDGE_PS}
+    times["tn1"] = times["ta1"] + fast_full + window
+    times["td1"] = times["tn1"] + fast_full + 0.25 * window
+    times["ta2"] = times["td1"] + data_full + window
+    times["tn2"] = times["ta2"] + clock_full + 1.2 * window
+    times["td2"] = times["tn2"] + fast_full + 0.25 * window
+    times["ta3"] = times["td2"] + data_full + window
+    times["tstop"] = times["ta3"] + clock_full + 1.2 * window
+    return times
+
+
+class ClockToOutput:
+    """Plans the runs of one rising_edge or falling_edge timing group of a flop and reads their figures."""
+
+    def __init__(self, library, cell, timing, corner, netlist):
+        if timing.timing_type not in ("rising_edge", "falling_edge"):
+            raise LibertyError(f"{cell.name}: {timing.label} is not a clock-to-output arc")
+        self.library, self.cell, self.timing, self.corner = library, cell, timing, corner
+        self.storage = Storage(cell)
+        if self.storage.clock != timing.related_pin:
+            raise LibertyError(f"{cell.name}: {timing.label} is not related to the clock {self.storage.clock}")
+        if (timing.timing_type == "rising_edge") != self.storage.active_rising:
+            raise LibertyError(f"{cell.name}: {timing.label} disagrees with clocked_on of the ff group")
+        data = [name for name in self.storage.inputs if name != self.storage.clock]
+        if len(data) != 1:
+            raise LibertyError(f"{cell.name}: side states of {data} are not planned yet")
+        self.data = data[0]
+        self.output = timing.pin
+        self.netlist = netlist
+
+        clock_pin = cell.pins[self.storage.clock]
+        rising = self.storage.active_rising
+        self.active_shape = edge_shape(library, clock_pin, rising)
+        self.inactive_shape = edge_shape(library, clock_pin, not rising)
+        data_pin = cell.pins[self.data]
+        self.data_rise = edge_shape(library, data_pin, True)
+        self.data_fall = edge_shape(library, data_pin, False)
+        self.fast = float(min(timing.tables["cell_rise"].index_1))
+
+        # Data before the first edge makes the output the opposite of its level after the second.
+        self.data_levels = (0, 1, 0)
+        levels = [self.storage.output_level(self.output, {self.data: level}) for level in self.data_levels]
+        if levels[0] == levels[1] or levels[1] == levels[2]:
+            raise LibertyError(f"{cell.name}: toggling {self.data} does not toggle {self.output}")
+        self.output_after = levels
+
+    def deck(self):
+        scale = f"{self.library.time_scale:.6g}"
+        clock_edges = [
+            ("ta1", "sfast", self.storage.active_rising, self.active_shape),
+            ("tn1", "sfast", not self.storage.active_rising, self.inactive_shape),
+            ("ta2", "sclk", self.storage.active_rising, self.active_shape),
+            ("tn2", "sfast", not self.storage.active_rising, self.inactive_shape),
+            ("ta3", "sclk", self.storage.active_rising, self.active_shape),
+        ]
+        first, second, third = self.data_levels
+        data_edges = []
+        for start, before, after in (("td1", first, second), ("td2", second, third)):
+            if before != after:
+                data_edges.append((start, "sfast", bool(after), self.data_rise if after else self.data_fall))
+        ports = self._ports()
+        return decks.render(
+            "flop_clock_to_output.sp",
+            cell=self.cell.name, clock=self.storage.clock, output=self.output,
+            models=self.corner.models, netlist=self.netlist, temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
+            clock_node=self.storage.clock.lower(), data_node=self.data.lower(), output_node=self.output.lower(),
+            clock_pwl=decks.pwl(clock_edges, not self.storage.active_rising, time_scale=scale),
+            data_pwl=decks.pwl(data_edges, bool(first), time_scale=scale),
+            side_sources="", ports=" ".join(ports),
+            point_params=self.point_params(),
+        )
+
+    def point_params(self):
+        """Placeholder values of the point's parameters; every run sets them all again."""
+        names = sorted(self.job_params(self.fast, 1.0, 100.0))
+        return ".param " + " ".join(f"{name}=1" for name in names)
+
+    def _ports(self):
+        text = self.netlist.read_text()
+        for line in text.splitlines():
+            fields = line.split()
+            if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == self.cell.name:
+                return [port.lower() for port in fields[2:]]
+        raise LibertyError(f"{self.netlist}: no .subckt {self.cell.name}")
+
+    def job_params(self, transition_value, load, window):
+        clock_full = self.active_shape[-1][0] * transition_value
+        fast_full = self.active_shape[-1][0] * self.fast
+        data_full = max(self.data_rise[-1][0], self.data_fall[-1][0]) * self.fast
+        times = timeline(clock_full, fast_full, data_full, window)
+        scale = self.library.time_scale
+        params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
+        params.update(sclk=transition_value, sfast=self.fast, cload=load * self.library.cap_scale,
+                      tmax=window / STEPS_PER_WINDOW * scale, tstop=times["tstop"] * scale)
+        return params
+
+    def job(self, deck, transition_value, load, window, label=None):
+        params = self.job_params(transition_value, load, window)
+        scale = self.library.time_scale
+        thresholds = self.library.thresholds
+        arguments = {
+            "clock": self.storage.clock.lower(), "output": self.output.lower(), "vdd": self.corner.vdd,
+            "active_rising": self.storage.active_rising, "output_after": self.output_after,
+            "clock_threshold": thresholds["input_threshold_pct_rise" if self.storage.active_rising else "input_threshold_pct_fall"],
+            "thresholds": thresholds, "derate": self.library.slew_derate, "time_scale": scale,
+        }
+        return Job(
+            corner=self.corner.name, deck=deck, params=tuple(sorted(params.items())),
+            probes=(f"v({self.storage.clock.lower()})", f"v({self.output.lower()})"),
+            tstop=params["tstop"], tmax=params["tmax"], extract="unsure.measure.flop:measure", arguments=arguments,
+            inputs=(str(self.netlist), str(self.corner.models)),
+            label=dict(label or {}, transition=transition_value, load=load, window=window),
+        )
+
+
+def measure(vectors, params, arguments):
+    """CLK to output delay and transition of both output edges, in the library's time unit."""
+    time = vectors["time"]
+    clock = vectors[f"v({arguments['clock']})"]
+    output = vectors[f"v({arguments['output']})"]
+    vdd, scale = arguments["vdd"], arguments["time_scale"]
+    thresholds = arguments["thresholds"]
+    figures = {}
+    windows = []
+    for start_name, before, after in (("ta2", arguments["output_after"][0], arguments["output_after"][1]),
+                                      ("ta3", arguments["output_after"][1], arguments["output_after"][2])):
+        start = params[start_name] * scale
+        expected = vdd if before else 0.0
+        level = output[time <= start][-1]
+        if abs(level - expected) > 0.1 * vdd:
+            raise MeasureError(f"output at {level:.3f} V before the edge at {start:.4g} s, not at {expected:.3f} V")
+        clock_time = crossing(time, clock, arguments["clock_threshold"] * vdd, arguments["active_rising"], start)
+        rising = bool(after)
+        sense = "rise" if rising else "fall"
+        output_time = crossing(time, output, thresholds[f"output_threshold_pct_{sense}"] * vdd, rising, start)
+        slew = transition(time, output, thresholds[f"slew_lower_threshold_pct_{sense}"] * vdd,
+                          thresholds[f"slew_upper_threshold_pct_{sense}"] * vdd, rising,
+                          after=start, derate=arguments["derate"])
+        figures[f"cell_{sense}"] = (output_time - clock_time) / scale
+        figures[f"{sense}_transition"] = slew / scale
+        windows.append(figures[f"cell_{sense}"] + figures[f"{sense}_transition"])
+    figures["window"] = max(windows)
+    return figures

@@ -1,0 +1,119 @@
+"""Runs jobs on a pool of ngspice workers, each bound to one corner for its life."""
+
+import importlib
+import os
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+
+from tqdm import tqdm
+
+from .. import kit
+from .cache import Cache, key, source_digest
+from .session import RunFailed, Session, point_limit
+
+
+@dataclass(frozen=True)
+class Job:
+    corner: str
+    deck: str                   # rendered deck text, the same for every point of a table
+    params: tuple               # (name, value) pairs set by alterparam for this point
+    probes: tuple
+    tstop: float
+    tmax: float
+    extract: str                # module:function that turns the vectors into figures
+    arguments: dict = field(default_factory=dict, hash=False)
+    inputs: tuple = ()          # files whose content decides the result (netlist, models)
+    label: dict = field(default_factory=dict, hash=False, compare=False)
+
+
+@dataclass
+class Outcome:
+    job: Job
+    figures: dict = None
+    failure: str = None
+    cached: bool = False
+    points: int = 0
+
+
+_session = None
+_source = None
+
+
+def _start(corner_name, folder):
+    global _session, _source
+    _session = Session(kit.kit_path(kit.OSDI), os.path.join(folder, f"{corner_name}-{os.getpid()}"))
+    _source = source_digest()
+
+
+def _extractor(name):
+    module, function = name.split(":")
+    return getattr(importlib.import_module(module), function)
+
+
+def _work(job, cache_folder):
+    limit = point_limit(job.tstop, job.tmax)
+    digest = key(job, _session.version, limit, job.inputs, _source)
+    cache = Cache(cache_folder)
+    hit = cache.get(digest)
+    if hit is not None:
+        return Outcome(job, hit.get("figures"), hit.get("failure"), cached=True)
+    _session.load(hash(job.deck), job.deck)
+    try:
+        result = _session.run(dict(job.params), job.probes, job.tstop, job.tmax, limit)
+        figures = _extractor(job.extract)(result.vectors, dict(job.params), job.arguments)
+    except RunFailed as failure:
+        if failure.deterministic:
+            cache.put(digest, {"failure": failure.reason})
+        return Outcome(job, failure=failure.reason)
+    except ValueError as error:
+        # A missing crossing or a garbled waveform is deterministic for this deck and point.
+        cache.put(digest, {"failure": str(error)})
+        return Outcome(job, failure=str(error), points=result.points)
+    cache.put(digest, {"figures": figures})
+    return Outcome(job, figures, points=result.points)
+
+
+def run_jobs(jobs, workers, description="runs"):
+    """Runs every job and returns the outcomes in job order. Workers are shared among the corners."""
+    if not jobs:
+        return []
+    cache_folder = str(kit.BUILD / "cache")
+    run_folder = str(kit.BUILD / "runs")
+    corners = sorted({job.corner for job in jobs})
+    if len(corners) > workers:
+        # Fewer workers than corners: one corner at a time, so no more processes than workers.
+        outcomes = [None] * len(jobs)
+        for name in corners:
+            indices = [index for index, job in enumerate(jobs) if job.corner == name]
+            for index, outcome in zip(indices, run_jobs([jobs[i] for i in indices], workers, f"{description} {name}")):
+                outcomes[index] = outcome
+        return outcomes
+    counts = {name: sum(job.corner == name for job in jobs) for name in corners}
+    shares = _share(workers, counts)
+    outcomes = [None] * len(jobs)
+    executors = {name: ProcessPoolExecutor(max_workers=shares[name], initializer=_start,
+                                           initargs=(name, run_folder)) for name in corners}
+    try:
+        futures = {executors[job.corner].submit(_work, job, cache_folder): index for index, job in enumerate(jobs)}
+        done = {"simulated": 0, "cached": 0, "failed": 0}
+        with tqdm(total=len(jobs), desc=description, unit="run", disable=None) as bar:
+            for future in as_completed(futures):
+                outcome = future.result()
+                outcomes[futures[future]] = outcome
+                done["failed" if outcome.failure else "cached" if outcome.cached else "simulated"] += 1
+                bar.set_postfix(done, refresh=False)
+                bar.update()
+    finally:
+        for executor in executors.values():
+            executor.shutdown(cancel_futures=True)
+    return outcomes
+
+
+def _share(workers, counts):
+    """Splits the workers among corners in proportion to their jobs, at least one each."""
+    total = sum(counts.values())
+    shares = {name: max(1, workers * count // total) for name, count in counts.items()}
+    spare = workers - sum(shares.values())
+    for name in sorted(counts, key=counts.get, reverse=True)[:max(spare, 0)]:
+        shares[name] += 1
+    return shares

@@ -1,0 +1,109 @@
+"""One ngspice session: a worker process, its run folder and its corner."""
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .ngspice import Ngspice, NgspiceError
+
+POINT_LIMIT = 100_000          # accepted time points, whatever the window
+LIMIT_FACTOR = 20              # times the expected count of a run
+
+# Operating-point ladder, tried in order when a run does not converge. The first rung is
+# ngspice's own default (dynamic gmin stepping, then Gillespie source stepping); the later
+# ones switch to fixed gmin stepping and then to fixed source stepping.
+LADDER = (
+    "gminsteps=1 srcsteps=1",
+    "gminsteps=20 srcsteps=1",
+    "gminsteps=0 srcsteps=20",
+)
+CONVERGENCE = re.compile(r"gmin stepping failed|source stepping failed|no convergence|timestep too small|singular matrix", re.I)
+
+
+@dataclass
+class RunResult:
+    vectors: dict
+    points: int
+    rung: int
+
+
+class RunFailed(RuntimeError):
+    """A run that produced no usable waveform. `deterministic` failures may be cached, halts never."""
+
+    def __init__(self, reason, deterministic=True):
+        super().__init__(reason)
+        self.reason = reason
+        self.deterministic = deterministic
+
+
+def point_limit(tstop, tmax):
+    expected = tstop / tmax
+    return int(min(LIMIT_FACTOR * expected, POINT_LIMIT))
+
+
+class Session:
+    def __init__(self, osdi, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        os.chdir(self.folder)
+        os.environ["OMP_NUM_THREADS"] = "1"
+        self.spice = Ngspice()
+        self.spice.command("set num_threads=1")
+        self.spice.command(f"osdi {osdi}")
+        self.deck_key = None
+        self.version = "".join(self.spice.command("version -s")).strip()
+
+    def load(self, key, text):
+        """Sources a rendered deck once; later points of the same deck only change parameters."""
+        if key == self.deck_key:
+            return
+        path = self.folder / "deck.sp"
+        path.write_text(text)
+        self.spice.command("remcirc") if self.deck_key else None
+        self.spice.command(f"source {path}")
+        self.deck_key = key
+
+    def run(self, params, probes, tstop, tmax, limit=None):
+        """Sets the point's parameters, runs the deck's transient and returns the probed vectors."""
+        limit = limit or point_limit(tstop, tmax)
+        last = None
+        for rung, options in enumerate(LADDER):
+            try:
+                for name, value in params.items():
+                    self.spice.command(f"alterparam {name}={float(value):.12g}")
+                self.spice.command("reset")
+                self.spice.command(f"option {options}")
+                points, halted, output = self.spice.run(limit)
+            except NgspiceError as error:
+                self._clear()
+                raise RunFailed(str(error)) from None
+            if halted:
+                self._clear()
+                raise RunFailed(f"halted after {points} accepted time points, past the limit of {limit}",
+                                deterministic=False)
+            errors = [line for line in output if re.search(r"error|too small|failed", line, re.I)]
+            if errors:
+                last = " | ".join(line.strip() for line in errors[:3])
+                self._clear()
+                if CONVERGENCE.search(last):
+                    continue
+                raise RunFailed(last)
+            try:
+                vectors = {name: self.spice.vector(name) for name in ("time", *probes)}
+            except NgspiceError as error:
+                self._clear()
+                raise RunFailed(str(error)) from None
+            self._clear()
+            if vectors["time"].size == 0 or vectors["time"][-1] < tstop * (1 - 1e-9):
+                raise RunFailed(f"run ended at {vectors['time'][-1] if vectors['time'].size else 0:.4g} s "
+                                f"before {tstop:.4g} s")
+            return RunResult(vectors, points, rung)
+        raise RunFailed(f"no convergence after {len(LADDER)} rungs of the ladder: {last}")
+
+    def _clear(self):
+        # Drop every plot so that a long campaign does not grow in memory.
+        try:
+            self.spice.command("destroy all")
+        except NgspiceError:
+            pass
