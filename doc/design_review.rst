@@ -6,7 +6,7 @@ temperature, and runs every point in ngspice under a count limit, so most
 failure cases found in the plan concern the search, the fits and the run
 budget. The plan was examined once before design work (entries R1 to R12
 and M1 to M6, from *Design review of the architecture*) and a second time
-from the plan and the specification alone (S1 to S5, the cases of issue 7,
+from the plan and the specification alone (S1 to S5, the cases of the second review,
 where nothing was simulated). Every fix below is part of the design in
 *UNSURE architecture*, except the S rules, which the pending rows carry
 until their parts are built.
@@ -72,8 +72,10 @@ R1 to R12 are serious, M1 to M6 are minor.
        names DFFHQNx1 CLK to QN at tt.
      - ``unsure check-median`` in CI (median at most 25% at tt, ff and
        ss) and the off-grid interpolation of ``tests/test_tables.py`` on a
-       table whose corners all differ. The fault is
-       ``brief:fault:transposed-index``.
+       table whose corners all differ. The fault
+       ``tests/faults/transposed_index.patch`` swaps the axes of every
+       square shipped table in the reader, and signoff's faults check
+       requires ``unsure check-median`` to fail with it.
    * - R6
      - With the step tied to a 5 ps input edge, a 0.40 V run took 14,416
        time points and 126 s, and 0.30 V runs did not finish. CI came to

@@ -194,7 +194,7 @@ class Characterization:
                 arcs = [arc for arc in self.arcs if arc.corner is corner and arc.cell is cell]
                 if not arcs:
                     continue
-                plan = PinCapacitance(library, cell, corner, arcs[0].plan.netlist, arcs[0].plan._ports(), arcs[0].timing)
+                plan = PinCapacitance(library, cell, corner, arcs[0].plan.netlist, kit.ports(arcs[0].plan.netlist, cell.name), arcs[0].timing)
                 for pin, state, levels in plan.states():
                     plans.append((corner, cell, pin, state))
                     jobs.append(plan.job(pin, state, levels))

@@ -170,6 +170,15 @@ def prepare_netlist(cell, flavour="R", out=None):
     return out
 
 
+def ports(netlist, cell):
+    """Port names of a cell's .subckt line, in order and in lower case as the deck's nodes."""
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            return [port.lower() for port in fields[2:]]
+    raise KitError(f"{netlist}: no .subckt {cell}")
+
+
 def lef_area(cell, flavour="R"):
     """Cell area in um2 from the LEF SIZE statement."""
     cell = full_name(cell)

@@ -1,6 +1,6 @@
 """Clock-to-output arcs of edge-triggered flops."""
 
-from .. import decks
+from .. import decks, kit
 from ..liberty.read import LibertyError
 from ..spice.pool import Job
 from .stimulus import Storage, edge_shape
@@ -79,7 +79,7 @@ class ClockToOutput:
         for start, before, after in (("td1", first, second), ("td2", second, third)):
             if before != after:
                 data_edges.append((start, "sfast", bool(after), self.data_rise if after else self.data_fall))
-        ports = self._ports()
+        ports = kit.ports(self.netlist, self.cell.name)
         return decks.render(
             "flop_clock_to_output.sp",
             cell=self.cell.name, clock=self.storage.clock, output=self.output,
@@ -95,14 +95,6 @@ class ClockToOutput:
         """Placeholder values of the point's parameters; every run sets them all again."""
         names = sorted(self.job_params(self.fast, 1.0, 100.0))
         return ".param " + " ".join(f"{name}=1" for name in names)
-
-    def _ports(self):
-        text = self.netlist.read_text()
-        for line in text.splitlines():
-            fields = line.split()
-            if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == self.cell.name:
-                return [port.lower() for port in fields[2:]]
-        raise LibertyError(f"{self.netlist}: no .subckt {self.cell.name}")
 
     def job_params(self, transition_value, load, window):
         clock_full = self.active_shape[-1][0] * transition_value

@@ -38,6 +38,8 @@ class RunFailed(RuntimeError):
 
 
 def point_limit(tstop, tmax):
+    if tstop is None:
+        return POINT_LIMIT
     expected = tstop / tmax
     return int(min(LIMIT_FACTOR * expected, POINT_LIMIT))
 
@@ -89,13 +91,14 @@ class Session:
                 if CONVERGENCE.search(last):
                     continue
                 raise RunFailed(last)
+            scale = ("time",) if tstop is not None else ()
             try:
-                vectors = {name: self.spice.vector(name) for name in ("time", *probes)}
+                vectors = {name: self.spice.vector(name) for name in (*scale, *probes)}
             except NgspiceError as error:
                 self._clear()
                 raise RunFailed(str(error)) from None
             self._clear()
-            if vectors["time"].size == 0 or vectors["time"][-1] < tstop * (1 - 1e-9):
+            if tstop is not None and (vectors["time"].size == 0 or vectors["time"][-1] < tstop * (1 - 1e-9)):
                 raise RunFailed(f"run ended at {vectors['time'][-1] if vectors['time'].size else 0:.4g} s "
                                 f"before {tstop:.4g} s")
             return RunResult(vectors, points, rung)

@@ -1,0 +1,50 @@
+# UNSURE
+
+UNSURE re-measures the timing of the ASAP7 sequential cells in ngspice, writes its own Liberty from those runs, and compares every measured point with the tables that the kit ships. Every number in a written library comes from the project's own runs on the kit's extracted R netlist and BSIM-CMG models. No table is copied from the shipped library, and a failed run is never given a value.
+
+This release measures DFFHQNx1 at the three kit corners (tt, ff, ss): the CLK to QN delay and transition tables on the shipped 7 by 7 grid, refined where linear interpolation would miss, and the pin capacitance of CLK and D. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
+
+## Set-up
+
+On a machine with ngspice 45 (with libngspice), OpenSTA, Yosys, `$PDK_ROOT` holding asap7 and `$FLOW_HOME` holding the OpenROAD flow scripts, from a clone of this repository:
+
+```
+python3 -m venv build/venv && build/venv/bin/pip install -q -e . && build/venv/bin/unsure characterize
+```
+
+measures DFFHQNx1 at tt and writes `build/lib/tt/unsure_seq_r_tt.lib`, and
+
+```
+python3 -m venv build/venv && build/venv/bin/pip install -q -e ".[test]" && build/venv/bin/python -m pytest -q
+```
+
+installs and runs the tests. The package must be installed editable, because it finds the locked corners and its build folder beside its own source.
+
+## Tools
+
+| Tool | Used for |
+| --- | --- |
+| ngspice 45 (libngspice) | every measurement, through our own ctypes binding in `unsure/spice/ngspice.py` |
+| `signoff` | the project's sign-off: it simulates the written libraries again and reads them with OpenSTA and Yosys |
+| OpenSTA, Yosys | read by `signoff` |
+
+InSpice is not used, because it does not import on Python 3.11 (its 1.6 releases use Python 3.12 f-string syntax and 1.7 is not served for 3.11). libngspice is therefore driven through ctypes.
+
+`signoff run signoff/unsure.toml` judges the written libraries of the CI profile. Only a last line of `SIGNOFF PASS` is signed off. SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not.
+
+## Commands
+
+| Command | Does |
+| --- | --- |
+| `unsure characterize --profile ci` | measures the profile's cells at its corners, writes `build/lib/<corner>/unsure_seq_r_<corner>.lib` and `build/results/<profile>.csv` |
+| `unsure check-median --profile ci` | median error of the measured tables against the shipped tables as our reader parsed them, at each corner, against the 25% bound of `signoff/unsure.limits.toml` |
+
+Each command prints how many runs were simulated, read from the cache and failed, and exits non-zero when any point failed. `--jobs` sets the number of ngspice workers (one per core by default).
+
+## Method
+
+The method is described in `doc/method.md`, the measured run times and CI time in `doc/budget.md`, and the findings of the design review with what covers each in `doc/design_review.rst`.
+
+## CI
+
+`.ci/run` prints `signoff/pending`, runs the test command above, characterises `profiles/ci.toml`, runs `unsure check-median`, and runs `signoff run signoff/unsure.toml`, whose last line must be `SIGNOFF PASS`.
