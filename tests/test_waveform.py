@@ -186,3 +186,9 @@ def test_charge_window_outside_run_raises():
     time = numpy.linspace(0.0, 100e-12, 11)
     with pytest.raises(MeasureError):
         charge(time, numpy.full_like(time, CURRENT), 90e-12, 110e-12)
+
+
+def test_charge_window_ending_at_the_last_sample_within_rounding():
+    time = numpy.linspace(0.0, 100e-12, 11)
+    end = 100e-12 * (1 + 1e-12)
+    assert charge(time, numpy.full_like(time, CURRENT), 50e-12, end) == pytest.approx(CURRENT * 50e-12, rel=1e-9, abs=0)

@@ -6,7 +6,7 @@ import numpy
 import pandas
 
 from .. import kit
-from ..characterize import DELAY_TABLES, Profile
+from ..characterize import DELAY_TABLES, RESULT_COLUMNS, Profile
 from ..liberty.read import read_library
 
 
@@ -53,7 +53,13 @@ def check_median(arguments, read_table=lambda table: table):
     path = kit.BUILD / "results" / f"{profile.name}.csv"
     if not path.is_file():
         raise MedianError(f"no results at {path}: run unsure characterize --profile {profile.name} first")
-    results = pandas.read_csv(path)
+    try:
+        results = pandas.read_csv(path)
+    except (pandas.errors.ParserError, pandas.errors.EmptyDataError) as error:
+        raise MedianError(f"{path}: {error}") from None
+    missing = [column for column in RESULT_COLUMNS if column not in results.columns]
+    if missing:
+        raise MedianError(f"{path}: no column {', '.join(missing)}")
     table = errors(results, lambda corner: read_library(kit.corner(corner).liberty), read_table)
     bound = limit_pct()
     failed = False

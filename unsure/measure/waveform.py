@@ -53,8 +53,11 @@ def charge(time, current, start, end):
     current = numpy.asarray(current, dtype=float)
     if time.shape != current.shape or time.size < 2 or not numpy.all(numpy.isfinite(current)):
         raise MeasureError("current waveform is empty, garbled or of another length than its time")
-    if start < time[0] or end > time[-1] or end <= start:
+    # The last sample lands on the stop time only to rounding, so a window may end a hair past it.
+    slack = 1e-6 * (time[-1] - time[0])
+    if start < time[0] - slack or end > time[-1] + slack or end <= start:
         raise MeasureError(f"window {start:.4g} to {end:.4g} lies outside the run")
+    start, end = max(start, time[0]), min(end, time[-1])
     inside = (time > start) & (time < end)
     edges_time = numpy.concatenate(([start], time[inside], [end]))
     edges_current = numpy.concatenate(([numpy.interp(start, time, current)], current[inside],

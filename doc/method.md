@@ -1,0 +1,49 @@
+# Measurement method
+
+We measure each arc in ngspice on the kit's extracted R netlist with the corner's BSIM-CMG model card, and we take every stimulus definition from the shipped Liberty header of the same corner: the delay and slew thresholds, the slew derate, the units, the index grids and the driver waveform. The corner's supply and temperature come from the locked `signoff/unsure.limits.toml`, and a run refuses to start when the shipped header states other values.
+
+## Netlists
+
+Each cell's `.subckt` is taken from `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp` with its `PM_<cell>%` parasitic subcircuits. Device lines are renamed from `M...` to `NM...`, because ngspice binds an OSDI model only to instance names that start with N, and `W=` is dropped, because BSIM-CMG takes `nfin` and rejects `W`. Nothing else is changed. The prepared file carries the SHA-256 of the kit netlist in its first line and is rebuilt when that changes.
+
+## Sessions
+
+A worker is one process with its own libngspice, its own run folder under `build/runs/` and one corner for its life. It loads `bsimcmg.osdi` once, sets one thread, sources a deck once and then sets each point with `alterparam` and `reset`. Every deck sets `.options klu method=gear`.
+
+- Only the probed nodes are saved, and every plot is destroyed once it has been read.
+- A run is limited by its count of accepted time points, counted in the SendData callback: 20 times the expected count (stop time over maximum step), and never more than 100,000. A run past the limit is halted and recorded as failed.
+- When the operating point does not converge, the run is repeated with fixed gmin stepping (20 steps) and then with fixed source stepping (20 steps). The first try uses ngspice's own dynamic gmin and source stepping.
+- A failed run is never written to a table. A deterministic failure (an ngspice error, a missing crossing) is cached as a failure, and a halted run is not cached.
+
+The cache key is the SHA-256 of the rendered deck, the point's parameters, the probes and the measurement function, the hashes of the netlist and model files, the ngspice version, the count limit, and a hash of the source under `unsure/measure/` and `unsure/decks/`.
+
+## Clock to output
+
+One transient measures both output edges at one table point. The flop is first loaded with the opposite state by a clock pulse with fast (5 ps) edges, the data input changes between clock pulses, and the two measured active edges use the table's input transition.
+
+| Edge | Start | Transition |
+| --- | --- | --- |
+| first active edge (stores the opposite state) | 10 ps | smallest index |
+| inactive edge | after the output has settled for one window | smallest index |
+| data change | a quarter window later | smallest index |
+| measured active edge (first output edge) | one window later | table index |
+| inactive edge and second data change | 1.2 windows after the measured edge | smallest index |
+| measured active edge (second output edge) | one window after the data change | table index |
+
+The window is the expected settled delay plus output transition at the point, and the maximum time step is the window over 200. On the kit corners the shipped table of that corner gives the expected window, only to size the stimulus and the step. A point whose measured window lies outside 0.5 to 1.25 times the expected one is run again with its own measured window. A run at a quarter of the step agrees within 0.2% (`tests/test_simulation.py`).
+
+Input edges follow the pin's `normalized_driver_waveform`, scaled to the transition. The ASAP7 waveform is one shape scaled by the transition at every index, so scaling equals the library's own interpolation. A waveform that is not one shape is refused. The output load is an ideal capacitor equal to the load index.
+
+Delays are taken between the clock and output crossings at the header's delay thresholds, and transitions between the slew thresholds times the slew derate. Before each measured edge the output must be within 10% of the supply of its expected level, or the point fails.
+
+## Grid refinement
+
+The written grid is the shipped grid. A grid cell is a refinement candidate when the second differences of any of the four tables predict more than 2.5% linear-interpolation error at its centre (h²/8 times the second derivative, over the centre value). A direct run at each candidate centre decides. Where linear interpolation misses that run by more than 2.5%, the midpoint is added to the axis that predicted it and the new rows and columns are measured. At most two points are added to an axis, the worst misses first. The written tables carry their own `index_1` and `index_2`.
+
+## Pin capacitance
+
+Capacitance is charge over swing. The pin is driven by its driver waveform at the centre transition of the delay template, and the charge that its source delivers over each edge and the settling time after it is divided by the supply. The data pin is measured with the clock held at each level after a clock pulse has set the state, and the clock pin with the data at each level, on its second pulse. The largest state is written as `rise_capacitance` and `fall_capacitance`, the range of states as `*_capacitance_range`, and the larger of the two as `capacitance`.
+
+## Written Liberty
+
+The library is built as a liberty-parser group tree and printed by the package. Its header attributes and groups are taken one by one from the shipped header of the same corner. Each cell carries its area from the LEF `SIZE`, the shipped pin directions, functions and `ff` group, the measured capacitances and the measured tables. A cell, arc or corner with a failed point is left out and printed as left out, and the command exits non-zero.
