@@ -85,7 +85,7 @@ R1 to R12 are serious, M1 to M6 are minor.
        window. The budget counts runs and states the measured time per
        run.
      - ``tests/test_simulation.py::test_quarter_step_agrees`` (within
-       0.2% at 0.7 V) and the budget note with its measured time per run.
+       0.2% at 0.7 V) and the run budget note with its measured time per run.
        The lower supplies come with ``brief:usecase:2-scaling``.
    * - R7
      - Fourteen fixed halvings, two bracket ends and a reference make 17
