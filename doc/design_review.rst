@@ -36,8 +36,10 @@ R1 to R12 are serious, M1 to M6 are minor.
        the settled delay and must agree within 1% with a run at twice that
        offset. The bracket doubles at most three times, then the point
        fails.
-     - ``brief:arc:DFFHQNx1/setup_rising`` and
-       ``brief:arc:DFFHQNx1/hold_rising``
+     - ``tests/test_constraint.py``: a reference that keeps moving widens
+       its bracket three times and then fails the point, and one that
+       moves once widens once. ``tests/test_constraint_sweep.py`` settles
+       the DFFHQNx1 setup reference at 0.30 V.
    * - R2
      - Fourteen halvings sized for the widest 0.7 V bracket leave a
        3.4 ps step at 0.30 V. The unscaled 16 ps neighbour bracket misses
@@ -45,8 +47,10 @@ R1 to R12 are serious, M1 to M6 are minor.
      - The halving count is ceil(log2(width / 0.1 ps)), fixed before the
        search. First and neighbour brackets scale with the settled-delay
        ratio.
-     - ``brief:arc:DFFHQNx1/setup_rising`` and
-       ``brief:check:setup-hold-linear-sweep``
+     - ``tests/test_constraint.py`` (halving count just past a power of
+       two) and ``tests/test_constraint_sweep.py``, where a sweep in 0.5 ps
+       steps agrees with the bisection within 2 ps at 0.70 V and at
+       0.40 V (DFFHQNx1 setup, D rising, 40 ps slews).
    * - R3
      - With k refined on each arc, least squares returns -k and the same
        curve. A flipped sign of k leaves the inversion supply of DFFHQNx1
@@ -93,7 +97,8 @@ R1 to R12 are serious, M1 to M6 are minor.
      - The search stops on resolution (9 halvings from a neighbour's
        bracket, about 12 runs with the references), and settled values
        are shared between points.
-     - ``brief:arc:DFFHQNx1/setup_rising``
+     - The run counts that ``unsure characterize`` prints, and the runs a
+       point in the run budget note.
    * - R8
      - Scaled libraries that keep the TT header's 0.7 V and 25 C fail the
        condition check of signoff at near_threshold_typ (voltage) and
@@ -202,7 +207,11 @@ the pending list until then.
      - A flop output must keep the captured level until the next active
        edge. ICG GCLK must exceed 90% of VDD and stay there until the fall
        of CLK has propagated to it.
-     - ``brief:review:S1``
+     - The flop part is built. A candidate offset passes only when the
+       output keeps the captured level from its crossing to the end of the
+       run, 2.5 windows after the later of the clock and data edges
+       (``tests/test_constraint.py``, an output that captures and falls
+       back). The ICG part stands on ``brief:review:S1``.
    * - S2
      - Settled values are shared by clock slew, load and data edge, but
        latch setup is judged on D to Q, which follows the data slew. With

@@ -12,13 +12,15 @@ import pandas
 from . import kit
 from .liberty.read import LibertyError, read_library
 from .liberty.tables import Table
-from .measure import refine
+from .measure import constraint, refine
 from .measure.capacitance import PinCapacitance
 from .measure.flop import ClockToOutput, window_estimate
-from .spice.pool import run_jobs
+from .spice.pool import drive, run_jobs
 
 PROFILES = kit.ROOT / "profiles"
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_TYPES = {"setup_rising": "setup", "hold_rising": "hold", "setup_falling": "setup", "hold_falling": "hold"}
+EDGES = {"rise_constraint": "rise", "fall_constraint": "fall"}
 WINDOW_RANGE = (0.5, 1.25)        # measured over expected window outside this is run again
 RESULT_COLUMNS = ("cell", "arc", "table", "corner", "vdd", "temp", "index_1", "index_2", "side_state",
                   "value", "status", "deck_hash")
@@ -34,6 +36,7 @@ class Profile:
     cells: list
     corners: list
     arcs: dict
+    constraint_grid: str = "shipped"         # shipped, or outer for the 2 by 2 subgrid of the outer indices
 
     @classmethod
     def load(cls, name):
@@ -50,7 +53,10 @@ class Profile:
         unknown = [cell for cell in cells if cell not in kit.FIRST_RELEASE]
         if unknown:
             raise ProfileError(f"{path}: {', '.join(unknown)} not among the cells of this release")
-        return cls(data.get("name", path.stem), cells, corners, arcs)
+        grid = data.get("constraint_grid", "shipped")
+        if grid not in ("shipped", "outer"):
+            raise ProfileError(f"{path}: constraint_grid {grid!r} is neither shipped nor outer")
+        return cls(data.get("name", path.stem), cells, corners, arcs, grid)
 
 
 @dataclass
@@ -80,6 +86,32 @@ class Arc:
         return all((x1, x2) in self.points for x1 in self.index_1 for x2 in self.index_2)
 
 
+@dataclass
+class ConstraintTable:
+    corner: object
+    cell: object
+    timing: object
+    name: str                   # rise_constraint or fall_constraint
+    kind: str                   # setup or hold
+    edge: str                   # rise or fall, of the constrained data pin
+    plan: object
+    deck: str
+    index_1: list               # constrained pin transition
+    index_2: list               # related pin transition
+    settled: dict = field(default_factory=dict)
+    ratio: dict = field(default_factory=dict)
+    values: dict = field(default_factory=dict)
+    failures: dict = field(default_factory=dict)
+
+    def complete(self):
+        return not self.failures and all((x1, x2) in self.values for x1 in self.index_1 for x2 in self.index_2)
+
+    def table(self):
+        shipped = self.timing.tables[self.name]
+        values = [[self.values[(x1, x2)] for x2 in self.index_2] for x1 in self.index_1]
+        return Table(self.name, shipped.template, shipped.variables, self.index_1, self.index_2, values)
+
+
 def _deck_hash(text):
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
@@ -92,6 +124,7 @@ class Characterization:
         self.cells = cells or profile.cells
         self.arcs = []
         self.capacitance = {}                 # (corner, cell) -> {pin: {state: figures}}
+        self.constraints = []                 # ConstraintTable
         self.failures = []
         self.counts = {"simulated": 0, "cached": 0, "failed": 0}
 
@@ -104,7 +137,7 @@ class Characterization:
                 cell = library.cell(kit.full_name(name))
                 netlist = kit.prepare_netlist(name)
                 for timing in cell.timings():
-                    if timing.timing_type not in self.profile.arcs[name]:
+                    if timing.timing_type not in self.profile.arcs[name] or timing.timing_type in CONSTRAINT_TYPES:
                         continue
                     plan = ClockToOutput(library, cell, timing, corner, netlist)
                     shipped = timing.tables["cell_rise"]
@@ -204,6 +237,76 @@ class Characterization:
             entry = self.capacitance.setdefault((corner.name, cell.name), {}).setdefault(pin, {})
             entry[state] = outcome.figures if not outcome.failure else {"failure": outcome.failure}
 
+    def measure_constraints(self):
+        """Setup and hold of every constraint timing group named in the profile, by bisection."""
+        plans = []
+        for corner in self.corners:
+            library = read_library(corner.liberty)
+            for name in self.cells:
+                cell = library.cell(kit.full_name(name))
+                delays = [arc for arc in self.arcs if arc.corner is corner and arc.cell is cell]
+                for timing in cell.timings():
+                    if timing.timing_type not in CONSTRAINT_TYPES or timing.timing_type not in self.profile.arcs[name]:
+                        continue
+                    if not delays:
+                        raise ProfileError(f"{name}: constraints need the clock-to-output arc in the profile")
+                    plan = constraint.FlopConstraint(library, cell, corner, delays[0].plan.netlist, timing.pin,
+                                                     delays[0].timing)
+                    for table_name, edge in EDGES.items():
+                        shipped = timing.tables[table_name]
+                        index_1, index_2 = [float(x) for x in shipped.index_1], [float(x) for x in shipped.index_2]
+                        if self.profile.constraint_grid == "outer":
+                            index_1, index_2 = [index_1[0], index_1[-1]], [index_2[0], index_2[-1]]
+                        kind = CONSTRAINT_TYPES[timing.timing_type]
+                        deck = plan.deck(constraint.Point(kind, edge, index_1[0], index_2[0]))
+                        plans.append(ConstraintTable(corner, cell, timing, table_name, kind, edge, plan, deck,
+                                                     index_1, index_2))
+        if not plans:
+            return
+
+        # Settled references, shared by the points with the same clock slew, load and data edge
+        keys = sorted({(id(table), clock_slew) for table in plans for clock_slew in table.index_2})
+        by_id = {id(table): table for table in plans}
+        searches = []
+        for table_id, clock_slew in keys:
+            table = by_id[table_id]
+            point = constraint.Point(table.kind, table.edge, max(table.index_1), clock_slew)
+            searches.append(constraint.Search(table.corner.name, constraint.guarded(
+                constraint.reference(table.plan, table.deck, point, table.corner.vdd))))
+        references, counts = drive(searches, self.workers, "settled references")
+        self._add(counts)
+        for (table_id, clock_slew), (value, error) in zip(keys, references):
+            table = by_id[table_id]
+            if error:
+                table.failures[("reference", clock_slew)] = error
+            else:
+                table.settled[clock_slew], table.ratio[clock_slew] = value
+
+        # Bisection, one search a row, each point seeded from the one before it
+        rows, searches = [], []
+        for table in plans:
+            if table.failures:
+                continue
+            for data_slew in table.index_1:
+                points = [constraint.Point(table.kind, table.edge, data_slew, clock_slew) for clock_slew in table.index_2]
+                rows.append(table)
+                searches.append(constraint.Search(table.corner.name, constraint.row(
+                    table.plan, table.deck, points, table.corner.vdd, table.settled, table.ratio)))
+        results, counts = drive(searches, self.workers, "constraint searches")
+        self._add(counts)
+        for table, found in zip(rows, results):
+            for point, value, error in found:
+                key = (point.data_slew, point.clock_slew)
+                if error:
+                    table.failures[key] = error
+                else:
+                    table.values[key] = value
+        self.constraints = plans
+
+    def _add(self, counts):
+        for key, value in counts.items():
+            self.counts[key] += value
+
     # RESULTS
     def results(self):
         rows = []
@@ -216,6 +319,15 @@ class Characterization:
             for (x1, x2), reason in sorted(arc.failures.items()):
                 rows.append((arc.cell.name, arc.name, "", arc.corner.name, arc.corner.vdd, arc.corner.temp,
                              x1, x2, "", numpy.nan, f"failed: {reason}", deck))
+        for table in self.constraints:
+            deck = _deck_hash(table.deck)
+            arc = f"{table.timing.related_pin}->{table.timing.pin} {table.timing.timing_type}"
+            for (x1, x2), value in sorted(table.values.items()):
+                rows.append((table.cell.name, arc, table.name, table.corner.name, table.corner.vdd, table.corner.temp,
+                             x1, x2, "", value, "ok", deck))
+            for key, reason in sorted(table.failures.items(), key=str):
+                rows.append((table.cell.name, arc, table.name, table.corner.name, table.corner.vdd, table.corner.temp,
+                             numpy.nan, numpy.nan, str(key), numpy.nan, f"failed: {reason}", deck))
         for (corner_name, cell_name), pins in self.capacitance.items():
             corner = kit.corner(corner_name)
             for pin, states in pins.items():

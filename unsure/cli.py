@@ -7,7 +7,7 @@ import sys
 import time
 
 from . import kit
-from .characterize import DELAY_TABLES, Characterization, Profile, ProfileError
+from .characterize import DELAY_TABLES, EDGES, Characterization, Profile, ProfileError
 from .liberty import write
 from .liberty.read import LibertyError, read_library
 from .spice.ngspice import NgspiceError
@@ -29,6 +29,7 @@ def characterize(arguments):
     job.measure_grid()
     job.refine()
     job.measure_capacitance()
+    job.measure_constraints()
     results = job.results()
 
     results_folder = kit.BUILD / "results"
@@ -52,6 +53,20 @@ def characterize(arguments):
                     continue
                 tables = {table_name: arc.table(table_name) for table_name in DELAY_TABLES}
                 pins.setdefault(arc.timing.pin, (None, []))[1].append((arc.timing, tables))
+            tables = {}
+            for table in job.constraints:
+                if table.corner is not corner or table.cell is not cell:
+                    continue
+                if not table.complete():
+                    missing.append(f"{cell.name}/{table.timing.related_pin}->{table.timing.pin} "
+                                   f"{table.timing.timing_type} {table.name}/{corner.name}: "
+                                   + "; ".join(f"{key}: {reason}" for key, reason in table.failures.items()))
+                    continue
+                tables.setdefault(id(table.timing), (table.timing, {}))[1][table.name] = table.table()
+            for timing, by_name in tables.values():
+                if set(by_name) != set(EDGES):
+                    continue
+                pins.setdefault(timing.pin, (None, []))[1].append((timing, by_name))
             for pin, states in job.capacitance.get((corner.name, cell.name), {}).items():
                 failed = [state for state, figures in states.items() if "failure" in figures]
                 if failed:

@@ -2,7 +2,7 @@
 
 import importlib
 import os
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, as_completed, wait
 from dataclasses import dataclass, field
 
 from tqdm import tqdm
@@ -73,12 +73,31 @@ def _work(job, cache_folder):
     return Outcome(job, figures, points=result.points)
 
 
+class Pool:
+    """Executors bound to one corner each, sharing `workers` processes in proportion to `counts`."""
+
+    def __init__(self, workers, counts):
+        shares = _share(workers, counts)
+        run_folder = str(kit.BUILD / "runs")
+        self.cache_folder = str(kit.BUILD / "cache")
+        self.executors = {name: ProcessPoolExecutor(max_workers=shares[name], initializer=_start,
+                                                    initargs=(name, run_folder)) for name in counts}
+
+    def submit(self, job):
+        return self.executors[job.corner].submit(_work, job, self.cache_folder)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        for executor in self.executors.values():
+            executor.shutdown(cancel_futures=True)
+
+
 def run_jobs(jobs, workers, description="runs"):
     """Runs every job and returns the outcomes in job order. Workers are shared among the corners."""
     if not jobs:
         return []
-    cache_folder = str(kit.BUILD / "cache")
-    run_folder = str(kit.BUILD / "runs")
     corners = sorted({job.corner for job in jobs})
     if len(corners) > workers:
         # Fewer workers than corners: one corner at a time, so no more processes than workers.
@@ -88,13 +107,9 @@ def run_jobs(jobs, workers, description="runs"):
             for index, outcome in zip(indices, run_jobs([jobs[i] for i in indices], workers, f"{description} {name}")):
                 outcomes[index] = outcome
         return outcomes
-    counts = {name: sum(job.corner == name for job in jobs) for name in corners}
-    shares = _share(workers, counts)
     outcomes = [None] * len(jobs)
-    executors = {name: ProcessPoolExecutor(max_workers=shares[name], initializer=_start,
-                                           initargs=(name, run_folder)) for name in corners}
-    try:
-        futures = {executors[job.corner].submit(_work, job, cache_folder): index for index, job in enumerate(jobs)}
+    with Pool(workers, {name: sum(job.corner == name for job in jobs) for name in corners}) as pool:
+        futures = {pool.submit(job): index for index, job in enumerate(jobs)}
         done = {"simulated": 0, "cached": 0, "failed": 0}
         with tqdm(total=len(jobs), desc=description, unit="run", disable=None) as bar:
             for future in as_completed(futures):
@@ -103,10 +118,60 @@ def run_jobs(jobs, workers, description="runs"):
                 done["failed" if outcome.failure else "cached" if outcome.cached else "simulated"] += 1
                 bar.set_postfix(done, refresh=False)
                 bar.update()
-    finally:
-        for executor in executors.values():
-            executor.shutdown(cancel_futures=True)
     return outcomes
+
+
+def drive(searches, workers, description="searches"):
+    """Runs generator searches side by side. Each yields a list of jobs and is sent their outcomes;
+    its return value is its result. Returns the results in order and the outcome counts."""
+    results = [None] * len(searches)
+    counts = {"simulated": 0, "cached": 0, "failed": 0}
+    if not searches:
+        return results, counts
+    corners = {}
+    for search in searches:
+        corners[search.corner] = corners.get(search.corner, 0) + 1
+    if len(corners) > workers:
+        for name in sorted(corners):
+            indices = [index for index, search in enumerate(searches) if search.corner == name]
+            partial, partial_counts = drive([searches[i] for i in indices], workers, f"{description} {name}")
+            for index, result in zip(indices, partial):
+                results[index] = result
+            for key in counts:
+                counts[key] += partial_counts[key]
+        return results, counts
+
+    with Pool(workers, corners) as pool, tqdm(total=len(searches), desc=description, unit="point",
+                                              disable=None) as bar:
+        waiting = {}                  # future -> (search index, slot)
+        gathered = {}                 # search index -> list of outcomes
+
+        def advance(index, outcomes):
+            try:
+                jobs = searches[index].steps.send(outcomes)
+            except StopIteration as stop:
+                results[index] = stop.value
+                bar.update()
+                return
+            if not jobs:
+                advance(index, [])
+                return
+            gathered[index] = [None] * len(jobs)
+            for slot, job in enumerate(jobs):
+                waiting[pool.submit(job)] = (index, slot)
+
+        for index in range(len(searches)):
+            advance(index, None)
+        while waiting:
+            finished, _ = wait(list(waiting), return_when=FIRST_COMPLETED)
+            for future in finished:
+                index, slot = waiting.pop(future)
+                outcome = future.result()
+                counts["failed" if outcome.failure else "cached" if outcome.cached else "simulated"] += 1
+                gathered[index][slot] = outcome
+                if all(item is not None for item in gathered[index]):
+                    advance(index, gathered.pop(index))
+    return results, counts
 
 
 def _share(workers, counts):

@@ -1,0 +1,287 @@
+"""Setup and hold of edge-triggered flops by bisection on the CLK to output pushout."""
+
+import math
+from dataclasses import dataclass
+
+import numpy
+
+from .. import decks, kit
+from ..liberty.read import LibertyError
+from ..spice.pool import Job
+from .flop import STEPS_PER_WINDOW, window_estimate
+from .stimulus import Storage, edge_shape
+from .waveform import MeasureError, crossing
+
+RESOLUTION_PS = 0.1
+PUSHOUT = 1.10                 # CLK to output at most this times its settled value
+SETTLED_AGREEMENT = 0.01       # reference against a run at twice its offset
+MAX_DOUBLINGS = 3
+NEIGHBOUR_PS = 16.0            # half width of a bracket seeded from a neighbour, at 0.7 V
+NEIGHBOUR_WIDENING = 4.0
+NOMINAL_VDD = 0.7
+LEVEL_TOLERANCE = 0.1          # of the supply, for a stored or kept level
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+def halvings(width, resolution=RESOLUTION_PS):
+    """Halvings that bring a bracket of `width` to `resolution` or less, fixed before the search."""
+    if width <= 0:
+        raise SearchError(f"bracket width {width} is not positive")
+    return max(0, math.ceil(math.log2(width / resolution)))
+
+
+def first_bracket(clock_slew, data_slew, ratio):
+    return -(clock_slew + data_slew + 200.0) * ratio, (clock_slew + data_slew + 400.0) * ratio
+
+
+def passes(figures, settled):
+    """The pass condition of a flop at one offset: captured, kept, and pushed out by at most 10%."""
+    delay = figures.get("delay")
+    return delay is not None and numpy.isfinite(delay) and figures["kept"] and delay <= PUSHOUT * settled
+
+
+@dataclass
+class Point:
+    kind: str                   # setup or hold
+    edge: str                   # rise or fall: the data edge
+    data_slew: float
+    clock_slew: float
+
+
+class FlopConstraint:
+    """Decks and jobs for the setup and hold of one flop's data pin at one corner."""
+
+    def __init__(self, library, cell, corner, netlist, data, delay_timing):
+        self.library, self.cell, self.corner, self.netlist = library, cell, corner, netlist
+        self.storage = Storage(cell)
+        if data not in self.storage.inputs or data == self.storage.clock:
+            raise LibertyError(f"{cell.name}: {data} is not a data input of the ff group")
+        self.data, self.clock = data, self.storage.clock
+        self.output = delay_timing.pin
+        self.delay_timing = delay_timing
+        clock_pin, data_pin = cell.pins[self.clock], cell.pins[data]
+        rising = self.storage.active_rising
+        self.active_shape = edge_shape(library, clock_pin, rising)
+        self.inactive_shape = edge_shape(library, clock_pin, not rising)
+        self.data_shapes = {True: edge_shape(library, data_pin, True), False: edge_shape(library, data_pin, False)}
+        delay_index = delay_timing.tables["cell_rise"]
+        self.fast = float(delay_index.index_1[0])
+        self.load = float(delay_index.index_2[0])
+        self.threshold = {
+            "clock": library.thresholds["input_threshold_pct_rise" if rising else "input_threshold_pct_fall"],
+            True: library.thresholds["input_threshold_pct_rise"],
+            False: library.thresholds["input_threshold_pct_fall"],
+        }
+
+    @staticmethod
+    def _time_at(shape, share):
+        """Time per unit of transition at which an edge shape reaches `share` of the swing."""
+        times, shares = zip(*shape)
+        return float(numpy.interp(share, shares, times))
+
+    def levels(self, point):
+        """Data level at the first edge, before the measured edge, after the constrained edge, and captured."""
+        new = 1 if point.edge == "rise" else 0
+        old = 1 - new
+        if point.kind == "setup":
+            return old, old, new, new
+        return new, old, new, old
+
+    def deck(self, point):
+        first, before, after, captured = self.levels(point)
+        rising = self.storage.active_rising
+        clock_edges = [("ta1", "sfast", rising, self.active_shape),
+                       ("tn1", "sfast", not rising, self.inactive_shape),
+                       ("ta2", "sclk", rising, self.active_shape)]
+        data_edges = []
+        if before != first:
+            data_edges.append(("tprep", "sfast", bool(before), self.data_shapes[bool(before)]))
+        data_edges.append(("tdata", "sdata", bool(after), self.data_shapes[bool(after)]))
+        scale = f"{self.library.time_scale:.6g}"
+        names = ("vdd", "cload", "sclk", "sdata", "sfast", "ta1", "tn1", "tprep", "ta2", "tdata", "tmax", "tstop")
+        return decks.render(
+            "flop_constraint.sp", cell=self.cell.name, data=self.data, kind=point.kind, edge=point.edge,
+            clock=self.clock, models=self.corner.models, netlist=self.netlist, temp=f"{self.corner.temp:g}",
+            point_params=".param " + " ".join(f"{name}=1" for name in names),
+            clock_node=self.clock.lower(), data_node=self.data.lower(), output_node=self.output.lower(),
+            clock_pwl=decks.pwl(clock_edges, not rising, time_scale=scale),
+            data_pwl=decks.pwl(data_edges, bool(first), time_scale=scale),
+            ports=" ".join(kit.ports(self.netlist, self.cell.name)))
+
+    def window(self, clock_slew, ratio):
+        return ratio * window_estimate(self.delay_timing, clock_slew, self.load)
+
+    def job(self, deck, point, offset, vdd, ratio, label=None):
+        """One run with the constrained data edge `offset` before (setup) or after (hold) the clock edge,
+        both taken at their delay-threshold crossings."""
+        first, before, after, captured = self.levels(point)
+        window = self.window(point.clock_slew, ratio)
+        active_full = self.active_shape[-1][0]
+        fast_full = active_full * self.fast
+        data_full = max(shape[-1][0] for shape in self.data_shapes.values())
+        times = {"ta1": 10.0}
+        times["tn1"] = times["ta1"] + fast_full + window
+        times["tprep"] = times["tn1"] + fast_full + 0.25 * window
+        clock_cross = self._time_at(self.active_shape, self.threshold["clock"]) * point.clock_slew
+        data_cross = self._time_at(self.data_shapes[bool(after)], self.threshold[bool(after)]) * point.data_slew
+        earliest = times["tprep"] + data_full * self.fast + window
+        lead = max(offset, 0.0) if point.kind == "setup" else max(-offset, 0.0)
+        times["ta2"] = earliest + (lead + data_cross if lead > 0 else 0.0)
+        reference = times["ta2"] + clock_cross
+        times["tdata"] = reference + (-offset if point.kind == "setup" else offset) - data_cross
+        end = max(reference, times["tdata"] + data_full * point.data_slew)
+        times["tstop"] = end + active_full * point.clock_slew + 2.5 * window
+        scale = self.library.time_scale
+        params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
+        params.update(vdd=vdd, cload=self.load * self.library.cap_scale, sclk=point.clock_slew,
+                      sdata=point.data_slew, sfast=self.fast, tmax=window / STEPS_PER_WINDOW * scale,
+                      tstop=times["tstop"] * scale)
+        arguments = {"clock": self.clock.lower(), "output": self.output.lower(), "vdd": vdd,
+                     "active_rising": self.storage.active_rising, "clock_threshold": self.threshold["clock"],
+                     "output_threshold": self.library.thresholds[
+                         "output_threshold_pct_rise" if self._output_after(captured) else "output_threshold_pct_fall"],
+                     "output_before": self._output_after(first), "output_after": self._output_after(captured),
+                     "time_scale": scale}
+        return Job(corner=self.corner.name, deck=deck, params=tuple(sorted(params.items())),
+                   probes=(f"v({self.clock.lower()})", f"v({self.output.lower()})"),
+                   tstop=params["tstop"], tmax=params["tmax"], extract="unsure.measure.constraint:measure",
+                   arguments=arguments, inputs=(str(self.netlist), str(self.corner.models)),
+                   label=dict(label or {}, offset=offset, vdd=vdd))
+
+    def _output_after(self, level):
+        return self.storage.output_level(self.output, {self.data: level})
+
+
+def measure(vectors, params, arguments):
+    """CLK to output delay at the measured edge, or None when the output does not switch, and
+    whether the output keeps the captured level from its crossing to the end of the run."""
+    time = vectors["time"]
+    clock = vectors[f"v({arguments['clock']})"]
+    output = vectors[f"v({arguments['output']})"]
+    vdd, scale = arguments["vdd"], arguments["time_scale"]
+    start = params["ta2"] * scale
+    before = vdd if arguments["output_before"] else 0.0
+    level = output[time <= start][-1]
+    if abs(level - before) > LEVEL_TOLERANCE * vdd:
+        raise MeasureError(f"output at {level:.3f} V before the measured edge, not at {before:.3f} V")
+    clock_time = crossing(time, clock, arguments["clock_threshold"] * vdd, arguments["active_rising"], start)
+    rising = bool(arguments["output_after"])
+    try:
+        output_time = crossing(time, output, arguments["output_threshold"] * vdd, rising, start)
+    except MeasureError:
+        return {"delay": None, "kept": False}
+    target = vdd if rising else 0.0
+    after = output[time >= output_time]
+    threshold = arguments["output_threshold"] * vdd
+    stays = numpy.all(after >= threshold) if rising else numpy.all(after <= threshold)
+    final = abs(output[-1] - target) <= LEVEL_TOLERANCE * vdd
+    return {"delay": (output_time - clock_time) / scale, "kept": bool(stays and final)}
+
+
+# SEARCH
+class Search:
+    """A generator of run requests bound to one corner, for the pool's driver."""
+
+    def __init__(self, corner, steps):
+        self.corner = corner
+        self.steps = steps
+
+
+def _delays(outcomes):
+    for outcome in outcomes:
+        if outcome.failure:
+            raise SearchError(outcome.failure)
+    return [outcome.figures for outcome in outcomes]
+
+
+def settle(plan, deck, point, vdd, ratio):
+    """Settled CLK to output delay with the data at the far end of the bracket.
+
+    The run at twice that offset must agree within 1%, or the offset doubles, at most three times."""
+    offset = first_bracket(point.clock_slew, point.data_slew, ratio)[1]
+    for _ in range(MAX_DOUBLINGS + 1):
+        near, far = _delays((yield [plan.job(deck, point, offset, vdd, ratio),
+                                    plan.job(deck, point, 2 * offset, vdd, ratio)]))
+        if not (passes(near, math.inf) and passes(far, math.inf)):
+            raise SearchError(f"the reference at {offset:.1f} ps does not capture the data")
+        if abs(near["delay"] - far["delay"]) <= SETTLED_AGREEMENT * far["delay"]:
+            return near["delay"], offset
+        offset *= 2
+    raise SearchError(f"the reference moved by more than {100 * SETTLED_AGREEMENT:g}% after {MAX_DOUBLINGS} doublings")
+
+
+def reference(plan, deck, point, vdd):
+    """Settled delay at `vdd` and its ratio to the 0.7 V value, for sizing brackets and windows.
+
+    Away from 0.7 V the ratio is not known before the first run, so the window is sized from a
+    fixed ladder of guesses (1, 4, 16 and 64 times) and then from the measured ratio, until the
+    measured ratio lies within 25% of the one the run was sized for."""
+    nominal, _ = yield from settle(plan, deck, point, NOMINAL_VDD, 1.0)
+    if abs(vdd - NOMINAL_VDD) < 1e-9:
+        return nominal, 1.0
+    ratio, reason = 1.0, ""
+    for _ in range(6):
+        try:
+            settled, _ = yield from settle(plan, deck, point, vdd, ratio)
+        except SearchError as error:
+            ratio, reason = ratio * 4.0, str(error)
+            continue
+        measured = max(settled / nominal, 1.0)
+        if ratio / 1.25 <= measured <= 1.25 * ratio:
+            return settled, ratio
+        ratio, reason = measured, f"measured ratio {measured:.2f} against {ratio:.2f}"
+    raise SearchError(f"no settled reference at {vdd} V: {reason}")
+
+
+def bisect(plan, deck, point, vdd, settled, ratio, seed=None):
+    """Smallest passing offset, within the resolution, from a neighbour's bracket or the first bracket."""
+    def check(offsets):
+        figures = _delays((yield [plan.job(deck, point, offset, vdd, ratio) for offset in offsets]))
+        return [passes(item, settled) for item in figures]
+
+    brackets = []
+    if seed is not None:
+        half = NEIGHBOUR_PS * ratio
+        brackets += [(seed - half, seed + half), (seed - NEIGHBOUR_WIDENING * half, seed + NEIGHBOUR_WIDENING * half)]
+    brackets.append(first_bracket(point.clock_slew, point.data_slew, ratio))
+    for low, high in brackets:
+        low_passes, high_passes = yield from check([low, high])
+        if high_passes and not low_passes:
+            break
+    else:
+        raise SearchError(f"the bracket {low:.1f} to {high:.1f} ps passes at {'both' if low_passes else 'neither'} end")
+    for _ in range(halvings(high - low)):
+        middle = 0.5 * (low + high)
+        (middle_passes,) = yield from check([middle])
+        if middle_passes:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def row(plan, deck, points, vdd, settled, ratio):
+    """Searches the points of one table row in order, each seeded from the one before."""
+    results, seed = [], None
+    for point in points:
+        try:
+            value = yield from bisect(plan, deck, point, vdd, settled[point.clock_slew], ratio[point.clock_slew], seed)
+        except (SearchError, MeasureError) as error:
+            results.append((point, None, str(error)))
+            seed = None
+            continue
+        results.append((point, value, None))
+        seed = value
+    return results
+
+
+def guarded(steps):
+    """A search that returns its failure instead of raising it."""
+    try:
+        value = yield from steps
+    except (SearchError, MeasureError) as error:
+        return None, str(error)
+    return value, None

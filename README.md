@@ -2,7 +2,7 @@
 
 UNSURE re-measures the timing of the ASAP7 sequential cells in ngspice, writes its own Liberty from those runs, and compares every measured point with the tables that the kit ships. Every number in a written library comes from the project's own runs on the kit's extracted R netlist and BSIM-CMG models. No table is copied from the shipped library, and a failed run is never given a value.
 
-This release measures DFFHQNx1 at the three kit corners (tt, ff, ss): the CLK to QN delay and transition tables on the shipped 7 by 7 grid, refined where linear interpolation would miss, and the pin capacitance of CLK and D. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
+This release measures DFFHQNx1 at the three kit corners (tt, ff, ss): the CLK to QN delay and transition tables on the shipped 7 by 7 grid, refined where linear interpolation would miss, the D setup and hold tables (rise and fall) by bisection, and the pin capacitance of CLK and D. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
 
 ## Set-up
 
@@ -12,7 +12,7 @@ On a machine with ngspice 45 (with libngspice), OpenSTA, Yosys, `$PDK_ROOT` hold
 python3 -m venv build/venv && build/venv/bin/pip install -q -e . && build/venv/bin/unsure characterize
 ```
 
-measures DFFHQNx1 at tt and writes `build/lib/tt/unsure_seq_r_tt.lib`, and
+measures DFFHQNx1 at tt (setup and hold on the 2 by 2 subgrid of the outer indices) and writes `build/lib/tt/unsure_seq_r_tt.lib`, and
 
 ```
 python3 -m venv build/venv && build/venv/bin/pip install -q -e ".[test]" && build/venv/bin/python -m pytest -q

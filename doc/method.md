@@ -36,6 +36,20 @@ Input edges follow the pin's `normalized_driver_waveform`, scaled to the transit
 
 Delays are taken between the clock and output crossings at the header's delay thresholds, and transitions between the slew thresholds times the slew derate. Before each measured edge the output must be within 10% of the supply of its expected level, or the point fails.
 
+## Setup and hold
+
+Setup and hold of a flop's data pin are found by bisection on the offset between the data and clock crossings at the header's delay thresholds. Setup is the offset of the data edge before the active clock edge, hold the offset after it, and the rise and fall constraints follow the data edge. The flop is first loaded with the opposite of the level that the measured edge must store, so the output switches at the measured edge.
+
+A candidate offset passes when the output crosses to the captured level, its CLK to output delay is at most 1.10 times the settled value, and it keeps that level from its crossing to the end of the run, 2.5 windows after the later of the clock and data edges. An output that captures and then falls back fails.
+
+- The settled value is taken with the data at the far end of the bracket and must agree within 1% with a run at twice that offset. Otherwise the offset doubles, at most three times, before the table fails. Settled values are shared by the points with the same clock transition, load (the smallest load index) and data edge.
+- The first bracket is -(clock transition + data transition + 200 ps) to +(clock transition + data transition + 400 ps), multiplied by the ratio of the settled delay to its 0.7 V value, which is measured in the same session at 0.7 V. Away from 0.7 V the run window is sized from guesses of 1, 4, 16 and 64 times before the ratio is known.
+- Both ends are run first. A bracket whose ends both pass or both fail is an error and the point fails.
+- The points of a table row are searched in order of the related pin transition. Each starts from plus or minus 16 ps times the ratio around its neighbour's result, widens four times once, and then falls back to the first bracket.
+- The count of halvings is ceil(log2(width / 0.1 ps)), fixed before the search, and the written value is the passing end of the last bracket.
+
+The CI profile measures constraints on the 2 by 2 subgrid of the outer indices and the full profile on the shipped 7 by 7 grid. The written tables keep the shipped template and carry their own indices.
+
 ## Grid refinement
 
 The written grid is the shipped grid. A grid cell is a refinement candidate when the second differences of any of the four tables predict more than 2.5% linear-interpolation error at its centre (h²/8 times the second derivative, over the centre value). A direct run at each candidate centre decides. Where linear interpolation misses that run by more than 2.5%, the midpoint is added to the axis that predicted it and the new rows and columns are measured. At most two points are added to an axis, the worst misses first. The written tables carry their own `index_1` and `index_2`.
