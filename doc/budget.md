@@ -28,8 +28,13 @@ One DFFHQNx1 CLK to QN transient measures both output edges. The maximum step is
 | window reruns (measured window outside 0.5 to 1.25 times the expected) | 0 |
 | refinement centres | 0 |
 | pin capacitance, CLK and D in two states each, three corners | 12 |
-| total | 159 |
+| setup and hold of D, rise and fall, on the 2 by 2 subgrid at three corners (48 points, 24 settled references) | 817 |
+| total | 976 |
 
-The characterisation took 115 s of wall time with 8 workers, and the whole of `.ci/run` took 265 s on a clean clone with an empty HOME (run on 2026-12-19, commit 58dd6e5). A second characterisation shared the cores for part of that run, so the figure is an upper bound for this machine. signoff's own part (its liberty, logic, reference and arcs checks and the planted fault) took about 50 s of it.
+Of the 976 runs, 21 were read from the cache within the same run, because a settled reference at 0.7 V and a run at twice an offset can be the same job. The settled references take about 80 runs, 2 at tt and 4 at ff and ss for each (0.7 V and the corner's own supply). The searches take about 15 runs a point. That is more than the 12 that the architecture note counts from a neighbour's bracket, because on the 2 by 2 subgrid the neighbour in a row lies at the other end of the clock transition axis (5 and 320 ps), so its bracket rarely holds the edge and the search falls back to the first bracket (up to 15 halvings).
 
-On a 2-core machine the 159 runs take about 159 times 2.4 s over 2 workers, about 3 minutes, and CI stays well inside 60 minutes.
+A constraint run holds one clock pulse, the measured edge and 2.5 windows after it. It costs about as much as a delay run.
+
+The characterisation took 456 s of wall time with 8 workers, and the whole of `.ci/run` took 736 s on a clean clone with an empty HOME (run on 2026-12-19 at commit c9f89a9, with no other job on the machine). The tests took 160 s of it and signoff about 50 s.
+
+On a 2-core machine the characterisation costs about 42 CPU minutes (measured by `time` on this machine for the same profile), about 21 minutes of wall time over 2 workers, and CI about 28 minutes. That is inside the 60 minutes of the CI limit, but the next cells cannot be added at this cost per run without shrinking the sample.
