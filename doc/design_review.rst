@@ -116,8 +116,12 @@ R1 to R12 are serious, M1 to M6 are minor.
      - ICGx2 joins the CI sample at tt, ff and ss. The timed path and the
        mapped design follow the library's content, and ``clockgate`` must
        convert a nonzero count where an ICG is present.
-     - ``brief:cell:ICGx2``, ``brief:check:timed-path`` and
-       ``brief:check:mapping``
+     - ICGx2 and DHLx2 are in the CI profile and in ``signoff/unsure.toml``
+       at tt, ff and ss. ``unsure check-mapping`` runs in CI on every
+       written library and fails when ``clockgate`` converts nothing where
+       an ICG is held (``tests/test_mapping.py``, an ICG without its enable
+       pin flag and a library with no sequential cell). ``unsure
+       check-path`` times the path in CI.
    * - R10
      - The shipped DFFHQNx1 tt tables are 7 to 9% faster than ngspice
        while ICGx2 side states differ by about 1%, so the min-as-max rule
@@ -165,7 +169,8 @@ R1 to R12 are serious, M1 to M6 are minor.
      - The ICG enable hold looked only at the GCLK rise, so a pulse that
        rose on time and then collapsed passed.
      - GCLK must stay above 90% of VDD until CLK falls. S1 tightens this.
-     - ``brief:cell:ICGx2``
+     - ``tests/test_latch_gate.py``: a GCLK pulse that rises on time and
+       collapses fails the enabling condition.
    * - M5
      - The subthreshold sign could not be identified because s and n
        entered only as s/n.
@@ -211,7 +216,10 @@ the pending list until then.
        output keeps the captured level from its crossing to the end of the
        run, 2.5 windows after the later of the clock and data edges
        (``tests/test_constraint.py``, an output that captures and falls
-       back). The ICG part stands on ``brief:review:S1``.
+       back). For the ICG enable and test pins, GCLK must pass 90% of VDD
+       before CLK falls and stay above it until then, so a runt pulse
+       fails (``tests/test_latch_gate.py``). The ICG pulse width search
+       is not built and stands on ``brief:arc:ICGx2/min_pulse_width``.
    * - S2
      - Settled values are shared by clock slew, load and data edge, but
        latch setup is judged on D to Q, which follows the data slew. With
@@ -220,7 +228,8 @@ the pending list until then.
        setup comes out too small with no error.
      - Latch setup shares a settled D to Q value only between points that
        also have the same data slew.
-     - ``brief:review:S2``
+     - Built. The latch setup reference is keyed by the data transition
+       (``tests/test_latch_gate.py``).
    * - S3
      - The cause rules ignore the accepted netlist offset. Measured rise
        and fall of 40 and 48 ps against correct shipped tables of 50 and

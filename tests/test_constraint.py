@@ -13,8 +13,14 @@ POINT = Point("setup", "rise", 40.0, 40.0)
 class FakePlan:
     """Stands in for FlopConstraint: a job is just its offset and supply."""
 
+    passes = staticmethod(passes)
+
     def job(self, deck, point, offset, vdd, ratio, label=None):
         return (offset, vdd)
+
+    @staticmethod
+    def reference_key(point):
+        return point.clock_slew
 
 
 def run(steps, respond):

@@ -5,7 +5,7 @@ from unsure import kit
 from unsure.liberty.read import read_library
 from unsure.measure import constraint
 from unsure.measure.constraint import Point
-from unsure.spice.pool import drive, run_jobs
+from unsure.spice.pool import Search, drive, run_jobs
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 STEP_PS = 0.5
@@ -25,13 +25,12 @@ def test_linear_sweep_agrees_with_bisection(build, workers, vdd):
     plan = plan_at()
     point = Point("setup", "rise", 40.0, 40.0)
     deck = plan.deck(point)
-    (found, error), = drive([constraint.Search("tt", constraint.guarded(constraint.reference(plan, deck, point, vdd)))],
+    (found, error), = drive([Search("tt", constraint.guarded(constraint.reference(plan, deck, point, vdd)))],
                             workers)[0]
     assert error is None, error
     settled, ratio = found
-    (result,), = drive([constraint.Search("tt", constraint.row(plan, deck, [point], vdd, {40.0: settled},
-                                                               {40.0: ratio}))], workers)[0]
-    _, bisected, error = result
+    (bisected, error), = drive([Search("tt", constraint.guarded(
+        constraint.bisect(plan, deck, point, vdd, settled, ratio)))], workers)[0]
     assert error is None, error
 
     offsets = numpy.arange(bisected - SPAN_PS, bisected + SPAN_PS + STEP_PS / 2, STEP_PS)
@@ -47,7 +46,7 @@ def test_reference_settles_at_0p30v(build, workers):
     # At 0.30 V the setup of DFFHQNx1 grows past 1 ns, so a reference at a fixed offset would sit in the pushout.
     plan = plan_at()
     point = Point("setup", "rise", 40.0, 40.0)
-    (found, error), = drive([constraint.Search("tt", constraint.guarded(
+    (found, error), = drive([Search("tt", constraint.guarded(
         constraint.reference(plan, plan.deck(point), point, 0.30)))], workers)[0]
     assert error is None, error
     settled, ratio = found

@@ -30,8 +30,10 @@ def waveforms(fall_delay, rise_delay, start_high=True):
         output = VDD - output
     vectors = {"time": time * SCALE, "v(clk)": clock, "v(qn)": output}
     params = {"ta2": 100.0, "ta3": 300.0}
-    arguments = {"clock": "clk", "output": "qn", "vdd": VDD, "active_rising": True, "output_after": [True, False, True],
-                 "clock_threshold": 0.5, "thresholds": THRESHOLDS, "derate": 1.0, "time_scale": SCALE}
+    edges = [{"start": "ta2", "rising": True, "threshold": 0.5, "before": True, "after": False},
+             {"start": "ta3", "rising": True, "threshold": 0.5, "before": False, "after": True}]
+    arguments = {"input": "clk", "output": "qn", "vdd": VDD, "edges": edges,
+                 "thresholds": THRESHOLDS, "derate": 1.0, "time_scale": SCALE}
     return vectors, params, arguments
 
 

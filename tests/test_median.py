@@ -44,7 +44,7 @@ def shipped_table(values, name="cell_rise"):
 
 
 def shipped_library(tables):
-    timing = types.SimpleNamespace(related_pin="CLK", pin="QN", timing_type="rising_edge",
+    timing = types.SimpleNamespace(related_pin="CLK", pin="QN", timing_type="rising_edge", when=None,
                                    tables={table.name: table for table in tables})
     return FakeLibrary({CELL: FakeCell([timing])})
 
@@ -187,3 +187,18 @@ def test_results_file_missing_a_column(monkeypatch, build, column):
     pandas.read_csv(path).drop(columns=[column]).to_csv(path, index=False)
     with pytest.raises(MedianError):
         run_check()
+
+
+def test_arc_with_when_matches_only_its_own_timing_group():
+    index_1, index_2 = [5.0, 40.0], [1.0, 8.0]
+    plain = Table("cell_fall", "t", ("input_net_transition", "total_output_net_capacitance"), index_1, index_2,
+                  [[10.0, 20.0], [30.0, 45.0]])
+    gated = Table("cell_fall", "t", ("input_net_transition", "total_output_net_capacitance"), index_1, index_2,
+                  [[100.0, 200.0], [300.0, 450.0]])
+    timings = [types.SimpleNamespace(related_pin="CLK", pin="GCLK", timing_type="combinational_fall", when=when,
+                                     tables={"cell_fall": table}) for when, table in ((None, plain), ("(ENA)", gated))]
+    library = FakeLibrary({CELL: FakeCell(timings)})
+    rows = pandas.DataFrame([(CELL, "CLK->GCLK combinational_fall when (ENA)", "cell_fall", "tt", 0.7, 25.0, 5.0, 1.0,
+                              "", 100.0, "ok", "d")], columns=RESULT_COLUMNS)
+    found = median.errors(rows, lambda corner: library)
+    assert list(found["error"]) == [0.0]

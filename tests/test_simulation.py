@@ -8,7 +8,7 @@ from unsure.liberty.read import read_library
 from unsure.measure import operating_point
 from unsure.measure.flop import ClockToOutput, window_estimate
 from unsure.spice import cache
-from unsure.spice.pool import Job, run_jobs
+from unsure.spice.pool import Job, Search, drive, run_jobs
 
 CASES = Path(__file__).parent / "cases"
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -117,3 +117,25 @@ def test_quarter_step_agrees(build):
     assert first.failure is None and second.failure is None
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert second.figures[name] == pytest.approx(first.figures[name], rel=0.002), name
+
+
+# SHARED RUNS
+def test_equal_jobs_asked_by_two_searches_run_once(build):
+    job = Job(corner="tt", deck=(CASES / "rc_tiny_step.sp").read_text(), params=(("tmax", 1e-12), ("tstop", 1e-9)),
+              probes=("v(out)",), tstop=1e-9, tmax=1e-12, extract="tests.test_simulation:rc_measure")
+
+    def twice():
+        first, second = yield [job, job]
+        return first.figures == second.figures
+
+    results, counts = drive([Search("tt", twice()), Search("tt", twice())], 2)
+    assert results == [True, True]
+    assert counts["simulated"] == 1 and counts["shared"] == 3
+
+
+def test_circuit_without_operating_point_fails_and_is_not_cached(build):
+    job = Job(corner="tt", deck=(CASES / "no_operating_point.sp").read_text(), params=(("tmax", 1e-12),),
+              probes=("v(a)",), tstop=1e-10, tmax=1e-12, extract="tests.test_simulation:rc_measure")
+    outcome, = run_jobs([job], 1)
+    assert "no convergence after" in outcome.failure
+    assert not list((build / "cache").rglob("*.json"))

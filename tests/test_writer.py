@@ -68,3 +68,19 @@ def test_capacitance_is_the_largest_state_with_its_range(tmp_path):
     assert [float(value) for value in clock.get_attribute("rise_capacitance_range")] == [0.47, 0.51]
     assert float(clock.get_attribute("fall_capacitance")) == pytest.approx(0.49)
     assert [float(value) for value in clock.get_attribute("fall_capacitance_range")] == [0.44, 0.49]
+
+
+def test_clock_gate_keeps_its_gating_attributes(tmp_path):
+    shipped = read_library(kit.corner("tt").liberty)
+    cell = shipped.cell("ICGx2_ASAP7_75t_R")
+    library = write.header("unsure_test", shipped, "test library")
+    pins = {"CLK": ({"rise": [2.0], "fall": [2.1]}, []), "ENA": ({"rise": [0.4], "fall": [0.4]}, []),
+            "SE": ({"rise": [0.4], "fall": [0.4]}, [])}
+    library.groups.append(write.cell_group(cell, 0.27702, pins))
+    again = read_library(write.write(library, tmp_path / "gate.lib")).cell("ICGx2_ASAP7_75t_R")
+    assert str(again.group.get_attribute("clock_gating_integrated_cell")) == "latch_posedge_precontrol"
+    assert again.pins["IQ"].direction == "internal"
+    assert [group.group_name for group in again.storage] == ["statetable"]
+    flags = {name: str(again.pins[name].group.get_attribute(flag)) for name, flag in
+             (("CLK", "clock_gate_clock_pin"), ("ENA", "clock_gate_enable_pin"), ("SE", "clock_gate_test_pin"))}
+    assert set(flags.values()) == {"true"}

@@ -14,8 +14,10 @@ from .liberty.read import LibertyError, read_library
 from .liberty.tables import Table
 from .measure import constraint, refine
 from .measure.capacitance import PinCapacitance
-from .measure.flop import ClockToOutput, window_estimate
-from .spice.pool import drive, run_jobs
+from .measure.flop import ClockToOutput, DataToOutput, window_estimate
+from .measure.gate import GateClockToOutput, GateConstraint, gate_side_states, slowest
+from .measure.waveform import MeasureError
+from .spice.pool import Search, drive
 
 PROFILES = kit.ROOT / "profiles"
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -37,6 +39,7 @@ class Profile:
     corners: list
     arcs: dict
     constraint_grid: str = "shipped"         # shipped, or outer for the 2 by 2 subgrid of the outer indices
+    left_out: list = field(default_factory=list)   # measured tables that a check found wrong, kept out of the library
 
     @classmethod
     def load(cls, name):
@@ -56,7 +59,21 @@ class Profile:
         grid = data.get("constraint_grid", "shipped")
         if grid not in ("shipped", "outer"):
             raise ProfileError(f"{path}: constraint_grid {grid!r} is neither shipped nor outer")
-        return cls(data.get("name", path.stem), cells, corners, arcs, grid)
+        left_out = []
+        for entry in data.get("left_out", []):
+            missing = {"cell", "corner", "pin", "timing_type", "table", "reason"} - set(entry)
+            if missing:
+                raise ProfileError(f"{path}: a left_out entry lacks {', '.join(sorted(missing))}")
+            left_out.append(entry)
+        return cls(data.get("name", path.stem), cells, corners, arcs, grid, left_out)
+
+    def leaves_out(self, cell, corner, timing, table):
+        """The profile's entry that keeps this measured table out of the written library, or None."""
+        for entry in self.left_out:
+            if (kit.full_name(entry["cell"]) == cell and entry["corner"] == corner and entry["pin"] == timing.pin
+                    and entry["timing_type"] == timing.timing_type and entry["table"] == table):
+                return entry
+        return None
 
 
 @dataclass
@@ -66,16 +83,26 @@ class Arc:
     corner: object
     cell: object
     timing: object
-    plan: object
-    deck: str
+    plans: list                                       # one plan a side state; the slowest is written
     index_1: list
     index_2: list
     points: dict = field(default_factory=dict)        # (transition, load) -> figures
     failures: dict = field(default_factory=dict)      # (transition, load) -> reason
 
+    def __post_init__(self):
+        self.decks = [plan.deck() for plan in self.plans]
+
+    @property
+    def plan(self):
+        return self.plans[0]
+
     @property
     def name(self):
-        return f"{self.timing.related_pin}->{self.timing.pin} {self.timing.timing_type}"
+        return arc_name(self.timing)
+
+    @property
+    def tables(self):
+        return [name for name in DELAY_TABLES if name in self.timing.tables]
 
     def table(self, name):
         values = [[self.points[(x1, x2)][name] for x2 in self.index_2] for x1 in self.index_1]
@@ -102,6 +129,7 @@ class ConstraintTable:
     ratio: dict = field(default_factory=dict)
     values: dict = field(default_factory=dict)
     failures: dict = field(default_factory=dict)
+    covering: list = field(default_factory=list)       # when tables that a derived table is the worst of
 
     def complete(self):
         return not self.failures and all((x1, x2) in self.values for x1 in self.index_1 for x2 in self.index_2)
@@ -110,6 +138,11 @@ class ConstraintTable:
         shipped = self.timing.tables[self.name]
         values = [[self.values[(x1, x2)] for x2 in self.index_2] for x1 in self.index_1]
         return Table(self.name, shipped.template, shipped.variables, self.index_1, self.index_2, values)
+
+
+def arc_name(timing):
+    when = f" when {timing.when}" if timing.when else ""
+    return f"{timing.related_pin}->{timing.pin} {timing.timing_type}{when}"
 
 
 def _deck_hash(text):
@@ -124,9 +157,10 @@ class Characterization:
         self.cells = cells or profile.cells
         self.arcs = []
         self.capacitance = {}                 # (corner, cell) -> {pin: {state: figures}}
-        self.constraints = []                 # ConstraintTable
+        self.constraints = []                 # ConstraintTable, measured and derived
+        self.constraint_plans, self.derived = [], []
         self.failures = []
-        self.counts = {"simulated": 0, "cached": 0, "failed": 0}
+        self.counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0}
 
     # PLAN
     def plan(self):
@@ -139,36 +173,52 @@ class Characterization:
                 for timing in cell.timings():
                     if timing.timing_type not in self.profile.arcs[name] or timing.timing_type in CONSTRAINT_TYPES:
                         continue
-                    plan = ClockToOutput(library, cell, timing, corner, netlist)
-                    shipped = timing.tables["cell_rise"]
-                    self.arcs.append(Arc(corner, cell, timing, plan, plan.deck(),
+                    if cell.group.get_attribute("clock_gating_integrated_cell") is not None:
+                        plans = [GateClockToOutput(library, cell, timing, corner, netlist, levels, dropped)
+                                 for levels, dropped in gate_side_states(cell, timing)]
+                    elif timing.timing_type == "combinational":
+                        plans = [DataToOutput(library, cell, timing, corner, netlist)]
+                    else:
+                        plans = [ClockToOutput(library, cell, timing, corner, netlist)]
+                    shipped = next(iter(timing.tables.values()))
+                    self.arcs.append(Arc(corner, cell, timing, plans,
                                          [float(x) for x in shipped.index_1], [float(x) for x in shipped.index_2]))
 
     def _run(self, requests, description):
         """requests: (arc, transition, load, window). Stores figures or failures on each arc."""
-        jobs = [arc.plan.job(arc.deck, x1, x2, window, {"cell": arc.cell.name, "arc": arc.name})
-                for arc, x1, x2, window in requests]
-        outcomes = run_jobs(jobs, self.workers, description)
-        for (arc, x1, x2, _), outcome in zip(requests, outcomes):
-            self._count(outcome)
-            if outcome.failure:
-                arc.failures[(x1, x2)] = outcome.failure
-                arc.points.pop((x1, x2), None)
-            else:
-                arc.failures.pop((x1, x2), None)
-                arc.points[(x1, x2)] = outcome.figures
-        return outcomes
+        searches = [Search(arc.corner.name, self._grid_point(arc, x1, x2, window)) for arc, x1, x2, window in requests]
+        _, counts = drive(searches, self.workers, description)
+        self._add(counts)
 
-    def _count(self, outcome):
-        self.counts["failed" if outcome.failure else "cached" if outcome.cached else "simulated"] += 1
+    def _grid_point(self, arc, x1, x2, window):
+        """One table point: a run for each side state, the slowest of them kept."""
+        outcomes = yield [plan.job(deck, x1, x2, window, {"cell": arc.cell.name, "arc": arc.name})
+                          for plan, deck in zip(arc.plans, arc.decks)]
+        failed = [outcome.failure for outcome in outcomes if outcome.failure]
+        if failed:
+            arc.failures[(x1, x2)] = "; ".join(failed)
+            arc.points.pop((x1, x2), None)
+            return
+        arc.failures.pop((x1, x2), None)
+        figures = slowest([outcome.figures for outcome in outcomes], arc.tables)
+        figures["window"] = max(outcome.figures["window"] for outcome in outcomes)
+        arc.points[(x1, x2)] = figures
 
     # MEASURE
-    def measure_grid(self):
+    def measure(self):
+        """The shipped grid of every delay arc, the pin capacitances and the constraint searches, in one
+        campaign so that the long searches and the short runs share the workers."""
+        self.plan_constraints()
+        searches = self._constraint_searches()
         requests = []
         for arc in self.arcs:
             for x1, x2 in itertools.product(arc.index_1, arc.index_2):
                 requests.append((arc, x1, x2, window_estimate(arc.timing, x1, x2)))
-        self._run(requests, "delay grid")
+        searches += [Search(arc.corner.name, self._grid_point(arc, x1, x2, window)) for arc, x1, x2, window in requests]
+        searches += self._capacitance_searches()
+        _, counts = drive(searches, self.workers, "campaign")
+        self._add(counts)
+        self.constraints = self.constraint_plans + self._derive(self.constraint_plans, self.derived)
 
         # The shipped table only sizes the stimulus; a point whose own window is far from it runs again.
         again = []
@@ -184,10 +234,9 @@ class Characterization:
         for arc in self.arcs:
             if not arc.complete():
                 continue
-            tables = [arc.table(name) for name in DELAY_TABLES]
+            tables = [arc.table(name) for name in arc.tables]
             found = refine.candidates(arc.index_1, arc.index_2, [table.values for table in tables])
-            window = arc.table("cell_rise")      # only for sizing, replaced below
-            windows = Table("window", window.template, window.variables, arc.index_1, arc.index_2,
+            windows = Table("window", "", (), arc.index_1, arc.index_2,
                             [[arc.points[(x1, x2)]["window"] for x2 in arc.index_2] for x1 in arc.index_1])
             for (i, j), axes in sorted(found.items()):
                 x1 = 0.5 * (arc.index_1[i] + arc.index_1[i + 1])
@@ -218,8 +267,8 @@ class Characterization:
                         if (x1, x2) not in arc.points]
             self._run(requests, f"refined grid {arc.corner.name}")
 
-    def measure_capacitance(self):
-        plans, jobs = [], []
+    def _capacitance_searches(self):
+        searches = []
         for corner in self.corners:
             library = read_library(corner.liberty)
             for name in self.cells:
@@ -227,19 +276,21 @@ class Characterization:
                 arcs = [arc for arc in self.arcs if arc.corner is corner and arc.cell is cell]
                 if not arcs:
                     continue
-                plan = PinCapacitance(library, cell, corner, arcs[0].plan.netlist, kit.ports(arcs[0].plan.netlist, cell.name), arcs[0].timing)
+                netlist = arcs[0].plan.netlist
+                plan = PinCapacitance(library, cell, corner, netlist, kit.ports(netlist, cell.name), arcs[0].timing)
                 for pin, state, levels in plan.states():
-                    plans.append((corner, cell, pin, state))
-                    jobs.append(plan.job(pin, state, levels))
-        outcomes = run_jobs(jobs, self.workers, "pin capacitance")
-        for (corner, cell, pin, state), outcome in zip(plans, outcomes):
-            self._count(outcome)
-            entry = self.capacitance.setdefault((corner.name, cell.name), {}).setdefault(pin, {})
-            entry[state] = outcome.figures if not outcome.failure else {"failure": outcome.failure}
+                    searches.append(Search(corner.name, self._capacitance(corner, cell, pin, state,
+                                                                          plan.job(pin, state, levels))))
+        return searches
 
-    def measure_constraints(self):
-        """Setup and hold of every constraint timing group named in the profile, by bisection."""
-        plans = []
+    def _capacitance(self, corner, cell, pin, state, job):
+        outcome, = yield [job]
+        entry = self.capacitance.setdefault((corner.name, cell.name), {}).setdefault(pin, {})
+        entry[state] = outcome.figures if not outcome.failure else {"failure": outcome.failure}
+
+    def plan_constraints(self):
+        """Setup and hold tables of every constraint timing group named in the profile."""
+        plans, derived = [], []
         for corner in self.corners:
             library = read_library(corner.liberty)
             for name in self.cells:
@@ -248,10 +299,28 @@ class Characterization:
                 for timing in cell.timings():
                     if timing.timing_type not in CONSTRAINT_TYPES or timing.timing_type not in self.profile.arcs[name]:
                         continue
-                    if not delays:
-                        raise ProfileError(f"{name}: constraints need the clock-to-output arc in the profile")
-                    plan = constraint.FlopConstraint(library, cell, corner, delays[0].plan.netlist, timing.pin,
-                                                     delays[0].timing)
+                    netlist = kit.prepare_netlist(name)
+                    if cell.group.get_attribute("clock_gating_integrated_cell") is not None:
+                        if not timing.when:
+                            derived.append((corner, cell, timing))
+                            continue
+                        gate_arcs = [arc for arc in delays if not arc.timing.when]
+                        if not gate_arcs:
+                            raise ProfileError(f"{name}: clock gate constraints need the CLK to GCLK arc in the profile")
+                        plan = GateConstraint(library, cell, corner, netlist, timing.pin, gate_arcs[0].timing, timing.when)
+                    elif any(group.group_name == "latch" for group in cell.storage):
+                        data_arcs = [arc for arc in delays if arc.timing.timing_type == "combinational"
+                                     and arc.timing.related_pin == timing.pin]
+                        if not data_arcs:
+                            raise ProfileError(f"{name}: latch constraints need the D to Q arc in the profile")
+                        plan = constraint.LatchConstraint(library, cell, corner, netlist, timing.pin,
+                                                          data_arcs[0].timing, timing.timing_type)
+                    else:
+                        clock_arcs = [arc for arc in delays if arc.timing.timing_type in ("rising_edge", "falling_edge")]
+                        if not clock_arcs:
+                            raise ProfileError(f"{name}: constraints need the clock-to-output arc in the profile")
+                        plan = constraint.FlopConstraint(library, cell, corner, netlist, timing.pin,
+                                                         clock_arcs[0].timing)
                     for table_name, edge in EDGES.items():
                         shipped = timing.tables[table_name]
                         index_1, index_2 = [float(x) for x in shipped.index_1], [float(x) for x in shipped.index_2]
@@ -261,47 +330,63 @@ class Characterization:
                         deck = plan.deck(constraint.Point(kind, edge, index_1[0], index_2[0]))
                         plans.append(ConstraintTable(corner, cell, timing, table_name, kind, edge, plan, deck,
                                                      index_1, index_2))
-        if not plans:
-            return
+        self.constraint_plans, self.derived = plans, derived
 
-        # Settled references, shared by the points with the same clock slew, load and data edge
-        keys = sorted({(id(table), clock_slew) for table in plans for clock_slew in table.index_2})
-        by_id = {id(table): table for table in plans}
+    def _constraint_searches(self):
+        """One search a point on a subgrid. On the shipped grid one search a row, each point starting
+        from its neighbour's result, which only helps where neighbours are grid neighbours."""
         searches = []
-        for table_id, clock_slew in keys:
-            table = by_id[table_id]
-            point = constraint.Point(table.kind, table.edge, max(table.index_1), clock_slew)
-            searches.append(constraint.Search(table.corner.name, constraint.guarded(
-                constraint.reference(table.plan, table.deck, point, table.corner.vdd))))
-        references, counts = drive(searches, self.workers, "settled references")
-        self._add(counts)
-        for (table_id, clock_slew), (value, error) in zip(keys, references):
-            table = by_id[table_id]
-            if error:
-                table.failures[("reference", clock_slew)] = error
-            else:
-                table.settled[clock_slew], table.ratio[clock_slew] = value
-
-        # Bisection, one search a row, each point seeded from the one before it
-        rows, searches = [], []
-        for table in plans:
-            if table.failures:
-                continue
+        for table in self.constraint_plans:
+            seeded = self.profile.constraint_grid == "shipped"
             for data_slew in table.index_1:
                 points = [constraint.Point(table.kind, table.edge, data_slew, clock_slew) for clock_slew in table.index_2]
-                rows.append(table)
-                searches.append(constraint.Search(table.corner.name, constraint.row(
-                    table.plan, table.deck, points, table.corner.vdd, table.settled, table.ratio)))
-        results, counts = drive(searches, self.workers, "constraint searches")
-        self._add(counts)
-        for table, found in zip(rows, results):
-            for point, value, error in found:
-                key = (point.data_slew, point.clock_slew)
-                if error:
-                    table.failures[key] = error
-                else:
-                    table.values[key] = value
-        self.constraints = plans
+                rows = [points] if seeded else [[point] for point in points]
+                for row in rows:
+                    searches.append(Search(table.corner.name, self._constraint_row(table, row, seeded)))
+        return searches
+
+    def _constraint_row(self, table, points, seeded):
+        seed = None
+        for point in points:
+            key = (point.data_slew, point.clock_slew)
+            reference = table.plan.reference_point(point, table.index_1, table.index_2)
+            same = (reference.kind, reference.edge) == (table.kind, table.edge)
+            try:
+                settled, ratio = yield from constraint.reference(
+                    table.plan, table.deck if same else table.plan.deck(reference), reference, table.corner.vdd)
+                value = yield from constraint.bisect(table.plan, table.deck, point, table.corner.vdd, settled, ratio,
+                                                     seed if seeded else None)
+            except (constraint.SearchError, MeasureError) as error:
+                table.failures[key] = str(error)
+                seed = None
+                continue
+            table.values[key] = value
+            seed = value
+
+    @staticmethod
+    def _derive(plans, derived):
+        """A constraint table without `when` whose sensitizing states are all covered by `when` tables
+        is the worst of those tables at each point, and costs no run."""
+        tables = []
+        for corner, cell, timing in derived:
+            for table_name, edge in EDGES.items():
+                covering = [table for table in plans if table.corner is corner and table.cell is cell
+                            and table.timing.pin == timing.pin and table.timing.timing_type == timing.timing_type
+                            and table.name == table_name]
+                if not covering:
+                    raise ProfileError(f"{cell.name}: no when table of {timing.label} covers {table_name}")
+                first = covering[0]
+                table = ConstraintTable(corner, cell, timing, table_name, first.kind, edge, first.plan, first.deck,
+                                        first.index_1, first.index_2)
+                table.covering = covering
+                for key in itertools.product(first.index_1, first.index_2):
+                    found = [other.values.get(key) for other in covering]
+                    if any(value is None for value in found):
+                        table.failures[key] = "a covering when table has no value here"
+                    else:
+                        table.values[key] = max(found)
+                tables.append(table)
+        return tables
 
     def _add(self, counts):
         for key, value in counts.items():
@@ -311,9 +396,9 @@ class Characterization:
     def results(self):
         rows = []
         for arc in self.arcs:
-            deck = _deck_hash(arc.deck)
+            deck = _deck_hash("".join(arc.decks))
             for (x1, x2), figures in sorted(arc.points.items()):
-                for name in DELAY_TABLES:
+                for name in arc.tables:
                     rows.append((arc.cell.name, arc.name, name, arc.corner.name, arc.corner.vdd, arc.corner.temp,
                                  x1, x2, "", figures[name], "ok", deck))
             for (x1, x2), reason in sorted(arc.failures.items()):
@@ -321,7 +406,7 @@ class Characterization:
                              x1, x2, "", numpy.nan, f"failed: {reason}", deck))
         for table in self.constraints:
             deck = _deck_hash(table.deck)
-            arc = f"{table.timing.related_pin}->{table.timing.pin} {table.timing.timing_type}"
+            arc = arc_name(table.timing)
             for (x1, x2), value in sorted(table.values.items()):
                 rows.append((table.cell.name, arc, table.name, table.corner.name, table.corner.vdd, table.corner.temp,
                              x1, x2, "", value, "ok", deck))

@@ -1,4 +1,4 @@
-"""Command line: unsure characterize, unsure check-median."""
+"""Command line: unsure characterize and the project checks."""
 
 import argparse
 import os
@@ -7,7 +7,7 @@ import sys
 import time
 
 from . import kit
-from .characterize import DELAY_TABLES, EDGES, Characterization, Profile, ProfileError
+from .characterize import Characterization, Profile, ProfileError
 from .liberty import write
 from .liberty.read import LibertyError, read_library
 from .spice.ngspice import NgspiceError
@@ -26,17 +26,15 @@ def characterize(arguments):
     job = Characterization(profile, arguments.jobs, arguments.corners, arguments.cells)
     started = time.time()
     job.plan()
-    job.measure_grid()
+    job.measure()
     job.refine()
-    job.measure_capacitance()
-    job.measure_constraints()
     results = job.results()
 
     results_folder = kit.BUILD / "results"
     results_folder.mkdir(parents=True, exist_ok=True)
     results.to_csv(results_folder / f"{profile.name}.csv", index=False)
 
-    missing = []
+    missing, listed = [], []
     for corner in job.corners:
         shipped = read_library(corner.liberty)
         name = f"unsure_seq_r_{corner.name}"
@@ -45,37 +43,42 @@ def characterize(arguments):
         library = write.header(name, shipped, comment)
         for cell_name in job.cells:
             cell = shipped.cell(kit.full_name(cell_name))
-            arcs = [arc for arc in job.arcs if arc.corner is corner and arc.cell is cell]
-            pins = {}
-            for arc in arcs:
-                if not arc.complete() or arc.failures:
-                    missing.append(f"{cell.name}/{arc.name}/{corner.name}: {len(arc.failures)} failed points")
+            problems, pins = [], {}
+            for arc in job.arcs:
+                if arc.corner is not corner or arc.cell is not cell:
                     continue
-                tables = {table_name: arc.table(table_name) for table_name in DELAY_TABLES}
+                if not arc.complete() or arc.failures:
+                    problems.append(f"{arc.name}: {len(arc.failures)} failed points")
+                    continue
+                tables = {table_name: arc.table(table_name) for table_name in arc.tables}
                 pins.setdefault(arc.timing.pin, (None, []))[1].append((arc.timing, tables))
             tables = {}
             for table in job.constraints:
                 if table.corner is not corner or table.cell is not cell:
                     continue
                 if not table.complete():
-                    missing.append(f"{cell.name}/{table.timing.related_pin}->{table.timing.pin} "
-                                   f"{table.timing.timing_type} {table.name}/{corner.name}: "
-                                   + "; ".join(f"{key}: {reason}" for key, reason in table.failures.items()))
+                    problems.append(f"{table.timing.label} {table.name}: "
+                                    + "; ".join(f"{key}: {reason}" for key, reason in table.failures.items()))
+                    continue
+                entry = profile.leaves_out(cell.name, corner.name, table.timing, table.name)
+                if entry:
+                    listed.append(f"{cell.name}/{corner.name}: {table.timing.label} {table.name}: {entry['reason']}")
                     continue
                 tables.setdefault(id(table.timing), (table.timing, {}))[1][table.name] = table.table()
             for timing, by_name in tables.values():
-                if set(by_name) != set(EDGES):
-                    continue
                 pins.setdefault(timing.pin, (None, []))[1].append((timing, by_name))
             for pin, states in job.capacitance.get((corner.name, cell.name), {}).items():
                 failed = [state for state, figures in states.items() if "failure" in figures]
                 if failed:
-                    missing.append(f"{cell.name}/{pin} capacitance/{corner.name}: failed in {', '.join(failed)}")
+                    problems.append(f"{pin} capacitance: failed in {', '.join(failed)}")
                     continue
                 figures = {"rise": [entry["rise_capacitance"] for entry in states.values()],
                            "fall": [entry["fall_capacitance"] for entry in states.values()]}
                 pins[pin] = (figures, pins.get(pin, (None, []))[1])
-            if not pins:
+
+            # A cell with any failed part is left out whole at this corner.
+            if problems:
+                missing += [f"{cell.name}/{corner.name}: {problem}" for problem in problems]
                 continue
             ordered = {name: pins[name] for name in cell.pins if name in pins}
             library.groups.append(write.cell_group(cell, kit.lef_area(cell_name), ordered))
@@ -83,8 +86,10 @@ def characterize(arguments):
         print(f"wrote {path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path}")
 
     counts = job.counts
-    print(f"runs: {counts['simulated']} simulated, {counts['cached']} read from cache, {counts['failed']} failed "
-          f"in {time.time() - started:.0f} s with {arguments.jobs} workers")
+    print(f"runs: {counts['simulated']} simulated, {counts['cached']} read from cache, {counts['failed']} failed, "
+          f"{counts['shared']} shared between searches, in {time.time() - started:.0f} s with {arguments.jobs} workers")
+    for line in listed:
+        print(f"left out as the profile lists: {line}")
     for line in missing:
         print(f"left out: {line}")
     return 1 if counts["failed"] or missing else 0
@@ -100,6 +105,14 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     median = commands.add_parser("check-median", help="median error of measured against shipped tables")
     median.add_argument("--profile", default="ci")
+    commands.add_parser("check-path", help="timed path: OpenSTA with the written library against ngspice",
+                        add_help=False)
+    commands.add_parser("check-mapping", help="Yosys maps a small design with each written library", add_help=False)
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv and argv[0] in ("check-path", "check-mapping"):
+        from .check import mapping, timed_path
+        return (timed_path if argv[0] == "check-path" else mapping).main(argv[1:])
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterize":

@@ -29,10 +29,11 @@ def errors(results, library_for, read_table=lambda table: table):
     measured = results[(results["status"] == "ok") & results["table"].isin(DELAY_TABLES)]
     for (corner, cell, arc, name), group in measured.groupby(["corner", "cell", "arc", "table"]):
         library = library_for(corner)
-        related, rest = arc.split("->")
-        pin, timing_type = rest.split()
+        related, rest = arc.split("->", 1)
+        head, _, when = rest.partition(" when ")
+        pin, timing_type = head.split()
         timings = [timing for timing in library.cell(cell).timings(timing_type)
-                   if timing.related_pin == related and timing.pin == pin]
+                   if timing.related_pin == related and timing.pin == pin and (timing.when or "") == when]
         if len(timings) != 1:
             raise MedianError(f"{corner} {cell} {arc}: {len(timings)} shipped timing groups match")
         shipped = read_table(timings[0].tables[name])

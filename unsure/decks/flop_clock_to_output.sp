@@ -21,6 +21,6 @@ ${side_sources}
 xdut ${ports} ${cell}
 cload ${output_node} 0 {cload}
 
-.save v(${clock_node}) v(${output_node})
+.save ${saved}
 .tran {tmax} {tstop} 0 {tmax}
 .end

@@ -19,9 +19,12 @@ HEADER_ATTRIBUTES = (
 HEADER_GROUPS = ("operating_conditions", "lu_table_template", "input_voltage", "output_voltage",
                  "normalized_driver_waveform")
 AFTER_CONDITIONS = ("default_operating_conditions",)
-PIN_ATTRIBUTES = ("direction", "function", "clock", "driver_waveform_rise", "driver_waveform_fall",
+PIN_ATTRIBUTES = ("direction", "function", "state_function", "internal_node", "clock", "clock_gate_clock_pin",
+                  "clock_gate_enable_pin", "clock_gate_test_pin", "clock_gate_out_pin",
+                  "driver_waveform_rise", "driver_waveform_fall",
                   "input_signal_level", "related_ground_pin", "related_power_pin", "max_transition",
                   "max_capacitance", "input_voltage", "output_voltage", "power_down_function")
+CELL_ATTRIBUTES = ("clock_gating_integrated_cell",)
 TIMING_ATTRIBUTES = ("related_pin", "timing_sense", "timing_type", "when", "sdf_cond")
 
 
@@ -70,8 +73,15 @@ def cell_group(shipped_cell, area, pins, storage=True):
     `pins` maps a pin name to (capacitance figures or None, [(timing, {table name: Table})])."""
     cell = Group("cell", [shipped_cell.name])
     cell.attributes.append(Attribute("area", _format(area)))
+    for key in CELL_ATTRIBUTES:
+        value = shipped_cell.group.get_attribute(key)
+        if value is not None:
+            cell.attributes.append(Attribute(key, copy.deepcopy(value)))
     for pg_pin in shipped_cell.group.get_groups("pg_pin"):
         cell.groups.append(copy.deepcopy(pg_pin))
+    # Internal pins carry no measured figure, only the node that the statetable names.
+    pins = {name: pins.get(name, (None, [])) for name, pin in shipped_cell.pins.items()
+            if name in pins or pin.direction == "internal"}
     for name, (capacitance, timings) in pins.items():
         shipped = shipped_cell.pins[name]
         pin = Group("pin", [name])

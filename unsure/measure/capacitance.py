@@ -3,6 +3,7 @@
 from .. import decks
 from ..spice.pool import Job
 from .flop import STEPS_PER_WINDOW, window_estimate
+from .gate import ClockGate
 from .stimulus import Storage, edge_shape
 from .waveform import charge
 
@@ -14,19 +15,34 @@ class PinCapacitance:
 
     def __init__(self, library, cell, corner, netlist, ports, clock_to_output):
         self.library, self.cell, self.corner, self.netlist, self.ports = library, cell, corner, netlist, ports
-        self.storage = Storage(cell)
-        template = clock_to_output.tables["cell_rise"]
+        if cell.group.get_attribute("clock_gating_integrated_cell") is not None:
+            gate = ClockGate(cell)
+            self.clock, self.inputs, self.active_rising = gate.clock, gate.enables, True
+        else:
+            storage = Storage(cell)
+            self.clock, self.active_rising = storage.clock, storage.active_rising
+            self.inputs = [name for name in storage.inputs if name != storage.clock]
+        template = next(iter(clock_to_output.tables.values()))
         self.transition = float(template.index_1[len(template.index_1) // 2])
         self.fast = float(template.index_1[0])
         self.window = window_estimate(clock_to_output, self.transition, float(template.index_2[0]))
 
     def states(self):
-        """(pin, state label, levels of the other inputs) for every planned run."""
-        clock = self.storage.clock
-        data = [name for name in self.storage.inputs if name != clock]
-        plans = [(clock, f"{name}={level}", {name: level}) for name in data for level in (0, 1)]
-        inactive = 0 if self.storage.active_rising else 1
-        plans += [(name, f"{clock}={level}", {clock: level}) for name in data for level in (inactive, 1 - inactive)]
+        """(pin, state label, levels of the other inputs) for every planned run.
+
+        The clock is measured with each data input high in turn and with all low, and each data
+        input with the clock held at each level and the other data inputs low."""
+        clock, data = self.clock, self.inputs
+        low = {name: 0 for name in data}
+        clock_states = [low] + [{**low, name: 1} for name in data]
+        plans = [(clock, " ".join(f"{name}={level}" for name, level in levels.items()), levels)
+                 for levels in clock_states]
+        inactive = 0 if self.active_rising else 1
+        for name in data:
+            others = {other: 0 for other in data if other != name}
+            for level in (inactive, 1 - inactive):
+                levels = {clock: level, **others}
+                plans.append((name, " ".join(f"{key}={value}" for key, value in levels.items()), levels))
         return plans
 
     def job(self, pin, state, levels):
@@ -35,8 +51,8 @@ class PinCapacitance:
         shape = {True: edge_shape(self.library, self.cell.pins[pin], True),
                  False: edge_shape(self.library, self.cell.pins[pin], False)}
         full = max(shape[True][-1][0], shape[False][-1][0])
-        clock = self.storage.clock
-        inactive = 0 if self.storage.active_rising else 1
+        clock = self.clock
+        inactive = 0 if self.active_rising else 1
         sources, probes = [], []
 
         # Measured pin: rise then fall, after the state has been set

@@ -8,7 +8,7 @@ import numpy
 from .. import decks, kit
 from ..liberty.read import LibertyError
 from ..spice.pool import Job
-from .flop import STEPS_PER_WINDOW, window_estimate
+from .flop import SETUP_ALLOWANCE_PS, STEPS_PER_WINDOW, window_estimate
 from .stimulus import Storage, edge_shape
 from .waveform import MeasureError, crossing
 
@@ -127,7 +127,7 @@ class FlopConstraint:
         times["tprep"] = times["tn1"] + fast_full + 0.25 * window
         clock_cross = self._time_at(self.active_shape, self.threshold["clock"]) * point.clock_slew
         data_cross = self._time_at(self.data_shapes[bool(after)], self.threshold[bool(after)]) * point.data_slew
-        earliest = times["tprep"] + data_full * self.fast + window
+        earliest = times["tprep"] + data_full * self.fast + max(window, SETUP_ALLOWANCE_PS)
         lead = max(offset, 0.0) if point.kind == "setup" else max(-offset, 0.0)
         times["ta2"] = earliest + (lead + data_cross if lead > 0 else 0.0)
         reference = times["ta2"] + clock_cross
@@ -153,6 +153,16 @@ class FlopConstraint:
 
     def _output_after(self, level):
         return self.storage.output_level(self.output, {self.data: level})
+
+    passes = staticmethod(passes)
+
+    def reference_point(self, point, table_index_1, table_index_2):
+        """The point whose settled delay stands for `point`: same clock transition, load and data edge."""
+        return Point(point.kind, point.edge, max(table_index_1), point.clock_slew)
+
+    @staticmethod
+    def reference_key(point):
+        return point.clock_slew
 
 
 def measure(vectors, params, arguments):
@@ -181,15 +191,144 @@ def measure(vectors, params, arguments):
     return {"delay": (output_time - clock_time) / scale, "kept": bool(stays and final)}
 
 
+class LatchConstraint:
+    """Setup and hold of a latch's data pin at its closing edge.
+
+    Setup passes when Q reaches the new level, its D to Q delay is at most 1.10 times the settled
+    transparent D to Q at the same data transition, and Q keeps the level after closing. Hold passes
+    when Q stays within 10% of the supply of the held level."""
+
+    def __init__(self, library, cell, corner, netlist, data, data_timing, timing_type):
+        self.library, self.cell, self.corner, self.netlist = library, cell, corner, netlist
+        self.storage = Storage(cell)
+        if self.storage.kind != "latch" or data not in self.storage.inputs:
+            raise LibertyError(f"{cell.name}: {data} is not the data input of a latch")
+        closing_rising = not self.storage.active_rising
+        if timing_type.endswith("_rising") != closing_rising:
+            raise LibertyError(f"{cell.name}: {timing_type} does not match the closing edge of the latch")
+        self.data, self.clock = data, self.storage.clock
+        self.output = data_timing.pin
+        self.data_timing = data_timing
+        clock_pin, data_pin = cell.pins[self.clock], cell.pins[data]
+        self.open_shape = edge_shape(library, clock_pin, self.storage.active_rising)
+        self.close_shape = edge_shape(library, clock_pin, closing_rising)
+        self.data_shapes = {True: edge_shape(library, data_pin, True), False: edge_shape(library, data_pin, False)}
+        index = data_timing.tables["cell_rise"]
+        self.fast = float(index.index_1[0])
+        self.load = float(index.index_2[0])
+        thresholds = library.thresholds
+        self.threshold = {
+            "clock": thresholds["input_threshold_pct_rise" if closing_rising else "input_threshold_pct_fall"],
+            True: thresholds["input_threshold_pct_rise"], False: thresholds["input_threshold_pct_fall"],
+        }
+
+    @staticmethod
+    def levels(point):
+        """Data level while open, after the constrained edge, and the level that Q must end at."""
+        new = 1 if point.edge == "rise" else 0
+        old = 1 - new
+        return old, new, (new if point.kind == "setup" else old)
+
+    def deck(self, point):
+        old, new, _ = self.levels(point)
+        opening = self.storage.active_rising
+        clock_edges = [("ta1", "sfast", opening, self.open_shape), ("tclose", "sclk", not opening, self.close_shape)]
+        data_edges = [("tdata", "sdata", bool(new), self.data_shapes[bool(new)])]
+        scale = f"{self.library.time_scale:.6g}"
+        names = ("vdd", "cload", "sclk", "sdata", "sfast", "ta1", "tclose", "tdata", "tmax", "tstop")
+        return decks.render(
+            "flop_constraint.sp", cell=self.cell.name, data=self.data, kind=point.kind, edge=point.edge,
+            clock=self.clock, models=self.corner.models, netlist=self.netlist, temp=f"{self.corner.temp:g}",
+            point_params=".param " + " ".join(f"{name}=1" for name in names),
+            clock_node=self.clock.lower(), data_node=self.data.lower(), output_node=self.output.lower(),
+            clock_pwl=decks.pwl(clock_edges, not opening, time_scale=scale),
+            data_pwl=decks.pwl(data_edges, bool(old), time_scale=scale),
+            ports=" ".join(kit.ports(self.netlist, self.cell.name)))
+
+    def window(self, data_slew, ratio):
+        return ratio * window_estimate(self.data_timing, data_slew, self.load)
+
+    def job(self, deck, point, offset, vdd, ratio, label=None):
+        """One run with the data edge `offset` before (setup) or after (hold) the closing edge."""
+        old, new, final = self.levels(point)
+        window = self.window(point.data_slew, ratio)
+        open_full = self.open_shape[-1][0] * self.fast
+        close_full = self.close_shape[-1][0] * point.clock_slew
+        data_full = self.data_shapes[bool(new)][-1][0] * point.data_slew
+        close_cross = FlopConstraint._time_at(self.close_shape, self.threshold["clock"]) * point.clock_slew
+        data_cross = FlopConstraint._time_at(self.data_shapes[bool(new)], self.threshold[bool(new)]) * point.data_slew
+        lead = offset if point.kind == "setup" else -offset
+        times = {"ta1": 10.0}
+        earliest = times["ta1"] + open_full + max(window, SETUP_ALLOWANCE_PS)
+        times["tclose"] = earliest + max(lead + data_cross - close_cross, 0.0)
+        reference = times["tclose"] + close_cross
+        times["tdata"] = reference - lead - data_cross
+        end = max(times["tclose"] + close_full, times["tdata"] + data_full)
+        times["tstop"] = end + 2.5 * window
+        scale = self.library.time_scale
+        params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
+        params.update(vdd=vdd, cload=self.load * self.library.cap_scale, sclk=point.clock_slew,
+                      sdata=point.data_slew, sfast=self.fast, tmax=window / STEPS_PER_WINDOW * scale,
+                      tstop=times["tstop"] * scale)
+        held = self.storage.output_level(self.output, {self.data: old})
+        arguments = {"clock": self.clock.lower(), "data": self.data.lower(), "output": self.output.lower(),
+                     "vdd": vdd, "kind": point.kind, "data_rising": bool(new),
+                     "data_threshold": self.threshold[bool(new)], "clock_threshold": self.threshold["clock"],
+                     "closing_rising": not self.storage.active_rising,
+                     "output_threshold": self.library.thresholds[
+                         "output_threshold_pct_rise" if not held else "output_threshold_pct_fall"],
+                     "held": held, "time_scale": scale}
+        return Job(corner=self.corner.name, deck=deck, params=tuple(sorted(params.items())),
+                   probes=(f"v({self.clock.lower()})", f"v({self.data.lower()})", f"v({self.output.lower()})"),
+                   tstop=params["tstop"], tmax=params["tmax"], extract="unsure.measure.constraint:measure_latch",
+                   arguments=arguments, inputs=(str(self.netlist), str(self.corner.models)),
+                   label=dict(label or {}, offset=offset, vdd=vdd))
+
+    @staticmethod
+    def passes(figures, settled):
+        if "held" in figures:
+            return figures["held"]
+        return passes(figures, settled)
+
+    def reference_point(self, point, table_index_1, table_index_2):
+        """Transparent D to Q at the point's own data transition, shared only with that transition."""
+        return Point("setup", point.edge, point.data_slew, min(table_index_2))
+
+    @staticmethod
+    def reference_key(point):
+        return point.data_slew
+
+
+def measure_latch(vectors, params, arguments):
+    """Latch setup: D to Q delay and whether Q keeps the new level. Latch hold: whether Q keeps the held level."""
+    time = vectors["time"]
+    data = vectors[f"v({arguments['data']})"]
+    clock = vectors[f"v({arguments['clock']})"]
+    output = vectors[f"v({arguments['output']})"]
+    vdd, scale = arguments["vdd"], arguments["time_scale"]
+    held_level = vdd if arguments["held"] else 0.0
+    before = min(params["tdata"], params["tclose"]) * scale
+    if abs(output[time <= before][-1] - held_level) > LEVEL_TOLERANCE * vdd:
+        raise MeasureError("Q does not follow D to the old level while the latch is open")
+    data_time = crossing(time, data, arguments["data_threshold"] * vdd, arguments["data_rising"], params["tdata"] * scale)
+    close_time = crossing(time, clock, arguments["clock_threshold"] * vdd, arguments["closing_rising"],
+                          params["tclose"] * scale)
+    if arguments["kind"] == "hold":
+        since = min(data_time, close_time)
+        return {"held": bool(numpy.all(numpy.abs(output[time >= since] - held_level) <= LEVEL_TOLERANCE * vdd))}
+    rising = not arguments["held"]
+    threshold = arguments["output_threshold"] * vdd
+    try:
+        output_time = crossing(time, output, threshold, rising, params["tdata"] * scale)
+    except MeasureError:
+        return {"delay": None, "kept": False}
+    after = output[time >= output_time]
+    stays = numpy.all(after >= threshold) if rising else numpy.all(after <= threshold)
+    final = abs(output[-1] - (vdd if rising else 0.0)) <= LEVEL_TOLERANCE * vdd
+    return {"delay": (output_time - data_time) / scale, "kept": bool(stays and final)}
+
+
 # SEARCH
-class Search:
-    """A generator of run requests bound to one corner, for the pool's driver."""
-
-    def __init__(self, corner, steps):
-        self.corner = corner
-        self.steps = steps
-
-
 def _delays(outcomes):
     for outcome in outcomes:
         if outcome.failure:
@@ -205,7 +344,7 @@ def settle(plan, deck, point, vdd, ratio):
     for _ in range(MAX_DOUBLINGS + 1):
         near, far = _delays((yield [plan.job(deck, point, offset, vdd, ratio),
                                     plan.job(deck, point, 2 * offset, vdd, ratio)]))
-        if not (passes(near, math.inf) and passes(far, math.inf)):
+        if not (plan.passes(near, math.inf) and plan.passes(far, math.inf)):
             raise SearchError(f"the reference at {offset:.1f} ps does not capture the data")
         if abs(near["delay"] - far["delay"]) <= SETTLED_AGREEMENT * far["delay"]:
             return near["delay"], offset
@@ -240,7 +379,7 @@ def bisect(plan, deck, point, vdd, settled, ratio, seed=None):
     """Smallest passing offset, within the resolution, from a neighbour's bracket or the first bracket."""
     def check(offsets):
         figures = _delays((yield [plan.job(deck, point, offset, vdd, ratio) for offset in offsets]))
-        return [passes(item, settled) for item in figures]
+        return [plan.passes(item, settled) for item in figures]
 
     brackets = []
     if seed is not None:
@@ -261,21 +400,6 @@ def bisect(plan, deck, point, vdd, settled, ratio, seed=None):
         else:
             low = middle
     return high
-
-
-def row(plan, deck, points, vdd, settled, ratio):
-    """Searches the points of one table row in order, each seeded from the one before."""
-    results, seed = [], None
-    for point in points:
-        try:
-            value = yield from bisect(plan, deck, point, vdd, settled[point.clock_slew], ratio[point.clock_slew], seed)
-        except (SearchError, MeasureError) as error:
-            results.append((point, None, str(error)))
-            seed = None
-            continue
-        results.append((point, value, None))
-        seed = value
-    return results
 
 
 def guarded(steps):

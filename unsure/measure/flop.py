@@ -8,24 +8,32 @@ from .waveform import MeasureError, crossing, transition
 
 STEPS_PER_WINDOW = 200       # maximum step is the expected window over this
 FIRST_EDGE_PS = 10.0
+SETUP_ALLOWANCE_PS = 100.0   # least time from a data change to the next active edge, at the kit corners
 
 
 def window_estimate(timing, transition_value, load):
     """Expected settled delay plus output slew, the larger of the two output edges."""
     tables = timing.tables
-    return max(tables["cell_rise"].at(transition_value, load) + tables["rise_transition"].at(transition_value, load),
-               tables["cell_fall"].at(transition_value, load) + tables["fall_transition"].at(transition_value, load))
+    windows = [tables[f"cell_{sense}"].at(transition_value, load) + tables[f"{sense}_transition"].at(transition_value, load)
+               for sense in ("rise", "fall") if f"cell_{sense}" in tables and f"{sense}_transition" in tables]
+    if not windows:
+        raise LibertyError(f"{timing.label} has no delay and transition tables to size the window from")
+    return max(windows)
 
 
 def timeline(clock_full, fast_full, data_full, window):
-    """Edge start times (library time unit) of the three active edges and the data changes between them."""
+    """Edge start times (library time unit) of the three active edges and the data changes between them.
+
+    A data change leads the next active edge by at least the setup allowance, because the output
+    window of a fast gate (an ICG's CLK to GCLK) can be shorter than the setup of its storage."""
+    lead = max(window, SETUP_ALLOWANCE_PS)
     times = {"ta1": FIRST_EDGE_PS}
     times["tn1"] = times["ta1"] + fast_full + window
     times["td1"] = times["tn1"] + fast_full + 0.25 * window
-    times["ta2"] = times["td1"] + data_full + window
+    times["ta2"] = times["td1"] + data_full + lead
     times["tn2"] = times["ta2"] + clock_full + 1.2 * window
     times["td2"] = times["tn2"] + fast_full + 0.25 * window
-    times["ta3"] = times["td2"] + data_full + window
+    times["ta3"] = times["td2"] + data_full + lead
     times["tstop"] = times["ta3"] + clock_full + 1.2 * window
     return times
 
@@ -88,6 +96,7 @@ class ClockToOutput:
             clock_pwl=decks.pwl(clock_edges, not self.storage.active_rising, time_scale=scale),
             data_pwl=decks.pwl(data_edges, bool(first), time_scale=scale),
             side_sources="", ports=" ".join(ports),
+            saved=f"v({self.storage.clock.lower()}) v({self.output.lower()})",
             point_params=self.point_params(),
         )
 
@@ -111,10 +120,13 @@ class ClockToOutput:
         params = self.job_params(transition_value, load, window)
         scale = self.library.time_scale
         thresholds = self.library.thresholds
+        rising = self.storage.active_rising
+        threshold = thresholds["input_threshold_pct_rise" if rising else "input_threshold_pct_fall"]
+        levels = self.output_after
         arguments = {
-            "clock": self.storage.clock.lower(), "output": self.output.lower(), "vdd": self.corner.vdd,
-            "active_rising": self.storage.active_rising, "output_after": self.output_after,
-            "clock_threshold": thresholds["input_threshold_pct_rise" if self.storage.active_rising else "input_threshold_pct_fall"],
+            "input": self.storage.clock.lower(), "output": self.output.lower(), "vdd": self.corner.vdd,
+            "edges": [{"start": "ta2", "rising": rising, "threshold": threshold, "before": levels[0], "after": levels[1]},
+                      {"start": "ta3", "rising": rising, "threshold": threshold, "before": levels[1], "after": levels[2]}],
             "thresholds": thresholds, "derate": self.library.slew_derate, "time_scale": scale,
         }
         return Job(
@@ -127,30 +139,94 @@ class ClockToOutput:
 
 
 def measure(vectors, params, arguments):
-    """CLK to output delay and transition of both output edges, in the library's time unit."""
+    """Delay and transition of each listed output edge, in the library's time unit.
+
+    Each edge names the parameter at which its input edge starts, the input's direction and
+    threshold, and the output level before and after it."""
     time = vectors["time"]
-    clock = vectors[f"v({arguments['clock']})"]
+    source = vectors[f"v({arguments['input']})"]
     output = vectors[f"v({arguments['output']})"]
     vdd, scale = arguments["vdd"], arguments["time_scale"]
     thresholds = arguments["thresholds"]
     figures = {}
     windows = []
-    for start_name, before, after in (("ta2", arguments["output_after"][0], arguments["output_after"][1]),
-                                      ("ta3", arguments["output_after"][1], arguments["output_after"][2])):
-        start = params[start_name] * scale
-        expected = vdd if before else 0.0
+    for edge in arguments["edges"]:
+        start = params[edge["start"]] * scale
+        expected = vdd if edge["before"] else 0.0
         level = output[time <= start][-1]
         if abs(level - expected) > 0.1 * vdd:
             raise MeasureError(f"output at {level:.3f} V before the edge at {start:.4g} s, not at {expected:.3f} V")
-        clock_time = crossing(time, clock, arguments["clock_threshold"] * vdd, arguments["active_rising"], start)
-        rising = bool(after)
+        input_time = crossing(time, source, edge["threshold"] * vdd, edge["rising"], start)
+        rising = bool(edge["after"])
         sense = "rise" if rising else "fall"
         output_time = crossing(time, output, thresholds[f"output_threshold_pct_{sense}"] * vdd, rising, start)
         slew = transition(time, output, thresholds[f"slew_lower_threshold_pct_{sense}"] * vdd,
                           thresholds[f"slew_upper_threshold_pct_{sense}"] * vdd, rising,
                           after=start, derate=arguments["derate"])
-        figures[f"cell_{sense}"] = (output_time - clock_time) / scale
+        figures[f"cell_{sense}"] = (output_time - input_time) / scale
         figures[f"{sense}_transition"] = slew / scale
         windows.append(figures[f"cell_{sense}"] + figures[f"{sense}_transition"])
     figures["window"] = max(windows)
     return figures
+
+
+class DataToOutput:
+    """Plans the runs of a transparent latch's D to Q combinational arc."""
+
+    def __init__(self, library, cell, timing, corner, netlist):
+        self.library, self.cell, self.timing, self.corner, self.netlist = library, cell, timing, corner, netlist
+        self.storage = Storage(cell)
+        if self.storage.kind != "latch" or timing.timing_type != "combinational" or timing.related_pin not in self.storage.inputs:
+            raise LibertyError(f"{cell.name}: {timing.label} is not a latch data-to-output arc")
+        self.data, self.output = timing.related_pin, timing.pin
+        pin = cell.pins[self.data]
+        self.rise_shape, self.fall_shape = edge_shape(library, pin, True), edge_shape(library, pin, False)
+        self.open_level = 1 if self.storage.active_rising else 0
+        self.output_after = [self.storage.output_level(self.output, {self.data: level}) for level in (0, 1, 0)]
+        if self.output_after[0] == self.output_after[1]:
+            raise LibertyError(f"{cell.name}: toggling {self.data} does not toggle {self.output}")
+
+    def deck(self):
+        scale = f"{self.library.time_scale:.6g}"
+        edges = [("td1", "sdata", True, self.rise_shape), ("td2", "sdata", False, self.fall_shape)]
+        return decks.render(
+            "flop_clock_to_output.sp",
+            cell=self.cell.name, clock=self.data, output=self.output,
+            models=self.corner.models, netlist=self.netlist, temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
+            clock_node=self.storage.clock.lower(), data_node=self.data.lower(), output_node=self.output.lower(),
+            clock_pwl=f"0 {{{self.open_level}*vdd}}",
+            data_pwl=decks.pwl(edges, False, time_scale=scale),
+            side_sources="", ports=" ".join(kit.ports(self.netlist, self.cell.name)),
+            saved=f"v({self.data.lower()}) v({self.output.lower()})",
+            point_params=".param " + " ".join(f"{name}=1" for name in sorted(self.job_params(1.0, 1.0, 100.0))))
+
+    def job_params(self, transition_value, load, window):
+        full = max(self.rise_shape[-1][0], self.fall_shape[-1][0]) * transition_value
+        times = {"td1": FIRST_EDGE_PS + window}
+        times["td2"] = times["td1"] + full + 1.2 * window
+        times["tstop"] = times["td2"] + full + 1.2 * window
+        scale = self.library.time_scale
+        params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
+        params.update(sdata=transition_value, cload=load * self.library.cap_scale,
+                      tmax=window / STEPS_PER_WINDOW * scale, tstop=times["tstop"] * scale)
+        return params
+
+    def job(self, deck, transition_value, load, window, label=None):
+        params = self.job_params(transition_value, load, window)
+        thresholds = self.library.thresholds
+        levels = self.output_after
+        arguments = {
+            "input": self.data.lower(), "output": self.output.lower(), "vdd": self.corner.vdd,
+            "edges": [{"start": "td1", "rising": True, "threshold": thresholds["input_threshold_pct_rise"],
+                       "before": levels[0], "after": levels[1]},
+                      {"start": "td2", "rising": False, "threshold": thresholds["input_threshold_pct_fall"],
+                       "before": levels[1], "after": levels[2]}],
+            "thresholds": thresholds, "derate": self.library.slew_derate, "time_scale": self.library.time_scale,
+        }
+        return Job(
+            corner=self.corner.name, deck=deck, params=tuple(sorted(params.items())),
+            probes=(f"v({self.data.lower()})", f"v({self.output.lower()})"),
+            tstop=params["tstop"], tmax=params["tmax"], extract="unsure.measure.flop:measure", arguments=arguments,
+            inputs=(str(self.netlist), str(self.corner.models)),
+            label=dict(label or {}, transition=transition_value, load=load, window=window),
+        )

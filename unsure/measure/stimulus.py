@@ -1,5 +1,7 @@
 """Input edges from the library's driver waveform, and the behaviour of a cell's storage group."""
 
+import re
+
 import numpy
 import sympy
 from liberty.types import parse_boolean_function
@@ -27,20 +29,26 @@ def edge_shape(library, pin, rising):
 
 
 class Storage:
-    """What an ff group does at its clock edge, for planning the stimulus."""
+    """What an ff or latch group does at its active edge, for planning the stimulus.
+
+    For a latch the active edge is the opening edge of its enable, and the next state is data_in."""
 
     def __init__(self, cell):
-        groups = [group for group in cell.storage if group.group_name == "ff"]
+        groups = [group for group in cell.storage if group.group_name in ("ff", "latch")]
         if len(groups) != 1:
-            raise LibertyError(f"{cell.name}: expected one ff group, found {len(groups)}")
+            raise LibertyError(f"{cell.name}: expected one ff or latch group, found {len(groups)}")
         group = groups[0]
+        self.kind = group.group_name
         self.state, self.inverse = (str(arg).strip('"') for arg in group.args)
-        clocked_on = str(group.get_attribute("clocked_on")).strip('"').replace(" ", "")
+        clock_key, next_key = ("clocked_on", "next_state") if self.kind == "ff" else ("enable", "data_in")
+        clocked_on = str(group.get_attribute(clock_key)).strip('"').replace(" ", "")
         if clocked_on.startswith("!") or clocked_on.endswith("'"):
             self.clock, self.active_rising = clocked_on.strip("!'"), False
         else:
             self.clock, self.active_rising = clocked_on, True
-        self.next_state = parse_boolean_function(str(group.get_attribute("next_state")).strip('"'))
+        if not re.fullmatch(r"\w+", self.clock):
+            raise LibertyError(f"{cell.name}: {clock_key} {clocked_on!r} is not a single pin")
+        self.next_state = parse_boolean_function(str(group.get_attribute(next_key)).strip('"'))
         self.inputs = sorted(str(symbol) for symbol in self.next_state.free_symbols)
         self.cell = cell
 

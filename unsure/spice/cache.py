@@ -14,8 +14,8 @@ def _file_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def source_digest(folders=("measure", "decks")):
-    """Hash of the measurement code and deck templates, so that a change to either misses the cache."""
+def source_digest(folders=("measure", "decks", "check")):
+    """Hash of the measurement code, the checks' extractors and the deck templates, so that a change misses the cache."""
     digest = hashlib.sha256()
     for folder in folders:
         for path in sorted((PACKAGE / folder).rglob("*")):
@@ -23,6 +23,11 @@ def source_digest(folders=("measure", "decks")):
                 digest.update(str(path.relative_to(PACKAGE)).encode())
                 digest.update(path.read_bytes())
     return digest.hexdigest()
+
+
+# Taken when the package is imported, so that results are keyed by the code that this process
+# and the workers forked from it run, even when the files change during a long campaign.
+IMPORTED_SOURCE = source_digest()
 
 
 def key(job, version, limit, inputs, source):

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from tqdm import tqdm
 
 from .. import kit
-from .cache import Cache, key, source_digest
+from .cache import IMPORTED_SOURCE, Cache, key
 from .session import RunFailed, Session, point_limit
 
 
@@ -33,16 +33,17 @@ class Outcome:
     failure: str = None
     cached: bool = False
     points: int = 0
+    unsettled: bool = False       # no convergence after the whole ladder
 
 
 _session = None
 _source = None
 
 
-def _start(corner_name, folder):
+def _start(corner_name, folder, source):
     global _session, _source
     _session = Session(kit.kit_path(kit.OSDI), os.path.join(folder, f"{corner_name}-{os.getpid()}"))
-    _source = source_digest()
+    _source = source
 
 
 def _extractor(name):
@@ -64,7 +65,7 @@ def _work(job, cache_folder):
     except RunFailed as failure:
         if failure.deterministic:
             cache.put(digest, {"failure": failure.reason})
-        return Outcome(job, failure=failure.reason)
+        return Outcome(job, failure=failure.reason, unsettled=failure.unsettled)
     except ValueError as error:
         # A missing crossing or a garbled waveform is deterministic for this deck and point.
         cache.put(digest, {"failure": str(error)})
@@ -80,52 +81,57 @@ class Pool:
         shares = _share(workers, counts)
         run_folder = str(kit.BUILD / "runs")
         self.cache_folder = str(kit.BUILD / "cache")
+        source = IMPORTED_SOURCE
+        self.run_folder, self.source, self.extra = run_folder, source, []
         self.executors = {name: ProcessPoolExecutor(max_workers=shares[name], initializer=_start,
-                                                    initargs=(name, run_folder)) for name in counts}
+                                                    initargs=(name, run_folder, source)) for name in counts}
 
     def submit(self, job):
         return self.executors[job.corner].submit(_work, job, self.cache_folder)
+
+    def submit_alone(self, job):
+        """Runs a job in a new worker process that has run nothing before."""
+        executor = ProcessPoolExecutor(max_workers=1, initializer=_start,
+                                       initargs=(job.corner, self.run_folder, self.source))
+        self.extra.append(executor)
+        return executor.submit(_work, job, self.cache_folder)
 
     def __enter__(self):
         return self
 
     def __exit__(self, *exception):
-        for executor in self.executors.values():
+        for executor in [*self.executors.values(), *self.extra]:
             executor.shutdown(cancel_futures=True)
 
 
+class Search:
+    """A generator of run requests bound to one corner, for `drive`."""
+
+    def __init__(self, corner, steps):
+        self.corner = corner
+        self.steps = steps
+
+
+def _single(job):
+    outcome, = yield [job]
+    return outcome
+
+
 def run_jobs(jobs, workers, description="runs"):
-    """Runs every job and returns the outcomes in job order. Workers are shared among the corners."""
-    if not jobs:
-        return []
-    corners = sorted({job.corner for job in jobs})
-    if len(corners) > workers:
-        # Fewer workers than corners: one corner at a time, so no more processes than workers.
-        outcomes = [None] * len(jobs)
-        for name in corners:
-            indices = [index for index, job in enumerate(jobs) if job.corner == name]
-            for index, outcome in zip(indices, run_jobs([jobs[i] for i in indices], workers, f"{description} {name}")):
-                outcomes[index] = outcome
-        return outcomes
-    outcomes = [None] * len(jobs)
-    with Pool(workers, {name: sum(job.corner == name for job in jobs) for name in corners}) as pool:
-        futures = {pool.submit(job): index for index, job in enumerate(jobs)}
-        done = {"simulated": 0, "cached": 0, "failed": 0}
-        with tqdm(total=len(jobs), desc=description, unit="run", disable=None) as bar:
-            for future in as_completed(futures):
-                outcome = future.result()
-                outcomes[futures[future]] = outcome
-                done["failed" if outcome.failure else "cached" if outcome.cached else "simulated"] += 1
-                bar.set_postfix(done, refresh=False)
-                bar.update()
-    return outcomes
+    """Runs every job and returns the outcomes in job order. Equal jobs run once."""
+    results, _ = drive([Search(job.corner, _single(job)) for job in jobs], workers, description)
+    return results
 
 
 def drive(searches, workers, description="searches"):
     """Runs generator searches side by side. Each yields a list of jobs and is sent their outcomes;
-    its return value is its result. Returns the results in order and the outcome counts."""
+    its return value is its result. Returns the results in order and the outcome counts.
+
+    A job that another search has already asked for is not run again: its outcome is shared. A run
+    that failed to converge after the whole ladder is run once more in a worker of its own, because
+    its failure may come from the history of the session it ran in."""
     results = [None] * len(searches)
-    counts = {"simulated": 0, "cached": 0, "failed": 0}
+    counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0}
     if not searches:
         return results, counts
     corners = {}
@@ -143,8 +149,16 @@ def drive(searches, workers, description="searches"):
 
     with Pool(workers, corners) as pool, tqdm(total=len(searches), desc=description, unit="point",
                                               disable=None) as bar:
-        waiting = {}                  # future -> (search index, slot)
+        known = {}                    # job -> outcome
+        asked = {}                    # job -> [(search index, slot)]
+        running = {}                  # future -> job
+        retried = set()
         gathered = {}                 # search index -> list of outcomes
+
+        def deliver(index, slot, outcome):
+            gathered[index][slot] = outcome
+            if all(item is not None for item in gathered[index]):
+                advance(index, gathered.pop(index))
 
         def advance(index, outcomes):
             try:
@@ -158,19 +172,31 @@ def drive(searches, workers, description="searches"):
                 return
             gathered[index] = [None] * len(jobs)
             for slot, job in enumerate(jobs):
-                waiting[pool.submit(job)] = (index, slot)
+                if job in known:
+                    counts["shared"] += 1
+                    deliver(index, slot, known[job])
+                elif job in asked:
+                    counts["shared"] += 1
+                    asked[job].append((index, slot))
+                else:
+                    asked[job] = [(index, slot)]
+                    running[pool.submit(job)] = job
 
         for index in range(len(searches)):
             advance(index, None)
-        while waiting:
-            finished, _ = wait(list(waiting), return_when=FIRST_COMPLETED)
+        while running:
+            finished, _ = wait(list(running), return_when=FIRST_COMPLETED)
             for future in finished:
-                index, slot = waiting.pop(future)
+                job = running.pop(future)
                 outcome = future.result()
+                if outcome.unsettled and job not in retried:
+                    retried.add(job)
+                    running[pool.submit_alone(job)] = job
+                    continue
                 counts["failed" if outcome.failure else "cached" if outcome.cached else "simulated"] += 1
-                gathered[index][slot] = outcome
-                if all(item is not None for item in gathered[index]):
-                    advance(index, gathered.pop(index))
+                known[job] = outcome
+                for index, slot in asked.pop(job):
+                    deliver(index, slot, outcome)
     return results, counts
 
 

@@ -10,13 +10,16 @@ from .ngspice import Ngspice, NgspiceError
 POINT_LIMIT = 100_000          # accepted time points, whatever the window
 LIMIT_FACTOR = 20              # times the expected count of a run
 
-# Operating-point ladder, tried in order when a run does not converge. The first rung is
-# ngspice's own default (dynamic gmin stepping, then Gillespie source stepping); the later
-# ones switch to fixed gmin stepping and then to fixed source stepping.
+# Ladder, tried in order when a run does not converge: (options, extra stop time in maximum steps).
+# The first rung is ngspice's own default (dynamic gmin stepping, then Gillespie source stepping).
+# The second moves the stop time by half a step, because a stop time that falls a hair past the
+# last breakpoint makes ngspice shrink the final step below its minimum ("timestep too small" at
+# the stop time). The later rungs switch to fixed gmin stepping and to fixed source stepping.
 LADDER = (
-    "gminsteps=1 srcsteps=1",
-    "gminsteps=20 srcsteps=1",
-    "gminsteps=0 srcsteps=20",
+    ("gminsteps=1 srcsteps=1", 0.0),
+    ("gminsteps=1 srcsteps=1", 0.5),
+    ("gminsteps=20 srcsteps=1", 0.0),
+    ("gminsteps=0 srcsteps=20", 0.0),
 )
 CONVERGENCE = re.compile(r"gmin stepping failed|source stepping failed|no convergence|timestep too small|singular matrix", re.I)
 
@@ -31,10 +34,11 @@ class RunResult:
 class RunFailed(RuntimeError):
     """A run that produced no usable waveform. `deterministic` failures may be cached, halts never."""
 
-    def __init__(self, reason, deterministic=True):
+    def __init__(self, reason, deterministic=True, unsettled=False):
         super().__init__(reason)
         self.reason = reason
         self.deterministic = deterministic
+        self.unsettled = unsettled
 
 
 def point_limit(tstop, tmax):
@@ -70,9 +74,11 @@ class Session:
         """Sets the point's parameters, runs the deck's transient and returns the probed vectors."""
         limit = limit or point_limit(tstop, tmax)
         last = None
-        for rung, options in enumerate(LADDER):
+        for rung, (options, extra) in enumerate(LADDER):
             try:
                 for name, value in params.items():
+                    if name == "tstop" and extra:
+                        value = value + extra * tmax
                     self.spice.command(f"alterparam {name}={float(value):.12g}")
                 self.spice.command("reset")
                 self.spice.command(f"option {options}")
@@ -102,7 +108,9 @@ class Session:
                 raise RunFailed(f"run ended at {vectors['time'][-1] if vectors['time'].size else 0:.4g} s "
                                 f"before {tstop:.4g} s")
             return RunResult(vectors, points, rung)
-        raise RunFailed(f"no convergence after {len(LADDER)} rungs of the ladder: {last}")
+        # Seen once at ss in a worker that had run other decks, and not in a new session: not cached.
+        raise RunFailed(f"no convergence after {len(LADDER)} rungs of the ladder: {last}", deterministic=False,
+                        unsettled=True)
 
     def _clear(self):
         # Drop every plot so that a long campaign does not grow in memory.

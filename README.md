@@ -2,7 +2,7 @@
 
 UNSURE re-measures the timing of the ASAP7 sequential cells in ngspice, writes its own Liberty from those runs, and compares every measured point with the tables that the kit ships. Every number in a written library comes from the project's own runs on the kit's extracted R netlist and BSIM-CMG models. No table is copied from the shipped library, and a failed run is never given a value.
 
-This release measures DFFHQNx1 at the three kit corners (tt, ff, ss): the CLK to QN delay and transition tables on the shipped 7 by 7 grid, refined where linear interpolation would miss, the D setup and hold tables (rise and fall) by bisection, and the pin capacitance of CLK and D. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
+This release measures DFFHQNx1, DHLx2 and ICGx2 at the three kit corners (tt, ff, ss): every delay and transition table on the shipped 7 by 7 grid, refined where linear interpolation would miss, with the slowest side state where a table has no `when`; the setup and hold tables by bisection; and the pin capacitance of every input. DLLx1 is in the full profile. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
 
 ## Set-up
 
@@ -26,7 +26,7 @@ installs and runs the tests. The package must be installed editable, because it 
 | --- | --- |
 | ngspice 45 (libngspice) | every measurement, through our own ctypes binding in `unsure/spice/ngspice.py` |
 | `signoff` | the project's sign-off: it simulates the written libraries again and reads them with OpenSTA and Yosys |
-| OpenSTA, Yosys | read by `signoff` |
+| OpenSTA, Yosys | read by `signoff`, and run by the timed-path and mapping checks |
 
 InSpice is not used, because it does not import on Python 3.11 (its 1.6 releases use Python 3.12 f-string syntax and 1.7 is not served for 3.11). libngspice is therefore driven through ctypes.
 
@@ -38,6 +38,8 @@ InSpice is not used, because it does not import on Python 3.11 (its 1.6 releases
 | --- | --- |
 | `unsure characterize --profile ci` | measures the profile's cells at its corners, writes `build/lib/<corner>/unsure_seq_r_<corner>.lib` and `build/results/<profile>.csv` |
 | `unsure check-median --profile ci` | median error of the measured tables against the shipped tables as our reader parsed them, at each corner, against the 25% bound of `signoff/unsure.limits.toml` |
+| `unsure check-path --corner tt` | arrival at the end of the timed path (ICGx2, DFFHQNx1, transparent DHLx2, DFFHQNx1) in OpenSTA with the written library, against the same chain of kit netlists in ngspice, within 10% |
+| `unsure check-mapping --profile ci` | Yosys maps a small design with each written library: every flop and latch to a written cell, and `clockgate` converts flops where an ICG is held |
 
 Each command prints how many runs were simulated, read from the cache and failed, and exits non-zero when any point failed. `--jobs` sets the number of ngspice workers (one per core by default).
 
@@ -47,4 +49,4 @@ The method is described in `doc/method.md`, the measured run times and CI time i
 
 ## CI
 
-`.ci/run` prints `signoff/pending`, runs the test command above, characterises `profiles/ci.toml`, runs `unsure check-median`, and runs `signoff run signoff/unsure.toml`, whose last line must be `SIGNOFF PASS`.
+`.ci/run` prints `signoff/pending`, runs the test command above, characterises `profiles/ci.toml`, runs `unsure check-median`, `unsure check-path` and `unsure check-mapping`, and runs `signoff run signoff/unsure.toml`, whose last line must be `SIGNOFF PASS`.

@@ -22,19 +22,18 @@ One DFFHQNx1 CLK to QN transient measures both output edges. The maximum step is
 
 ## CI profile
 
-| Step | Runs |
+The CI profile holds DFFHQNx1, DHLx2 and ICGx2 at tt, ff and ss, every delay table on the shipped grid and the constraint tables on the 2 by 2 subgrid of the outer indices. Its run counts, from `unsure characterize --profile ci` on a cold cache (run on 2026-12-19):
+
+| Part | Runs |
 | --- | --- |
-| CLK to QN on the shipped 7 by 7 grid at tt, ff and ss | 147 |
-| window reruns (measured window outside 0.5 to 1.25 times the expected) | 0 |
-| refinement centres | 0 |
-| pin capacitance, CLK and D in two states each, three corners | 12 |
-| setup and hold of D, rise and fall, on the 2 by 2 subgrid at three corners (48 points, 24 settled references) | 817 |
-| total | 976 |
+| delay grids, side states included, at three corners | about 1,500 (DFFHQNx1 49, DHLx2 98, ICGx2 196 a corner, less the runs that two timing groups share) |
+| pin capacitance | 39 |
+| constraint searches with their settled references | about 3,500 (DFFHQNx1 16, DHLx2 16, ICGx2 32 measured points a corner) |
+| total simulated | 5,092 |
+| shared between searches (the same job asked twice, run once) | 640 |
 
-Of the 976 runs, 21 were read from the cache within the same run, because a settled reference at 0.7 V and a run at twice an offset can be the same job. The settled references take about 80 runs, 2 at tt and 4 at ff and ss for each (0.7 V and the corner's own supply). The searches take about 15 runs a point. That is more than the 12 that the architecture note counts from a neighbour's bracket, because on the 2 by 2 subgrid the neighbour in a row lies at the other end of the clock transition axis (5 and 320 ps), so its bracket rarely holds the edge and the search falls back to the first bracket (up to 15 halvings).
+A search from the first bracket takes about 16 runs a point with its references. That is more than the 12 that the architecture note counts from a neighbour's bracket, because on the 2 by 2 subgrid the row neighbour lies at the other end of the clock transition axis (5 and 320 ps) and would only cost runs. CI therefore searches each subgrid point from the first bracket, and the full profile seeds each point from its grid neighbour.
 
-A constraint run holds one clock pulse, the measured edge and 2.5 windows after it. It costs about as much as a delay run.
+The characterisation took 2,046 s of wall time with 8 workers and 226 CPU minutes (measured by `time`). A constraint run of ICGx2 costs the most, because its CLK to GCLK window is short (about 20 ps at 0.72 fF), so its maximum step is about 0.1 ps while the run must also hold the 100 ps setup allowance and the far end of the bracket.
 
-The characterisation took 456 s of wall time with 8 workers, and the whole of `.ci/run` took 736 s on a clean clone with an empty HOME (run on 2026-12-19 at commit c9f89a9, with no other job on the machine). The tests took 160 s of it and signoff about 50 s.
-
-On a 2-core machine the characterisation costs about 42 CPU minutes (measured by `time` on this machine for the same profile), about 21 minutes of wall time over 2 workers, and CI about 28 minutes. That is inside the 60 minutes of the CI limit, but the next cells cannot be added at this cost per run without shrinking the sample.
+On a 2-core machine the same profile would take about 115 minutes, over the 60 minutes that the architecture note allows there. That stands on `signoff/pending` until runs get cheaper or the sample shrinks. The whole of `.ci/run` on this 8-core machine is given below once measured on a clean clone.

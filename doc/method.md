@@ -36,6 +36,22 @@ Input edges follow the pin's `normalized_driver_waveform`, scaled to the transit
 
 Delays are taken between the clock and output crossings at the header's delay thresholds, and transitions between the slew thresholds times the slew derate. Before each measured edge the output must be within 10% of the supply of its expected level, or the point fails.
 
+## Latches
+
+A latch's clock to Q arc is measured like a flop's, with the opening edge of the enable as the active edge: the latch is opened once with D at the opposite level, closed, D changes while it is closed, and the measured opening edge passes the new level to Q. The D to Q arc is measured with the enable held open, D rising and then falling in one run.
+
+## Clock gates
+
+For ICGx2 (latch_posedge_precontrol, GCLK = CLK and the enable latched while CLK is low) one run measures the GCLK rise and fall at one table point in one side state. A first clock pulse with every enable low leaves GCLK low, then the side state is applied while CLK is low, and the measured rise and fall follow. The side states are the enable levels that a timing group's `when` allows:
+
+| Timing group | Side states run |
+| --- | --- |
+| CLK to GCLK, no `when` | ENA=1 SE=0, ENA=0 SE=1, ENA=1 SE=1, and ENA=1 SE=0 dropped to all low while CLK is high |
+| CLK to GCLK fall, when `(ENA) + (!ENA * SE)` | the three enabled states |
+| CLK to GCLK fall, when `(!ENA * !SE)` | enabled at the rise and dropped to all low while CLK is high |
+
+The slowest state is written at each point, the transition taken from the same state as the delay. A run that two groups ask for runs once.
+
 ## Setup and hold
 
 Setup and hold of a flop's data pin are found by bisection on the offset between the data and clock crossings at the header's delay thresholds. Setup is the offset of the data edge before the active clock edge, hold the offset after it, and the rise and fall constraints follow the data edge. The flop is first loaded with the opposite of the level that the measured edge must store, so the output switches at the measured edge.
@@ -47,6 +63,12 @@ A candidate offset passes when the output crosses to the captured level, its CLK
 - Both ends are run first. A bracket whose ends both pass or both fail is an error and the point fails.
 - The points of a table row are searched in order of the related pin transition. Each starts from plus or minus 16 ps times the ratio around its neighbour's result, widens four times once, and then falls back to the first bracket.
 - The count of halvings is ceil(log2(width / 0.1 ps)), fixed before the search, and the written value is the passing end of the last bracket.
+
+A latch is judged at its closing edge. Setup passes when Q reaches the new level with a D to Q delay of at most 1.10 times the settled transparent D to Q, and keeps it after closing. Its settled value is taken at the point's own data transition and shared only with points of that transition, because D to Q follows the data slew. Hold passes when Q stays within 10% of the supply of the held level from the earlier of the data and closing edges to the end of the run.
+
+A clock gate's enable and test pins are judged on the GCLK pulse that the measured CLK rise makes. Where the stored level lets the clock through, GCLK must rise within 1.10 times its settled CLK to GCLK delay, exceed 90% of the supply before CLK falls and stay above it until then. Where it blocks the clock, GCLK must stay within 10% of the supply of ground for the whole pulse. Each `when` table is measured with the other enable held low. A table without `when` is the worst of the `when` tables that cover its sensitizing states at each point and costs no run.
+
+Every data change leads the next active edge by at least 100 ps (the setup allowance), because the window of a fast gate can be shorter than the setup of its storage.
 
 The CI profile measures constraints on the 2 by 2 subgrid of the outer indices and the full profile on the shipped 7 by 7 grid. The written tables keep the shipped template and carry their own indices.
 
