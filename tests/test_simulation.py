@@ -95,7 +95,6 @@ def test_operating_point_0p55v(build):
 def test_clock_to_output_at_0p55v(build):
     # A full transient at 0.55 V and 25 C, where a deck without Gear and KLU stopped on a time step
     plan, timing = clock_to_output()
-    corner = kit.corner("tt")
     job = plan.job(plan.deck().replace(".param vdd=0.7", ".param vdd=0.55"), 40.0, 5.76,
                    2.0 * window_estimate(timing, 40.0, 5.76))
     job = Job(**{**job.__dict__, "arguments": {**job.arguments, "vdd": 0.55}})

@@ -43,6 +43,14 @@ def passes(figures, settled):
     return delay is not None and numpy.isfinite(delay) and figures["kept"] and delay <= PUSHOUT * settled
 
 
+def constrained_levels(point):
+    """Level before the constrained edge, after it, and the level that the storage must act on:
+    the new one for setup, the old one for hold."""
+    new = 1 if point.edge == "rise" else 0
+    old = 1 - new
+    return old, new, (new if point.kind == "setup" else old)
+
+
 @dataclass
 class Point:
     kind: str                   # setup or hold
@@ -225,9 +233,7 @@ class LatchConstraint:
     @staticmethod
     def levels(point):
         """Data level while open, after the constrained edge, and the level that Q must end at."""
-        new = 1 if point.edge == "rise" else 0
-        old = 1 - new
-        return old, new, (new if point.kind == "setup" else old)
+        return constrained_levels(point)
 
     def deck(self, point):
         old, new, _ = self.levels(point)

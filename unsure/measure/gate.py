@@ -3,11 +3,13 @@
 import itertools
 
 import numpy
+import sympy
+from liberty.types import parse_boolean_function
 
 from .. import decks, kit
 from ..liberty.read import LibertyError
 from ..spice.pool import Job
-from .constraint import LEVEL_TOLERANCE, PUSHOUT, FlopConstraint, Point
+from .constraint import PUSHOUT, FlopConstraint, Point, constrained_levels
 from .flop import FIRST_EDGE_PS, SETUP_ALLOWANCE_PS, STEPS_PER_WINDOW, window_estimate
 from .stimulus import edge_shape
 from .waveform import MeasureError, crossing
@@ -47,8 +49,6 @@ class ClockGate:
         """True when the Liberty `when` expression holds for the given enable levels."""
         if not when:
             return True
-        from liberty.types import parse_boolean_function
-        import sympy
         expression = parse_boolean_function(when)
         return bool(expression.subs({sympy.Symbol(name): bool(value) for name, value in levels.items()}))
 
@@ -194,12 +194,7 @@ class GateConstraint:
         self.threshold = {"clock": thresholds["input_threshold_pct_rise"],
                           True: thresholds["input_threshold_pct_rise"], False: thresholds["input_threshold_pct_fall"]}
 
-    @staticmethod
-    def levels(point):
-        """Enable level before the constrained edge, after it, and the level that the gate must act on."""
-        new = 1 if point.edge == "rise" else 0
-        old = 1 - new
-        return old, new, (new if point.kind == "setup" else old)
+    levels = staticmethod(constrained_levels)
 
     def deck(self, point):
         old, new, _ = self.levels(point)

@@ -2,7 +2,7 @@
 
 import importlib
 import os
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, as_completed, wait
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 
 from tqdm import tqdm
@@ -128,8 +128,8 @@ def drive(searches, workers, description="searches"):
     its return value is its result. Returns the results in order and the outcome counts.
 
     A job that another search has already asked for is not run again: its outcome is shared. A run
-    that failed to converge after the whole ladder is run once more in a worker of its own, because
-    its failure may come from the history of the session it ran in."""
+    that failed to converge after the whole ladder is run once more in a worker of its own, so that
+    no such failure is recorded from a session that had run other decks before."""
     results = [None] * len(searches)
     counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0}
     if not searches:
@@ -143,8 +143,8 @@ def drive(searches, workers, description="searches"):
             partial, partial_counts = drive([searches[i] for i in indices], workers, f"{description} {name}")
             for index, result in zip(indices, partial):
                 results[index] = result
-            for key in counts:
-                counts[key] += partial_counts[key]
+            for kind in counts:
+                counts[kind] += partial_counts[kind]
         return results, counts
 
     with Pool(workers, corners) as pool, tqdm(total=len(searches), desc=description, unit="point",

@@ -108,7 +108,7 @@ class Session:
                 raise RunFailed(f"run ended at {vectors['time'][-1] if vectors['time'].size else 0:.4g} s "
                                 f"before {tstop:.4g} s")
             return RunResult(vectors, points, rung)
-        # Seen once at ss in a worker that had run other decks, and not in a new session: not cached.
+        # Not cached: the driver runs it once more in a worker that has run nothing before.
         raise RunFailed(f"no convergence after {len(LADDER)} rungs of the ladder: {last}", deterministic=False,
                         unsettled=True)
 

@@ -34,6 +34,8 @@ The CI profile holds DFFHQNx1, DHLx2 and ICGx2 at tt, ff and ss, every delay tab
 
 A search from the first bracket takes about 16 runs a point with its references. That is more than the 12 that the architecture note counts from a neighbour's bracket, because on the 2 by 2 subgrid the row neighbour lies at the other end of the clock transition axis (5 and 320 ps) and would only cost runs. CI therefore searches each subgrid point from the first bracket, and the full profile seeds each point from its grid neighbour.
 
-The characterisation took 2,046 s of wall time with 8 workers and 226 CPU minutes (measured by `time`). A constraint run of ICGx2 costs the most, because its CLK to GCLK window is short (about 20 ps at 0.72 fF), so its maximum step is about 0.1 ps while the run must also hold the 100 ps setup allowance and the far end of the bracket.
+A local characterisation of the same profile took 2,046 s of wall time with 8 workers and 226 CPU minutes (measured by `time`). A constraint run of ICGx2 costs the most, because its CLK to GCLK window is short (about 20 ps at 0.72 fF), so its maximum step is about 0.1 ps while the run must also hold the 100 ps setup allowance and the far end of the bracket.
 
-On a 2-core machine the same profile would take about 115 minutes, over the 60 minutes that the architecture note allows there. That stands on `signoff/pending` until runs get cheaper or the sample shrinks. The whole of `.ci/run` on this 8-core machine is given below once measured on a clean clone.
+The whole of `.ci/run` took 2,093 s (35 minutes) on a clean clone with an empty HOME, at commit cb04d15 on 2026-12-19, with nothing else running on the 8-core machine: 110 s of tests, 1,844 s of characterisation (5,093 runs simulated, 640 shared), and the project checks and signoff in the rest.
+
+On a 2-core machine the same profile would take about 115 minutes, over the 60 minutes that the architecture note allows there and near the 120 minutes after which CI does not land. That stands on `signoff/pending` until runs get cheaper or the sample shrinks by named counts.

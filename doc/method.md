@@ -12,7 +12,7 @@ A worker is one process with its own libngspice, its own run folder under `build
 
 - Only the probed nodes are saved, and every plot is destroyed once it has been read.
 - A run is limited by its count of accepted time points, counted in the SendData callback: 20 times the expected count (stop time over maximum step), and never more than 100,000. A run past the limit is halted and recorded as failed.
-- When the operating point does not converge, the run is repeated with fixed gmin stepping (20 steps) and then with fixed source stepping (20 steps). The first try uses ngspice's own dynamic gmin and source stepping.
+- When a run does not converge, it is repeated with the stop time moved by half a maximum step (a stop time a hair past the last breakpoint makes ngspice stop with "timestep too small"), then with fixed gmin stepping (20 steps), then with fixed source stepping (20 steps). The first try uses ngspice's own dynamic gmin and source stepping. A run that fails every rung is run once more in a new worker and is not cached.
 - A failed run is never written to a table. A deterministic failure (an ngspice error, a missing crossing) is cached as a failure, and a halted run is not cached.
 
 The cache key is the SHA-256 of the rendered deck, the point's parameters, the probes and the measurement function, the hashes of the netlist and model files, the ngspice version, the count limit, and a hash of the source under `unsure/measure/` and `unsure/decks/`.
@@ -82,4 +82,4 @@ Capacitance is charge over swing. The pin is driven by its driver waveform at th
 
 ## Written Liberty
 
-The library is built as a liberty-parser group tree and printed by the package. Its header attributes and groups are taken one by one from the shipped header of the same corner. Each cell carries its area from the LEF `SIZE`, the shipped pin directions, functions and `ff` group, the measured capacitances and the measured tables. A cell, arc or corner with a failed point is left out and printed as left out, and the command exits non-zero.
+The library is built as a liberty-parser group tree and printed by the package. Its header attributes and groups are taken one by one from the shipped header of the same corner. Each cell carries its area from the LEF `SIZE`, the shipped pin directions, functions and `ff` group, the measured capacitances and the measured tables. A cell with a failed point, at any of its arcs or pins, is left out of that corner's library and printed as left out, and the command exits non-zero. A measured table that a check has found wrong is listed under `[[left_out]]` in the profile with its reason, kept out of the written library, printed, and stands on `signoff/pending` with its measured value until the cause is found.
