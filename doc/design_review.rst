@@ -151,9 +151,10 @@ R1 to R12 are serious, M1 to M6 are minor.
        solver because of 1e-5 ohm straps, and a deck at 0.55 V and 25 C
        stopped with "timestep too small".
      - KLU in every deck, then a fixed ladder of gmin and source stepping.
-     - ``tests/test_simulation.py::test_operating_point_tt`` and
-       ``::test_operating_point_0p55v``. The other cells come with their
-       ``brief:cell`` rows.
+     - ``tests/test_simulation.py::test_operating_point_tt`` solves the
+       operating point of all six cells of the first release at tt, and
+       ``::test_operating_point_0p55v`` and
+       ``::test_clock_to_output_at_0p55v`` run DFFHQNx1 at 0.55 V.
    * - M2
      - The cache key left out the measurement code and the count limit,
        so a fixed bug or a planted fault under ``unsure/measure/`` would
