@@ -254,6 +254,7 @@ class Characterization:
                 continue
             error = max(refine.interpolation_miss(table, x1, x2, figures[table.name]) for table in tables)
             misses.setdefault(id(arc), {})[cell_index] = (error, axes)
+        requests = []
         for arc in self.arcs:
             arc.points.update(saved[id(arc)])
             chosen = refine.choose_midpoints(misses.get(id(arc), {}), arc.index_1, arc.index_2)
@@ -263,9 +264,10 @@ class Characterization:
                             [[arc.points[(x1, x2)]["window"] for x2 in arc.index_2] for x1 in arc.index_1])
             arc.index_1 = sorted(arc.index_1 + chosen[1])
             arc.index_2 = sorted(arc.index_2 + chosen[2])
-            requests = [(arc, x1, x2, windows.at(x1, x2)) for x1, x2 in itertools.product(arc.index_1, arc.index_2)
-                        if (x1, x2) not in arc.points]
-            self._run(requests, f"refined grid {arc.corner.name}")
+            requests += [(arc, x1, x2, windows.at(x1, x2)) for x1, x2 in itertools.product(arc.index_1, arc.index_2)
+                         if (x1, x2) not in arc.points]
+        if requests:
+            self._run(requests, "refined grids")
 
     def _capacitance_searches(self):
         searches = []

@@ -9,7 +9,7 @@ from liberty.types import parse_boolean_function
 from .. import decks, kit
 from ..liberty.read import LibertyError
 from ..spice.pool import Job
-from .constraint import PUSHOUT, FlopConstraint, Point, constrained_levels
+from .constraint import FlopConstraint, LatchConstraint, Point, constrained_levels
 from .flop import FIRST_EDGE_PS, SETUP_ALLOWANCE_PS, STEPS_PER_WINDOW, window_estimate
 from .stimulus import edge_shape
 from .waveform import MeasureError, crossing
@@ -248,12 +248,7 @@ class GateConstraint:
                    arguments=arguments, inputs=(str(self.netlist), str(self.corner.models)),
                    label=dict(label or {}, offset=offset, vdd=vdd))
 
-    @staticmethod
-    def passes(figures, settled):
-        if "held" in figures:
-            return figures["held"]
-        delay = figures.get("delay")
-        return delay is not None and numpy.isfinite(delay) and figures["kept"] and delay <= PUSHOUT * settled
+    passes = staticmethod(LatchConstraint.passes)
 
     def reference_point(self, point, table_index_1, table_index_2):
         """The enabling setup with the data far ahead: the settled CLK to GCLK rise."""
