@@ -159,3 +159,20 @@ def test_output_that_captures_and_then_falls_back_is_not_kept():
     figures = constraint.measure(*made_run(0.7))
     assert not figures["kept"]
     assert not passes(figures, 30.0)
+
+
+# RUN COUNT
+def test_counted_search_records_each_request_and_keeps_the_result():
+    runs = []
+    found = run(constraint.counted(constraint.bisect(FakePlan(), "", POINT, 0.7, 50.0, 1.0), runs), edge_at(-7.0))
+    assert found == pytest.approx(13.0, abs=constraint.RESOLUTION_PS)
+    width = sum(abs(end) for end in constraint.first_bracket(40.0, 40.0, 1.0))
+    assert runs == [2] + [1] * halvings(width)
+
+
+def test_counted_search_passes_a_failure_on():
+    runs = []
+    never = lambda offset, vdd: {"delay": None, "kept": False}
+    with pytest.raises(SearchError, match="neither"):
+        run(constraint.counted(constraint.bisect(FakePlan(), "", POINT, 0.7, 50.0, 1.0), runs), never)
+    assert runs == [2]

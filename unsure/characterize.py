@@ -130,6 +130,8 @@ class ConstraintTable:
     values: dict = field(default_factory=dict)
     failures: dict = field(default_factory=dict)
     covering: list = field(default_factory=list)       # when tables that a derived table is the worst of
+    runs: dict = field(default_factory=dict)           # (x1, x2) -> runs that the point's search asked for
+    reference_runs: list = field(default_factory=list)
 
     def complete(self):
         return not self.failures and all((x1, x2) in self.values for x1 in self.index_1 for x2 in self.index_2)
@@ -353,15 +355,20 @@ class Characterization:
             key = (point.data_slew, point.clock_slew)
             reference = table.plan.reference_point(point, table.index_1, table.index_2)
             same = (reference.kind, reference.edge) == (table.kind, table.edge)
+            runs = []
             try:
-                settled, ratio = yield from constraint.reference(
-                    table.plan, table.deck if same else table.plan.deck(reference), reference, table.corner.vdd)
-                value = yield from constraint.bisect(table.plan, table.deck, point, table.corner.vdd, settled, ratio,
-                                                     seed if seeded else None)
+                settled, ratio = yield from constraint.counted(constraint.reference(
+                    table.plan, table.deck if same else table.plan.deck(reference), reference, table.corner.vdd),
+                    table.reference_runs)
+                value = yield from constraint.counted(
+                    constraint.bisect(table.plan, table.deck, point, table.corner.vdd, settled, ratio,
+                                      seed if seeded else None), runs)
             except (constraint.SearchError, MeasureError) as error:
                 table.failures[key] = str(error)
                 seed = None
                 continue
+            finally:
+                table.runs[key] = sum(runs)
             table.values[key] = value
             seed = value
 
@@ -389,6 +396,24 @@ class Characterization:
                         table.values[key] = max(found)
                 tables.append(table)
         return tables
+
+    def search_summary(self):
+        """Runs a measured constraint point, mean and worst, for delay-judged and level-judged searches apart.
+        Reference runs are counted as asked for; runs that two searches share are counted in each."""
+        judged = {"delay-judged": [], "level-judged": []}
+        references = 0
+        for table in self.constraint_plans:
+            references += sum(table.reference_runs)
+            for (x1, x2), runs in table.runs.items():
+                point = constraint.Point(table.kind, table.edge, x1, x2)
+                judged["level-judged" if table.plan.judged_on_level(point) else "delay-judged"].append(runs)
+        lines = []
+        for name, runs in judged.items():
+            if runs:
+                lines.append(f"{name} constraint points: {len(runs)}, {numpy.mean(runs):.1f} search runs a point "
+                             f"on average, {max(runs)} at worst")
+        lines.append(f"settled-reference runs asked for: {references}")
+        return lines
 
     def _add(self, counts):
         for key, value in counts.items():

@@ -88,6 +88,8 @@ def characterize(arguments):
     counts = job.counts
     print(f"runs: {counts['simulated']} simulated, {counts['cached']} read from cache, {counts['failed']} failed, "
           f"{counts['shared']} shared between searches, in {time.time() - started:.0f} s with {arguments.jobs} workers")
+    for line in job.search_summary():
+        print(line)
     for line in listed:
         print(f"left out as the profile lists: {line}")
     for line in missing:

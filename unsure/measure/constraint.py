@@ -164,6 +164,10 @@ class FlopConstraint:
 
     passes = staticmethod(passes)
 
+    @staticmethod
+    def judged_on_level(point):
+        return False
+
     def reference_point(self, point, table_index_1, table_index_2):
         """The point whose settled delay stands for `point`: same clock transition, load and data edge."""
         return Point(point.kind, point.edge, max(table_index_1), point.clock_slew)
@@ -296,6 +300,10 @@ class LatchConstraint:
             return figures["held"]
         return passes(figures, settled)
 
+    @staticmethod
+    def judged_on_level(point):
+        return point.kind == "hold"
+
     def reference_point(self, point, table_index_1, table_index_2):
         """Transparent D to Q at the point's own data transition, shared only with that transition."""
         return Point("setup", point.edge, point.data_slew, min(table_index_2))
@@ -406,6 +414,18 @@ def bisect(plan, deck, point, vdd, settled, ratio, seed=None):
         else:
             low = middle
     return high
+
+
+def counted(steps, runs):
+    """Passes a search's requests through and appends the size of each to `runs`."""
+    outcomes = None
+    while True:
+        try:
+            jobs = steps.send(outcomes)
+        except StopIteration as stop:
+            return stop.value
+        runs.append(len(jobs))
+        outcomes = yield jobs
 
 
 def guarded(steps):

@@ -250,6 +250,11 @@ class GateConstraint:
 
     passes = staticmethod(LatchConstraint.passes)
 
+    def judged_on_level(self, point):
+        """A stored level that blocks the clock is judged on GCLK staying low."""
+        _, _, acted = self.levels(point)
+        return not self.gate.enabled({**self.side, self.data: acted})
+
     def reference_point(self, point, table_index_1, table_index_2):
         """The enabling setup with the data far ahead: the settled CLK to GCLK rise."""
         return Point("setup", "rise", max(table_index_1), point.clock_slew)
