@@ -17,7 +17,7 @@ from .measure.capacitance import PinCapacitance
 from .measure.flop import ClockToOutput, DataToOutput, window_estimate
 from .measure.gate import GateClockToOutput, GateConstraint, gate_side_states, slowest
 from .measure.waveform import MeasureError
-from .spice.pool import Search, drive
+from .spice.pool import Search, add_counts, drive
 
 PROFILES = kit.ROOT / "profiles"
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -162,7 +162,7 @@ class Characterization:
         self.constraints = []                 # ConstraintTable, measured and derived
         self.constraint_plans, self.derived = [], []
         self.failures = []
-        self.counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0}
+        self.counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}}
 
     # PLAN
     def plan(self):
@@ -416,8 +416,7 @@ class Characterization:
         return lines
 
     def _add(self, counts):
-        for key, value in counts.items():
-            self.counts[key] += value
+        add_counts(self.counts, counts)
 
     # RESULTS
     def results(self):

@@ -2,6 +2,7 @@
 
 import importlib
 import os
+import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 
@@ -34,6 +35,7 @@ class Outcome:
     cached: bool = False
     points: int = 0
     unsettled: bool = False       # no convergence after the whole ladder
+    cpu: float = 0.0              # CPU seconds of the worker for this run
 
 
 _session = None
@@ -58,6 +60,7 @@ def _work(job, cache_folder):
     hit = cache.get(digest)
     if hit is not None:
         return Outcome(job, hit.get("figures"), hit.get("failure"), cached=True)
+    started = time.process_time()
     _session.load(hash(job.deck), job.deck)
     try:
         result = _session.run(dict(job.params), job.probes, job.tstop, job.tmax, limit)
@@ -65,13 +68,14 @@ def _work(job, cache_folder):
     except RunFailed as failure:
         if failure.deterministic:
             cache.put(digest, {"failure": failure.reason})
-        return Outcome(job, failure=failure.reason, unsettled=failure.unsettled)
+        return Outcome(job, failure=failure.reason, unsettled=failure.unsettled,
+                       cpu=time.process_time() - started)
     except ValueError as error:
         # A missing crossing or a garbled waveform is deterministic for this deck and point.
         cache.put(digest, {"failure": str(error)})
-        return Outcome(job, failure=str(error), points=result.points)
+        return Outcome(job, failure=str(error), points=result.points, cpu=time.process_time() - started)
     cache.put(digest, {"figures": figures})
-    return Outcome(job, figures, points=result.points)
+    return Outcome(job, figures, points=result.points, cpu=time.process_time() - started)
 
 
 class Pool:
@@ -125,13 +129,14 @@ def run_jobs(jobs, workers, description="runs"):
 
 def drive(searches, workers, description="searches"):
     """Runs generator searches side by side. Each yields a list of jobs and is sent their outcomes;
-    its return value is its result. Returns the results in order and the outcome counts.
+    its return value is its result. Returns the results in order and the outcome counts, with the
+    simulated runs, accepted time points and CPU seconds of each measurement under "cost".
 
     A job that another search has already asked for is not run again: its outcome is shared. A run
     that failed to converge after the whole ladder is run once more in a worker of its own, so that
     no such failure is recorded from a session that had run other decks before."""
     results = [None] * len(searches)
-    counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0}
+    counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}}
     if not searches:
         return results, counts
     corners = {}
@@ -143,8 +148,7 @@ def drive(searches, workers, description="searches"):
             partial, partial_counts = drive([searches[i] for i in indices], workers, f"{description} {name}")
             for index, result in zip(indices, partial):
                 results[index] = result
-            for kind in counts:
-                counts[kind] += partial_counts[kind]
+            add_counts(counts, partial_counts)
         return results, counts
 
     with Pool(workers, corners) as pool, tqdm(total=len(searches), desc=description, unit="point",
@@ -194,10 +198,27 @@ def drive(searches, workers, description="searches"):
                     running[pool.submit_alone(job)] = job
                     continue
                 counts["failed" if outcome.failure else "cached" if outcome.cached else "simulated"] += 1
+                if not outcome.cached:
+                    cost = counts["cost"].setdefault(job.extract, [0, 0, 0.0])
+                    cost[0] += 1
+                    cost[1] += outcome.points
+                    cost[2] += outcome.cpu
                 known[job] = outcome
                 for index, slot in asked.pop(job):
                     deliver(index, slot, outcome)
     return results, counts
+
+
+def add_counts(total, counts):
+    """Adds the outcome counts of one `drive` to a running total."""
+    for kind, value in counts.items():
+        if kind == "cost":
+            for extract, figures in value.items():
+                entry = total.setdefault("cost", {}).setdefault(extract, [0, 0, 0.0])
+                for index, figure in enumerate(figures):
+                    entry[index] += figure
+        else:
+            total[kind] = total.get(kind, 0) + value
 
 
 def _share(workers, counts):
