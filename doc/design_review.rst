@@ -262,3 +262,54 @@ the pending list until then.
        point kept out of the fit at 0.225 V and 85 C is added to the CI
        and full runs.
      - ``brief:review:S5``
+
+Review of the search and step change
+------------------------------------
+
+The search and step rules were changed after the first CI measured 226
+CPU minutes, and the change was read once more from the plan, the code
+and the run budget note, with nothing simulated. C1 to C3 are serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Entry
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - C1
+     - DFFHQNx1 hold, D rising, 320 ps clock and 5 ps data transition at
+       tt, bracket -4.9 to 27.1 ps. The failing end captures on time and
+       then falls back, so its delay lies under the limit like the
+       passing end's. Interpolation would place the next offset outside
+       the bracket, and keeping ends by the sign of the delay would write
+       the failing offset.
+     - Ends are kept by the pass condition alone. Regula falsi is used
+       only when the failing end captured, kept its level and was pushed
+       out past the limit. Level conditions bisect.
+     - ``tests/test_constraint.py``: a failing end that captures on time
+       and falls back, ends that both lie under the limit, and a search
+       judged on a level all bisect and end on a passing offset.
+   * - C2
+     - The 226 CPU minutes held no use-case-2 run and no refinement, and
+       the planned scaling sample alone would take about 46 CPU minutes.
+     - Use case 1 gets at most 40 minutes of CI on 2 cores. The scaling
+       sample is chosen by count when use case 2 is built.
+     - The run budget note (``doc/budget.md``): the whole ``.ci/run`` on
+       a clean clone under ``taskset -c 0,1`` before and after the
+       change, with the run counts of each part.
+   * - C3
+     - The step was checked only at windows of 70 ps or more, where the
+       window over 200 is already 0.35 ps. A floor binds on ICGx2 CLK to
+       GCLK at ff (an 18 ps window).
+     - The step is at most a twentieth of the expected output transition,
+       and the floor is set by runs at a quarter of the step where it
+       binds most.
+     - ``tests/test_step.py``: ICGx2 CLK to GCLK and DHLx2 D to Q at ff
+       and DFFHQNx1 CLK to QN at tt, all at 5 ps and 0.72 fF, within 0.2%
+       or 0.1 ps of a run at a quarter of the step, an ICGx2 enabling
+       setup at ff whose last bracket keeps its verdicts at a quarter of
+       the step, and the step rule at a window on each side of the floor
+       and at a transition that sets the ceiling. The figures are in the
+       run budget note.

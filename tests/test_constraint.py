@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy
 import pytest
@@ -67,30 +68,133 @@ def test_output_that_never_switches_or_falls_back_fails():
     assert not passes({"delay": math.nan, "kept": True}, 50.0)
 
 
-# BISECTION
-def test_bisection_finds_the_pushout_edge_within_resolution():
-    # 50 (1 + 2 / (x - b)) reaches 55 at x = b + 20
-    found = run(constraint.bisect(FakePlan(), "", POINT, 0.7, 50.0, 1.0), edge_at(-7.0))
-    assert found == pytest.approx(13.0, abs=constraint.RESOLUTION_PS)
-    assert found >= 13.0
+# SEARCH
+def recorded(respond):
+    """A response that also records each offset asked for."""
+    offsets = []
+
+    def record(offset, vdd):
+        offsets.append(offset)
+        return respond(offset, vdd)
+    return record, offsets
 
 
-def test_bisection_from_a_neighbour_that_is_far_off_falls_back():
-    found = run(constraint.bisect(FakePlan(), "", POINT, 0.7, 50.0, 1.0, seed=300.0), edge_at(-7.0))
-    assert found == pytest.approx(13.0, abs=constraint.RESOLUTION_PS)
+def mirrored(respond):
+    """The same curve with the pass side below the edge."""
+    return lambda offset, vdd: respond(-offset, vdd)
+
+
+def exponential_edge(edge, settled=50.0, spread=6.0):
+    """A flop whose pushout grows exponentially towards a capture limit 30 ps below `edge`."""
+    def respond(offset, vdd):
+        if offset <= edge - 30.0:
+            return {"delay": None, "kept": False}
+        return {"delay": settled * (1.0 + 0.1 * numpy.exp((edge - offset) / spread)), "kept": True}
+    return respond
+
+
+def bisection_runs(point=POINT, ratio=1.0):
+    low, high = constraint.first_bracket(point.clock_slew, point.data_slew, ratio)
+    return 2 + halvings(high - low)
+
+
+CURVES = {"hyperbolic": (edge_at(-7.0), 13.0), "exponential": (exponential_edge(21.3), 21.3)}
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+
+
+def listed_miss(case):
+    """True when signoff/pending lists this test case as a miss."""
+    return any(line.split()[0] == f"miss:test:{case}" for line in PENDING.read_text().splitlines() if line.strip())
+
+
+@pytest.mark.parametrize("curve", sorted(CURVES))
+@pytest.mark.parametrize("order", ["pass above", "pass below"])
+@pytest.mark.parametrize("seeded", [False, True])
+def test_search_ends_at_the_pushout_edge_in_fewer_runs_than_bisection(curve, order, seeded):
+    respond, edge = CURVES[curve]
+    sign = 1.0 if order == "pass above" else -1.0
+    respond, offsets = recorded(respond if order == "pass above" else mirrored(respond))
+    seed = sign * (edge + 3.7) if seeded else None
+    found = run(constraint.search(FakePlan(), "", POINT, 0.7, 50.0, 1.0, seed=seed), respond)
+    assert 0.0 <= sign * found - edge <= constraint.RESOLUTION_PS
+
+    bisection = 2 + halvings(2 * constraint.SEED_PS) if seeded else bisection_runs()
+    case = f"search-runs/{curve}/{order.replace(' ', '-')}/{'seeded' if seeded else 'first-bracket'}"
+    assert (len(offsets) < bisection) != listed_miss(case), \
+        f"{case}: {len(offsets)} runs against {bisection} by bisection; signoff/pending must list it exactly when it misses"
+
+
+def is_bisection(offsets, passed):
+    """True when every offset after the two ends halves the bracket that the earlier ones left."""
+    ends = {True: offsets[1], False: offsets[0]} if passed[1] else {True: offsets[0], False: offsets[1]}
+    for offset, passing in zip(offsets[2:], passed[2:]):
+        if offset != pytest.approx(0.5 * (ends[True] + ends[False]), abs=1e-9):
+            return False
+        ends[passing] = offset
+    return True
+
+
+def test_failing_end_that_captures_on_time_and_falls_back_is_bisected():
+    # C1: between the capture limit and the edge the output switches on time and then falls back
+    def respond(offset, vdd):
+        if offset <= -7.0:
+            return {"delay": None, "kept": False}
+        return {"delay": 50.0 + 0.01 * offset, "kept": offset > 13.0}
+
+    respond, offsets = recorded(respond)
+    found = run(constraint.search(FakePlan(), "", POINT, 0.7, 50.0, 1.0), respond)
+    assert 13.0 < found <= 13.0 + constraint.RESOLUTION_PS
+    assert is_bisection(offsets, [offset > 13.0 for offset in offsets])
+
+
+def test_ends_with_delays_under_the_limit_are_bisected():
+    # Both ends below the pushout limit give regula falsi no sign change to work on
+    def respond(offset, vdd):
+        return {"delay": 54.0, "kept": True} if offset > 13.0 else {"delay": 52.0, "kept": False}
+
+    respond, offsets = recorded(respond)
+    found = run(constraint.search(FakePlan(), "", POINT, 0.7, 50.0, 1.0), respond)
+    assert 13.0 < found <= 13.0 + constraint.RESOLUTION_PS
+    assert is_bisection(offsets, [offset > 13.0 for offset in offsets])
+
+
+def test_search_judged_on_a_level_is_bisected():
+    def respond(offset, vdd):
+        return {"held": offset > 13.0}
+
+    plan = FakePlan()
+    plan.passes = staticmethod(lambda figures, settled: figures["held"])
+    respond, offsets = recorded(respond)
+    found = run(constraint.search(plan, "", POINT, 0.7, 50.0, 1.0), respond)
+    assert 13.0 < found <= 13.0 + constraint.RESOLUTION_PS
+    assert is_bisection(offsets, [offset > 13.0 for offset in offsets])
+
+
+@pytest.mark.parametrize("seed", [300.0, -300.0])
+def test_seed_far_from_the_edge_widens_then_falls_back_to_the_first_bracket(seed):
+    # A seed far above passes at both ends of both its brackets, one far below fails at all four
+    respond, offsets = recorded(exponential_edge(21.3))
+    found = run(constraint.search(FakePlan(), "", POINT, 0.7, 50.0, 1.0, seed=seed), respond)
+    unseeded_respond, unseeded = recorded(exponential_edge(21.3))
+    expected = run(constraint.search(FakePlan(), "", POINT, 0.7, 50.0, 1.0), unseeded_respond)
+    half = constraint.SEED_PS
+    wide = constraint.SEED_WIDENING * half
+    assert offsets[:4] == [seed - half, seed + half, seed - wide, seed + wide]
+    assert offsets[4:] == unseeded
+    assert found == expected
 
 
 def test_bracket_whose_ends_agree_fails():
     always = lambda offset, vdd: {"delay": 50.0, "kept": True}
     with pytest.raises(SearchError, match="both"):
-        run(constraint.bisect(FakePlan(), "", POINT, 0.7, 50.0, 1.0), always)
+        run(constraint.search(FakePlan(), "", POINT, 0.7, 50.0, 1.0), always)
     never = lambda offset, vdd: {"delay": None, "kept": False}
     with pytest.raises(SearchError, match="neither"):
-        run(constraint.bisect(FakePlan(), "", POINT, 0.7, 50.0, 1.0), never)
+        run(constraint.search(FakePlan(), "", POINT, 0.7, 50.0, 1.0), never)
 
 
 def test_failed_run_fails_the_search():
-    steps = constraint.bisect(FakePlan(), "", POINT, 0.7, 50.0, 1.0)
+    steps = constraint.search(FakePlan(), "", POINT, 0.7, 50.0, 1.0)
     jobs = next(steps)
     with pytest.raises(SearchError, match="halted"):
         steps.send([Outcome(job, failure="halted after 9 accepted time points") for job in jobs])
@@ -129,6 +233,18 @@ def test_reference_ratio_follows_the_settled_delay():
     assert settled == 400.0 and ratio == pytest.approx(8.0)
 
 
+def test_reference_at_the_supply_of_its_tables_runs_there_only():
+    supplies = []
+
+    def settled(offset, vdd):
+        supplies.append(vdd)
+        return {"delay": 40.0 if vdd == 0.77 else 50.0, "kept": True}
+
+    found, ratio = run(constraint.reference(FakePlan(), "", POINT, 0.77, 0.77), settled)
+    assert (found, ratio) == (40.0, 1.0)
+    assert set(supplies) == {0.77} and len(supplies) == 2
+
+
 def test_reference_that_never_settles_at_low_supply_fails():
     stuck = lambda offset, vdd: {"delay": 50.0, "kept": True} if vdd == 0.7 else {"delay": None, "kept": False}
     with pytest.raises(SearchError, match="no settled reference at 0.4 V"):
@@ -164,15 +280,16 @@ def test_output_that_captures_and_then_falls_back_is_not_kept():
 # RUN COUNT
 def test_counted_search_records_each_request_and_keeps_the_result():
     runs = []
-    found = run(constraint.counted(constraint.bisect(FakePlan(), "", POINT, 0.7, 50.0, 1.0), runs), edge_at(-7.0))
+    respond, offsets = recorded(edge_at(-7.0))
+    found = run(constraint.counted(constraint.search(FakePlan(), "", POINT, 0.7, 50.0, 1.0), runs), respond)
     assert found == pytest.approx(13.0, abs=constraint.RESOLUTION_PS)
-    width = sum(abs(end) for end in constraint.first_bracket(40.0, 40.0, 1.0))
-    assert runs == [2] + [1] * halvings(width)
+    assert runs[0] == 2 and set(runs[1:]) == {1}
+    assert sum(runs) == len(offsets)
 
 
 def test_counted_search_passes_a_failure_on():
     runs = []
     never = lambda offset, vdd: {"delay": None, "kept": False}
     with pytest.raises(SearchError, match="neither"):
-        run(constraint.counted(constraint.bisect(FakePlan(), "", POINT, 0.7, 50.0, 1.0), runs), never)
+        run(constraint.counted(constraint.search(FakePlan(), "", POINT, 0.7, 50.0, 1.0), runs), never)
     assert runs == [2]

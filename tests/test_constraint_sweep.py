@@ -30,7 +30,7 @@ def test_linear_sweep_agrees_with_bisection(build, workers, vdd):
     assert error is None, error
     settled, ratio = found
     (bisected, error), = drive([Search("tt", constraint.guarded(
-        constraint.bisect(plan, deck, point, vdd, settled, ratio)))], workers)[0]
+        constraint.search(plan, deck, point, vdd, settled, ratio)))], workers)[0]
     assert error is None, error
 
     offsets = numpy.arange(bisected - SPAN_PS, bisected + SPAN_PS + STEP_PS / 2, STEP_PS)

@@ -40,6 +40,19 @@ def test_halted_run_fails_and_is_not_cached(build):
     assert again.failure and not again.cached
 
 
+def test_failed_run_is_listed_with_its_reason(build):
+    job = Job(corner="tt", deck=(CASES / "rc_tiny_step.sp").read_text(), params=(("tmax", 1e-16), ("tstop", 1e-9)),
+              probes=("v(out)",), tstop=1e-9, tmax=1e-12, extract="tests.test_simulation:rc_measure",
+              label={"point": "tiny step"})
+    def once():
+        yield [job]
+
+    _, counts = drive([Search("tt", once())], 1)
+    assert counts["failed"] == 1
+    failure, = counts["failures"]
+    assert "tiny step" in failure and "halted" in failure
+
+
 def test_run_within_count_is_cached(build):
     job = Job(corner="tt", deck=(CASES / "rc_tiny_step.sp").read_text(), params=(("tmax", 1e-12), ("tstop", 1e-9)),
               probes=("v(out)",), tstop=1e-9, tmax=1e-12, extract="tests.test_simulation:rc_measure")

@@ -14,7 +14,7 @@ from .liberty.read import LibertyError, read_library
 from .liberty.tables import Table
 from .measure import constraint, refine
 from .measure.capacitance import PinCapacitance
-from .measure.flop import ClockToOutput, DataToOutput, window_estimate
+from .measure.flop import ClockToOutput, DataToOutput
 from .measure.gate import GateClockToOutput, GateConstraint, gate_side_states, slowest
 from .measure.waveform import MeasureError
 from .spice.pool import Search, add_counts, drive
@@ -40,6 +40,8 @@ class Profile:
     arcs: dict
     constraint_grid: str = "shipped"         # shipped, or outer for the 2 by 2 subgrid of the outer indices
     left_out: list = field(default_factory=list)   # measured tables that a check found wrong, kept out of the library
+    constraint_pins: dict = field(default_factory=dict)     # cell -> constrained pins measured, where not all
+    constraint_tables: dict = field(default_factory=dict)   # cell -> constraint tables measured, where not both
 
     @classmethod
     def load(cls, name):
@@ -50,6 +52,9 @@ class Profile:
         try:
             cells = [entry["name"] for entry in data["cell"]]
             arcs = {entry["name"]: list(entry["arcs"]) for entry in data["cell"]}
+            pins = {entry["name"]: list(entry["constraint_pins"]) for entry in data["cell"] if "constraint_pins" in entry}
+            tables = {entry["name"]: list(entry["constraint_tables"]) for entry in data["cell"]
+                      if "constraint_tables" in entry}
             corners = list(data["corners"])
         except (KeyError, TypeError) as error:
             raise ProfileError(f"{path}: missing {error}") from None
@@ -65,7 +70,10 @@ class Profile:
             if missing:
                 raise ProfileError(f"{path}: a left_out entry lacks {', '.join(sorted(missing))}")
             left_out.append(entry)
-        return cls(data.get("name", path.stem), cells, corners, arcs, grid, left_out)
+        for name, listed in tables.items():
+            if not listed or set(listed) - set(EDGES):
+                raise ProfileError(f"{path}: constraint_tables of {name} must name rise_constraint or fall_constraint")
+        return cls(data.get("name", path.stem), cells, corners, arcs, grid, left_out, pins, tables)
 
     def leaves_out(self, cell, corner, timing, table):
         """The profile's entry that keeps this measured table out of the written library, or None."""
@@ -162,7 +170,7 @@ class Characterization:
         self.constraints = []                 # ConstraintTable, measured and derived
         self.constraint_plans, self.derived = [], []
         self.failures = []
-        self.counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}}
+        self.counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}, "failures": []}
 
     # PLAN
     def plan(self):
@@ -215,7 +223,7 @@ class Characterization:
         requests = []
         for arc in self.arcs:
             for x1, x2 in itertools.product(arc.index_1, arc.index_2):
-                requests.append((arc, x1, x2, window_estimate(arc.timing, x1, x2)))
+                requests.append((arc, x1, x2, arc.plan.expected_window(x1, x2)))
         searches += [Search(arc.corner.name, self._grid_point(arc, x1, x2, window)) for arc, x1, x2, window in requests]
         searches += self._capacitance_searches()
         _, counts = drive(searches, self.workers, "campaign")
@@ -300,13 +308,20 @@ class Characterization:
             for name in self.cells:
                 cell = library.cell(kit.full_name(name))
                 delays = [arc for arc in self.arcs if arc.corner is corner and arc.cell is cell]
+                pins = self.profile.constraint_pins.get(name)
+                measured = self.profile.constraint_tables.get(name, list(EDGES))
+                unknown = sorted(set(pins or ()) - set(cell.pins))
+                if unknown:
+                    raise ProfileError(f"{name}: constraint_pins names {', '.join(unknown)}, which the cell does not have")
                 for timing in cell.timings():
                     if timing.timing_type not in CONSTRAINT_TYPES or timing.timing_type not in self.profile.arcs[name]:
+                        continue
+                    if pins is not None and timing.pin not in pins:
                         continue
                     netlist = kit.prepare_netlist(name)
                     if cell.group.get_attribute("clock_gating_integrated_cell") is not None:
                         if not timing.when:
-                            derived.append((corner, cell, timing))
+                            derived.append((corner, cell, timing, measured))
                             continue
                         gate_arcs = [arc for arc in delays if not arc.timing.when]
                         if not gate_arcs:
@@ -326,6 +341,8 @@ class Characterization:
                         plan = constraint.FlopConstraint(library, cell, corner, netlist, timing.pin,
                                                          clock_arcs[0].timing)
                     for table_name, edge in EDGES.items():
+                        if table_name not in measured:
+                            continue
                         shipped = timing.tables[table_name]
                         index_1, index_2 = [float(x) for x in shipped.index_1], [float(x) for x in shipped.index_2]
                         if self.profile.constraint_grid == "outer":
@@ -337,48 +354,54 @@ class Characterization:
         self.constraint_plans, self.derived = plans, derived
 
     def _constraint_searches(self):
-        """One search a point on a subgrid. On the shipped grid one search a row, each point starting
-        from its neighbour's result, which only helps where neighbours are grid neighbours."""
+        """One search a row on the shipped grid, so that each point can start from the result of the
+        point one grid step before it. One search a point on a subgrid, where no two points are grid
+        neighbours."""
         searches = []
         for table in self.constraint_plans:
-            seeded = self.profile.constraint_grid == "shipped"
             for data_slew in table.index_1:
                 points = [constraint.Point(table.kind, table.edge, data_slew, clock_slew) for clock_slew in table.index_2]
-                rows = [points] if seeded else [[point] for point in points]
+                rows = [points] if self.profile.constraint_grid == "shipped" else [[point] for point in points]
                 for row in rows:
-                    searches.append(Search(table.corner.name, self._constraint_row(table, row, seeded)))
+                    searches.append(Search(table.corner.name, self._constraint_row(table, row)))
         return searches
 
-    def _constraint_row(self, table, points, seeded):
-        seed = None
+    def _constraint_row(self, table, points):
+        """Searches the points of one row in order. A point is seeded by its neighbour's result, or
+        by the shipped value of the same point, which is at the same supply on a kit corner."""
+        shipped = table.timing.tables[table.name]
+        neighbour = None
         for point in points:
             key = (point.data_slew, point.clock_slew)
+            seed = neighbour if neighbour is not None else float(shipped.at(point.data_slew, point.clock_slew))
             reference = table.plan.reference_point(point, table.index_1, table.index_2)
             same = (reference.kind, reference.edge) == (table.kind, table.edge)
             runs = []
             try:
+                # The plan's windows come from the shipped tables of this corner, at its own supply.
                 settled, ratio = yield from constraint.counted(constraint.reference(
-                    table.plan, table.deck if same else table.plan.deck(reference), reference, table.corner.vdd),
-                    table.reference_runs)
+                    table.plan, table.deck if same else table.plan.deck(reference), reference, table.corner.vdd,
+                    table.corner.vdd), table.reference_runs)
                 value = yield from constraint.counted(
-                    constraint.bisect(table.plan, table.deck, point, table.corner.vdd, settled, ratio,
-                                      seed if seeded else None), runs)
+                    constraint.search(table.plan, table.deck, point, table.corner.vdd, settled, ratio, seed), runs)
             except (constraint.SearchError, MeasureError) as error:
                 table.failures[key] = str(error)
-                seed = None
+                neighbour = None
                 continue
             finally:
                 table.runs[key] = sum(runs)
             table.values[key] = value
-            seed = value
+            neighbour = value
 
     @staticmethod
     def _derive(plans, derived):
         """A constraint table without `when` whose sensitizing states are all covered by `when` tables
         is the worst of those tables at each point, and costs no run."""
         tables = []
-        for corner, cell, timing in derived:
+        for corner, cell, timing, measured in derived:
             for table_name, edge in EDGES.items():
+                if table_name not in measured:
+                    continue
                 covering = [table for table in plans if table.corner is corner and table.cell is cell
                             and table.timing.pin == timing.pin and table.timing.timing_type == timing.timing_type
                             and table.name == table_name]

@@ -88,10 +88,12 @@ def characterize(arguments):
     counts = job.counts
     print(f"runs: {counts['simulated']} simulated, {counts['cached']} read from cache, {counts['failed']} failed, "
           f"{counts['shared']} shared between searches, in {time.time() - started:.0f} s with {arguments.jobs} workers")
-    for extract, (runs, points, cpu) in sorted(counts["cost"].items()):
-        print(f"simulated by {extract}: {runs} runs, {points} accepted time points, {cpu / 60:.1f} CPU minutes")
+    for kind, (runs, points, cpu) in sorted(counts["cost"].items()):
+        print(f"simulated {kind}: {runs} runs, {points} accepted time points, {cpu / 60:.1f} CPU minutes")
     for line in job.search_summary():
         print(line)
+    for line in counts["failures"]:
+        print(f"failed run: {line}")
     for line in listed:
         print(f"left out as the profile lists: {line}")
     for line in missing:

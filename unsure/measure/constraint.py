@@ -1,4 +1,4 @@
-"""Setup and hold of edge-triggered flops by bisection on the CLK to output pushout."""
+"""Setup and hold by a bracketed search on the output pushout, and the plans of flops and latches."""
 
 import math
 from dataclasses import dataclass
@@ -8,7 +8,7 @@ import numpy
 from .. import decks, kit
 from ..liberty.read import LibertyError
 from ..spice.pool import Job
-from .flop import SETUP_ALLOWANCE_PS, STEPS_PER_WINDOW, window_estimate
+from .flop import SETUP_ALLOWANCE_PS, max_step, window_estimate
 from .stimulus import Storage, edge_shape
 from .waveform import MeasureError, crossing
 
@@ -16,8 +16,10 @@ RESOLUTION_PS = 0.1
 PUSHOUT = 1.10                 # CLK to output at most this times its settled value
 SETTLED_AGREEMENT = 0.01       # reference against a run at twice its offset
 MAX_DOUBLINGS = 3
-NEIGHBOUR_PS = 16.0            # half width of a bracket seeded from a neighbour, at 0.7 V
-NEIGHBOUR_WIDENING = 4.0
+SEED_PS = 16.0                 # half width of a bracket around a seed, at 0.7 V
+SEED_WIDENING = 4.0
+INNER = 0.8                    # an interpolated offset must lie in this middle share of the bracket
+SHRINK = 0.5                   # an interpolated step must leave at most this share of the bracket
 NOMINAL_VDD = 0.7
 LEVEL_TOLERANCE = 0.1          # of the supply, for a stored or kept level
 
@@ -145,7 +147,8 @@ class FlopConstraint:
         scale = self.library.time_scale
         params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
         params.update(vdd=vdd, cload=self.load * self.library.cap_scale, sclk=point.clock_slew,
-                      sdata=point.data_slew, sfast=self.fast, tmax=window / STEPS_PER_WINDOW * scale,
+                      sdata=point.data_slew, sfast=self.fast,
+                      tmax=max_step(self.delay_timing, point.clock_slew, self.load, window, scale),
                       tstop=times["tstop"] * scale)
         arguments = {"clock": self.clock.lower(), "output": self.output.lower(), "vdd": vdd,
                      "active_rising": self.storage.active_rising, "clock_threshold": self.threshold["clock"],
@@ -278,7 +281,8 @@ class LatchConstraint:
         scale = self.library.time_scale
         params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
         params.update(vdd=vdd, cload=self.load * self.library.cap_scale, sclk=point.clock_slew,
-                      sdata=point.data_slew, sfast=self.fast, tmax=window / STEPS_PER_WINDOW * scale,
+                      sdata=point.data_slew, sfast=self.fast,
+                      tmax=max_step(self.data_timing, point.data_slew, self.load, window, scale),
                       tstop=times["tstop"] * scale)
         held = self.storage.output_level(self.output, {self.data: old})
         arguments = {"clock": self.clock.lower(), "data": self.data.lower(), "output": self.output.lower(),
@@ -366,14 +370,15 @@ def settle(plan, deck, point, vdd, ratio):
     raise SearchError(f"the reference moved by more than {100 * SETTLED_AGREEMENT:g}% after {MAX_DOUBLINGS} doublings")
 
 
-def reference(plan, deck, point, vdd):
-    """Settled delay at `vdd` and its ratio to the 0.7 V value, for sizing brackets and windows.
+def reference(plan, deck, point, vdd, sized_at=NOMINAL_VDD):
+    """Settled delay at `vdd` and its ratio to the value at `sized_at`, the supply of the tables that
+    size the plan's windows (0.7 V away from the kit corners), for sizing brackets and windows.
 
-    Away from 0.7 V the ratio is not known before the first run, so the window is sized from a
+    Away from that supply the ratio is not known before the first run, so the window is sized from a
     fixed ladder of guesses (1, 4, 16 and 64 times) and then from the measured ratio, until the
     measured ratio lies within 25% of the one the run was sized for."""
-    nominal, _ = yield from settle(plan, deck, point, NOMINAL_VDD, 1.0)
-    if abs(vdd - NOMINAL_VDD) < 1e-9:
+    nominal, _ = yield from settle(plan, deck, point, sized_at, 1.0)
+    if abs(vdd - sized_at) < 1e-9:
         return nominal, 1.0
     ratio, reason = 1.0, ""
     for _ in range(6):
@@ -389,31 +394,77 @@ def reference(plan, deck, point, vdd):
     raise SearchError(f"no settled reference at {vdd} V: {reason}")
 
 
-def bisect(plan, deck, point, vdd, settled, ratio, seed=None):
-    """Smallest passing offset, within the resolution, from a neighbour's bracket or the first bracket."""
+def brackets(point, ratio, seed=None):
+    """Brackets to try in order: around the seed, the same widened, then the first bracket."""
+    tried = []
+    if seed is not None:
+        half = SEED_PS * ratio
+        tried += [(seed - half, seed + half), (seed - SEED_WIDENING * half, seed + SEED_WIDENING * half)]
+    return tried + [first_bracket(point.clock_slew, point.data_slew, ratio)]
+
+
+def pushed_out(figures, settled):
+    """Delay less the pushout limit, or None where the run is judged on a level or did not keep its level."""
+    delay = figures.get("delay")
+    if delay is None or not numpy.isfinite(delay) or not figures.get("kept"):
+        return None
+    return delay - PUSHOUT * settled
+
+
+def search(plan, deck, point, vdd, settled, ratio, seed=None):
+    """The passing end of a bracket at most the resolution wide that straddles the pass edge.
+
+    The next offset comes from regula falsi (Illinois) on the delay less the pushout limit when the
+    failing end captured, kept its level and was pushed out past the limit, and the passing end has a
+    delay. Otherwise, or when the last interpolated step left more than half the bracket, the bracket
+    is halved. Ends are kept by the pass condition alone."""
     def check(offsets):
         figures = _delays((yield [plan.job(deck, point, offset, vdd, ratio) for offset in offsets]))
-        return [plan.passes(item, settled) for item in figures]
+        return [(offset, item, plan.passes(item, settled)) for offset, item in zip(offsets, figures)]
 
-    brackets = []
-    if seed is not None:
-        half = NEIGHBOUR_PS * ratio
-        brackets += [(seed - half, seed + half), (seed - NEIGHBOUR_WIDENING * half, seed + NEIGHBOUR_WIDENING * half)]
-    brackets.append(first_bracket(point.clock_slew, point.data_slew, ratio))
-    for low, high in brackets:
-        low_passes, high_passes = yield from check([low, high])
-        if high_passes and not low_passes:
+    for low, high in brackets(point, ratio, seed):
+        ends = yield from check([low, high])
+        if ends[0][2] != ends[1][2]:
             break
     else:
-        raise SearchError(f"the bracket {low:.1f} to {high:.1f} ps passes at {'both' if low_passes else 'neither'} end")
-    for _ in range(halvings(high - low)):
-        middle = 0.5 * (low + high)
-        (middle_passes,) = yield from check([middle])
-        if middle_passes:
-            high = middle
+        raise SearchError(f"the bracket {low:.1f} to {high:.1f} ps passes at {'both' if ends[0][2] else 'neither'} end")
+    passing, failing = (ends[0], ends[1]) if ends[0][2] else (ends[1], ends[0])
+    scaled = {"passing": pushed_out(passing[1], settled), "failing": pushed_out(failing[1], settled)}
+    replaced, shrink_from = None, None        # the end that the last interpolated step replaced
+    for _ in range(2 * halvings(abs(high - low)) + 2):
+        width = abs(passing[0] - failing[0])
+        if width <= RESOLUTION_PS:
+            return passing[0]
+        offset, interpolated = 0.5 * (passing[0] + failing[0]), False
+        slow = shrink_from is not None and width > SHRINK * shrink_from
+        if not slow and scaled["failing"] is not None and scaled["failing"] > 0 and scaled["passing"] is not None:
+            share = scaled["failing"] / (scaled["failing"] - scaled["passing"])
+            estimate = failing[0] + share * (passing[0] - failing[0])
+            if (1 - INNER) / 2 <= share <= (1 + INNER) / 2:
+                offset, interpolated = estimate, True
+            elif min(share, 1 - share) * width <= RESOLUTION_PS:
+                # An estimate within a resolution of one end would only creep along it, so the run
+                # goes half a resolution past the estimate, away from that end, to close the bracket.
+                away = (failing[0] - passing[0]) / width if share > 0.5 else (passing[0] - failing[0]) / width
+                nudged = estimate + away * RESOLUTION_PS / 2
+                if min(passing[0], failing[0]) < nudged < max(passing[0], failing[0]):
+                    offset, interpolated = nudged, True
+        shrink_from = width if interpolated else None
+
+        (result,) = yield from check([offset])
+        side = "passing" if result[2] else "failing"
+        other = "failing" if result[2] else "passing"
+        if side == "passing":
+            passing = result
         else:
-            low = middle
-    return high
+            failing = result
+        scaled[side] = pushed_out(result[1], settled)
+
+        # Illinois: the end kept through two interpolated steps in a row counts half
+        if interpolated and side == replaced and scaled[other] is not None:
+            scaled[other] *= 0.5
+        replaced = side if interpolated else None
+    raise SearchError(f"the bracket did not close to {RESOLUTION_PS} ps within its count of steps")
 
 
 def counted(steps, runs):

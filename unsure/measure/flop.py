@@ -7,6 +7,8 @@ from .stimulus import Storage, edge_shape
 from .waveform import MeasureError, crossing, transition
 
 STEPS_PER_WINDOW = 200       # maximum step is the expected window over this
+STEP_FLOOR = 0.5e-12         # s, least maximum step; set by the quarter-step runs of doc/budget.md
+STEPS_PER_TRANSITION = 20    # an output edge keeps at least this many steps
 FIRST_EDGE_PS = 10.0
 SETUP_ALLOWANCE_PS = 100.0   # least time from a data change to the next active edge, at the kit corners
 
@@ -19,6 +21,30 @@ def window_estimate(timing, transition_value, load):
     if not windows:
         raise LibertyError(f"{timing.label} has no delay and transition tables to size the window from")
     return max(windows)
+
+
+def transition_estimate(timing, transition_value, load):
+    """Expected output transition, the faster of the two output edges."""
+    tables = timing.tables
+    transitions = [tables[f"{sense}_transition"].at(transition_value, load) for sense in ("rise", "fall")
+                   if f"{sense}_transition" in tables]
+    if not transitions:
+        raise LibertyError(f"{timing.label} has no transition table to size the time step from")
+    return min(transitions)
+
+
+def step_rule(window, transition):
+    """Maximum time step (s) from the expected window and output transition (s): the window over
+    200, never less than the floor and never more than a twentieth of the transition."""
+    return min(max(window / STEPS_PER_WINDOW, STEP_FLOOR), transition / STEPS_PER_TRANSITION)
+
+
+def max_step(timing, transition_value, load, window, time_scale):
+    """Maximum time step (s) of a run sized for `window` (library time unit). The expected output
+    transition is the shipped one, scaled as `window` is scaled from the shipped window."""
+    transition = transition_estimate(timing, transition_value, load) * window / window_estimate(
+        timing, transition_value, load)
+    return step_rule(window * time_scale, transition * time_scale)
 
 
 def timeline(clock_full, fast_full, data_full, window):
@@ -56,6 +82,7 @@ class ClockToOutput:
         self.data = data[0]
         self.output = timing.pin
         self.netlist = netlist
+        self.sizing = timing
 
         clock_pin = cell.pins[self.storage.clock]
         rising = self.storage.active_rising
@@ -100,6 +127,9 @@ class ClockToOutput:
             point_params=self.point_params(),
         )
 
+    def expected_window(self, transition_value, load):
+        return window_estimate(self.sizing, transition_value, load)
+
     def point_params(self):
         """Placeholder values of the point's parameters; every run sets them all again."""
         names = sorted(self.job_params(self.fast, 1.0, 100.0))
@@ -113,7 +143,7 @@ class ClockToOutput:
         scale = self.library.time_scale
         params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
         params.update(sclk=transition_value, sfast=self.fast, cload=load * self.library.cap_scale,
-                      tmax=window / STEPS_PER_WINDOW * scale, tstop=times["tstop"] * scale)
+                      tmax=max_step(self.sizing, transition_value, load, window, scale), tstop=times["tstop"] * scale)
         return params
 
     def job(self, deck, transition_value, load, window, label=None):
@@ -175,6 +205,7 @@ class DataToOutput:
 
     def __init__(self, library, cell, timing, corner, netlist):
         self.library, self.cell, self.timing, self.corner, self.netlist = library, cell, timing, corner, netlist
+        self.sizing = timing
         self.storage = Storage(cell)
         if self.storage.kind != "latch" or timing.timing_type != "combinational" or timing.related_pin not in self.storage.inputs:
             raise LibertyError(f"{cell.name}: {timing.label} is not a latch data-to-output arc")
@@ -200,6 +231,8 @@ class DataToOutput:
             saved=f"v({self.data.lower()}) v({self.output.lower()})",
             point_params=".param " + " ".join(f"{name}=1" for name in sorted(self.job_params(1.0, 1.0, 100.0))))
 
+    expected_window = ClockToOutput.expected_window
+
     def job_params(self, transition_value, load, window):
         full = max(self.rise_shape[-1][0], self.fall_shape[-1][0]) * transition_value
         times = {"td1": FIRST_EDGE_PS + window}
@@ -208,7 +241,7 @@ class DataToOutput:
         scale = self.library.time_scale
         params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
         params.update(sdata=transition_value, cload=load * self.library.cap_scale,
-                      tmax=window / STEPS_PER_WINDOW * scale, tstop=times["tstop"] * scale)
+                      tmax=max_step(self.sizing, transition_value, load, window, scale), tstop=times["tstop"] * scale)
         return params
 
     def job(self, deck, transition_value, load, window, label=None):

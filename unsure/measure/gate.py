@@ -10,7 +10,7 @@ from .. import decks, kit
 from ..liberty.read import LibertyError
 from ..spice.pool import Job
 from .constraint import FlopConstraint, LatchConstraint, Point, constrained_levels
-from .flop import FIRST_EDGE_PS, SETUP_ALLOWANCE_PS, STEPS_PER_WINDOW, window_estimate
+from .flop import FIRST_EDGE_PS, SETUP_ALLOWANCE_PS, max_step, window_estimate
 from .stimulus import edge_shape
 from .waveform import MeasureError, crossing
 
@@ -73,6 +73,11 @@ class GateClockToOutput:
         if not self.gate.enabled(levels):
             raise LibertyError(f"{cell.name}: side state {levels} never lets the clock through")
         self.levels, self.dropped = dict(levels), dropped
+        # Every CLK to GCLK group sizes its runs from the one without `when`, so that a side state
+        # that two groups ask for is the same job and runs once.
+        self.sizing = next((other for other in cell.timings() if other.related_pin == timing.related_pin
+                            and other.pin == timing.pin and other.timing_type == "combinational"
+                            and not other.when), timing)
         self.clock_rise = edge_shape(library, cell.pins[self.gate.clock], True)
         self.fast = float(min(timing.tables[next(iter(timing.tables))].index_1))
 
@@ -100,6 +105,9 @@ class GateClockToOutput:
             loads=f"cload {self.gate.output.lower()} 0 {{cload}}",
             saved=f"v({self.gate.clock.lower()}) v({self.gate.output.lower()})")
 
+    def expected_window(self, transition_value, load):
+        return window_estimate(self.sizing, transition_value, load)
+
     def job_params(self, transition_value, load, window):
         full = self.clock_rise[-1][0]
         fast_full, clock_full = full * self.fast, full * transition_value
@@ -113,7 +121,7 @@ class GateClockToOutput:
         scale = self.library.time_scale
         params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
         params.update(vdd=self.corner.vdd, sclk=transition_value, sfast=self.fast, cload=load * self.library.cap_scale,
-                      tmax=window / STEPS_PER_WINDOW * scale, tstop=times["tstop"] * scale)
+                      tmax=max_step(self.sizing, transition_value, load, window, scale), tstop=times["tstop"] * scale)
         return params
 
     def job(self, deck, transition_value, load, window, label=None):
@@ -234,7 +242,8 @@ class GateConstraint:
         scale = self.library.time_scale
         params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
         params.update(vdd=vdd, cload=self.load * self.library.cap_scale, sclk=point.clock_slew,
-                      sdata=point.data_slew, sfast=self.fast, tmax=window / STEPS_PER_WINDOW * scale,
+                      sdata=point.data_slew, sfast=self.fast,
+                      tmax=max_step(self.delay_timing, point.clock_slew, self.load, window, scale),
                       tstop=times["tstop"] * scale)
         thresholds = self.library.thresholds
         arguments = {"clock": self.clock.lower(), "output": self.output.lower(), "vdd": vdd,

@@ -130,13 +130,14 @@ def run_jobs(jobs, workers, description="runs"):
 def drive(searches, workers, description="searches"):
     """Runs generator searches side by side. Each yields a list of jobs and is sent their outcomes;
     its return value is its result. Returns the results in order and the outcome counts, with the
-    simulated runs, accepted time points and CPU seconds of each measurement under "cost".
+    simulated runs, accepted time points and CPU seconds of each cell and measurement under "cost"
+    and the failed runs under "failures".
 
     A job that another search has already asked for is not run again: its outcome is shared. A run
     that failed to converge after the whole ladder is run once more in a worker of its own, so that
     no such failure is recorded from a session that had run other decks before."""
     results = [None] * len(searches)
-    counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}}
+    counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}, "failures": []}
     if not searches:
         return results, counts
     corners = {}
@@ -198,8 +199,13 @@ def drive(searches, workers, description="searches"):
                     running[pool.submit_alone(job)] = job
                     continue
                 counts["failed" if outcome.failure else "cached" if outcome.cached else "simulated"] += 1
+                if outcome.failure:
+                    counts["failures"].append(f"{job.corner} {job.deck.splitlines()[0].lstrip('* ')} "
+                                              f"{dict(sorted(job.label.items()))}: {outcome.failure}")
                 if not outcome.cached:
-                    cost = counts["cost"].setdefault(job.extract, [0, 0, 0.0])
+                    title = job.deck.lstrip("* ").split(maxsplit=1)
+                    kind = f"{title[0] if title else ''} {job.extract.rpartition(':')[2]}".strip()
+                    cost = counts["cost"].setdefault(kind, [0, 0, 0.0])
                     cost[0] += 1
                     cost[1] += outcome.points
                     cost[2] += outcome.cpu
@@ -217,6 +223,8 @@ def add_counts(total, counts):
                 entry = total.setdefault("cost", {}).setdefault(extract, [0, 0, 0.0])
                 for index, figure in enumerate(figures):
                     entry[index] += figure
+        elif kind == "failures":
+            total.setdefault("failures", []).extend(value)
         else:
             total[kind] = total.get(kind, 0) + value
 

@@ -30,7 +30,9 @@ One transient measures both output edges at one table point. The flop is first l
 | inactive edge and second data change | 1.2 windows after the measured edge | smallest index |
 | measured active edge (second output edge) | one window after the data change | table index |
 
-The window is the expected settled delay plus output transition at the point, and the maximum time step is the window over 200. On the kit corners the shipped table of that corner gives the expected window, only to size the stimulus and the step. A point whose measured window lies outside 0.5 to 1.25 times the expected one is run again with its own measured window. A run at a quarter of the step agrees within 0.2% (`tests/test_simulation.py`).
+The window is the expected settled delay plus output transition at the point. On the kit corners the shipped table of that corner gives the expected window and output transition, only to size the stimulus and the step. A point whose measured window lies outside 0.5 to 1.25 times the expected one is run again with its own measured window, and its expected transition is scaled by the same ratio.
+
+The maximum time step is the window over 200, never less than 0.5 ps and never more than a twentieth of the expected output transition (the faster of the two edges), so an output edge keeps at least 20 steps. A constraint run takes the step of its settled reference: the window and transition of the delay arc that it is judged on, times the settled-delay ratio. The floor was set by runs at a quarter of the step where it binds most (`doc/budget.md`). There every delay and transition agrees within 0.2% or 0.1 ps, whichever is larger, and the last bracket of an ICGx2 enabling setup keeps its verdicts (`tests/test_step.py`).
 
 Input edges follow the pin's `normalized_driver_waveform`, scaled to the transition. The ASAP7 waveform is one shape scaled by the transition at every index, so scaling equals the library's own interpolation. A waveform that is not one shape is refused. The output load is an ideal capacitor equal to the load index.
 
@@ -54,15 +56,16 @@ The slowest state is written at each point, the transition taken from the same s
 
 ## Setup and hold
 
-Setup and hold of a flop's data pin are found by bisection on the offset between the data and clock crossings at the header's delay thresholds. Setup is the offset of the data edge before the active clock edge, hold the offset after it, and the rise and fall constraints follow the data edge. The flop is first loaded with the opposite of the level that the measured edge must store, so the output switches at the measured edge.
+Setup and hold of a flop's data pin are found by a bracketed search on the offset between the data and clock crossings at the header's delay thresholds. Setup is the offset of the data edge before the active clock edge, hold the offset after it, and the rise and fall constraints follow the data edge. The flop is first loaded with the opposite of the level that the measured edge must store, so the output switches at the measured edge.
 
 A candidate offset passes when the output crosses to the captured level, its CLK to output delay is at most 1.10 times the settled value, and it keeps that level from its crossing to the end of the run, 2.5 windows after the later of the clock and data edges. An output that captures and then falls back fails.
 
-- The settled value is taken with the data at the far end of the bracket and must agree within 1% with a run at twice that offset. Otherwise the offset doubles, at most three times, before the table fails. Settled values are shared by the points with the same clock transition, load (the smallest load index) and data edge.
+- The settled value is taken with the data at the far end of the first bracket and must agree within 1% with a run at twice that offset. Otherwise the offset doubles, at most three times, before the table fails. Settled values are shared by the points with the same clock transition, load (the smallest load index) and data edge.
 - The first bracket is -(clock transition + data transition + 200 ps) to +(clock transition + data transition + 400 ps), multiplied by the ratio of the settled delay to its 0.7 V value, which is measured in the same session at 0.7 V. Away from 0.7 V the run window is sized from guesses of 1, 4, 16 and 64 times before the ratio is known.
-- Both ends are run first. A bracket whose ends both pass or both fail is an error and the point fails.
-- The points of a table row are searched in order of the related pin transition. Each starts from plus or minus 16 ps times the ratio around its neighbour's result, widens four times once, and then falls back to the first bracket.
-- The count of halvings is ceil(log2(width / 0.1 ps)), fixed before the search, and the written value is the passing end of the last bracket.
+- A point starts from a bracket of plus or minus 16 ps times the ratio around a seed. The seed is the result of the point one grid step before it in its row (the related pin transition axis), or else the shipped value of the same point and corner. The shipped table places the bracket and nothing more.
+- Both ends of a bracket are run. Where they both pass or both fail, the bracket widens four times about its seed once, and then the first bracket is tried. A first bracket whose ends both pass or both fail is an error, and the point fails.
+- Each end is kept by the pass condition alone. The next offset comes from regula falsi (the Illinois variant) on the delay less 1.10 times the settled value, but only when the failing end captured, kept its level and was pushed out past the limit, and the passing end has a delay. An interpolated offset is taken when it lies in the inner 80% of the bracket. Where it lies within 0.1 ps of an end, the run goes half a resolution past it, away from that end, because regula falsi on a convex pushout curve otherwise creeps along the passing end and never closes the bracket. In every other case, and after an interpolated step that left more than half of the bracket, the bracket is halved. Searches judged on a level (latch hold, a clock gate that must block, an output that falls back) therefore bisect.
+- The search stops when the bracket is at most 0.1 ps wide, and the written value is its passing end. The count of steps is limited to twice the halvings that bisection would need, ceil(log2(width / 0.1 ps)), and a search that reaches it fails.
 
 A latch is judged at its closing edge. Setup passes when Q reaches the new level with a D to Q delay of at most 1.10 times the settled transparent D to Q, and keeps it after closing. Its settled value is taken at the point's own data transition and shared only with points of that transition, because D to Q follows the data slew. Hold passes when Q stays within 10% of the supply of the held level from the earlier of the data and closing edges to the end of the run.
 
@@ -70,7 +73,7 @@ A clock gate's enable and test pins are judged on the GCLK pulse that the measur
 
 Every data change leads the next active edge by at least 100 ps (the setup allowance), because the window of a fast gate can be shorter than the setup of its storage.
 
-The CI profile measures constraints on the 2 by 2 subgrid of the outer indices and the full profile on the shipped 7 by 7 grid. The written tables keep the shipped template and carry their own indices.
+The CI profile measures constraints on the 2 by 2 subgrid of the outer indices, where no two points are grid neighbours, so each point is seeded by its shipped value. The full profile measures the shipped 7 by 7 grid one row at a time. The written tables keep the shipped template and carry their own indices.
 
 ## Grid refinement
 
