@@ -3,39 +3,35 @@ import pytest
 from unsure.characterize import Characterization, Profile, ProfileError
 
 
-def written(tmp_path, cell_lines):
+def written(tmp_path, cell_lines, corners='["tt", "ff"]'):
     path = tmp_path / "sample.toml"
-    path.write_text('name = "sample"\ncorners = ["tt"]\nconstraint_grid = "outer"\n\n[[cell]]\n' + cell_lines)
+    path.write_text(f'name = "sample"\ncorners = {corners}\nconstraint_grid = "outer"\n\n[[cell]]\n' + cell_lines)
     return path
 
 
-def test_ci_profile_names_its_constraint_subset():
+def test_ci_profile_measures_setup_and_hold_of_the_flop_where_they_bind():
     profile = Profile.load("ci")
-    assert profile.constraint_pins == {"ICGx2": ["ENA"]}
-    assert profile.constraint_tables == {"DFFHQNx1": ["rise_constraint"], "DHLx2": ["rise_constraint"]}
+    constrained = {name for name, arcs in profile.arcs.items() if {"setup_rising", "hold_rising"} & set(arcs)}
+    assert constrained == {"DFFHQNx1"}
+    assert profile.constraint_corners == {"DFFHQNx1": {"setup_rising": ["tt", "ss"], "hold_rising": ["tt", "ff"]}}
+    assert not profile.left_out
 
 
-@pytest.mark.parametrize("tables", ["[]", '["both"]', '["rise_constraint", "hold"]'])
-def test_constraint_tables_that_name_no_edge_fail(tmp_path, tables):
-    path = written(tmp_path, f'name = "DFFHQNx1"\narcs = ["rising_edge", "setup_rising"]\nconstraint_tables = {tables}\n')
-    with pytest.raises(ProfileError, match="constraint_tables"):
+@pytest.mark.parametrize("listed", ['{setup_rising = ["ss"]}', '{setup_rising = []}', '{setup_rising = "tt"}',
+                                    '{hold_rising = ["tt"]}', '{rising_edge = ["tt"]}'])
+def test_constraint_corners_outside_the_profile_fail(tmp_path, listed):
+    path = written(tmp_path, f'name = "DFFHQNx1"\narcs = ["rising_edge", "setup_rising"]\nconstraint_corners = {listed}\n')
+    with pytest.raises(ProfileError, match="constraint_corners"):
         Profile.load(path)
 
 
-def test_constraint_pin_the_cell_lacks_fails(build, tmp_path):
-    path = written(tmp_path, 'name = "ICGx2"\narcs = ["combinational", "setup_rising"]\nconstraint_pins = ["EN"]\n')
-    job = Characterization(Profile.load(path), 1)
-    job.plan()
-    with pytest.raises(ProfileError, match="EN"):
-        job.plan_constraints()
-
-
-def test_constraint_subset_plans_only_the_named_tables(build, tmp_path):
-    path = written(tmp_path, 'name = "ICGx2"\narcs = ["combinational", "setup_rising", "hold_rising"]\n'
-                             'constraint_pins = ["ENA"]\nconstraint_tables = ["fall_constraint"]\n')
+def test_constraint_corners_plan_each_table_at_its_own_corners(build, tmp_path):
+    path = written(tmp_path, 'name = "DFFHQNx1"\narcs = ["rising_edge", "setup_rising", "hold_rising"]\n'
+                             'constraint_corners = {setup_rising = ["ff"]}\n')
     job = Characterization(Profile.load(path), 1)
     job.plan()
     job.plan_constraints()
-    measured = {(table.timing.pin, table.timing.timing_type, table.name) for table in job.constraint_plans}
-    assert measured == {("ENA", "setup_rising", "fall_constraint"), ("ENA", "hold_rising", "fall_constraint")}
-    assert [(timing.pin, tables) for _, _, timing, tables in job.derived] == [("ENA", ["fall_constraint"])] * 2
+    planned = sorted((table.corner.name, table.timing.timing_type, table.name) for table in job.constraint_plans)
+    assert planned == [("ff", "hold_rising", "fall_constraint"), ("ff", "hold_rising", "rise_constraint"),
+                       ("ff", "setup_rising", "fall_constraint"), ("ff", "setup_rising", "rise_constraint"),
+                       ("tt", "hold_rising", "fall_constraint"), ("tt", "hold_rising", "rise_constraint")]

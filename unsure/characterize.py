@@ -40,8 +40,7 @@ class Profile:
     arcs: dict
     constraint_grid: str = "shipped"         # shipped, or outer for the 2 by 2 subgrid of the outer indices
     left_out: list = field(default_factory=list)   # measured tables that a check found wrong, kept out of the library
-    constraint_pins: dict = field(default_factory=dict)     # cell -> constrained pins measured, where not all
-    constraint_tables: dict = field(default_factory=dict)   # cell -> constraint tables measured, where not both
+    constraint_corners: dict = field(default_factory=dict)  # cell -> {timing type: corners}, where not all
 
     @classmethod
     def load(cls, name):
@@ -52,9 +51,8 @@ class Profile:
         try:
             cells = [entry["name"] for entry in data["cell"]]
             arcs = {entry["name"]: list(entry["arcs"]) for entry in data["cell"]}
-            pins = {entry["name"]: list(entry["constraint_pins"]) for entry in data["cell"] if "constraint_pins" in entry}
-            tables = {entry["name"]: list(entry["constraint_tables"]) for entry in data["cell"]
-                      if "constraint_tables" in entry}
+            sampled = {entry["name"]: dict(entry["constraint_corners"]) for entry in data["cell"]
+                       if "constraint_corners" in entry}
             corners = list(data["corners"])
         except (KeyError, TypeError) as error:
             raise ProfileError(f"{path}: missing {error}") from None
@@ -70,10 +68,15 @@ class Profile:
             if missing:
                 raise ProfileError(f"{path}: a left_out entry lacks {', '.join(sorted(missing))}")
             left_out.append(entry)
-        for name, listed in tables.items():
-            if not listed or set(listed) - set(EDGES):
-                raise ProfileError(f"{path}: constraint_tables of {name} must name rise_constraint or fall_constraint")
-        return cls(data.get("name", path.stem), cells, corners, arcs, grid, left_out, pins, tables)
+        for name, by_type in sampled.items():
+            for timing_type, listed in by_type.items():
+                if timing_type not in CONSTRAINT_TYPES or timing_type not in arcs[name]:
+                    raise ProfileError(f"{path}: constraint_corners of {name} names {timing_type}, "
+                                       "which is no constraint arc of the cell in this profile")
+                if not isinstance(listed, list) or not listed or set(listed) - set(corners):
+                    raise ProfileError(f"{path}: constraint_corners of {name} {timing_type} must list corners "
+                                       f"of the profile, not {listed!r}")
+        return cls(data.get("name", path.stem), cells, corners, arcs, grid, left_out, sampled)
 
     def leaves_out(self, cell, corner, timing, table):
         """The profile's entry that keeps this measured table out of the written library, or None."""
@@ -240,18 +243,18 @@ class Characterization:
             self._run(again, "window rerun")
 
     def refine(self):
+        """Refinement centres and the refined grids are sized from the shipped tables, as the grid is,
+        so that a side state that two timing groups ask for runs once."""
         centres = []
         for arc in self.arcs:
             if not arc.complete():
                 continue
             tables = [arc.table(name) for name in arc.tables]
             found = refine.candidates(arc.index_1, arc.index_2, [table.values for table in tables])
-            windows = Table("window", "", (), arc.index_1, arc.index_2,
-                            [[arc.points[(x1, x2)]["window"] for x2 in arc.index_2] for x1 in arc.index_1])
             for (i, j), axes in sorted(found.items()):
                 x1 = 0.5 * (arc.index_1[i] + arc.index_1[i + 1])
                 x2 = 0.5 * (arc.index_2[j] + arc.index_2[j + 1])
-                centres.append((arc, (i, j), axes, tables, x1, x2, windows.at(x1, x2)))
+                centres.append((arc, (i, j), axes, tables, x1, x2, arc.plan.expected_window(x1, x2)))
         if not centres:
             return
         jobs = [(arc, x1, x2, window) for arc, _, _, _, x1, x2, window in centres]
@@ -270,12 +273,10 @@ class Characterization:
             chosen = refine.choose_midpoints(misses.get(id(arc), {}), arc.index_1, arc.index_2)
             if not chosen[1] and not chosen[2]:
                 continue
-            windows = Table("window", "", (), arc.index_1, arc.index_2,
-                            [[arc.points[(x1, x2)]["window"] for x2 in arc.index_2] for x1 in arc.index_1])
             arc.index_1 = sorted(arc.index_1 + chosen[1])
             arc.index_2 = sorted(arc.index_2 + chosen[2])
-            requests += [(arc, x1, x2, windows.at(x1, x2)) for x1, x2 in itertools.product(arc.index_1, arc.index_2)
-                         if (x1, x2) not in arc.points]
+            requests += [(arc, x1, x2, arc.plan.expected_window(x1, x2))
+                         for x1, x2 in itertools.product(arc.index_1, arc.index_2) if (x1, x2) not in arc.points]
         if requests:
             self._run(requests, "refined grids")
 
@@ -308,20 +309,16 @@ class Characterization:
             for name in self.cells:
                 cell = library.cell(kit.full_name(name))
                 delays = [arc for arc in self.arcs if arc.corner is corner and arc.cell is cell]
-                pins = self.profile.constraint_pins.get(name)
-                measured = self.profile.constraint_tables.get(name, list(EDGES))
-                unknown = sorted(set(pins or ()) - set(cell.pins))
-                if unknown:
-                    raise ProfileError(f"{name}: constraint_pins names {', '.join(unknown)}, which the cell does not have")
+                sampled = self.profile.constraint_corners.get(name, {})
                 for timing in cell.timings():
                     if timing.timing_type not in CONSTRAINT_TYPES or timing.timing_type not in self.profile.arcs[name]:
                         continue
-                    if pins is not None and timing.pin not in pins:
+                    if corner.name not in sampled.get(timing.timing_type, [corner.name]):
                         continue
                     netlist = kit.prepare_netlist(name)
                     if cell.group.get_attribute("clock_gating_integrated_cell") is not None:
                         if not timing.when:
-                            derived.append((corner, cell, timing, measured))
+                            derived.append((corner, cell, timing))
                             continue
                         gate_arcs = [arc for arc in delays if not arc.timing.when]
                         if not gate_arcs:
@@ -341,8 +338,6 @@ class Characterization:
                         plan = constraint.FlopConstraint(library, cell, corner, netlist, timing.pin,
                                                          clock_arcs[0].timing)
                     for table_name, edge in EDGES.items():
-                        if table_name not in measured:
-                            continue
                         shipped = timing.tables[table_name]
                         index_1, index_2 = [float(x) for x in shipped.index_1], [float(x) for x in shipped.index_2]
                         if self.profile.constraint_grid == "outer":
@@ -398,10 +393,8 @@ class Characterization:
         """A constraint table without `when` whose sensitizing states are all covered by `when` tables
         is the worst of those tables at each point, and costs no run."""
         tables = []
-        for corner, cell, timing, measured in derived:
+        for corner, cell, timing in derived:
             for table_name, edge in EDGES.items():
-                if table_name not in measured:
-                    continue
                 covering = [table for table in plans if table.corner is corner and table.cell is cell
                             and table.timing.pin == timing.pin and table.timing.timing_type == timing.timing_type
                             and table.name == table_name]

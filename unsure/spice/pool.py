@@ -204,7 +204,7 @@ def drive(searches, workers, description="searches"):
                                               f"{dict(sorted(job.label.items()))}: {outcome.failure}")
                 if not outcome.cached:
                     title = job.deck.lstrip("* ").split(maxsplit=1)
-                    kind = f"{title[0] if title else ''} {job.extract.rpartition(':')[2]}".strip()
+                    kind = f"{title[0] if title else ''} {job.extract.rpartition('.')[2]}".strip()
                     cost = counts["cost"].setdefault(kind, [0, 0, 0.0])
                     cost[0] += 1
                     cost[1] += outcome.points

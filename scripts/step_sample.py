@@ -1,0 +1,58 @@
+"""Prints the step sample of doc/budget.md: each point at its own maximum step and at a quarter of it."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tests"))
+
+from test_step import Quartered, delay_plan, quartered  # noqa: E402
+
+from unsure import kit  # noqa: E402
+from unsure.liberty.read import read_library  # noqa: E402
+from unsure.measure import constraint  # noqa: E402
+from unsure.measure.constraint import Point  # noqa: E402
+from unsure.measure.flop import window_estimate  # noqa: E402
+from unsure.measure.gate import GateConstraint  # noqa: E402
+from unsure.spice.pool import Search, drive, run_jobs  # noqa: E402
+
+FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+WORKERS = 4
+
+# DELAY POINTS
+names = ["ICGx2 CLK to GCLK, ff", "DHLx2 D to Q, ff", "DFFHQNx1 CLK to QN, tt"]
+jobs = []
+for name in names:
+    plan, timing = delay_plan(name)
+    job = plan.job(plan.deck(), 5.0, 0.72, window_estimate(timing, 5.0, 0.72))
+    jobs += [job, quartered(job)]
+outcomes = run_jobs(jobs, WORKERS)
+for name, normal, quarter in zip(names, outcomes[::2], outcomes[1::2]):
+    differences = ", ".join(f"{figure} {normal.figures[figure] - quarter.figures[figure]:+.3f} ps" for figure in FIGURES)
+    print(f"{name}: step {normal.job.tmax * 1e12:.3f} ps, {normal.points} time points "
+          f"({quarter.points} at a quarter step), {differences}")
+
+# ENABLING SETUP
+corner = kit.corner("ff")
+library = read_library(corner.liberty)
+cell = library.cell("ICGx2_ASAP7_75t_R")
+clock = next(timing for timing in cell.timings() if timing.timing_type == "combinational" and not timing.when)
+enable = next(timing for timing in cell.timings()
+              if timing.pin == "ENA" and timing.timing_type == "setup_rising" and timing.when)
+plan = GateConstraint(library, cell, corner, kit.prepare_netlist("ICGx2"), "ENA", clock, enable.when)
+point = Point("setup", "rise", 5.0, 5.0)
+deck = plan.deck(point)
+
+
+def measured(plan):
+    settled, ratio = yield from constraint.reference(plan, deck, point, corner.vdd, corner.vdd)
+    found = yield from constraint.search(plan, deck, point, corner.vdd, settled, ratio)
+    return found, plan.job(deck, point, found, corner.vdd, ratio).tmax
+
+
+results, _ = drive([Search("ff", constraint.guarded(measured(plan))),
+                    Search("ff", constraint.guarded(measured(Quartered(plan))))], WORKERS)
+(normal, error), (quarter, quarter_error) = results
+if error or quarter_error:
+    sys.exit(f"enabling setup failed: {error or quarter_error}")
+print(f"ICGx2 ENA setup rise, ff, 5 and 5 ps: step {normal[1] * 1e12:.3f} ps, setup {normal[0]:.3f} ps "
+      f"({quarter[0]:.3f} ps at a quarter step)")

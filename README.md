@@ -2,7 +2,9 @@
 
 UNSURE re-measures the timing of the ASAP7 sequential cells in ngspice, writes its own Liberty from those runs, and compares every measured point with the tables that the kit ships. Every number in a written library comes from the project's own runs on the kit's extracted R netlist and BSIM-CMG models. No table is copied from the shipped library, and a failed run is never given a value.
 
-This release measures DFFHQNx1, DHLx2 and ICGx2 at the three kit corners (tt, ff, ss): every delay and transition table on the shipped 7 by 7 grid, refined where linear interpolation would miss, with the slowest side state where a table has no `when`; the setup and hold tables by bisection; and the pin capacitance of every input. DLLx1 is in the full profile. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
+This release measures DFFHQNx1, DHLx2 and ICGx2 at the three kit corners (tt, ff, ss): every delay and transition table on the shipped 7 by 7 grid, refined where linear interpolation would miss, with the slowest side state where a table has no `when`; the setup and hold tables by a bracketed search to 0.1 ps; and the pin capacitance of every input. DLLx1 is in the full profile. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
+
+The CI profile (`profiles/ci.toml`) is a fixed sample of that: every delay and transition table of the three cells at the three corners, and the DFFHQNx1 setup tables at tt and ss and hold tables at tt and ff, on the 2 by 2 subgrid of the outer indices. The other constraint tables are measured by the full profile only (`doc/budget.md` says why).
 
 ## Set-up
 
@@ -41,7 +43,7 @@ InSpice is not used, because it does not import on Python 3.11 (its 1.6 releases
 | `unsure check-path --corner tt` | arrival at the end of the timed path (ICGx2, DFFHQNx1, transparent DHLx2, DFFHQNx1) in OpenSTA with the written library, against the same chain of kit netlists in ngspice, within 10% |
 | `unsure check-mapping --profile ci` | Yosys maps a small design with each written library: every flop and latch to a written cell, and `clockgate` converts flops where an ICG is held |
 
-Each command prints how many runs were simulated, read from the cache and failed, and exits non-zero when any point failed. `--jobs` sets the number of ngspice workers (one per core by default).
+Each command prints how many runs were simulated, read from the cache and failed, and exits non-zero when any point failed. `unsure characterize` also prints the runs, accepted time points and CPU minutes of each cell and measurement, the runs that each constraint point's search took, and every failed run with its reason. `--jobs` sets the number of ngspice workers (one per core by default).
 
 ## Method
 
