@@ -297,8 +297,11 @@ and the run budget note, with nothing simulated. C1 to C3 are serious.
      - Use case 1 gets at most 40 minutes of CI on 2 cores. The scaling
        sample is chosen by count when use case 2 is built.
      - The run budget note (``doc/budget.md``): the whole ``.ci/run`` on
-       a clean clone under ``taskset -c 0,1`` before and after the
-       change, with the run counts of each part.
+       a clean clone on two cores before and after the change, with the
+       run counts and CPU minutes of each cell and measurement. The
+       searches and the step brought the sample to about 45 minutes of
+       characterisation on two cores, so the CI profile was cut by named
+       counts, which the note lists with their reasons.
    * - C3
      - The step was checked only at windows of 70 ps or more, where the
        window over 200 is already 0.35 ps. A floor binds on ICGx2 CLK to

@@ -17,40 +17,34 @@ Every figure lies within 0.2% or 0.1 ps of the quarter-step run, and the constra
 
 ## CI profile
 
-The CI profile holds DFFHQNx1, DHLx2 and ICGx2 at tt, ff and ss, every delay table on the shipped grid, and constraint tables on the 2 by 2 subgrid of the outer indices.
+The CI profile holds DFFHQNx1, DHLx2 and ICGx2 at tt, ff and ss with every delay table on the shipped grid, and constraint tables on the 2 by 2 subgrid of the outer indices. Each column below is `.ci/run` on a clean clone with an empty HOME and a cold cache, on two cores of this machine. The first cut ran on cores 2 and 3 while the before run held cores 0 and 1, and the runs of the change described below took other cores for part of that time.
 
-Before and after the change, each on a cold cache in a clean clone with an empty HOME, by `.ci/run` on two cores:
+| | Before | First cut | After |
+| --- | --- | --- | --- |
+| commit | c0ba1e5 | 879b064 | ca89c54 |
+| cores | `taskset -c 0,1` | `taskset -c 2,3` | `taskset -c 0,1` |
+| constraint points measured | 192 | 96 | 32 |
+| runs simulated | 5,093 | 2,306 | 1,555 |
+| search runs a delay-judged point, mean and worst | 16.0, 17 (120 points) | 10.2, 13 (60 points) | 9.9, 12 (32 points) |
+| search runs a level-judged point, mean and worst | 16.0, 17 (72 points) | 12.2, 15 (36 points) | none measured |
+| CPU minutes of the characterisation | 267 | 94 | 57 |
+| wall time of the characterisation | 8,261 s (138 min) | 2,906 s (48 min) | 1,726 s (29 min) |
+| wall time of the whole `.ci/run` | 8,702 s (145 min), green | 3,247 s (54 min), failed at the timed path | 2,181 s (36 min), green, SIGNOFF PASS |
 
-| | Before | After |
-| --- | --- | --- |
-| commit | c0ba1e5 | 879b064 |
-| cores | `taskset -c 0,1` | `taskset -c 2,3` (cores 0 and 1 held the before run) |
-| constraint points measured | 192 | 96 |
-| runs simulated | BEFORE_RUNS | AFTER_RUNS |
-| search runs a delay-judged point, mean and worst | BEFORE_DELAY | AFTER_DELAY |
-| search runs a level-judged point, mean and worst | BEFORE_LEVEL | AFTER_LEVEL |
-| CPU minutes of the characterisation | BEFORE_CPU | AFTER_CPU |
-| wall time of the characterisation | BEFORE_CHAR | AFTER_CHAR |
-| wall time of the whole `.ci/run` | BEFORE_WALL | AFTER_WALL |
+Search runs count both ends of every bracket tried and each step inside, and leave out the settled references, which points share. CPU minutes are the workers' own CPU time, summed from what `unsure characterize` prints.
 
-Search runs count both ends of every bracket tried and each step inside, and leave out the settled references, which points share.
+The change came in three steps, measured in that order:
 
-The change has four parts, measured one after another with six workers on cores 2 to 7 (the same CI profile before it was cut, 192 constraint points):
-
-| Step | Runs simulated | CPU minutes |
-| --- | --- | --- |
-| before (the run above) | BEFORE_RUNS | BEFORE_CPU |
-| seeded brackets, regula falsi, step floor and ceiling | 4,193 | 134 |
-| CLK to GCLK groups sized from the group without `when`, so that a side state two groups ask for runs once, and references at a kit corner's own supply only | 2,843 | 87 |
-
-With the searches and the step alone, CI on two cores would still take about 45 minutes of characterisation, over the 40 minutes that use case 1 may have. The sample was therefore cut by named counts in `profiles/ci.toml`:
-
-- ICGx2 SE setup and hold (16 points a corner, 48 in all). SE is ORed with ENA ahead of the same latch, and its shipped tables lie within a few ps of ENA's. ENA keeps both tables, because its falling-enable setup at ss is still under investigation.
-- The fall_constraint tables of DFFHQNx1 and DHLx2 (8 points a corner for each cell, 48 in all). Their rise_constraint tables keep the delay-judged flop search, the delay-judged latch setup and the level-judged latch hold in CI.
+1. Seeded brackets, regula falsi and the step floor and ceiling. Measured with six workers on cores 2 to 7 on the whole sample of 192 points, they took the characterisation from 5,093 runs and 267 CPU minutes to 4,193 runs and 134 CPU minutes.
+2. The CLK to GCLK groups of ICGx2 were sized from the group without `when`, so that a side state that two groups ask for is the same run, and the references of a kit corner were taken at its own supply only, as its shipped tables size the runs. That gave 2,843 runs and 87 CPU minutes, still about 45 minutes of characterisation on two cores.
+3. The sample was cut by named counts in `profiles/ci.toml`. The first cut kept ICGx2 ENA setup and hold and the rise_constraint tables of DFFHQNx1 and DHLx2. On two cores it took 48 minutes of characterisation, because a point cost about 30% more CPU than in step 2, and OpenSTA found no path to the capture flop's D falling without the DFFHQNx1 fall_constraint tables, so the timed path failed. The sample that stands now:
+   - DFFHQNx1 keeps both tables of its setup at tt and ss, where setup binds, and of its hold at tt and ff, where hold binds: 8 setup and 8 hold points at two corners each, 32 points against 48.
+   - The setup and hold tables of DHLx2 (48 points at the three corners) and ICGx2 (ENA and SE, 96 measured points, and their derived tables without `when`) are left to the full profile. The latch and clock-gate searches keep real runs in the tests (`tests/test_step.py` searches an ICGx2 enabling setup at ff) and the made-waveform cases of `tests/test_latch_gate.py`.
+   - Refinement runs are sized from the shipped tables, as grid runs are, so that the refined grids of the ICGx2 groups share their runs.
 
 The full profile measures all of these.
 
-Constraint values of the new search against the old at the same CI points (PAIRS_COUNT points): the largest difference is MAX_DIFF ps, against the bound of 0.2 ps (two resolutions).
+Constraint values of the new search against the old at the same CI points: 144 points of the first cut (DFFHQNx1 and DHLx2 rise_constraint and ICGx2 ENA, the derived tables included) differ by 0.118 ps at most, and the 32 points of the after run (DFFHQNx1 setup at tt and ss and hold at tt and ff, both tables) by 0.077 ps at most, against the bound of 0.2 ps, two resolutions. In all, 160 distinct points were compared, each against the before run's results.
 
 ## Search
 
