@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import signal
 import subprocess
 import sys
 import time
@@ -11,6 +12,21 @@ from .characterize import Characterization, Profile, ProfileError
 from .liberty import write
 from .liberty.read import LibertyError, read_library
 from .spice.ngspice import NgspiceError
+
+
+class Terminated(BaseException):
+    """SIGTERM or SIGINT, raised in the main thread so that every pool ends its workers on the way out."""
+
+    def __init__(self, number):
+        super().__init__(signal.Signals(number).name)
+        self.number = number
+
+
+def _terminate(number, frame):
+    # A second signal must not cut the clean-up of the first short.
+    for name in (signal.SIGTERM, signal.SIGINT):
+        signal.signal(name, signal.SIG_IGN)
+    raise Terminated(number)
 
 
 def _commit():
@@ -86,12 +102,16 @@ def characterize(arguments):
         print(f"wrote {path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path}")
 
     counts = job.counts
+    garbled = counts.get("garbled", [])
     print(f"runs: {counts['simulated']} simulated, {counts['cached']} read from cache, {counts['failed']} failed, "
-          f"{counts['shared']} shared between searches, in {time.time() - started:.0f} s with {arguments.jobs} workers")
+          f"{counts['shared']} shared between searches, {len(garbled)} garbled cache entries run again, "
+          f"in {time.time() - started:.0f} s with {arguments.jobs} workers")
     for kind, (runs, points, cpu) in sorted(counts["cost"].items()):
         print(f"simulated {kind}: {runs} runs, {points} accepted time points, {cpu / 60:.1f} CPU minutes")
     for line in job.search_summary():
         print(line)
+    for line in garbled:
+        print(f"garbled cache entry, run again: {line}")
     for line in counts["failures"]:
         print(f"failed run: {line}")
     for line in listed:
@@ -116,6 +136,18 @@ def main(argv=None):
     commands.add_parser("check-mapping", help="Yosys maps a small design with each written library", add_help=False)
     if argv is None:
         argv = sys.argv[1:]
+    previous = {number: signal.signal(number, _terminate) for number in (signal.SIGTERM, signal.SIGINT)}
+    try:
+        return _command(parser, argv)
+    except Terminated as terminated:
+        print(f"unsure: terminated by {terminated}", file=sys.stderr)
+        return 128 + terminated.number
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+
+def _command(parser, argv):
     if argv and argv[0] in ("check-path", "check-mapping"):
         from .check import mapping, timed_path
         return (timed_path if argv[0] == "check-path" else mapping).main(argv[1:])

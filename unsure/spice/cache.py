@@ -48,6 +48,27 @@ def key(job, version, limit, inputs, source):
     return hashlib.sha256(json.dumps(parts, sort_keys=True, default=str).encode()).hexdigest()
 
 
+class Garbled(Exception):
+    """A cache entry that does not parse or does not hold exactly one result."""
+
+    def __init__(self, path, reason):
+        super().__init__(f"{path}: {reason}")
+        self.path = path
+
+
+def _entry(path, text):
+    try:
+        value = json.loads(text)
+    except ValueError as error:
+        raise Garbled(path, f"does not parse ({error})") from None
+    if isinstance(value, dict) and len(value) == 1:
+        if isinstance(value.get("figures"), dict) or isinstance(value.get("failure"), str):
+            return value
+    held = ", ".join(f"{name} as {type(item).__name__}" for name, item in sorted(value.items())) \
+        if isinstance(value, dict) else type(value).__name__
+    raise Garbled(path, f"holds {held or 'nothing'}, not figures as dict or failure as str alone")
+
+
 class Cache:
     def __init__(self, folder):
         self.folder = Path(folder)
@@ -56,14 +77,37 @@ class Cache:
         return self.folder / digest[:2] / f"{digest}.json"
 
     def get(self, digest):
+        """The stored result, or None on a miss. Raises Garbled for an entry that can't be used."""
         path = self._path(digest)
-        if not path.is_file():
+        try:
+            text = path.read_bytes()
+        except (FileNotFoundError, NotADirectoryError):
             return None
-        return json.loads(path.read_text())
+        return _entry(path, text)
+
+    def discard(self, digest):
+        self._path(digest).unlink(missing_ok=True)
 
     def put(self, digest, value):
         path = self._path(digest)
         path.parent.mkdir(parents=True, exist_ok=True)
         temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-        temporary.write_text(json.dumps(value, sort_keys=True))
-        temporary.replace(path)
+        try:
+            # Synced before the rename so that a crash or a full disk never leaves a short entry.
+            with open(temporary, "w") as stream:
+                stream.write(json.dumps(value, sort_keys=True))
+                stream.flush()
+                os.fsync(stream.fileno())
+            temporary.replace(path)
+        except BaseException:
+            temporary.unlink(missing_ok=True)
+            raise
+
+    def remove_partial(self, pids):
+        """Removes the temporary files of entries that the given processes had not finished."""
+        endings = tuple(f".{pid}.tmp" for pid in pids)
+        if not endings or not self.folder.is_dir():
+            return
+        for path in self.folder.glob("*/.*.tmp"):
+            if path.name.endswith(endings):
+                path.unlink(missing_ok=True)

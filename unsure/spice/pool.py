@@ -2,6 +2,7 @@
 
 import importlib
 import os
+import signal
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
@@ -9,7 +10,7 @@ from dataclasses import dataclass, field
 from tqdm import tqdm
 
 from .. import kit
-from .cache import IMPORTED_SOURCE, Cache, key
+from .cache import IMPORTED_SOURCE, Cache, Garbled, key
 from .session import RunFailed, Session, point_limit
 
 
@@ -36,6 +37,7 @@ class Outcome:
     points: int = 0
     unsettled: bool = False       # no convergence after the whole ladder
     cpu: float = 0.0              # CPU seconds of the worker for this run
+    garbled: str = None           # cache entry that could not be used, and why
 
 
 _session = None
@@ -44,6 +46,11 @@ _source = None
 
 def _start(corner_name, folder, source):
     global _session, _source
+
+    # A forked worker inherits the command's handlers. SIGINT is left to the command, which then ends
+    # its workers, and SIGTERM stops a worker at once, even inside ngspice.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
     _session = Session(kit.kit_path(kit.OSDI), os.path.join(folder, f"{corner_name}-{os.getpid()}"))
     _source = source
 
@@ -57,9 +64,19 @@ def _work(job, cache_folder):
     limit = point_limit(job.tstop, job.tmax)
     digest = key(job, _session.version, limit, job.inputs, _source)
     cache = Cache(cache_folder)
-    hit = cache.get(digest)
+    try:
+        hit = cache.get(digest)
+    except Garbled as garbled:
+        cache.discard(digest)
+        outcome = _simulate(job, cache, digest, limit)
+        outcome.garbled = str(garbled)
+        return outcome
     if hit is not None:
         return Outcome(job, hit.get("figures"), hit.get("failure"), cached=True)
+    return _simulate(job, cache, digest, limit)
+
+
+def _simulate(job, cache, digest, limit):
     started = time.process_time()
     _session.load(hash(job.deck), job.deck)
     try:
@@ -103,9 +120,24 @@ class Pool:
     def __enter__(self):
         return self
 
-    def __exit__(self, *exception):
-        for executor in [*self.executors.values(), *self.extra]:
+    def __exit__(self, kind, error, trace):
+        executors = [*self.executors.values(), *self.extra]
+        if kind is None:
+            for executor in executors:
+                executor.shutdown(cancel_futures=True)
+            return
+
+        # Cut short by a signal or an error, so the workers are ended now instead of finishing their runs,
+        # and the temporary file of any entry that a worker was writing is removed. The executor's own
+        # process table is read because Python 3.11 has no public call that ends its workers.
+        workers = [process for executor in executors for process in (executor._processes or {}).values()]
+        for process in workers:
+            process.terminate()
+        for executor in executors:
             executor.shutdown(cancel_futures=True)
+        for process in workers:
+            process.join()
+        Cache(self.cache_folder).remove_partial([process.pid for process in workers])
 
 
 class Search:
@@ -130,14 +162,14 @@ def run_jobs(jobs, workers, description="runs"):
 def drive(searches, workers, description="searches"):
     """Runs generator searches side by side. Each yields a list of jobs and is sent their outcomes;
     its return value is its result. Returns the results in order and the outcome counts, with the
-    simulated runs, accepted time points and CPU seconds of each cell and measurement under "cost"
-    and the failed runs under "failures".
+    simulated runs, accepted time points and CPU seconds of each cell and measurement under "cost",
+    the failed runs under "failures" and the unusable cache entries, each run again, under "garbled".
 
     A job that another search has already asked for is not run again: its outcome is shared. A run
     that failed to converge after the whole ladder is run once more in a worker of its own, so that
     no such failure is recorded from a session that had run other decks before."""
     results = [None] * len(searches)
-    counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}, "failures": []}
+    counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}, "failures": [], "garbled": []}
     if not searches:
         return results, counts
     corners = {}
@@ -194,6 +226,8 @@ def drive(searches, workers, description="searches"):
             for future in finished:
                 job = running.pop(future)
                 outcome = future.result()
+                if outcome.garbled:
+                    counts["garbled"].append(outcome.garbled)
                 if outcome.unsettled and job not in retried:
                     retried.add(job)
                     running[pool.submit_alone(job)] = job
@@ -223,8 +257,8 @@ def add_counts(total, counts):
                 entry = total.setdefault("cost", {}).setdefault(extract, [0, 0, 0.0])
                 for index, figure in enumerate(figures):
                     entry[index] += figure
-        elif kind == "failures":
-            total.setdefault("failures", []).extend(value)
+        elif isinstance(value, list):
+            total.setdefault(kind, []).extend(value)
         else:
             total[kind] = total.get(kind, 0) + value
 

@@ -1,0 +1,199 @@
+import json
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pandas
+import pytest
+
+from unsure import cli
+from unsure.spice import cache
+from unsure.spice.pool import Job, Search, drive
+
+CASES = Path(__file__).parent / "cases"
+UNSURE = Path(sys.executable).parent / "unsure"
+
+
+def final_voltage(vectors, params, arguments):
+    return {"final": float(vectors["v(out)"][-1])}
+
+
+def rc_job():
+    return Job(corner="tt", deck=(CASES / "rc_tiny_step.sp").read_text(), params=(("tmax", 1e-12), ("tstop", 1e-9)),
+               probes=("v(out)",), tstop=1e-9, tmax=1e-12, extract="tests.test_reliability:final_voltage")
+
+
+def run_once(job):
+    def once():
+        outcome, = yield [job]
+        return outcome
+
+    (outcome,), counts = drive([Search(job.corner, once())], 1)
+    return outcome, counts
+
+
+# GARBLED ENTRIES
+GARBLED = {
+    "truncated": lambda text: text[:len(text) // 2],
+    "empty": lambda text: "",
+    "figures as list": lambda text: json.dumps({"figures": list(json.loads(text)["figures"].values())}),
+    "failure as number": lambda text: json.dumps({"failure": 3}),
+    "figures and failure": lambda text: json.dumps({**json.loads(text), "failure": "halted"}),
+    "list": lambda text: json.dumps([json.loads(text)]),
+}
+
+
+@pytest.mark.parametrize("kind", GARBLED)
+def test_garbled_entry_runs_again_and_is_named(build, kind):
+    first, counts = run_once(rc_job())
+    assert not first.cached and counts["garbled"] == []
+    entry, = (build / "cache").rglob("*.json")
+    entry.write_text(GARBLED[kind](entry.read_text()))
+
+    again, counts = run_once(rc_job())
+    assert not again.cached and again.failure is None
+    assert again.figures == first.figures
+    assert counts["simulated"] == 1 and counts["failed"] == 0
+    named, = counts["garbled"]
+    assert str(entry) in named
+    assert json.loads(entry.read_text()) == {"figures": first.figures}
+
+    third, counts = run_once(rc_job())
+    assert third.cached and counts["garbled"] == []
+
+
+def test_garbled_entry_raises_with_its_path(tmp_path):
+    store = cache.Cache(tmp_path)
+    digest = "ab" * 32
+    store.put(digest, {"figures": {"final": 0.7}})
+    assert store.get(digest) == {"figures": {"final": 0.7}}
+    path = tmp_path / "ab" / f"{digest}.json"
+    path.write_text('{"figures": {"final": 0.')
+    with pytest.raises(cache.Garbled) as raised:
+        store.get(digest)
+    assert raised.value.path == path and str(path) in str(raised.value)
+
+
+def test_missing_cache_folder_is_a_miss(build):
+    assert cache.Cache(build / "absent").get("ab" * 32) is None
+    outcome, counts = run_once(rc_job())
+    assert not outcome.cached and outcome.failure is None
+    assert counts["simulated"] == 1 and counts["garbled"] == []
+
+
+def test_failed_write_leaves_no_entry(tmp_path, monkeypatch):
+    def full(number):
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(cache.os, "fsync", full)
+    with pytest.raises(OSError):
+        cache.Cache(tmp_path).put("ab" * 32, {"figures": {"final": 0.7}})
+    assert not list(tmp_path.rglob("*.tmp")) and not list(tmp_path.rglob("*.json"))
+
+
+def test_partial_entries_of_ended_workers_are_removed(tmp_path):
+    folder = tmp_path / "ab"
+    folder.mkdir()
+    ours, other = folder / f".{'ab' * 32}.json.123.tmp", folder / f".{'ab' * 32}.json.1234.tmp"
+    ours.write_text("{")
+    other.write_text("{")
+    cache.Cache(tmp_path).remove_partial([123])
+    assert not ours.exists() and other.exists()
+    cache.Cache(tmp_path / "absent").remove_partial([123])
+
+
+# SUMMARY
+class Finished:
+    """A characterisation that ran and left only the counts to print."""
+
+    def __init__(self, profile, workers, corners=None, cells=None):
+        self.corners, self.cells, self.arcs, self.constraints, self.capacitance = [], [], [], [], {}
+        self.counts = {"simulated": 2, "cached": 5, "failed": 0, "shared": 0, "cost": {}, "failures": [],
+                       "garbled": ["build/cache/ab/first.json: does not parse", "build/cache/cd/second.json: holds list"]}
+
+    def plan(self):
+        pass
+
+    measure = refine = plan
+
+    def results(self):
+        return pandas.DataFrame()
+
+    def search_summary(self):
+        return []
+
+
+def test_summary_names_garbled_entries_and_passes(build, tmp_path, monkeypatch, capsys):
+    profile = tmp_path / "tiny.toml"
+    profile.write_text('name = "tiny"\ncorners = ["tt"]\n\n[[cell]]\nname = "DFFHQNx1"\narcs = ["rising_edge"]\n')
+    monkeypatch.setattr(cli, "Characterization", Finished)
+    before = signal.getsignal(signal.SIGINT), signal.getsignal(signal.SIGTERM)
+
+    assert cli.main(["characterize", "--profile", str(profile), "--jobs", "1"]) == 0
+    printed = capsys.readouterr().out
+    assert "2 garbled cache entries run again" in printed
+    assert "garbled cache entry, run again: build/cache/ab/first.json: does not parse" in printed
+    assert "garbled cache entry, run again: build/cache/cd/second.json: holds list" in printed
+    assert (signal.getsignal(signal.SIGINT), signal.getsignal(signal.SIGTERM)) == before
+
+
+# TERMINATION
+def _children(pid):
+    found = set()
+    for task in Path(f"/proc/{pid}/task").iterdir():
+        found.update(int(child) for child in (task / "children").read_text().split())
+    return {child: _started(child) for child in found}
+
+
+def _started(pid):
+    """Start time of a live process, or None once it has gone or is a zombie."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rpartition(")")[2].split()
+    except FileNotFoundError:
+        return None
+    return None if fields[0] in ("Z", "X") else fields[19]
+
+
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT])
+def test_terminated_run_ends_its_workers(tmp_path, number):
+    profile = tmp_path / "tiny.toml"
+    profile.write_text('name = "tiny"\ncorners = ["tt"]\n\n[[cell]]\nname = "DFFHQNx1"\narcs = ["rising_edge"]\n')
+    build = tmp_path / "build"
+
+    # Output goes to files because a worker left alive would hold a pipe open after the command ends.
+    printed, error = tmp_path / "out.txt", tmp_path / "err.txt"
+    with printed.open("w") as out, error.open("w") as err:
+        command = subprocess.Popen([str(UNSURE), "characterize", "--profile", str(profile), "--jobs", "2"],
+                                   env={**os.environ, "UNSURE_BUILD": str(build)}, stdout=out, stderr=err)
+    children = {}
+    try:
+        # A worker has loaded its first deck once deck.sp is in its run folder.
+        for _ in range(2400):
+            if command.poll() is not None or list(build.glob("runs/tt-*/deck.sp")):
+                break
+            time.sleep(0.025)
+        assert command.poll() is None, error.read_text()
+        assert list(build.glob("runs/tt-*/deck.sp"))
+        children = _children(command.pid)
+        assert children
+
+        command.send_signal(number)
+        command.wait(timeout=120)
+        alive = [child for child, started in children.items() if started and _started(child) == started]
+        assert not alive
+        assert command.returncode == 128 + number, error.read_text()
+        assert f"terminated by {number.name}" in error.read_text()
+        assert not list((build / "cache").rglob("*.tmp"))
+        store = cache.Cache(build / "cache")
+        for entry in (build / "cache").rglob("*.json"):
+            store.get(entry.stem)
+    finally:
+        if command.poll() is None:
+            command.kill()
+            command.wait()
+        for child, started in children.items():
+            if started and _started(child) == started:
+                os.kill(child, signal.SIGKILL)
