@@ -24,6 +24,6 @@ xlaunch ${launch_ports} ${flop}
 xlatch ${latch_ports} ${latch}
 xcapture ${capture_ports} ${flop}
 
-.save v(clk) v(latch_q)
+.save v(clk) v(gclk) v(launch_qn) v(latch_q)
 .tran {tmax} {tstop} 0 {tmax}
 .end
