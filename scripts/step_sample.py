@@ -5,13 +5,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tests"))
 
-from test_step import Quartered, delay_plan, quartered  # noqa: E402
+from test_step import Quartered, delay_jobs, quartered  # noqa: E402
 
 from unsure import kit  # noqa: E402
 from unsure.liberty.read import read_library  # noqa: E402
 from unsure.measure import constraint  # noqa: E402
 from unsure.measure.constraint import Point  # noqa: E402
-from unsure.measure.flop import window_estimate  # noqa: E402
 from unsure.measure.gate import GateConstraint  # noqa: E402
 from unsure.spice.pool import Search, drive, run_jobs  # noqa: E402
 
@@ -20,16 +19,19 @@ WORKERS = 4
 
 # DELAY POINTS
 names = ["ICGx2 CLK to GCLK, ff", "DHLx2 D to Q, ff", "DFFHQNx1 CLK to QN, tt"]
-jobs = []
 for name in names:
-    plan, timing = delay_plan(name)
-    job = plan.job(plan.deck(), 5.0, 0.72, window_estimate(timing, 5.0, 0.72))
-    jobs += [job, quartered(job)]
-outcomes = run_jobs(jobs, WORKERS)
-for name, normal, quarter in zip(names, outcomes[::2], outcomes[1::2]):
-    differences = ", ".join(f"{figure} {normal.figures[figure] - quarter.figures[figure]:+.3f} ps" for figure in FIGURES)
-    print(f"{name}: step {normal.job.tmax * 1e12:.3f} ps, {normal.points} time points "
-          f"({quarter.points} at a quarter step), {differences}")
+    jobs = delay_jobs(name)
+    outcomes = run_jobs(jobs + [quartered(job) for job in jobs], WORKERS)
+    normal, quarter = {}, {}
+    for outcome in outcomes[:len(jobs)]:
+        normal.update(outcome.figures)
+    for outcome in outcomes[len(jobs):]:
+        quarter.update(outcome.figures)
+    steps = ", ".join(f"{outcome.job.tmax * 1e12:.3f} ps" for outcome in outcomes[:len(jobs)])
+    points = sum(outcome.points for outcome in outcomes[:len(jobs)])
+    quarter_points = sum(outcome.points for outcome in outcomes[len(jobs):])
+    differences = ", ".join(f"{figure} {normal[figure] - quarter[figure]:+.3f} ps" for figure in FIGURES)
+    print(f"{name}: step {steps}, {points} time points ({quarter_points} at a quarter step), {differences}")
 
 # ENABLING SETUP
 corner = kit.corner("ff")

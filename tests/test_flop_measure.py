@@ -3,7 +3,7 @@ import pytest
 
 from unsure import kit
 from unsure.liberty.read import read_library
-from unsure.measure.flop import measure, timeline
+from unsure.measure.flop import DataToOutput, measure, timeline
 from unsure.measure.stimulus import Storage
 from unsure.measure.waveform import MeasureError
 
@@ -72,3 +72,19 @@ def test_output_level_follows_the_ff_group():
     assert storage.clock == "CLK" and storage.active_rising
     assert storage.output_level("QN", {"D": 1}) is False
     assert storage.output_level("QN", {"D": 0}) is True
+
+
+# LATCH D TO Q
+@pytest.mark.parametrize("rising", [True, False])
+def test_latch_data_edge_starts_from_the_operating_point_at_the_opposite_level(build, rising):
+    corner = kit.corner("tt")
+    library = read_library(corner.liberty)
+    cell = library.cell("DHLx2_ASAP7_75t_R")
+    timing = next(timing for timing in cell.timings() if timing.timing_type == "combinational")
+    plan = DataToOutput(library, cell, timing, corner, kit.prepare_netlist("DHLx2"), rising)
+    deck = plan.deck()
+    data = next(line for line in deck.splitlines() if line.startswith("vdata"))
+    assert data.split("pwl(")[1].startswith("0 {0.0*vdd}" if rising else "0 {1.0*vdd}")
+    assert data.count("td1") > 1 and "td2" not in data
+    edge, = plan.job(deck, 40.0, 5.76, 60.0).arguments["edges"]
+    assert (edge["rising"], edge["before"], edge["after"]) == (rising, not rising, rising)

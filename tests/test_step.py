@@ -53,36 +53,47 @@ class Quartered:
         return quartered(self.plan.job(*arguments, **keywords))
 
 
-def delay_plan(name):
+def delay_plans(name):
+    """The plans whose runs measure the four tables of a delay point, and the timing group."""
     if name == "ICGx2 CLK to GCLK, ff":
         corner = kit.corner("ff")
         library = read_library(corner.liberty)
         cell = library.cell("ICGx2_ASAP7_75t_R")
         timing = next(timing for timing in cell.timings() if timing.timing_type == "combinational" and not timing.when)
         levels, dropped = gate_side_states(cell, timing)[0]
-        return GateClockToOutput(library, cell, timing, corner, kit.prepare_netlist("ICGx2"), levels, dropped), timing
+        return [GateClockToOutput(library, cell, timing, corner, kit.prepare_netlist("ICGx2"), levels, dropped)], timing
     if name == "DHLx2 D to Q, ff":
         corner = kit.corner("ff")
         library = read_library(corner.liberty)
         cell = library.cell("DHLx2_ASAP7_75t_R")
         timing = next(timing for timing in cell.timings() if timing.timing_type == "combinational")
-        return DataToOutput(library, cell, timing, corner, kit.prepare_netlist("DHLx2")), timing
+        netlist = kit.prepare_netlist("DHLx2")
+        return [DataToOutput(library, cell, timing, corner, netlist, rising) for rising in (True, False)], timing
     corner = kit.corner("tt")
     library = read_library(corner.liberty)
     cell = library.cell("DFFHQNx1_ASAP7_75t_R")
     timing = cell.timings("rising_edge")[0]
-    return ClockToOutput(library, cell, timing, corner, kit.prepare_netlist("DFFHQNx1")), timing
+    return [ClockToOutput(library, cell, timing, corner, kit.prepare_netlist("DFFHQNx1"))], timing
+
+
+def delay_jobs(name):
+    plans, timing = delay_plans(name)
+    return [plan.job(plan.deck(), 5.0, 0.72, window_estimate(timing, 5.0, 0.72)) for plan in plans]
 
 
 @pytest.mark.parametrize("name", ["ICGx2 CLK to GCLK, ff", "DHLx2 D to Q, ff", "DFFHQNx1 CLK to QN, tt"])
 def test_quarter_step_agrees_where_the_floor_binds(build, name):
-    plan, timing = delay_plan(name)
-    job = plan.job(plan.deck(), 5.0, 0.72, window_estimate(timing, 5.0, 0.72))
-    normal, quarter = run_jobs([job, quartered(job)], 2)
-    assert normal.failure is None and quarter.failure is None, (normal.failure, quarter.failure)
+    jobs = delay_jobs(name)
+    outcomes = run_jobs(jobs + [quartered(job) for job in jobs], 2)
+    assert all(outcome.failure is None for outcome in outcomes), [outcome.failure for outcome in outcomes]
+    normal, quarter = {}, {}
+    for outcome in outcomes[:len(jobs)]:
+        normal.update(outcome.figures)
+    for outcome in outcomes[len(jobs):]:
+        quarter.update(outcome.figures)
     for figure in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        bound = max(QUARTER_TOLERANCE * abs(quarter.figures[figure]), QUARTER_TOLERANCE_PS)
-        assert abs(normal.figures[figure] - quarter.figures[figure]) <= bound, figure
+        bound = max(QUARTER_TOLERANCE * abs(quarter[figure]), QUARTER_TOLERANCE_PS)
+        assert abs(normal[figure] - quarter[figure]) <= bound, figure
 
 
 def test_enabling_setup_holds_its_bracket_at_a_quarter_step(build, workers):

@@ -190,7 +190,7 @@ class Characterization:
                         plans = [GateClockToOutput(library, cell, timing, corner, netlist, levels, dropped)
                                  for levels, dropped in gate_side_states(cell, timing)]
                     elif timing.timing_type == "combinational":
-                        plans = [DataToOutput(library, cell, timing, corner, netlist)]
+                        plans = [DataToOutput(library, cell, timing, corner, netlist, rising) for rising in (True, False)]
                     else:
                         plans = [ClockToOutput(library, cell, timing, corner, netlist)]
                     shipped = next(iter(timing.tables.values()))

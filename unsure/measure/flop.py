@@ -201,32 +201,37 @@ def measure(vectors, params, arguments):
 
 
 class DataToOutput:
-    """Plans the runs of a transparent latch's D to Q combinational arc."""
+    """Plans the runs of one data edge of a transparent latch's D to Q combinational arc.
 
-    def __init__(self, library, cell, timing, corner, netlist):
+    Each edge has a run of its own that starts from the operating point at the opposite level.
+    D to Q keeps changing with the time since the previous D edge (DHLx2 at tt: the rise 0.9 ps
+    slower as the first edge than 70 ps after a fall), so two edges in one run would each carry
+    a different history."""
+
+    def __init__(self, library, cell, timing, corner, netlist, rising=True):
         self.library, self.cell, self.timing, self.corner, self.netlist = library, cell, timing, corner, netlist
         self.sizing = timing
+        self.rising = rising
         self.storage = Storage(cell)
         if self.storage.kind != "latch" or timing.timing_type != "combinational" or timing.related_pin not in self.storage.inputs:
             raise LibertyError(f"{cell.name}: {timing.label} is not a latch data-to-output arc")
         self.data, self.output = timing.related_pin, timing.pin
-        pin = cell.pins[self.data]
-        self.rise_shape, self.fall_shape = edge_shape(library, pin, True), edge_shape(library, pin, False)
+        self.shape = edge_shape(library, cell.pins[self.data], rising)
         self.open_level = 1 if self.storage.active_rising else 0
-        self.output_after = [self.storage.output_level(self.output, {self.data: level}) for level in (0, 1, 0)]
+        self.output_after = [self.storage.output_level(self.output, {self.data: level})
+                             for level in ((0, 1) if rising else (1, 0))]
         if self.output_after[0] == self.output_after[1]:
             raise LibertyError(f"{cell.name}: toggling {self.data} does not toggle {self.output}")
 
     def deck(self):
         scale = f"{self.library.time_scale:.6g}"
-        edges = [("td1", "sdata", True, self.rise_shape), ("td2", "sdata", False, self.fall_shape)]
         return decks.render(
             "flop_clock_to_output.sp",
             cell=self.cell.name, clock=self.data, output=self.output,
             models=self.corner.models, netlist=self.netlist, temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
             clock_node=self.storage.clock.lower(), data_node=self.data.lower(), output_node=self.output.lower(),
             clock_pwl=f"0 {{{self.open_level}*vdd}}",
-            data_pwl=decks.pwl(edges, False, time_scale=scale),
+            data_pwl=decks.pwl([("td1", "sdata", self.rising, self.shape)], not self.rising, time_scale=scale),
             side_sources="", ports=" ".join(kit.ports(self.netlist, self.cell.name)),
             saved=f"v({self.data.lower()}) v({self.output.lower()})",
             point_params=".param " + " ".join(f"{name}=1" for name in sorted(self.job_params(1.0, 1.0, 100.0))))
@@ -234,12 +239,10 @@ class DataToOutput:
     expected_window = ClockToOutput.expected_window
 
     def job_params(self, transition_value, load, window):
-        full = max(self.rise_shape[-1][0], self.fall_shape[-1][0]) * transition_value
         times = {"td1": FIRST_EDGE_PS + window}
-        times["td2"] = times["td1"] + full + 1.2 * window
-        times["tstop"] = times["td2"] + full + 1.2 * window
+        times["tstop"] = times["td1"] + self.shape[-1][0] * transition_value + 1.2 * window
         scale = self.library.time_scale
-        params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
+        params = {"td1": round(float(times["td1"]), 6)}
         params.update(sdata=transition_value, cload=load * self.library.cap_scale,
                       tmax=max_step(self.sizing, transition_value, load, window, scale), tstop=times["tstop"] * scale)
         return params
@@ -247,13 +250,11 @@ class DataToOutput:
     def job(self, deck, transition_value, load, window, label=None):
         params = self.job_params(transition_value, load, window)
         thresholds = self.library.thresholds
-        levels = self.output_after
+        sense = "rise" if self.rising else "fall"
         arguments = {
             "input": self.data.lower(), "output": self.output.lower(), "vdd": self.corner.vdd,
-            "edges": [{"start": "td1", "rising": True, "threshold": thresholds["input_threshold_pct_rise"],
-                       "before": levels[0], "after": levels[1]},
-                      {"start": "td2", "rising": False, "threshold": thresholds["input_threshold_pct_fall"],
-                       "before": levels[1], "after": levels[2]}],
+            "edges": [{"start": "td1", "rising": self.rising, "threshold": thresholds[f"input_threshold_pct_{sense}"],
+                       "before": self.output_after[0], "after": self.output_after[1]}],
             "thresholds": thresholds, "derate": self.library.slew_derate, "time_scale": self.library.time_scale,
         }
         return Job(
@@ -261,5 +262,5 @@ class DataToOutput:
             probes=(f"v({self.data.lower()})", f"v({self.output.lower()})"),
             tstop=params["tstop"], tmax=params["tmax"], extract="unsure.measure.flop:measure", arguments=arguments,
             inputs=(str(self.netlist), str(self.corner.models)),
-            label=dict(label or {}, transition=transition_value, load=load, window=window),
+            label=dict(label or {}, transition=transition_value, load=load, window=window, edge=sense),
         )
