@@ -22,6 +22,7 @@ INNER = 0.8                    # an interpolated offset must lie in this middle 
 SHRINK = 0.5                   # an interpolated step must leave at most this share of the bracket
 NOMINAL_VDD = 0.7
 LEVEL_TOLERANCE = 0.1          # of the supply, for a stored or kept level
+KEPT_WINDOWS = 2.5             # a stored level is watched this many windows after the later edge
 
 
 class SearchError(RuntimeError):
@@ -143,7 +144,7 @@ class FlopConstraint:
         reference = times["ta2"] + clock_cross
         times["tdata"] = reference + (-offset if point.kind == "setup" else offset) - data_cross
         end = max(reference, times["tdata"] + data_full * point.data_slew)
-        times["tstop"] = end + active_full * point.clock_slew + 2.5 * window
+        times["tstop"] = end + active_full * point.clock_slew + KEPT_WINDOWS * window
         scale = self.library.time_scale
         params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
         params.update(vdd=vdd, cload=self.load * self.library.cap_scale, sclk=point.clock_slew,
@@ -277,7 +278,7 @@ class LatchConstraint:
         reference = times["tclose"] + close_cross
         times["tdata"] = reference - lead - data_cross
         end = max(times["tclose"] + close_full, times["tdata"] + data_full)
-        times["tstop"] = end + 2.5 * window
+        times["tstop"] = end + KEPT_WINDOWS * window
         scale = self.library.time_scale
         params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
         params.update(vdd=vdd, cload=self.load * self.library.cap_scale, sclk=point.clock_slew,

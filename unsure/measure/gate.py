@@ -9,7 +9,7 @@ from liberty.types import parse_boolean_function
 from .. import decks, kit
 from ..liberty.read import LibertyError
 from ..spice.pool import Job
-from .constraint import FlopConstraint, LatchConstraint, Point, constrained_levels
+from .constraint import KEPT_WINDOWS, FlopConstraint, LatchConstraint, Point, constrained_levels
 from .flop import FIRST_EDGE_PS, SETUP_ALLOWANCE_PS, max_step, window_estimate
 from .stimulus import edge_shape
 from .waveform import MeasureError, crossing
@@ -237,7 +237,10 @@ class GateConstraint:
         times["ta2"] = earliest + max(lead + data_cross - clock_cross, 0.0)
         reference = times["ta2"] + clock_cross
         times["tdata"] = reference - lead - data_cross
-        times["tn2"] = max(times["ta2"] + rise_full * point.clock_slew, times["tdata"] + data_full) + 1.2 * window
+        # CLK stays high as long as a flop's output is watched: a latch caught near its edge can
+        # resolve late, and GCLK then rises or collapses long after the clock edge (ss, 80 ps).
+        times["tn2"] = (max(times["ta2"] + rise_full * point.clock_slew, times["tdata"] + data_full)
+                        + KEPT_WINDOWS * window)
         times["tstop"] = times["tn2"] + fall_full * self.fast + 1.2 * window
         scale = self.library.time_scale
         params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
