@@ -40,10 +40,10 @@ InSpice is not used, because it does not import on Python 3.11 (its 1.6 releases
 | --- | --- |
 | `unsure characterize --profile ci` | measures the profile's cells at its corners, writes `build/lib/<corner>/unsure_seq_r_<corner>.lib` and `build/results/<profile>.csv` |
 | `unsure check-median --profile ci` | median error of the measured tables against the shipped tables as our reader parsed them, at each corner, against the 25% bound of `signoff/unsure.limits.toml` |
-| `unsure check-path --corner tt` | arrival at the end of the timed path (ICGx2, DFFHQNx1, transparent DHLx2, DFFHQNx1) in OpenSTA with the written library, against the same chain of kit netlists in ngspice, within 10% |
+| `unsure check-path --corner tt` | arrival at the end of the timed path (ICGx2, DFFHQNx1, transparent DHLx2, DFFHQNx1) in OpenSTA with the written library, against the same chain of kit netlists in ngspice, within 10%, with each stage's delay and input slew from both (`doc/timed_path.md`) |
 | `unsure check-mapping --profile ci` | Yosys maps a small design with each written library: every flop and latch to a written cell, and `clockgate` converts flops where an ICG is held |
 
-Each command prints how many runs were simulated, read from the cache and failed, and exits non-zero when any point failed. `unsure characterize` also prints the runs, accepted time points and CPU minutes of each cell and measurement, the runs that each constraint point's search took, and every failed run with its reason. `--jobs` sets the number of ngspice workers (one per core by default).
+Each command prints how many runs were simulated, read from the cache and failed, and exits non-zero when any point failed. `unsure characterize` also prints the runs, accepted time points and CPU minutes of each cell and measurement, the runs that each constraint point's search took, every failed run with its reason, and every cache entry that could not be read and was run again. SIGTERM or SIGINT ends the workers, leaves no partial cache entry and exits with 128 plus the signal number. `--jobs` sets the number of ngspice workers (one per core by default).
 
 ## Method
 

@@ -15,7 +15,7 @@ A worker is one process with its own libngspice, its own run folder under `build
 - When a run does not converge, it is repeated with the stop time moved by half a maximum step (a stop time a hair past the last breakpoint makes ngspice stop with "timestep too small"), then with fixed gmin stepping (20 steps), then with fixed source stepping (20 steps). The first try uses ngspice's own dynamic gmin and source stepping. A run that fails every rung is run once more in a new worker and is not cached.
 - A failed run is never written to a table. A deterministic failure (an ngspice error, a missing crossing) is cached as a failure, and a halted run is not cached.
 
-The cache key is the SHA-256 of the rendered deck, the point's parameters, the probes and the measurement function, the hashes of the netlist and model files, the ngspice version, the count limit, and a hash of the source under `unsure/measure/` and `unsure/decks/`.
+The cache key is the SHA-256 of the rendered deck, the point's parameters, the probes and the measurement function, the hashes of the netlist and model files, the ngspice version, the count limit, and a hash of the source under `unsure/measure/`, `unsure/decks/` and `unsure/check/`. An entry that does not parse or does not hold exactly one result is named in the output, removed and run again, and every entry is synced to disk before it is renamed into place.
 
 ## Clock to output
 
@@ -40,7 +40,7 @@ Delays are taken between the clock and output crossings at the header's delay th
 
 ## Latches
 
-A latch's clock to Q arc is measured like a flop's, with the opening edge of the enable as the active edge: the latch is opened once with D at the opposite level, closed, D changes while it is closed, and the measured opening edge passes the new level to Q. The D to Q arc is measured with the enable held open, D rising and then falling in one run.
+A latch's clock to Q arc is measured like a flop's, with the opening edge of the enable as the active edge: the latch is opened once with D at the opposite level, closed, D changes while it is closed, and the measured opening edge passes the new level to Q. The D to Q arc is measured with the enable held open, one D edge a run, each the first edge after an operating point at the opposite level. D to Q keeps changing with the time since the previous D edge (DHLx2 at tt, 16.5 ps and 0.56 fF: the rise 25.35 ps 70 ps after a fall and 26.26 ps as the first edge), so the two edges of one run would carry different histories (`doc/timed_path.md`).
 
 ## Clock gates
 
@@ -69,7 +69,7 @@ A candidate offset passes when the output crosses to the captured level, its CLK
 
 A latch is judged at its closing edge. Setup passes when Q reaches the new level with a D to Q delay of at most 1.10 times the settled transparent D to Q, and keeps it after closing. Its settled value is taken at the point's own data transition and shared only with points of that transition, because D to Q follows the data slew. Hold passes when Q stays within 10% of the supply of the held level from the earlier of the data and closing edges to the end of the run.
 
-A clock gate's enable and test pins are judged on the GCLK pulse that the measured CLK rise makes. Where the stored level lets the clock through, GCLK must rise within 1.10 times its settled CLK to GCLK delay, exceed 90% of the supply before CLK falls and stay above it until then. Where it blocks the clock, GCLK must stay within 10% of the supply of ground for the whole pulse. Each `when` table is measured with the other enable held low. A table without `when` is the worst of the `when` tables that cover its sensitizing states at each point and costs no run.
+A clock gate's enable and test pins are judged on the GCLK pulse that the measured CLK rise makes. CLK stays high for 2.5 windows after the later of the clock and data edges, as long as a flop's output is watched, because a latch caught near its edge can resolve long after the clock edge: ICGx2 at ss with ENA falling 50.2 ps ahead of CLK (5 ps edges) lets GCLK rise about 75 ps after the clock edge in a run with CLK held high for 1 ns, where the earlier pulse of 1.2 windows had already ended (`tests/test_constraint_sweep.py` sweeps that point). Where the stored level lets the clock through, GCLK must rise within 1.10 times its settled CLK to GCLK delay, exceed 90% of the supply before CLK falls and stay above it until then. Where it blocks the clock, GCLK must stay within 10% of the supply of ground for the whole pulse. Each `when` table is measured with the other enable held low. A table without `when` is the worst of the `when` tables that cover its sensitizing states at each point and costs no run.
 
 Every data change leads the next active edge by at least 100 ps (the setup allowance), because the window of a fast gate can be shorter than the setup of its storage.
 
