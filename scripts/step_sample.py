@@ -5,13 +5,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tests"))
 
-from test_step import Quartered, delay_jobs, quartered  # noqa: E402
+from test_step import Quartered, delay_jobs, enable_setup_plan, quartered  # noqa: E402
 
 from unsure import kit  # noqa: E402
-from unsure.liberty.read import read_library  # noqa: E402
 from unsure.measure import constraint  # noqa: E402
 from unsure.measure.constraint import Point  # noqa: E402
-from unsure.measure.gate import GateConstraint  # noqa: E402
 from unsure.spice.pool import Search, drive, run_jobs  # noqa: E402
 
 FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -35,12 +33,7 @@ for name in names:
 
 # ENABLING SETUP
 corner = kit.corner("ff")
-library = read_library(corner.liberty)
-cell = library.cell("ICGx2_ASAP7_75t_R")
-clock = next(timing for timing in cell.timings() if timing.timing_type == "combinational" and not timing.when)
-enable = next(timing for timing in cell.timings()
-              if timing.pin == "ENA" and timing.timing_type == "setup_rising" and timing.when)
-plan = GateConstraint(library, cell, corner, kit.prepare_netlist("ICGx2"), "ENA", clock, enable.when)
+plan = enable_setup_plan(corner)
 point = Point("setup", "rise", 5.0, 5.0)
 deck = plan.deck(point)
 

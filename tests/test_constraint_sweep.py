@@ -5,8 +5,9 @@ from unsure import kit
 from unsure.liberty.read import read_library
 from unsure.measure import constraint
 from unsure.measure.constraint import Point
-from unsure.measure.gate import GateConstraint
 from unsure.spice.pool import Job, Search, drive, run_jobs
+
+from test_step import enable_setup_plan
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 STEP_PS = 0.5
@@ -66,12 +67,7 @@ def test_clock_gate_blocking_setup_at_ss_agrees_with_a_long_sweep(build, workers
     # ICGx2 ENA falling 50 ps ahead of CLK at ss leaves its latch to resolve about 80 ps after the
     # clock edge, so a clock pulse of 1.2 windows passed an ENA setup of 47.8 ps where GCLK still rises.
     corner = kit.corner("ss")
-    library = read_library(corner.liberty)
-    cell = library.cell("ICGx2_ASAP7_75t_R")
-    clock = next(timing for timing in cell.timings() if timing.timing_type == "combinational" and not timing.when)
-    enable = next(timing for timing in cell.timings()
-                  if timing.pin == "ENA" and timing.timing_type == "setup_rising" and timing.when)
-    plan = GateConstraint(library, cell, corner, kit.prepare_netlist("ICGx2"), "ENA", clock, enable.when)
+    plan = enable_setup_plan(corner)
     point = Point("setup", "fall", 5.0, 5.0)
     reference = plan.reference_point(point, [5.0, 320.0], [5.0, 320.0])
 

@@ -76,6 +76,16 @@ def delay_plans(name):
     return [ClockToOutput(library, cell, timing, corner, kit.prepare_netlist("DFFHQNx1"))], timing
 
 
+def enable_setup_plan(corner):
+    """The plan of ICGx2 ENA setup with SE held low, at one corner."""
+    library = read_library(corner.liberty)
+    cell = library.cell("ICGx2_ASAP7_75t_R")
+    clock = next(timing for timing in cell.timings() if timing.timing_type == "combinational" and not timing.when)
+    enable = next(timing for timing in cell.timings()
+                  if timing.pin == "ENA" and timing.timing_type == "setup_rising" and timing.when)
+    return GateConstraint(library, cell, corner, kit.prepare_netlist("ICGx2"), "ENA", clock, enable.when)
+
+
 def delay_jobs(name):
     plans, timing = delay_plans(name)
     return [plan.job(plan.deck(), 5.0, 0.72, window_estimate(timing, 5.0, 0.72)) for plan in plans]
@@ -100,12 +110,7 @@ def test_enabling_setup_holds_its_bracket_at_a_quarter_step(build, workers):
     # The search's last bracket, run again at a quarter of the step, must fail and pass as before,
     # so the constraint at the quarter step lies within the same 0.1 ps.
     corner = kit.corner("ff")
-    library = read_library(corner.liberty)
-    cell = library.cell("ICGx2_ASAP7_75t_R")
-    clock = next(timing for timing in cell.timings() if timing.timing_type == "combinational" and not timing.when)
-    enable = next(timing for timing in cell.timings()
-                  if timing.pin == "ENA" and timing.timing_type == "setup_rising" and timing.when)
-    plan = GateConstraint(library, cell, corner, kit.prepare_netlist("ICGx2"), "ENA", clock, enable.when)
+    plan = enable_setup_plan(corner)
     point = Point("setup", "rise", 5.0, 5.0)
     deck = plan.deck(point)
 
