@@ -84,3 +84,13 @@ def test_clock_gate_keeps_its_gating_attributes(tmp_path):
     flags = {name: str(again.pins[name].group.get_attribute(flag)) for name, flag in
              (("CLK", "clock_gate_clock_pin"), ("ENA", "clock_gate_enable_pin"), ("SE", "clock_gate_test_pin"))}
     assert set(flags.values()) == {"true"}
+
+
+def test_write_cut_short_leaves_no_temporary_file(tmp_path, monkeypatch):
+    def interrupted(self, target):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(Path, "replace", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        write.write("library (cut) { }", tmp_path / "cut.lib")
+    assert not list(tmp_path.iterdir())

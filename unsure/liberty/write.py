@@ -115,6 +115,10 @@ def cell_group(shipped_cell, area, pins, storage=True):
 def write(library, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(".tmp")
-    temporary.write_text(str(library) + "\n")
-    temporary.replace(path)
+    try:
+        temporary.write_text(str(library) + "\n")
+        temporary.replace(path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
     return path
