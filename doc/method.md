@@ -69,7 +69,7 @@ A candidate offset passes when the output crosses to the captured level, its CLK
 
 A latch is judged at its closing edge. Setup passes when Q reaches the new level with a D to Q delay of at most 1.10 times the settled transparent D to Q, and keeps it after closing. Its settled value is taken at the point's own data transition and shared only with points of that transition, because D to Q follows the data slew. Hold passes when Q stays within 10% of the supply of the held level from the earlier of the data and closing edges to the end of the run.
 
-A clock gate's enable and test pins are judged on the GCLK pulse that the measured CLK rise makes. CLK stays high for 2.5 windows after the later of the clock and data edges, as long as a flop's output is watched, because a latch caught near its edge can resolve long after the clock edge: ICGx2 at ss with ENA falling 50.2 ps ahead of CLK (5 ps edges) lets GCLK rise about 75 ps after the clock edge in a run with CLK held high for 1 ns, where the earlier pulse of 1.2 windows had already ended (`tests/test_constraint_sweep.py` sweeps that point). Where the stored level lets the clock through, GCLK must rise within 1.10 times its settled CLK to GCLK delay, exceed 90% of the supply before CLK falls and stay above it until then. Where it blocks the clock, GCLK must stay within 10% of the supply of ground for the whole pulse. Each `when` table is measured with the other enable held low. A table without `when` is the worst of the `when` tables that cover its sensitizing states at each point and costs no run.
+A clock gate's enable and test pins are judged on the GCLK pulse that the measured CLK rise makes. CLK stays high for 2.5 windows after the later of the clock and data edges, as long as a flop's output is watched, because a latch caught near its edge can resolve long after the clock edge: ICGx2 at ss with ENA falling 50.2 ps ahead of CLK (5 ps edges) lets GCLK rise about 75 ps after the clock edge in a run with CLK held high for 1 ns, where the earlier pulse of 1.2 windows had already ended (`tests/test_constraint_sweep.py` sweeps that point). With the longer pulse that setup comes out at 51.45 ps instead of 47.83 ps, and signoff's arcs check passes the ICGx2 tables at ss that it had failed (`unsure characterize` of ICGx2 alone at ss on the 2 by 2 subgrid, measurement code of commit 77b43a2). Where the stored level lets the clock through, GCLK must rise within 1.10 times its settled CLK to GCLK delay, exceed 90% of the supply before CLK falls and stay above it until then. Where it blocks the clock, GCLK must stay within 10% of the supply of ground for the whole pulse. Each `when` table is measured with the other enable held low. A table without `when` is the worst of the `when` tables that cover its sensitizing states at each point and costs no run.
 
 Every data change leads the next active edge by at least 100 ps (the setup allowance), because the window of a fast gate can be shorter than the setup of its storage.
 
