@@ -44,6 +44,8 @@ The change came in three steps, measured in that order:
 
 The full profile measures all of these.
 
+The repairs that followed measure DHLx2 D to Q one edge a run (441 runs against 294) and add tests. At commit 5bfa8e6, under `taskset -c 0,1` on a clean clone, the whole `.ci/run` took 2,367 s (39 min) and was green with SIGNOFF PASS: 289 s of tests (249 passed), and 1,858 s of characterisation with 1,702 runs and 61 CPU minutes.
+
 Constraint values of the new search against the old at the same CI points: 144 points of the first cut (DFFHQNx1 and DHLx2 rise_constraint and ICGx2 ENA, the derived tables included) differ by 0.118 ps at most, and the 32 points of the after run (DFFHQNx1 setup at tt and ss and hold at tt and ff, both tables) by 0.077 ps at most, against the bound of 0.2 ps, two resolutions. In all, 160 distinct points were compared, each against the before run's results.
 
 ## Search
