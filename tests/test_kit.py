@@ -66,7 +66,7 @@ def test_prepared_netlist_renames_devices_and_drops_width(tmp_path):
     out = kit.prepare_netlist(CELL, out=tmp_path / "cell.sp")
     source = kit.kit_path(kit.NETLIST, flavour="R")
     lines = out.read_text().splitlines()
-    assert lines[0] == f"* source sha256 {kit.file_hash(source)}"
+    assert lines[0] == f"* source sha256 {kit.file_hash(source)} resistor floor {kit.RESISTOR_FLOOR:g}"
 
     devices = [line for line in lines if re.match(r"N?M\d+\s", line)]
     assert devices and all(line.startswith("NM") for line in devices)
@@ -83,3 +83,26 @@ def test_prepared_netlist_renames_devices_and_drops_width(tmp_path):
 def test_area_from_lef():
     # SIZE 1.08 BY 0.27 in the LEF
     assert kit.lef_area("DFFHQNx1") == pytest.approx(1.08 * 0.27, abs=1e-9)
+
+
+@pytest.mark.parametrize("value, written", [("1e-05", "0.05"), ("0.0499", "0.05"), ("0.05", "0.05"), ("0.0501", "0.0501")])
+def test_resistor_floor_raises_only_values_below_it(value, written):
+    line = f"r7 12 31 {value} $w=1.5e-08 $layer=M1"
+    assert kit.floor_resistor(line, 0.05).split()[3] == written
+
+
+@pytest.mark.parametrize("line", ["r7 12 31 1.5k $w=1.5e-08", "r7 12 31"])
+def test_resistor_without_a_plain_value_fails(line):
+    with pytest.raises(kit.KitError, match="plain value"):
+        kit.floor_resistor(line, 0.05)
+
+
+def test_prepared_netlist_holds_no_resistor_below_the_floor(tmp_path):
+    floored = kit.prepare_netlist("SDFHx1", out=tmp_path / "floored.sp")
+    plain = kit.prepare_netlist("SDFHx1", out=tmp_path / "plain.sp", floor=None)
+    values = [float(line.split()[3]) for line in floored.read_text().splitlines() if re.match(r"r\S*\s", line, re.I)]
+    straps = [float(line.split()[3]) for line in plain.read_text().splitlines() if re.match(r"r\S*\s", line, re.I)]
+    assert len(values) == len(straps)
+    assert min(values) == kit.RESISTOR_FLOOR
+    assert min(straps) < kit.RESISTOR_FLOOR
+    assert floored.read_text().splitlines()[0].endswith(f"resistor floor {kit.RESISTOR_FLOOR:g}")

@@ -9,12 +9,48 @@ def written(tmp_path, cell_lines, corners='["tt", "ff"]'):
     return path
 
 
-def test_ci_profile_measures_setup_and_hold_of_the_flop_where_they_bind():
+def test_ci_profile_samples_by_name():
     profile = Profile.load("ci")
-    constrained = {name for name, arcs in profile.arcs.items() if {"setup_rising", "hold_rising"} & set(arcs)}
-    assert constrained == {"DFFHQNx1"}
-    assert profile.constraint_corners == {"DFFHQNx1": {"setup_rising": ["tt", "ss"], "hold_rising": ["tt", "ff"]}}
+    constrained = {name for name, arcs in profile.arcs.items()
+                   if {"setup_rising", "hold_rising", "setup_falling", "hold_falling"} & set(arcs)}
+    assert constrained == {"DFFHQNx1", "DFFLQx4", "SDFHx1"}
+    assert profile.constraint_corners["DFFHQNx1"] == {"setup_rising": ["tt"], "hold_rising": ["ff"]}
+    assert profile.constraint_pins == {"SDFHx1": ["SE"]}
+    assert profile.constraint_points == {"DFFHQNx1": ([5.0], [5.0], ["tt", "ff", "ss"]),
+                                         "DFFLQx4": ([5.0], [5.0], ["tt"]), "SDFHx1": ([5.0], [5.0], ["tt"])}
+    assert profile.pulse_cells == ["DFFLQx4"] and profile.pulse_points == [5.0]
+    # the timed path's cells keep the whole shipped grid at tt
+    assert all("tt" not in profile.delay_points[name][2] for name in ("DFFHQNx1", "DHLx2", "ICGx2"))
+    assert set(profile.cells) == {"DFFHQNx1", "DFFLQx4", "SDFHx1", "DHLx2", "ICGx2"}
     assert not profile.left_out
+
+
+def test_constraint_points_plan_the_named_point(build, tmp_path):
+    path = written(tmp_path, 'name = "DFFHQNx1"\narcs = ["rising_edge", "setup_rising"]\n'
+                             'constraint_points = {index_1 = [320.0], index_2 = [5.0], corners = ["ff"]}\n')
+    job = Characterization(Profile.load(path), 1)
+    job.plan()
+    job.plan_constraints()
+    grids = {(table.corner.name, tuple(table.index_1), tuple(table.index_2)) for table in job.constraint_plans}
+    assert grids == {("ff", (320.0,), (5.0,)), ("tt", (5.0, 320.0), (5.0, 320.0))}
+
+
+@pytest.mark.parametrize("listed", ['{index_1 = [5.0], index_2 = [5.0], corners = ["ss"]}',
+                                    '{index_1 = [5.0], index_2 = [5.0], corners = []}',
+                                    '{index_1 = [5.0], index_2 = [5.0], points = 1}'])
+def test_garbled_constraint_points_fail(tmp_path, listed):
+    path = written(tmp_path, f'name = "DFFHQNx1"\narcs = ["rising_edge", "setup_rising"]\nconstraint_points = {listed}\n')
+    with pytest.raises(ProfileError, match="constraint_points"):
+        Profile.load(path)
+
+
+def test_constraint_point_off_the_shipped_grid_fails(build, tmp_path):
+    path = written(tmp_path, 'name = "DFFHQNx1"\narcs = ["rising_edge", "setup_rising"]\n'
+                             'constraint_points = {index_1 = [6.0], index_2 = [5.0]}\n')
+    job = Characterization(Profile.load(path), 1)
+    job.plan()
+    with pytest.raises(ProfileError, match=r"constraint_points \[6.0\]"):
+        job.plan_constraints()
 
 
 @pytest.mark.parametrize("listed", ['{setup_rising = ["ss"]}', '{setup_rising = []}', '{setup_rising = "tt"}',
@@ -35,3 +71,62 @@ def test_constraint_corners_plan_each_table_at_its_own_corners(build, tmp_path):
     assert planned == [("ff", "hold_rising", "fall_constraint"), ("ff", "hold_rising", "rise_constraint"),
                        ("ff", "setup_rising", "fall_constraint"), ("ff", "setup_rising", "rise_constraint"),
                        ("tt", "hold_rising", "fall_constraint"), ("tt", "hold_rising", "rise_constraint")]
+
+
+def test_delay_points_plan_the_named_subgrid(build, tmp_path):
+    path = written(tmp_path, 'name = "DFFHQNx1"\narcs = ["rising_edge"]\n'
+                             'delay_points = {index_1 = [320.0, 5.0], index_2 = [0.72, 46.08]}\n', corners='["tt"]')
+    job = Characterization(Profile.load(path), 1)
+    job.plan()
+    assert [(arc.index_1, arc.index_2) for arc in job.arcs] == [([5.0, 320.0], [0.72, 46.08])]
+
+
+def test_delay_points_apply_at_their_own_corners(build, tmp_path):
+    path = written(tmp_path, 'name = "DFFHQNx1"\narcs = ["rising_edge"]\n'
+                             'delay_points = {index_1 = [5.0, 320.0], index_2 = [0.72, 46.08], corners = ["ff"]}\n')
+    job = Characterization(Profile.load(path), 1)
+    job.plan()
+    assert {arc.corner.name: len(arc.index_1) * len(arc.index_2) for arc in job.arcs} == {"tt": 49, "ff": 4}
+
+
+def test_delay_point_off_the_shipped_grid_fails(build, tmp_path):
+    path = written(tmp_path, 'name = "DFFHQNx1"\narcs = ["rising_edge"]\n'
+                             'delay_points = {index_1 = [5.0, 321.0], index_2 = [0.72, 46.08]}\n', corners='["tt"]')
+    job = Characterization(Profile.load(path), 1)
+    with pytest.raises(ProfileError, match=r"delay_points \[321.0\]"):
+        job.plan()
+
+
+@pytest.mark.parametrize("listed", ['{index_1 = [5.0]}', '{index_1 = [5.0], index_2 = []}',
+                                    '{index_1 = [5.0], index_2 = ["x"]}', '[5.0, 320.0]'])
+def test_garbled_delay_points_fail(tmp_path, listed):
+    path = written(tmp_path, f'name = "DFFHQNx1"\narcs = ["rising_edge"]\ndelay_points = {listed}\n')
+    with pytest.raises(ProfileError, match="delay_points"):
+        Profile.load(path)
+
+
+def test_constraint_pins_plan_only_the_named_pins(build, tmp_path):
+    path = written(tmp_path, 'name = "SDFHx1"\narcs = ["rising_edge", "setup_rising"]\nconstraint_pins = ["SE"]\n',
+                   corners='["tt"]')
+    job = Characterization(Profile.load(path), 1)
+    job.plan()
+    job.plan_constraints()
+    assert {table.timing.pin for table in job.constraint_plans} == {"SE"}
+    assert {(timing.pin, timing.when) for _, _, timing in job.derived} == {("SE", None)}
+
+
+@pytest.mark.parametrize("listed", ['"SE"', '[]', '[1]'])
+def test_garbled_constraint_pins_fail(tmp_path, listed):
+    path = written(tmp_path, f'name = "SDFHx1"\narcs = ["rising_edge", "setup_rising"]\nconstraint_pins = {listed}\n')
+    with pytest.raises(ProfileError, match="constraint_pins"):
+        Profile.load(path)
+
+
+def test_pulse_widths_are_planned_at_their_own_corners(build, tmp_path):
+    path = written(tmp_path, 'name = "DFFHQNx1"\narcs = ["rising_edge", "min_pulse_width"]\n'
+                             'constraint_corners = {min_pulse_width = ["ff"]}\n')
+    job = Characterization(Profile.load(path), 1)
+    job.plan()
+    job.plan_pulses()
+    assert {table.corner.name for table in job.pulse_tables} == {"ff"}
+    assert len(job.pulse_tables) == 4

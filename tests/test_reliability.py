@@ -111,6 +111,7 @@ class Finished:
 
     def __init__(self, profile, workers, corners=None, cells=None):
         self.corners, self.cells, self.arcs, self.constraints, self.capacitance = [], [], [], [], {}
+        self.pulse_tables = []
         self.counts = {"simulated": 2, "cached": 5, "failed": 0, "shared": 0, "cost": {}, "failures": [],
                        "garbled": ["build/cache/ab/first.json: does not parse", "build/cache/cd/second.json: holds list"]}
 
@@ -124,6 +125,8 @@ class Finished:
 
     def search_summary(self):
         return []
+
+    pulse_summary = search_summary
 
 
 def test_summary_names_garbled_entries_and_passes(build, tmp_path, monkeypatch, capsys):

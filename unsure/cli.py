@@ -81,6 +81,18 @@ def characterize(arguments):
                     listed.append(f"{cell.name}/{corner.name}: {table.timing.label} {table.name}: {entry['reason']}")
                     continue
                 tables.setdefault(id(table.timing), (table.timing, {}))[1][table.name] = table.table()
+            for table in job.pulse_tables:
+                if table.corner is not corner or table.cell is not cell:
+                    continue
+                if not table.complete():
+                    problems.append(f"{table.timing.label} {table.name}: "
+                                    + "; ".join(f"{key}: {reason}" for key, reason in table.failures.items()))
+                    continue
+                entry = profile.leaves_out(cell.name, corner.name, table.timing, table.name)
+                if entry:
+                    listed.append(f"{cell.name}/{corner.name}: {table.timing.label} {table.name}: {entry['reason']}")
+                    continue
+                tables.setdefault(id(table.timing), (table.timing, {}))[1][table.name] = table.table()
             for timing, by_name in tables.values():
                 pins.setdefault(timing.pin, (None, []))[1].append((timing, by_name))
             for pin, states in job.capacitance.get((corner.name, cell.name), {}).items():
@@ -108,7 +120,7 @@ def characterize(arguments):
           f"in {time.time() - started:.0f} s with {arguments.jobs} workers")
     for kind, (runs, points, cpu) in sorted(counts["cost"].items()):
         print(f"simulated {kind}: {runs} runs, {points} accepted time points, {cpu / 60:.1f} CPU minutes")
-    for line in job.search_summary():
+    for line in job.search_summary() + job.pulse_summary():
         print(line)
     for line in garbled:
         print(f"garbled cache entry, run again: {line}")

@@ -20,6 +20,7 @@ MODELS = "$PDK_ROOT/asap7/models/ngspice/7nm_{process}.pm"
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 LEF = "$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_{flavour}_1x_220121a.lef"
 
+RESISTOR_FLOOR = 0.05      # ohm, least resistor of a prepared netlist
 LIMITS = ROOT / "signoff" / "unsure.limits.toml"
 USES = ROOT / "signoff" / "unsure-uses.limits.toml"
 
@@ -135,16 +136,34 @@ def confirm_cells(cells, flavour="R"):
     return netlist
 
 
-def prepare_netlist(cell, flavour="R", out=None):
-    """Writes the cell and its PM_ parasitic subcircuits with devices renamed to N... and W= dropped.
+def floor_resistor(line, floor):
+    """A resistor line with its value raised to `floor` ohm where it is lower."""
+    fields = line.split()
+    try:
+        value = float(fields[3])
+    except (IndexError, ValueError):
+        raise KitError(f"resistor line without a plain value: {line!r}") from None
+    if value >= floor:
+        return line
+    fields[3] = f"{floor:g}"
+    return " ".join(fields)
+
+
+def prepare_netlist(cell, flavour="R", out=None, floor=RESISTOR_FLOOR):
+    """Writes the cell and its PM_ parasitic subcircuits with devices renamed to N... and W= dropped,
+    and resistors below `floor` ohm raised to it.
 
     ngspice binds an OSDI model only to instance names that start with N, and BSIM-CMG
-    takes nfin and rejects W. Nothing else in the extraction is touched."""
+    takes nfin and rejects W. The extraction's 1e-5 ohm straps make the matrix ill-conditioned,
+    so Newton steps multiply at slow edges (SDFHx1 at 320 ps and 46.08 fF took 13 ms a time point
+    against 2 ms with the floor, for the same figures). signoff's own decks raise them to the same
+    floor. Nothing else in the extraction is touched."""
     cell = full_name(cell)
     source = confirm_cells([cell], flavour)
     digest = file_hash(source)
     out = Path(out or BUILD / "netlists" / flavour / f"{cell}.sp")
-    if out.is_file() and out.read_text().split("\n", 1)[0] == f"* source sha256 {digest}":
+    first = f"* source sha256 {digest}" + (f" resistor floor {floor:g}" if floor else "")
+    if out.is_file() and out.read_text().split("\n", 1)[0] == first:
         return out
 
     kept, inside, devices = [], False, 0
@@ -157,6 +176,8 @@ def prepare_netlist(cell, flavour="R", out=None):
             if re.match(r"M\S*\s", line):
                 line = "N" + re.sub(r"\s+W=\S+", "", line)
                 devices += 1
+            elif floor and re.match(r"R\S*\s", line, re.I):
+                line = floor_resistor(line, floor)
             kept.append(line)
             if re.match(r"\.ends", line, re.I):
                 inside = False
@@ -165,7 +186,7 @@ def prepare_netlist(cell, flavour="R", out=None):
 
     out.parent.mkdir(parents=True, exist_ok=True)
     temporary = out.with_suffix(".tmp")
-    temporary.write_text(f"* source sha256 {digest}\n* {cell} from {source.name}\n" + "\n".join(kept) + "\n")
+    temporary.write_text(f"{first}\n* {cell} from {source.name}\n" + "\n".join(kept) + "\n")
     temporary.replace(out)
     return out
 

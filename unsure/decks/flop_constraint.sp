@@ -14,6 +14,7 @@ vss vss 0 0
 * STIMULUS
 vclk ${clock_node} 0 pwl(${clock_pwl})
 vdata ${data_node} 0 pwl(${data_pwl})
+${side_sources}
 
 * CELL AND LOAD
 xdut ${ports} ${cell}

@@ -63,13 +63,22 @@ class Point:
 
 
 class FlopConstraint:
-    """Decks and jobs for the setup and hold of one flop's data pin at one corner."""
+    """Decks and jobs for the setup and hold of one flop's data pin at one corner, with the other
+    data inputs held at `side`."""
 
-    def __init__(self, library, cell, corner, netlist, data, delay_timing):
+    def __init__(self, library, cell, corner, netlist, data, delay_timing, side=None, timing_type=None):
         self.library, self.cell, self.corner, self.netlist = library, cell, corner, netlist
         self.storage = Storage(cell)
-        if data not in self.storage.inputs or data == self.storage.clock:
+        if data not in self.storage.data_inputs:
             raise LibertyError(f"{cell.name}: {data} is not a data input of the ff group")
+        if timing_type is not None and timing_type.endswith("_rising") != self.storage.active_rising:
+            raise LibertyError(f"{cell.name}: {timing_type} does not match clocked_on of the ff group")
+        self.side = dict(side or {})
+        if sorted([data, *self.side]) != self.storage.data_inputs:
+            raise LibertyError(f"{cell.name}: {data} with {self.side} does not set every data input "
+                               f"{self.storage.data_inputs}")
+        if self.storage.stored({**self.side, data: 0}) == self.storage.stored({**self.side, data: 1}):
+            raise LibertyError(f"{cell.name}: toggling {data} with {self.side} does not toggle next_state")
         self.data, self.clock = data, self.storage.clock
         self.output = delay_timing.pin
         self.delay_timing = delay_timing
@@ -120,6 +129,8 @@ class FlopConstraint:
             clock_node=self.clock.lower(), data_node=self.data.lower(), output_node=self.output.lower(),
             clock_pwl=decks.pwl(clock_edges, not rising, time_scale=scale),
             data_pwl=decks.pwl(data_edges, bool(first), time_scale=scale),
+            side_sources="\n".join(f"vside_{name.lower()} {name.lower()} 0 {{{level}*vdd}}"
+                                   for name, level in sorted(self.side.items())),
             ports=" ".join(kit.ports(self.netlist, self.cell.name)))
 
     def window(self, clock_slew, ratio):
@@ -161,10 +172,14 @@ class FlopConstraint:
                    probes=(f"v({self.clock.lower()})", f"v({self.output.lower()})"),
                    tstop=params["tstop"], tmax=params["tmax"], extract="unsure.measure.constraint:measure",
                    arguments=arguments, inputs=(str(self.netlist), str(self.corner.models)),
-                   label=dict(label or {}, offset=offset, vdd=vdd))
+                   label=dict(label or {}, offset=offset, vdd=vdd, **({"state": self.state} if self.side else {})))
+
+    @property
+    def state(self):
+        return " ".join(f"{name}={level}" for name, level in sorted(self.side.items()))
 
     def _output_after(self, level):
-        return self.storage.output_level(self.output, {self.data: level})
+        return self.storage.output_level(self.output, {**self.side, self.data: level})
 
     passes = staticmethod(passes)
 
@@ -256,7 +271,7 @@ class LatchConstraint:
             point_params=".param " + " ".join(f"{name}=1" for name in names),
             clock_node=self.clock.lower(), data_node=self.data.lower(), output_node=self.output.lower(),
             clock_pwl=decks.pwl(clock_edges, not opening, time_scale=scale),
-            data_pwl=decks.pwl(data_edges, bool(old), time_scale=scale),
+            data_pwl=decks.pwl(data_edges, bool(old), time_scale=scale), side_sources="",
             ports=" ".join(kit.ports(self.netlist, self.cell.name)))
 
     def window(self, data_slew, ratio):
@@ -358,15 +373,19 @@ def _delays(outcomes):
 def settle(plan, deck, point, vdd, ratio):
     """Settled CLK to output delay with the data at the far end of the bracket.
 
-    The run at twice that offset must agree within 1%, or the offset doubles, at most three times."""
-    offset = first_bracket(point.clock_slew, point.data_slew, ratio)[1]
+    The run at twice that offset must agree within 1%, or the offset doubles, at most three times.
+    A plan with a `first_bracket` and a `settled_figure` of its own (a pulse width) sets the far end
+    and the settled value."""
+    offset = brackets(point, ratio, plan=plan)[-1][1]
+    figure = getattr(plan, "settled_figure", None) or (lambda figures: figures["delay"])
     for _ in range(MAX_DOUBLINGS + 1):
         near, far = _delays((yield [plan.job(deck, point, offset, vdd, ratio),
                                     plan.job(deck, point, 2 * offset, vdd, ratio)]))
         if not (plan.passes(near, math.inf) and plan.passes(far, math.inf)):
             raise SearchError(f"the reference at {offset:.1f} ps does not capture the data")
-        if abs(near["delay"] - far["delay"]) <= SETTLED_AGREEMENT * far["delay"]:
-            return near["delay"], offset
+        settled, farther = figure(near), figure(far)
+        if abs(settled - farther) <= SETTLED_AGREEMENT * farther:
+            return settled, offset
         offset *= 2
     raise SearchError(f"the reference moved by more than {100 * SETTLED_AGREEMENT:g}% after {MAX_DOUBLINGS} doublings")
 
@@ -395,13 +414,21 @@ def reference(plan, deck, point, vdd, sized_at=NOMINAL_VDD):
     raise SearchError(f"no settled reference at {vdd} V: {reason}")
 
 
-def brackets(point, ratio, seed=None):
-    """Brackets to try in order: around the seed, the same widened, then the first bracket."""
+def brackets(point, ratio, seed=None, plan=None):
+    """Brackets to try in order: around the seed, the same widened, then the first bracket.
+
+    A plan may give its own first bracket and a least offset (a pulse width must stay positive). A
+    seeded bracket is then clipped at the least offset, and left out where nothing of it is above."""
+    own = getattr(plan, "first_bracket", None)
+    first = own(point, ratio) if own else first_bracket(point.clock_slew, point.data_slew, ratio)
+    least = getattr(plan, "least_offset", None)
     tried = []
     if seed is not None:
         half = SEED_PS * ratio
         tried += [(seed - half, seed + half), (seed - SEED_WIDENING * half, seed + SEED_WIDENING * half)]
-    return tried + [first_bracket(point.clock_slew, point.data_slew, ratio)]
+    if least is not None:
+        tried = [(max(low, least), high) for low, high in tried if high > least]
+    return tried + [first]
 
 
 def pushed_out(figures, settled):
@@ -423,7 +450,7 @@ def search(plan, deck, point, vdd, settled, ratio, seed=None):
         figures = _delays((yield [plan.job(deck, point, offset, vdd, ratio) for offset in offsets]))
         return [(offset, item, plan.passes(item, settled)) for offset, item in zip(offsets, figures)]
 
-    for low, high in brackets(point, ratio, seed):
+    for low, high in brackets(point, ratio, seed, plan):
         ends = yield from check([low, high])
         if ends[0][2] != ends[1][2]:
             break

@@ -3,7 +3,7 @@
 from .. import decks, kit
 from ..liberty.read import LibertyError
 from ..spice.pool import Job
-from .stimulus import Storage, edge_shape
+from .stimulus import Storage, edge_shape, legal_states, pair_states
 from .waveform import MeasureError, crossing, transition
 
 STEPS_PER_WINDOW = 200       # maximum step is the expected window over this
@@ -64,10 +64,18 @@ def timeline(clock_full, fast_full, data_full, window):
     return times
 
 
-class ClockToOutput:
-    """Plans the runs of one rising_edge or falling_edge timing group of a flop and reads their figures."""
+def side_runs(cell, timing):
+    """(toggled pin, levels of the other data inputs) of each run of a clock-to-output group."""
+    return pair_states(cell, legal_states(cell, timing))
 
-    def __init__(self, library, cell, timing, corner, netlist):
+
+class ClockToOutput:
+    """Plans one run of a rising_edge or falling_edge timing group of a flop and reads its figures.
+
+    The run toggles `data` with the other data inputs held at `side`. A flop with one data input
+    needs neither."""
+
+    def __init__(self, library, cell, timing, corner, netlist, data=None, side=None):
         if timing.timing_type not in ("rising_edge", "falling_edge"):
             raise LibertyError(f"{cell.name}: {timing.label} is not a clock-to-output arc")
         self.library, self.cell, self.timing, self.corner = library, cell, timing, corner
@@ -76,10 +84,15 @@ class ClockToOutput:
             raise LibertyError(f"{cell.name}: {timing.label} is not related to the clock {self.storage.clock}")
         if (timing.timing_type == "rising_edge") != self.storage.active_rising:
             raise LibertyError(f"{cell.name}: {timing.label} disagrees with clocked_on of the ff group")
-        data = [name for name in self.storage.inputs if name != self.storage.clock]
-        if len(data) != 1:
-            raise LibertyError(f"{cell.name}: side states of {data} are not planned yet")
-        self.data = data[0]
+        inputs = self.storage.data_inputs
+        if data is None:
+            if len(inputs) != 1:
+                raise LibertyError(f"{cell.name}: {timing.label} needs a side state for {inputs}")
+            data = inputs[0]
+        self.side = dict(side or {})
+        if data not in inputs or sorted([data, *self.side]) != inputs:
+            raise LibertyError(f"{cell.name}: toggling {data} with {self.side} does not set every data input {inputs}")
+        self.data = data
         self.output = timing.pin
         self.netlist = netlist
         self.sizing = timing
@@ -95,7 +108,7 @@ class ClockToOutput:
 
         # Data before the first edge makes the output the opposite of its level after the second.
         self.data_levels = (0, 1, 0)
-        levels = [self.storage.output_level(self.output, {self.data: level}) for level in self.data_levels]
+        levels = [self.storage.output_level(self.output, {**self.side, self.data: level}) for level in self.data_levels]
         if levels[0] == levels[1] or levels[1] == levels[2]:
             raise LibertyError(f"{cell.name}: toggling {self.data} does not toggle {self.output}")
         self.output_after = levels
@@ -122,10 +135,17 @@ class ClockToOutput:
             clock_node=self.storage.clock.lower(), data_node=self.data.lower(), output_node=self.output.lower(),
             clock_pwl=decks.pwl(clock_edges, not self.storage.active_rising, time_scale=scale),
             data_pwl=decks.pwl(data_edges, bool(first), time_scale=scale),
-            side_sources="", ports=" ".join(ports),
+            side_sources="\n".join(f"vside_{name.lower()} {name.lower()} 0 {{{level}*vdd}}"
+                                   for name, level in sorted(self.side.items())),
+            ports=" ".join(ports),
             saved=f"v({self.storage.clock.lower()}) v({self.output.lower()})",
             point_params=self.point_params(),
         )
+
+    @property
+    def state(self):
+        """Levels of the data inputs at the two measured edges."""
+        return " ".join(f"{name}={level}" for name, level in sorted(self.side.items())) + f" {self.data} toggled"
 
     def expected_window(self, transition_value, load):
         return window_estimate(self.sizing, transition_value, load)
@@ -164,15 +184,25 @@ class ClockToOutput:
             probes=(f"v({self.storage.clock.lower()})", f"v({self.output.lower()})"),
             tstop=params["tstop"], tmax=params["tmax"], extract="unsure.measure.flop:measure", arguments=arguments,
             inputs=(str(self.netlist), str(self.corner.models)),
-            label=dict(label or {}, transition=transition_value, load=load, window=window),
+            label=dict(label or {}, transition=transition_value, load=load, window=window,
+                       **({"state": self.state} if self.side else {})),
         )
+
+
+def _next_crossing(time, wave, level, rising, after):
+    """The first crossing of `level` in the given direction after `after`, or None."""
+    try:
+        return crossing(time, wave, level, rising, after)
+    except MeasureError:
+        return None
 
 
 def measure(vectors, params, arguments):
     """Delay and transition of each listed output edge, in the library's time unit.
 
     Each edge names the parameter at which its input edge starts, the input's direction and
-    threshold, and the output level before and after it."""
+    threshold, and the output level before and after it. An output edge must cross between its
+    input crossing and the input's next crossing in the other direction."""
     time = vectors["time"]
     source = vectors[f"v({arguments['input']})"]
     output = vectors[f"v({arguments['output']})"]
@@ -190,6 +220,16 @@ def measure(vectors, params, arguments):
         rising = bool(edge["after"])
         sense = "rise" if rising else "fall"
         output_time = crossing(time, output, thresholds[f"output_threshold_pct_{sense}"] * vdd, rising, start)
+        direction = "rising" if edge["rising"] else "falling"
+        if output_time < input_time:
+            raise MeasureError(f"output {sense} at {output_time:.4g} s crosses before the {direction} input edge "
+                               f"at {input_time:.4g} s")
+        opposite = thresholds["input_threshold_pct_fall" if edge["rising"] else "input_threshold_pct_rise"]
+        # Without a next input edge in the run the input stays at its active level, so no bound applies.
+        following = _next_crossing(time, source, opposite * vdd, not edge["rising"], input_time)
+        if following is not None and output_time > following:
+            raise MeasureError(f"output {sense} at {output_time:.4g} s crosses after the input's next edge at "
+                               f"{following:.4g} s, so the {direction} edge did not cause it")
         slew = transition(time, output, thresholds[f"slew_lower_threshold_pct_{sense}"] * vdd,
                           thresholds[f"slew_upper_threshold_pct_{sense}"] * vdd, rising,
                           after=start, derate=arguments["derate"])

@@ -2,9 +2,9 @@
 
 UNSURE re-measures the timing of the ASAP7 sequential cells in ngspice, writes its own Liberty from those runs, and compares every measured point with the tables that the kit ships. Every number in a written library comes from the project's own runs on the kit's extracted R netlist and BSIM-CMG models. No table is copied from the shipped library, and a failed run is never given a value.
 
-This release measures DFFHQNx1, DHLx2 and ICGx2 at the three kit corners (tt, ff, ss): every delay and transition table on the shipped 7 by 7 grid, refined where linear interpolation would miss, with the slowest side state where a table has no `when`; the setup and hold tables by a bracketed search to 0.1 ps; and the pin capacitance of every input. DLLx1 is in the full profile. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
+This release measures DFFHQNx1, DFFLQx4, SDFHx1, DHLx2 and ICGx2 at the three kit corners (tt, ff, ss): every delay and transition table, refined where linear interpolation would miss, with the slowest side state where a table has no `when`; the setup and hold tables by a bracketed search to 0.1 ps, with each `when` state of the scan flop; the `min_pulse_width` tables by the same search on the clock pulse; and the pin capacitance of every input. The full profile (`profiles/full.toml`) holds every shipped arc of the six cells, DLLx1 included, on the whole shipped grid. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
 
-The CI profile (`profiles/ci.toml`) is a fixed sample of that: every delay and transition table of the three cells at the three corners, and the DFFHQNx1 setup tables at tt and ss and hold tables at tt and ff, on the 2 by 2 subgrid of the outer indices. The other constraint tables are measured by the full profile only (`doc/budget.md` says why).
+The CI profile (`profiles/ci.toml`) is a fixed sample of that, chosen by name. The three cells of the timed path (DFFHQNx1, DHLx2, ICGx2) keep the whole shipped delay grid at tt and take every other index at ff and ss, and DFFLQx4 and SDFHx1 take every other index at all three corners. DFFHQNx1 setup is measured at tt and hold at ff on the 2 by 2 subgrid of the outer indices. The setup and hold of the SDFHx1 select pin and of the DFFLQx4 data pin, and the DFFLQx4 pulse widths, are measured at one point of each table at tt. `doc/budget.md` says why.
 
 ## Set-up
 
@@ -32,13 +32,13 @@ installs and runs the tests. The package must be installed editable, because it 
 
 InSpice is not used, because it does not import on Python 3.11 (its 1.6 releases use Python 3.12 f-string syntax and 1.7 is not served for 3.11). libngspice is therefore driven through ctypes.
 
-`signoff run signoff/unsure.toml` judges the written libraries of the CI profile. Only a last line of `SIGNOFF PASS` is signed off. SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not.
+`signoff run signoff/unsure.toml` judges the written libraries of the CI profile, and `signoff run signoff/unsure-full.toml` those of the full profile, which CI does not run. Only a last line of `SIGNOFF PASS` is signed off. SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not.
 
 ## Commands
 
 | Command | Does |
 | --- | --- |
-| `unsure characterize --profile ci` | measures the profile's cells at its corners, writes `build/lib/<corner>/unsure_seq_r_<corner>.lib` and `build/results/<profile>.csv` |
+| `unsure characterize --profile ci` | measures the profile's cells at its corners, writes `build/lib/<corner>/unsure_seq_r_<corner>.lib` and `build/results/<profile>.csv` (with `UNSURE_BUILD=build/full` for the full profile, which `signoff/unsure-full.toml` reads) |
 | `unsure check-median --profile ci` | median error of the measured tables against the shipped tables as our reader parsed them, at each corner, against the 25% bound of `signoff/unsure.limits.toml` |
 | `unsure check-path --corner tt` | arrival at the end of the timed path (ICGx2, DFFHQNx1, transparent DHLx2, DFFHQNx1) in OpenSTA with the written library, against the same chain of kit netlists in ngspice, within 10%, with each stage's delay and input slew from both (`doc/timed_path.md`) |
 | `unsure check-mapping --profile ci` | Yosys maps a small design with each written library: every flop and latch to a written cell, and `clockgate` converts flops where an ICG is held |

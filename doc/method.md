@@ -4,7 +4,7 @@ We measure each arc in ngspice on the kit's extracted R netlist with the corner'
 
 ## Netlists
 
-Each cell's `.subckt` is taken from `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp` with its `PM_<cell>%` parasitic subcircuits. Device lines are renamed from `M...` to `NM...`, because ngspice binds an OSDI model only to instance names that start with N, and `W=` is dropped, because BSIM-CMG takes `nfin` and rejects `W`. Nothing else is changed. The prepared file carries the SHA-256 of the kit netlist in its first line and is rebuilt when that changes.
+Each cell's `.subckt` is taken from `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp` with its `PM_<cell>%` parasitic subcircuits. Device lines are renamed from `M...` to `NM...`, because ngspice binds an OSDI model only to instance names that start with N, and `W=` is dropped, because BSIM-CMG takes `nfin` and rejects `W`. Resistors below 0.05 ohm (the extraction's 1e-5 ohm straps, 11 to 22 a cell) are raised to 0.05 ohm, the floor that signoff's own decks apply. The straps make the matrix ill-conditioned at slow edges: SDFHx1 CLK to QN at 320 ps and 46.08 fF at tt took 51 s of CPU with them and 4.1 s without, and DFFHQNx1 at the same point 3.0 s against 1.6 s. Delays and transitions moved by at most 0.017 ps at those points and by at most 0.008 ps on the D to Q arcs of DHLx2 and DLLx1 (one run each at the corners of the grid, floored and not, at tt), and `tests/test_netlist_floor.py` runs the comparison again on SDFHx1. Nothing else is changed. The prepared file carries the SHA-256 of the kit netlist in its first line and is rebuilt when that changes.
 
 ## Sessions
 
@@ -37,6 +37,19 @@ The maximum time step is the window over 200, never less than 0.5 ps and never m
 Input edges follow the pin's `normalized_driver_waveform`, scaled to the transition. The ASAP7 waveform is one shape scaled by the transition at every index, so scaling equals the library's own interpolation. A waveform that is not one shape is refused. The output load is an ideal capacitor equal to the load index.
 
 Delays are taken between the clock and output crossings at the header's delay thresholds, and transitions between the slew thresholds times the slew derate. Before each measured edge the output must be within 10% of the supply of its expected level, or the point fails.
+
+An output edge must cross after its active clock crossing and before the clock's next crossing in the other direction, so an edge caused by the wrong clock edge fails the point. This guards the falling-edge flop (DFFLQx4), whose clock starts high and whose measured edges are falling.
+
+### Side states of a flop
+
+The side state of an edge is the level of every data input of `next_state` at the measured active edge. Where the table has no `when`, every assignment is simulated, because the stored level before the edge can always be made the opposite. One run measures two states that differ in one pin and store opposite levels, so the states are paired: in binary order of the sorted pin names, each with the first uncovered state that toggling one pin reaches. A state with no uncovered partner is paired with a covered one.
+
+| Cell | States | Runs a point |
+| --- | --- | --- |
+| DFFHQNx1, DFFLQx4 | D=0, D=1 | 1 |
+| SDFHx1 | all 8 of D, SE, SI | 4: D toggled with SE=0 and SI=0 or 1, SI toggled with SE=1 and D=0 or 1 |
+
+The slowest state is written at each point, each transition taken from the state of its delay.
 
 ## Latches
 
@@ -73,7 +86,26 @@ A clock gate's enable and test pins are judged on the GCLK pulse that the measur
 
 Every data change leads the next active edge by at least 100 ps (the setup allowance), because the window of a fast gate can be shorter than the setup of its storage.
 
+A flop's setup or hold table with a `when` is measured in each legal state of the other data inputs: the `when` holds at both levels of the constrained pin and toggling that pin toggles `next_state`. The captured level follows from `next_state` with the side levels, so a rise of SDFHx1's SE with D=1 and SI=0 stores SI and QN rises. Each SDFHx1 `when` table has exactly one legal state. A table without `when` of a pin that also has `when` tables is their worst at each point and costs no run, and only where their legal states together are exactly its own; otherwise planning stops and names the states left out.
+
 The CI profile measures constraints on the 2 by 2 subgrid of the outer indices, where no two points are grid neighbours, so each point is seeded by its shipped value. The full profile measures the shipped 7 by 7 grid one row at a time. The written tables keep the shipped template and carry their own indices.
+
+## Minimum pulse width
+
+The `min_pulse_width` tables are found by the same bracketed search, with the width of a clock pulse between its crossings at the delay threshold as the offset. The pulse is built from two single-edge PWL sources, each the pin's driver waveform, joined by a behavioural source (`min` for a high pulse, `max` for a low one). At large transitions the shipped widths are shorter than the full ramp (426 ps at 320 ps), and the join keeps the width exactly the time between the two edges' 50% points for every positive width.
+
+Before the pulse the cell stores the opposite of the level that the pulse must store, and the data and side pins sit at the `when` levels from well before it. Each state that a `when` allows is a search, and the table takes the widest at each point (4 states for each SDFHx1 `when`, 3 for the enabling ICGx2 `when`).
+
+| Storage and pulse | Pass condition |
+| --- | --- |
+| flop, pulse starting with the active edge (DFFHQNx1 and SDFHx1 high, DFFLQx4 low) | the output reaches the new level within 1.10 times its settled clock-to-output delay from the first edge, and keeps it for 2.5 windows after the pulse |
+| flop, pulse ending with the active edge (DFFHQNx1 and SDFHx1 low, DFFLQx4 high) | the data changes while the clock rests at the active level, and the active edge at the pulse's end stores it under the same rule |
+| latch, pulse that opens it (DHLx2 high, DLLx1 low) | Q reaches the new level within 1.10 times its settled delay from the opening edge and keeps it after closing |
+| ICGx2 high pulse, enabled | GCLK rises within 1.10 times its settled delay, passes 90% of the supply before the fall of CLK has reached it (the CLK fall crossing plus the settled CLK to GCLK fall), stays above 90% until CLK falls and ends within 10% of ground |
+| ICGx2 low pulse, enabling `when` | the enables rise while CLK is high, and after the pulse the next CLK high passes GCLK as in the enabling setup |
+| ICGx2 low pulse, `(!ENA * !SE)` | ENA falls while CLK is high, and after the pulse GCLK stays within 10% of ground over the whole next CLK high |
+
+The settled value is a pulse at the far end of the first bracket, from 0.1 ps to the full ramp plus 400 ps, times the ratio. A runt or late GCLK and a blocking gate are judged on a level, so those searches bisect. A point is seeded by the point before it where that is its neighbour on the shipped index, else by the shipped value.
 
 ## Grid refinement
 
