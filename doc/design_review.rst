@@ -220,7 +220,11 @@ the pending list until then.
        back). For the ICG enable and test pins, GCLK must pass 90% of VDD
        before CLK falls and stay above it until then, so a runt pulse
        fails (``tests/test_latch_gate.py``). The ICG pulse width search
-       is not built and stands on ``brief:arc:ICGx2/min_pulse_width``.
+       is built with the same rule: GCLK must pass 90% of VDD before the
+       fall of CLK has reached it and stay above it until CLK falls, and a
+       GCLK that rises only after CLK has fallen fails
+       (``tests/test_pulse_width.py``, the gated-clock cases). A clock
+       pulse that never crosses the delay threshold fails the width.
    * - S2
      - Settled values are shared by clock slew, load and data edge, but
        latch setup is judged on D to Q, which follows the data slew. With

@@ -19,8 +19,10 @@ def test_ci_profile_samples_by_name():
     assert profile.constraint_points == {"DFFHQNx1": ([5.0], [5.0], ["tt", "ff", "ss"]),
                                          "DFFLQx4": ([5.0], [5.0], ["tt"]), "SDFHx1": ([5.0], [5.0], ["tt"])}
     assert profile.pulse_cells == ["DFFLQx4"] and profile.pulse_points == [5.0]
-    # the timed path's cells keep the whole shipped grid at tt
-    assert all("tt" not in profile.delay_points[name][2] for name in ("DFFHQNx1", "DHLx2", "ICGx2"))
+    # the timed path's cells keep every shipped transition at tt
+    for name in ("DFFHQNx1", "DHLx2", "ICGx2"):
+        at_tt = [grid for grid in profile.delay_points[name] if "tt" in grid[2]]
+        assert len(at_tt) == 1 and at_tt[0][0] == [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
     assert set(profile.cells) == {"DFFHQNx1", "DFFLQx4", "SDFHx1", "DHLx2", "ICGx2"}
     assert not profile.left_out
 
@@ -81,6 +83,15 @@ def test_delay_points_plan_the_named_subgrid(build, tmp_path):
     assert [(arc.index_1, arc.index_2) for arc in job.arcs] == [([5.0, 320.0], [0.72, 46.08])]
 
 
+def test_delay_points_take_a_subgrid_a_corner(build, tmp_path):
+    path = written(tmp_path, 'name = "DFFHQNx1"\narcs = ["rising_edge"]\n'
+                             'delay_points = [{index_1 = [5.0, 320.0], index_2 = [0.72, 46.08], corners = ["ff"]},\n'
+                             '                {index_1 = [5.0, 20.0, 320.0], index_2 = [0.72, 46.08], corners = ["tt"]}]\n')
+    job = Characterization(Profile.load(path), 1)
+    job.plan()
+    assert {arc.corner.name: len(arc.index_1) * len(arc.index_2) for arc in job.arcs} == {"tt": 6, "ff": 4}
+
+
 def test_delay_points_apply_at_their_own_corners(build, tmp_path):
     path = written(tmp_path, 'name = "DFFHQNx1"\narcs = ["rising_edge"]\n'
                              'delay_points = {index_1 = [5.0, 320.0], index_2 = [0.72, 46.08], corners = ["ff"]}\n')
@@ -98,7 +109,8 @@ def test_delay_point_off_the_shipped_grid_fails(build, tmp_path):
 
 
 @pytest.mark.parametrize("listed", ['{index_1 = [5.0]}', '{index_1 = [5.0], index_2 = []}',
-                                    '{index_1 = [5.0], index_2 = ["x"]}', '[5.0, 320.0]'])
+                                    '{index_1 = [5.0], index_2 = ["x"]}', '[5.0, 320.0]', '[]',
+                                    '[{index_1 = [5.0], index_2 = [0.72]}, {index_1 = [5.0], index_2 = [0.72], corners = ["tt"]}]'])
 def test_garbled_delay_points_fail(tmp_path, listed):
     path = written(tmp_path, f'name = "DFFHQNx1"\narcs = ["rising_edge"]\ndelay_points = {listed}\n')
     with pytest.raises(ProfileError, match="delay_points"):

@@ -45,7 +45,7 @@ class Profile:
     constraint_corners: dict = field(default_factory=dict)  # cell -> {timing type: corners}, where not all
     pulse_cells: list = field(default_factory=list)     # cells that name min_pulse_width among their arcs
     pulse_points: list = None                           # clock transitions of the pulse tables, or all
-    delay_points: dict = field(default_factory=dict)    # cell -> (index_1, index_2, corners) sampled from the shipped grid
+    delay_points: dict = field(default_factory=dict)    # cell -> [(index_1, index_2, corners)] sampled from the shipped grid
     constraint_points: dict = field(default_factory=dict)  # cell -> (index_1, index_2, corners), in place of constraint_grid
     constraint_pins: dict = field(default_factory=dict)  # cell -> pins whose setup and hold are measured, where not all
 
@@ -60,7 +60,7 @@ class Profile:
             arcs = {entry["name"]: list(entry["arcs"]) for entry in data["cell"]}
             sampled = {entry["name"]: dict(entry["constraint_corners"]) for entry in data["cell"]
                        if "constraint_corners" in entry}
-            subgrids = {entry["name"]: dict(entry["delay_points"]) for entry in data["cell"] if "delay_points" in entry}
+            subgrids = {entry["name"]: entry["delay_points"] for entry in data["cell"] if "delay_points" in entry}
             pins = {entry["name"]: entry["constraint_pins"] for entry in data["cell"] if "constraint_pins" in entry}
             constraint_subgrids = {entry["name"]: dict(entry["constraint_points"]) for entry in data["cell"]
                                    if "constraint_points" in entry}
@@ -95,6 +95,8 @@ class Profile:
                 isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in pulse_points)):
             raise ProfileError(f"{path}: pulse_points must list positive transitions, not {pulse_points!r}")
         def subgrid(key, name, axes):
+            if not isinstance(axes, dict):
+                raise ProfileError(f"{path}: {key} of {name} must be a table of index_1 and index_2, not {axes!r}")
             values = {axis: axes.get(axis) for axis in ("index_1", "index_2")}
             listed = axes.get("corners", corners)
             if set(axes) - {"index_1", "index_2", "corners"} or not all(
@@ -106,7 +108,14 @@ class Profile:
             return (sorted(float(value) for value in values["index_1"]),
                     sorted(float(value) for value in values["index_2"]), list(listed))
 
-        delay_points = {name: subgrid("delay_points", name, axes) for name, axes in subgrids.items()}
+        # A cell's delay_points is one subgrid, or a list of them for corners of their own.
+        delay_points = {}
+        for name, entries in subgrids.items():
+            grids = [subgrid("delay_points", name, axes) for axes in (entries if isinstance(entries, list) else [entries])]
+            named = [corner for _, _, listed in grids for corner in listed]
+            if not grids or len(named) != len(set(named)):
+                raise ProfileError(f"{path}: delay_points of {name} name a corner twice or hold no subgrid")
+            delay_points[name] = grids
         constraint_points = {name: subgrid("constraint_points", name, axes) for name, axes in constraint_subgrids.items()}
         profile = cls(data.get("name", path.stem), cells, corners, arcs, grid, left_out, sampled)
         profile.pulse_cells = pulse_cells
@@ -273,8 +282,9 @@ class Characterization:
                                  for data, side in side_runs(cell, timing)]
                     shipped = next(iter(timing.tables.values()))
                     index_1, index_2 = [float(x) for x in shipped.index_1], [float(x) for x in shipped.index_2]
-                    named_1, named_2, named_corners = self.profile.delay_points.get(name, (None, None, []))
-                    if corner.name in named_corners:
+                    grids = [grid for grid in self.profile.delay_points.get(name, []) if corner.name in grid[2]]
+                    if grids:
+                        named_1, named_2, _ = grids[0]
                         outside = [x for x in named_1 if x not in index_1] + [x for x in named_2 if x not in index_2]
                         if outside:
                             raise ProfileError(f"{name}: delay_points {outside} are not on the shipped grid of "

@@ -154,10 +154,9 @@ def prepare_netlist(cell, flavour="R", out=None, floor=RESISTOR_FLOOR):
     and resistors below `floor` ohm raised to it.
 
     ngspice binds an OSDI model only to instance names that start with N, and BSIM-CMG
-    takes nfin and rejects W. The extraction's 1e-5 ohm straps make the matrix ill-conditioned,
-    so Newton steps multiply at slow edges (SDFHx1 at 320 ps and 46.08 fF took 13 ms a time point
-    against 2 ms with the floor, for the same figures). signoff's own decks raise them to the same
-    floor. Nothing else in the extraction is touched."""
+    takes nfin and rejects W. The extraction's 1e-5 ohm straps multiply the Newton steps at slow
+    edges (SDFHx1 at 320 ps and 46.08 fF took 60 s of CPU with them and 4.3 s floored, for the same
+    figures), and signoff's own decks raise them to the same floor. Nothing else is touched."""
     cell = full_name(cell)
     source = confirm_cells([cell], flavour)
     digest = file_hash(source)

@@ -1,6 +1,6 @@
 # Run budget
 
-We count runs and measure what they cost. A run's cost is its count of accepted time points, about 1.1 to 1.5 ms each on the extracted cells with KLU and Gear on one thread, so runs get cheaper only through fewer time points and CI only through fewer runs. `unsure characterize` prints the runs, time points and CPU minutes of each cell and measurement, and the search runs of each constraint point. The figures below were measured on this project's development machine (8 cores) on 2026-12-20.
+We count runs and measure what they cost. A run's cost is its count of accepted time points, about 1.1 to 2 ms each on the extracted cells with KLU and Gear on one thread once the extraction's 1e-5 ohm straps are floored (below), so runs get cheaper through fewer time points and CI through fewer runs. `unsure characterize` prints the runs, time points and CPU minutes of each cell and measurement, and the search runs of each constraint point. The figures below were measured on this project's development machine (8 cores) on 2026-12-20.
 
 ## Time step
 
@@ -47,6 +47,23 @@ The full profile measures all of these.
 The repairs that followed measure DHLx2 D to Q one edge a run (441 runs against 294) and add tests. At commit 5bfa8e6, under `taskset -c 0,1` on a clean clone, the whole `.ci/run` took 2,367 s (39 min) and was green with SIGNOFF PASS: 289 s of tests (249 passed), and 1,858 s of characterisation with 1,702 runs and 61 CPU minutes.
 
 Constraint values of the new search against the old at the same CI points: 144 points of the first cut (DFFHQNx1 and DHLx2 rise_constraint and ICGx2 ENA, the derived tables included) differ by 0.118 ps at most, and the 32 points of the after run (DFFHQNx1 setup at tt and ss and hold at tt and ff, both tables) by 0.077 ps at most, against the bound of 0.2 ps, two resolutions. In all, 160 distinct points were compared, each against the before run's results.
+
+## Floored straps
+
+Every cell's extraction holds 11 to 22 resistors of 1e-5 ohm. At slow edges they made the Newton steps multiply: one SDFHx1 CLK to QN run at 320 ps and 46.08 fF at tt took 3,723 accepted time points at 13 ms each, against 1,500 points at 3 ms at 5 ps and 0.72 fF. The prepared netlists now raise every resistor below 0.05 ohm to 0.05 ohm, as signoff's decks do, and that run takes 1,930 points. The table is the output of `scripts/floor_compare.py` on commit 3a02601 at tt, one run of each point with the straps as extracted and floored (CPU seconds of the worker, with the other cores loaded).
+
+| Run | CPU without, with the floor | Largest change |
+| --- | --- | --- |
+| SDFHx1 320 ps, 46.08 fF | 60.0 s, 4.3 s | 0.017 ps |
+| SDFHx1 80 ps, 11.52 fF | 18.2 s, 4.4 s | 0.003 ps |
+| DFFHQNx1 320 ps, 46.08 fF | 2.9 s, 2.9 s | 0.001 ps |
+| DFFLQx4 320 ps, 184.32 fF | 3.9 s, 3.7 s | 0.002 ps |
+| DHLx2 5 ps, 1.44 fF | 0.5 s, 0.5 s | 0.005 ps |
+| DLLx1 5 ps, 0.72 fF | 0.5 s, 0.5 s | 0.005 ps |
+
+The largest change is over the delays and transitions of the run. Only the scan flop gains much, and without the floor its delay tables alone would have cost more than the whole CI budget.
+
+`tests/test_netlist_floor.py` repeats the SDFHx1 comparison at 5 ps and 0.72 fF in CI, to 0.05 ps.
 
 ## Search
 

@@ -4,7 +4,7 @@ We measure each arc in ngspice on the kit's extracted R netlist with the corner'
 
 ## Netlists
 
-Each cell's `.subckt` is taken from `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp` with its `PM_<cell>%` parasitic subcircuits. Device lines are renamed from `M...` to `NM...`, because ngspice binds an OSDI model only to instance names that start with N, and `W=` is dropped, because BSIM-CMG takes `nfin` and rejects `W`. Resistors below 0.05 ohm (the extraction's 1e-5 ohm straps, 11 to 22 a cell) are raised to 0.05 ohm, the floor that signoff's own decks apply. The straps make the matrix ill-conditioned at slow edges: SDFHx1 CLK to QN at 320 ps and 46.08 fF at tt took 51 s of CPU with them and 4.1 s without, and DFFHQNx1 at the same point 3.0 s against 1.6 s. Delays and transitions moved by at most 0.017 ps at those points and by at most 0.008 ps on the D to Q arcs of DHLx2 and DLLx1 (one run each at the corners of the grid, floored and not, at tt), and `tests/test_netlist_floor.py` runs the comparison again on SDFHx1. Nothing else is changed. The prepared file carries the SHA-256 of the kit netlist in its first line and is rebuilt when that changes.
+Each cell's `.subckt` is taken from `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp` with its `PM_<cell>%` parasitic subcircuits. Device lines are renamed from `M...` to `NM...`, because ngspice binds an OSDI model only to instance names that start with N, and `W=` is dropped, because BSIM-CMG takes `nfin` and rejects `W`. Resistors below 0.05 ohm (the extraction's 1e-5 ohm straps, 11 to 22 a cell) are raised to 0.05 ohm, the floor that signoff's own decks apply. The straps multiply the Newton steps at slow edges: SDFHx1 CLK to QN at 320 ps and 46.08 fF at tt took 60 s of CPU with them and 4.3 s without, while delays and transitions moved by at most 0.017 ps (`doc/budget.md`). `tests/test_netlist_floor.py` runs the comparison again on SDFHx1. Nothing else is changed. The prepared file carries the SHA-256 of the kit netlist in its first line and is rebuilt when that changes.
 
 ## Sessions
 
