@@ -17,7 +17,7 @@ Every figure lies within 0.2% or 0.1 ps of the quarter-step run, and the constra
 
 ## CI profile
 
-The CI profile holds DFFHQNx1, DHLx2 and ICGx2 at tt, ff and ss with every delay table on the shipped grid, and constraint tables on the 2 by 2 subgrid of the outer indices. Each column below is `.ci/run` on a clean clone with an empty HOME and a cold cache, on two cores of this machine. The first cut ran on cores 2 and 3 while the before run held cores 0 and 1, and the runs of the change described below took other cores for part of that time.
+Until the five-cell sample below, the CI profile held DFFHQNx1, DHLx2 and ICGx2 at tt, ff and ss with every delay table on the shipped grid, and constraint tables on the 2 by 2 subgrid of the outer indices. Each column below is `.ci/run` on a clean clone with an empty HOME and a cold cache, on two cores of this machine. The first cut ran on cores 2 and 3 while the before run held cores 0 and 1, and the runs of the change described below took other cores for part of that time.
 
 | | Before | First cut | After |
 | --- | --- | --- | --- |
@@ -48,9 +48,32 @@ The repairs that followed measure DHLx2 D to Q one edge a run (441 runs against 
 
 Constraint values of the new search against the old at the same CI points: 144 points of the first cut (DFFHQNx1 and DHLx2 rise_constraint and ICGx2 ENA, the derived tables included) differ by 0.118 ps at most, and the 32 points of the after run (DFFHQNx1 setup at tt and ss and hold at tt and ff, both tables) by 0.077 ps at most, against the bound of 0.2 ps, two resolutions. In all, 160 distinct points were compared, each against the before run's results.
 
+## Five cells in CI
+
+DFFLQx4 and SDFHx1 joined the CI profile at tt, ff and ss, with the pulse-width search. A first sample gave them every other index of the delay grid and their constraints on the outer 2 by 2 subgrid, and measured pulse widths at 5 and 320 ps on four cells. Its tt corner alone took 1,791 runs and 104 CPU minutes (six workers, before the straps were floored), 39 of them pulse widths and 22 the SDFHx1 select-pin constraints. The sample was then cut by name in `profiles/ci.toml`:
+
+- Every constraint and pulse-width table of the CI sample holds one point, at the smallest transitions. DFFHQNx1 setup is measured at tt, where the timed path needs its tables, and hold at ff. The SDFHx1 constraints are those of its select pin SE (both `when` tables, so the table without `when` is derived), the DFFLQx4 constraints those of D, both at tt.
+- Pulse widths are measured on DFFLQx4 only, at 5 ps at tt. The other cells' pulse widths are left to the full profile, and the search keeps a real DFFHQNx1 run in `tests/test_pulse_width.py`.
+- DFFLQx4 takes every other shipped index, and SDFHx1 every third transition and every other load, at all three corners. The three cells of the timed path keep every shipped transition with every other load at tt, and take every other index of both at ff and ss. Refinement adds points on these subgrids where linear interpolation would miss, which nearly doubles the SDFHx1 runs.
+
+Both columns are `.ci/run` on a clean clone with an empty HOME and a cold cache under `taskset -c 0,1`, while the full run kept cores 2 to 7 busy.
+
+| | 3a02601 | 0967625 |
+| --- | --- | --- |
+| cells, corners | five, tt ff ss | five, tt ff ss |
+| timed-path cells at tt | whole shipped grid | every other load |
+| runs simulated | 1,636 | 1,483 |
+| CPU minutes of the characterisation | 75 | 55 |
+| tests | 476 s, 345 passed | 376 s, 348 passed |
+| wall time of the characterisation | 2,404 s (40.1 min) | 1,689 s (28 min) |
+| timed path at the endpoint, rise and fall | +4.80%, +4.75% | +5.34%, +5.41% |
+| wall time of the whole `.ci/run` | 3,297 s (55 min), green, SIGNOFF PASS | 2,399 s (40 min), green, SIGNOFF PASS |
+
+At 0967625 the largest costs are the SDFHx1 delay tables (284 runs, 14.4 CPU minutes) and the ICGx2 CLK to GCLK tables (408 runs, 12.5 CPU minutes). Every other load at tt moved the timed path by about 0.6% of the 10% bound, most of it in the transparent DHLx2 stage.
+
 ## Floored straps
 
-Every cell's extraction holds 11 to 22 resistors of 1e-5 ohm. At slow edges they made the Newton steps multiply: one SDFHx1 CLK to QN run at 320 ps and 46.08 fF at tt took 3,723 accepted time points at 13 ms each, against 1,500 points at 3 ms at 5 ps and 0.72 fF. The prepared netlists now raise every resistor below 0.05 ohm to 0.05 ohm, as signoff's decks do, and that run takes 1,930 points. The table is the output of `scripts/floor_compare.py` on commit 3a02601 at tt, one run of each point with the straps as extracted and floored (CPU seconds of the worker, with the other cores loaded).
+Every cell's extraction holds 11 to 22 resistors of 1e-5 ohm. At slow edges they made the Newton steps multiply: one SDFHx1 CLK to QN run at 320 ps and 46.08 fF at tt took 3,723 accepted time points at 13 ms each, against 1,500 points at 3 ms at 5 ps and 0.72 fF. The prepared netlists now raise every resistor below 0.05 ohm to 0.05 ohm, as signoff's decks do, and that run takes 1,930 points. The table is the output of `scripts/floor_compare.py` on the measurement code of commit 3a02601 at tt, one run of each point with the straps as extracted and floored (CPU seconds of the worker, with the other cores loaded).
 
 | Run | CPU without, with the floor | Largest change |
 | --- | --- | --- |
