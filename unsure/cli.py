@@ -69,19 +69,7 @@ def characterize(arguments):
                 tables = {table_name: arc.table(table_name) for table_name in arc.tables}
                 pins.setdefault(arc.timing.pin, (None, []))[1].append((arc.timing, tables))
             tables = {}
-            for table in job.constraints:
-                if table.corner is not corner or table.cell is not cell:
-                    continue
-                if not table.complete():
-                    problems.append(f"{table.timing.label} {table.name}: "
-                                    + "; ".join(f"{key}: {reason}" for key, reason in table.failures.items()))
-                    continue
-                entry = profile.leaves_out(cell.name, corner.name, table.timing, table.name)
-                if entry:
-                    listed.append(f"{cell.name}/{corner.name}: {table.timing.label} {table.name}: {entry['reason']}")
-                    continue
-                tables.setdefault(id(table.timing), (table.timing, {}))[1][table.name] = table.table()
-            for table in job.pulse_tables:
+            for table in job.constraints + job.pulse_tables:
                 if table.corner is not corner or table.cell is not cell:
                     continue
                 if not table.complete():

@@ -49,6 +49,8 @@ Each command prints how many runs were simulated, read from the cache and failed
 
 The method is described in `doc/method.md`, the measured run times and CI time in `doc/budget.md`, and the findings of the design review with what covers each in `doc/design_review.rst`.
 
+The full profile's runs and their signoff verdict are reported corner by corner (`doc/full_run_tt.md`), and `samples/` holds a small Liberty sample of each reported corner, written by `scripts/liberty_sample.py`.
+
 ## CI
 
 `.ci/run` prints `signoff/pending`, runs the test command above, characterises `profiles/ci.toml`, runs `unsure check-median`, `unsure check-path` and `unsure check-mapping`, and runs `signoff run signoff/unsure.toml`, whose last line must be `SIGNOFF PASS`.
