@@ -302,6 +302,99 @@ def test_overlapping_pulse_is_exactly_as_wide_as_asked(build):
     assert outcome.figures["peak"] == pytest.approx(peak, abs=2e-3)
 
 
+# CLOCK PWL
+RISE = [(0.0, 0.0), (0.3, 0.2), (0.9, 0.7), (1.5, 1.0)]
+FALL = [(0.0, 0.0), (0.2, 0.45), (0.6, 0.8), (1.1, 1.0)]
+PLANS = {"high": ("DFFHQNx1", "rise_constraint"), "low": ("DLLx1", "fall_constraint")}
+
+
+def pulse_plan(polarity, shapes=None):
+    name, table_name = PLANS[polarity]
+    cell, timing = group(name, "D")
+    plan = PulseWidth(library(), cell, kit.corner("tt"), kit.prepare_netlist(name), timing, table_name, {"D": 1})
+    if shapes:
+        plan.shapes = shapes
+    return plan
+
+
+def clock_points(job):
+    """Times (ps) and shares of swing of the clock PWL in a job's deck."""
+    line, = [line for line in job.deck.splitlines() if line.startswith("vclk ")]
+    numbers = [float(word) for word in line.split("pwl(", 1)[1].rstrip(")").split()]
+    times, volts = numpy.array(numbers[0::2]) / SCALE, numpy.array(numbers[1::2])
+    assert numpy.all(numpy.diff(times) > 0)
+    return times, volts / dict(job.params)["vdd"]
+
+
+def edge_points(edges, start_level, params):
+    times, shares = [0.0], [float(start_level)]
+    for start, transition, rising, shape in edges:
+        for per_transition, share in shape:
+            times.append(params[start] + params[transition] * per_transition)
+            shares.append(share if rising else 1.0 - share)
+    return numpy.array(times), numpy.array(shares)
+
+
+@pytest.mark.parametrize("polarity", ["high", "low"])
+def test_overlapping_clock_is_the_min_or_max_of_its_edges(build, polarity):
+    plan = pulse_plan(polarity, {True: RISE, False: FALL})
+    job = plan.job(plan.deck(), PulsePoint(polarity, 320.0), 60.0, VDD, 1.0)
+    params = dict(job.params)
+    assert params["tp2"] < params["tp1"] + 320.0 * max(RISE[-1][0], FALL[-1][0])
+    (first, first_level), (second, second_level) = plan._edges()
+    first, second = edge_points(first, first_level, params), edge_points(second, second_level, params)
+    time = numpy.linspace(0.0, params["tp2"] + 1000.0, 400001)
+    join = numpy.minimum if polarity == "high" else numpy.maximum
+    expected = join(numpy.interp(time, *first), numpy.interp(time, *second))
+    assert numpy.interp(time, *clock_points(job)) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("polarity", ["high", "low"])
+def test_clock_of_edges_apart_is_their_concatenation(build, polarity):
+    plan = pulse_plan(polarity, {True: RISE, False: FALL})
+    job = plan.job(plan.deck(), PulsePoint(polarity, 5.0), 100.0, VDD, 1.0)
+    params = dict(job.params)
+    (first, first_level), (second, _) = plan._edges()
+    times, shares = edge_points(first + second, first_level, params)
+    found_times, found_shares = clock_points(job)
+    assert found_times == pytest.approx(times, rel=1e-12)
+    assert found_shares == pytest.approx(shares, abs=1e-12)
+
+
+@pytest.mark.parametrize("polarity", ["high", "low"])
+def test_narrowest_clock_pulse_at_5ps_is_exactly_as_wide_as_asked(build, polarity):
+    plan = pulse_plan(polarity)
+    width = pulse.LEAST_WIDTH_PS
+    job = plan.job(plan.deck(), PulsePoint(polarity, 5.0), width, VDD, 1.0)
+    times, shares = clock_points(job)
+    high = polarity == "high"
+    out = pulse.crossing(times, shares, 0.5, high, dict(job.params)["tp1"])
+    back = pulse.crossing(times, shares, 0.5, not high, out)
+    assert back - out == pytest.approx(width, abs=1e-6)
+
+
+@pytest.mark.parametrize("shape", [[(0.0, 0.0), (0.5, 0.5), (0.5, 0.7), (1.0, 1.0)],
+                                   [(0.0, 0.0), (0.6, 0.5), (0.4, 0.7), (1.0, 1.0)]])
+def test_clock_refuses_a_shape_whose_time_does_not_increase(build, shape):
+    plan = pulse_plan("high", {True: shape, False: FALL})
+    with pytest.raises(constraint.SearchError):
+        plan.job(plan.deck(), PulsePoint("high", 20.0), 30.0, VDD, 1.0)
+
+
+def test_clock_refuses_a_missing_time_parameter(build):
+    plan = pulse_plan("low")
+    params = plan.job_params(PulsePoint("low", 20.0), 30.0, 1.0, VDD)
+    del params["tp2"]
+    with pytest.raises(constraint.SearchError):
+        plan.clock_pwl(params)
+
+
+def test_job_refuses_a_deck_without_the_clock_place(build):
+    plan = pulse_plan("high")
+    with pytest.raises(constraint.SearchError):
+        plan.job(plan.deck().replace(pulse.CLOCK_PWL, "0 0"), PulsePoint("high", 20.0), 30.0, VDD, 1.0)
+
+
 # REAL SEARCH
 def test_dffhqnx1_high_pulse_at_5ps_against_runs_either_side(build):
     cell, timing = group("DFFHQNx1", "D")

@@ -480,44 +480,48 @@ class Characterization:
         self.constraint_plans, self.derived = plans, derived
 
     def _constraint_searches(self):
-        """One search a row on the shipped grid, so that each point can start from the result of the
-        point one grid step before it. One search a point on a subgrid, where no two points are grid
-        neighbours."""
+        """One search a table on the shipped grid, so that each point can start from the points found
+        before it. One search a point on a subgrid, where no two points are grid neighbours."""
         searches = []
         for table in self.constraint_plans:
-            for data_slew in table.index_1:
-                points = [constraint.Point(table.kind, table.edge, data_slew, clock_slew) for clock_slew in table.index_2]
-                rows = [points] if self.profile.constraint_grid == "shipped" else [[point] for point in points]
-                for row in rows:
-                    searches.append(Search(table.corner.name, self._constraint_row(table, row)))
+            grid = [[constraint.Point(table.kind, table.edge, data_slew, clock_slew) for clock_slew in table.index_2]
+                    for data_slew in table.index_1]
+            if self.profile.constraint_grid == "shipped":
+                searches.append(Search(table.corner.name, self._constraint_grid(table, grid)))
+            else:
+                searches += [Search(table.corner.name, self._constraint_grid(table, [[point]]))
+                             for row in grid for point in row]
         return searches
 
-    def _constraint_row(self, table, points):
-        """Searches the points of one row in order. A point is seeded by its neighbour's result, or
-        by the shipped value of the same point, which is at the same supply on a kit corner."""
+    def _constraint_grid(self, table, grid):
+        """Searches the points of a grid row by row. A point is seeded from the points found before it
+        (`constraint.predicted`), or else by the shipped value of the same point, which is at the same
+        supply on a kit corner."""
         shipped = table.timing.tables[table.name]
-        neighbour = None
-        for point in points:
-            key = (point.data_slew, point.clock_slew)
-            seed = neighbour if neighbour is not None else float(shipped.at(point.data_slew, point.clock_slew))
-            reference = table.plan.reference_point(point, table.index_1, table.index_2)
-            same = (reference.kind, reference.edge) == (table.kind, table.edge)
-            runs = []
-            try:
-                # The plan's windows come from the shipped tables of this corner, at its own supply.
-                settled, ratio = yield from constraint.counted(constraint.reference(
-                    table.plan, table.deck if same else table.plan.deck(reference), reference, table.corner.vdd,
-                    table.corner.vdd), table.reference_runs)
-                value = yield from constraint.counted(
-                    constraint.search(table.plan, table.deck, point, table.corner.vdd, settled, ratio, seed), runs)
-            except (constraint.SearchError, MeasureError) as error:
-                table.failures[key] = str(error)
-                neighbour = None
-                continue
-            finally:
-                table.runs[key] = sum(runs)
-            table.values[key] = value
-            neighbour = value
+        found = {}
+        for row, points in enumerate(grid):
+            for column, point in enumerate(points):
+                key = (point.data_slew, point.clock_slew)
+                seed, half = constraint.predicted(found, row, column)
+                if seed is None:
+                    seed = float(shipped.at(point.data_slew, point.clock_slew))
+                reference = table.plan.reference_point(point, table.index_1, table.index_2)
+                same = (reference.kind, reference.edge) == (table.kind, table.edge)
+                runs = []
+                try:
+                    # The plan's windows come from the shipped tables of this corner, at its own supply.
+                    settled, ratio = yield from constraint.counted(constraint.reference(
+                        table.plan, table.deck if same else table.plan.deck(reference), reference,
+                        table.corner.vdd, table.corner.vdd), table.reference_runs)
+                    value = yield from constraint.counted(constraint.search(
+                        table.plan, table.deck, point, table.corner.vdd, settled, ratio, seed, half), runs)
+                except (constraint.SearchError, MeasureError) as error:
+                    table.failures[key] = str(error)
+                    continue
+                finally:
+                    table.runs[key] = sum(runs)
+                table.values[key] = value
+                found[(row, column)] = value
 
     @staticmethod
     def _derive(plans, derived):

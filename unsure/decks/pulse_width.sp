@@ -12,11 +12,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * CLOCK PULSE
-* The two pulse edges are separate sources joined by min (high pulse) or max (low pulse), so that
-* edges which overlap at large transitions still give a pulse exactly as wide as asked.
-vedge_a edge_a 0 pwl(${edge_a})
-vedge_b edge_b 0 pwl(${edge_b})
-bclk ${clock_node} 0 v = ${join}(v(edge_a), v(edge_b))
+* One PWL, computed for each run as the min (high pulse) or max (low pulse) of two single-edge ramps,
+* so that edges which overlap at large transitions still give a pulse exactly as wide as asked. A
+* behavioural source that joined two edge sources here multiplied the Newton iterations.
+vclk ${clock_node} 0 pwl(${clock_pwl})
 
 * DATA AND SIDE PINS
 ${sources}

@@ -18,6 +18,9 @@ SETTLED_AGREEMENT = 0.01       # reference against a run at twice its offset
 MAX_DOUBLINGS = 3
 SEED_PS = 16.0                 # half width of a bracket around a seed, at 0.7 V
 SEED_WIDENING = 4.0
+SEED_WIDEST_PS = SEED_PS * SEED_WIDENING
+SEED_PLANE_PS = 0.375          # around the plane through three grid neighbours; 3 halvings reach the resolution
+SEED_LINE_PS = 3.0             # around the line through the two points before it in a row or column
 INNER = 0.8                    # an interpolated offset must lie in this middle share of the bracket
 SHRINK = 0.5                   # an interpolated step must leave at most this share of the bracket
 NOMINAL_VDD = 0.7
@@ -414,21 +417,46 @@ def reference(plan, deck, point, vdd, sized_at=NOMINAL_VDD):
     raise SearchError(f"no settled reference at {vdd} V: {reason}")
 
 
-def brackets(point, ratio, seed=None, plan=None):
-    """Brackets to try in order: around the seed, the same widened, then the first bracket.
+def brackets(point, ratio, seed=None, plan=None, half=SEED_PS):
+    """Brackets to try in order: around the seed, widened four times at each try up to 64 ps, then
+    the first bracket.
 
     A plan may give its own first bracket and a least offset (a pulse width must stay positive). A
     seeded bracket is then clipped at the least offset, and left out where nothing of it is above."""
     own = getattr(plan, "first_bracket", None)
     first = own(point, ratio) if own else first_bracket(point.clock_slew, point.data_slew, ratio)
     least = getattr(plan, "least_offset", None)
+    if half <= 0:
+        raise SearchError(f"seed half width {half} is not positive")
     tried = []
     if seed is not None:
-        half = SEED_PS * ratio
-        tried += [(seed - half, seed + half), (seed - SEED_WIDENING * half, seed + SEED_WIDENING * half)]
+        width = half
+        while width <= SEED_WIDEST_PS * (1 + 1e-9):
+            tried.append((seed - width * ratio, seed + width * ratio))
+            width *= SEED_WIDENING
     if least is not None:
         tried = [(max(low, least), high) for low, high in tried if high > least]
     return tried + [first]
+
+
+def predicted(found, row, column):
+    """Seed of a grid point from the values found before it, by (row, column), and the half width of
+    its bracket: the plane through the left, upper and upper-left neighbours, else the line through the
+    two points before it in its row or column, else one neighbour, else none."""
+    left, up, corner = (found.get((row, column - 1)), found.get((row - 1, column)),
+                        found.get((row - 1, column - 1)))
+    if None not in (left, up, corner):
+        return left + up - corner, SEED_PLANE_PS
+    farther_left, farther_up = found.get((row, column - 2)), found.get((row - 2, column))
+    if left is not None and farther_left is not None:
+        return 2 * left - farther_left, SEED_LINE_PS
+    if up is not None and farther_up is not None:
+        return 2 * up - farther_up, SEED_LINE_PS
+    if left is not None:
+        return left, SEED_PS
+    if up is not None:
+        return up, SEED_PS
+    return None, SEED_PS
 
 
 def pushed_out(figures, settled):
@@ -439,7 +467,7 @@ def pushed_out(figures, settled):
     return delay - PUSHOUT * settled
 
 
-def search(plan, deck, point, vdd, settled, ratio, seed=None):
+def search(plan, deck, point, vdd, settled, ratio, seed=None, half=SEED_PS):
     """The passing end of a bracket at most the resolution wide that straddles the pass edge.
 
     The next offset comes from regula falsi (Illinois) on the delay less the pushout limit when the
@@ -450,7 +478,7 @@ def search(plan, deck, point, vdd, settled, ratio, seed=None):
         figures = _delays((yield [plan.job(deck, point, offset, vdd, ratio) for offset in offsets]))
         return [(offset, item, plan.passes(item, settled)) for offset, item in zip(offsets, figures)]
 
-    for low, high in brackets(point, ratio, seed, plan):
+    for low, high in brackets(point, ratio, seed, plan, half):
         ends = yield from check([low, high])
         if ends[0][2] != ends[1][2]:
             break

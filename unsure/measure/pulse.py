@@ -46,6 +46,7 @@ from .waveform import MeasureError, crossing
 LEAST_WIDTH_PS = RESOLUTION_PS     # low end of every bracket
 FAR_MARGIN_PS = 400.0              # the first bracket ends this far past the full ramp, times the ratio
 POLARITY = {"rise_constraint": "high", "fall_constraint": "low"}
+CLOCK_PWL = "$clock_pwl"           # left in the deck text, filled by each job
 
 
 @dataclass(frozen=True)
@@ -202,8 +203,8 @@ class PulseWidth:
         return Settled(figures["rise_delay"], figures["fall_delay"])
 
     def _edges(self):
-        """(start parameter, transition parameter, rising, shape) of the two clock edge sources and
-        the level each starts at."""
+        """(start parameter, transition parameter, rising, shape) of the two single-edge waveforms that
+        the clock joins, and the level each starts at."""
         high = self.polarity == "high"
         rest = not high
         loading = [("ta1", "sfast", high, self.shapes[high]), ("tn1", "sfast", rest, self.shapes[rest])] \
@@ -216,7 +217,6 @@ class PulseWidth:
 
     def deck(self):
         scale = f"{self.library.time_scale:.6g}"
-        (first, first_level), (second, second_level) = self._edges()
         sources = []
         for name in sorted(self.levels):
             before, after = self.before[name], self.levels[name]
@@ -230,8 +230,7 @@ class PulseWidth:
             "pulse_width.sp", title=f"{self.cell.name} {self.clock} {self.polarity} pulse with {self.state or 'no data'}",
             models=self.corner.models, netlist=self.netlist, temp=f"{self.corner.temp:g}",
             point_params=".param " + " ".join(f"{name}=1" for name in names),
-            edge_a=decks.pwl(first, first_level, time_scale=scale), edge_b=decks.pwl(second, second_level, time_scale=scale),
-            join="min" if self.polarity == "high" else "max", clock_node=self.clock.lower(),
+            clock_pwl=CLOCK_PWL, clock_node=self.clock.lower(),
             sources="\n".join(sources), ports=" ".join(kit.ports(self.netlist, self.cell.name)), cell=self.cell.name,
             output_node=self.output.lower())
 
@@ -276,6 +275,9 @@ class PulseWidth:
         if offset <= 0:
             raise SearchError(f"pulse width {offset} is not positive")
         params = self.job_params(point, offset, ratio, vdd)
+        if deck.count(CLOCK_PWL) != 1:
+            raise SearchError(f"the deck has {deck.count(CLOCK_PWL)} places for the clock PWL, not one")
+        deck = deck.replace(CLOCK_PWL, self.clock_pwl(params))
         thresholds = self.library.thresholds
         arguments = {"mode": self.mode, "polarity": self.polarity, "clock": self.clock.lower(),
                      "output": self.output.lower(), "vdd": vdd,
@@ -297,6 +299,13 @@ class PulseWidth:
                    arguments=arguments, inputs=(str(self.netlist), str(self.corner.models)),
                    label=dict(label or {}, width=offset, vdd=vdd, state=self.state))
 
+    def clock_pwl(self, params):
+        """PWL pairs of the clock for one run, in seconds and volts at the run's supply."""
+        (first, first_level), (second, second_level) = self._edges()
+        times, levels = joined_wave(edge_wave(first, first_level, params), edge_wave(second, second_level, params),
+                                    self.polarity == "high")
+        return pwl_pairs(times, levels, self.library.time_scale, params["vdd"])
+
     @staticmethod
     def passes(figures, settled):
         return pulse_passes(figures, settled)
@@ -311,6 +320,59 @@ def pulse_passes(figures, settled):
         return bool(delay is not None and numpy.isfinite(delay) and figures["kept"] and late is not None
                     and delay <= PUSHOUT * settled and late < getattr(settled, "fall", math.inf))
     return bool(passes(figures, settled))
+
+
+# CLOCK PWL
+def edge_wave(edges, start_level, params):
+    """Times (library unit) and shares of swing of the PWL that `edges` draw from `start_level`, with
+    the start and transition parameters of `params`. Repeated points are dropped, and a time that
+    does not increase is refused."""
+    points = [(0.0, 1.0 if start_level else 0.0)]
+    for start, transition, rising, shape in edges:
+        missing = [name for name in (start, transition) if name not in params]
+        if missing:
+            raise SearchError(f"no {' or '.join(missing)} among the run parameters of the clock")
+        for per_transition, share in shape:
+            level = float(share) if rising else 1.0 - float(share)
+            points.append((params[start] + params[transition] * float(per_transition), level))
+    kept = [points[0]]
+    for time, level in points[1:]:
+        if (time, level) == kept[-1]:
+            continue
+        if not (math.isfinite(time) and math.isfinite(level)) or time <= kept[-1][0]:
+            raise SearchError(f"clock edge point ({time:.6g}, {level:.6g}) does not follow "
+                              f"({kept[-1][0]:.6g}, {kept[-1][1]:.6g})")
+        kept.append((time, level))
+    times, levels = zip(*kept)
+    return numpy.array(times), numpy.array(levels)
+
+
+def joined_wave(first, second, high):
+    """Pointwise min (high pulse) or max (low pulse) of two PWL waveforms, each (times, levels) and
+    held at its ends. The breakpoints are those of both and, in each interval where the two change
+    order, the time where they cross. Inner points of a flat stretch are dropped."""
+    times = numpy.union1d(first[0], second[0])
+    difference = numpy.interp(times, *first) - numpy.interp(times, *second)
+    change = numpy.flatnonzero(numpy.sign(difference[:-1]) * numpy.sign(difference[1:]) < 0)
+    share = difference[change] / (difference[change] - difference[change + 1])
+    times = numpy.union1d(times, times[change] + share * (times[change + 1] - times[change]))
+    pick = numpy.minimum if high else numpy.maximum
+    levels = pick(numpy.interp(times, *first), numpy.interp(times, *second))
+    flat = (levels[1:-1] == levels[:-2]) & (levels[1:-1] == levels[2:])
+    keep = numpy.concatenate(([True], ~flat, [True])) if times.size > 2 else numpy.ones(times.size, bool)
+    return times[keep], levels[keep]
+
+
+def pwl_pairs(times, levels, time_scale, vdd):
+    """PWL text in seconds and volts. Times are printed to 15 digits, and a point whose printed time
+    equals the one before is dropped, so that ngspice gets strictly increasing times."""
+    pairs, last = [], None
+    for time, level in zip(times, levels):
+        stamp = f"{time * time_scale:.15g}"
+        if stamp != last:
+            pairs.append(f"{stamp} {level * vdd:.12g}")
+            last = stamp
+    return " ".join(pairs)
 
 
 # MEASURE

@@ -17,7 +17,7 @@ from .session import RunFailed, Session, point_limit
 @dataclass(frozen=True)
 class Job:
     corner: str
-    deck: str                   # rendered deck text, the same for every point of a table
+    deck: str                   # rendered deck text, shared by the points of a table except pulse widths
     params: tuple               # (name, value) pairs set by alterparam for this point
     probes: tuple
     tstop: float
