@@ -91,3 +91,26 @@ The largest change is over the delays and transitions of the run. Only the scan 
 ## Search
 
 Regula falsi on the pushout brings less than the plan expected. On the measured pushout curves of DFFHQNx1 at tt (setup and hold, both edges, 40 ps slews, swept in 0.5 ps steps), the output either captures within about 1 ps of the edge or not at all, so most failing ends carry no delay to interpolate on, and the pass edge is closed by halving. Replayed on these curves from 300 seeds spread over plus or minus 12 ps of each edge, the search took 10.2 to 11.0 runs on average and 14 at worst, against 11 for bisection from the same bracket (the 16 ps seed bracket, two ends and 9 halvings). The curves were swept by `scripts/pushout_sweep.py` and replayed by `scripts/search_replay.py`, both on the measurement code of commit 879b064. The seeded bracket itself is the larger saving, 11 runs against 15 to 16 from the first bracket. ICGx2 ENA hold with the enable rising came out 21 to 58 ps more negative than the shipped table at 11 of its 12 CI points (the first cold run of the change, 192 points), so those searches widen their bracket once.
+
+## Full-run searches and the pulse clock
+
+The full run at tt of commit 3a02601 (`doc/full_run_tt.md` before it was run again) spent about 11 search runs on each constraint and pulse width point, and its pulse-width runs cost several times a constraint run. Two changes of commit 7af26f1 cut both, and both leave every figure within the resolution of the search.
+
+- A constraint table on the shipped grid is one search, and a point starts from the plane through its three earlier neighbours with a 0.375 ps half width (`doc/method.md`, "Setup and hold"). Replayed as bisection on the 16 measured constraint tables of that run by `scripts/seed_replay.py`, the plane seeds cost 6.1 runs a point on average and the line seeds 8.8, misses included, against 11 from the 16 ps bracket. The run counts of the new full run stand in its report.
+- The clock of a pulse-width run is one PWL source computed for each run, in place of a behavioural source that took the min or max of two edge sources. One DLLx1 low pulse at 320 ps and tt, 95 ps wide, took 90,657 Newton iterations over 3,901 time points with the behavioural source, 28,929 when that source only copied one edge, and 5,380 over 2,337 time points from a plain PWL source (ngspice `rusage all` on the rendered deck in batch mode).
+
+The pulse widths below were searched again by `scripts/pulse_compare.py` on the measurement code of commit 7af26f1, on two cores, seeded by the shipped value, and set against the values of the full run at tt on commit 3a02601 with the behavioural source. The CPU a run with the behavioural source is the same script on the code of commit 20a860b.
+
+| Point | Behavioural source | PWL source | Difference | CPU a run, before and after |
+| --- | --- | --- | --- | --- |
+| DLLx1 low pulse, D=1, 5 ps | 19.473 ps | 19.473 ps | 0.000 ps | 7.98 s, 0.93 s |
+| DLLx1 low pulse, D=1, 80 ps | 48.151 ps | 48.156 ps | +0.004 ps | 15.17 s, 0.97 s |
+| DLLx1 low pulse, D=1, 320 ps | 91.477 ps | 91.507 ps | +0.031 ps | 22.73 s, 1.73 s |
+| DFFHQNx1 high pulse, D=1, 5 ps | 36.275 ps | 36.275 ps | 0.000 ps | 2.09 s, 1.40 s |
+| DFFHQNx1 high pulse, D=1, 320 ps | 99.167 ps | 99.156 ps | -0.011 ps | 5.46 s, 2.49 s |
+| DFFLQx4 low pulse, D=0, 160 ps | 89.076 ps | 89.073 ps | -0.002 ps | 10.20 s, 2.63 s |
+| DHLx2 high pulse, D=0, 40 ps | 37.701 ps | 37.721 ps | +0.020 ps | 1.94 s, 1.09 s |
+
+Re-sourcing the deck for each pulse-width run costs 0.02 to 0.03 s.
+
+A coarser step was measured and not taken. `scripts/step_factor.py` searched 13 constraint points of SDFHx1, DFFLQx4, DLLx1 and ICGx2 at tt with every maximum step scaled by one factor (the search code of that script on the measurement code of commit 20a860b, six or seven workers). Against a quarter of the step, the constraints moved by at most 0.063 ps at the step as built, 0.13 ps at twice it and 0.32 ps at four times it. Twice the step saved only 15 to 25% of the CPU of each measurement, because the Newton iterations a time point rose as the points thinned, and four times saved about 2.3 times. Neither is worth a constraint error above the 0.1 ps resolution.

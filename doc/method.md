@@ -84,7 +84,7 @@ A candidate offset passes when the output crosses to the captured level, its CLK
   | the one neighbour before it | 16 ps |
   | the shipped value of the same point and corner | 16 ps |
 
-  The plane is exact for a table that is a sum of a function of each index, whatever the spacing. On the 16 constraint tables of the full run at tt (`doc/full_run_tt.md`) it lay within 0.375 ps of the result at 76% of its 576 points and within 1.5 ps at 96%, with a median of 0.13 ps, and the line lay within 3 ps at 81% of its 160 points. The 0.375 ps bracket closes in three halvings. A failed point leaves no value, so the points after it fall back to the next seed. On a subgrid each point is a search of its own, seeded by the shipped value. The shipped table places the bracket and nothing more.
+  The plane is exact for a table that is a sum of a function of each index, whatever the spacing. On the 16 constraint tables of the full run at tt on commit 3a02601 it lay within 0.375 ps of the result at 76% of its 576 points, with a median distance of 0.12 ps, and the line lay within 3 ps at 81% of its 160 points (`scripts/seed_replay.py`). The 0.375 ps bracket closes in three halvings. A failed point leaves no value, so the points after it fall back to the next seed. On a subgrid each point is a search of its own, seeded by the shipped value. The shipped table places the bracket and nothing more.
 - Both ends of a bracket are run. Where they both pass or both fail, the bracket widens four times about its seed, again at each try while its half width is at most 64 ps, and then the first bracket is tried. A first bracket whose ends both pass or both fail is an error, and the point fails.
 - Each end is kept by the pass condition alone. The next offset comes from regula falsi (the Illinois variant) on the delay less 1.10 times the settled value, but only when the failing end captured, kept its level and was pushed out past the limit, and the passing end has a delay. An interpolated offset is taken when it lies in the inner 80% of the bracket. Where it lies within 0.1 ps of an end, the run goes half a resolution past it, away from that end, because regula falsi on a convex pushout curve otherwise creeps along the passing end and never closes the bracket. In every other case, and after an interpolated step that left more than half of the bracket, the bracket is halved. Searches judged on a level (latch hold, a clock gate that must block, an output that falls back) therefore bisect.
 - The search stops when the bracket is at most 0.1 ps wide, and the written value is its passing end. The count of steps is limited to twice the halvings that bisection would need, ceil(log2(width / 0.1 ps)), and a search that reaches it fails.
@@ -101,7 +101,7 @@ The CI profile measures constraints on the 2 by 2 subgrid of the outer indices, 
 
 ## Minimum pulse width
 
-The `min_pulse_width` tables are found by the same bracketed search, with the width of a clock pulse between its crossings at the delay threshold as the offset. The clock is one PWL source whose points are computed for each run as the pointwise minimum (high pulse) or maximum (low pulse) of two single-edge ramps, each the pin's driver waveform. Its breakpoints are those of both ramps and the time where the two cross. At large transitions the shipped widths are shorter than the full ramp (426 ps at 320 ps), and the join keeps the width exactly the time between the two edges' 50% points for every positive width. A behavioural source that joined two edge sources in ngspice gave the same waveform at several times the cost (one DLLx1 low pulse at 320 ps and tt, 95 ps wide, took 14.8 s of CPU against 1.5 s).
+The `min_pulse_width` tables are found by the same bracketed search, with the width of a clock pulse between its crossings at the delay threshold as the offset. The clock is one PWL source whose points are computed for each run as the pointwise minimum (high pulse) or maximum (low pulse) of two single-edge ramps, each the pin's driver waveform. Its breakpoints are those of both ramps and the time where the two cross. At large transitions the shipped widths are shorter than the full ramp (426 ps at 320 ps), and the join keeps the width exactly the time between the two edges' 50% points for every positive width. A behavioural source that joined two edge sources in ngspice gave the same waveform at up to 13 times the CPU (`doc/budget.md`).
 
 Before the pulse the cell stores the opposite of the level that the pulse must store, and the data and side pins sit at the `when` levels from well before it. Each state that a `when` allows is a search, and the table takes the widest at each point (4 states for each SDFHx1 `when`, 3 for the enabling ICGx2 `when`).
 
