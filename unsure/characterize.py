@@ -684,9 +684,10 @@ class Characterization:
         for table in self.constraints:
             deck = _deck_hash(table.deck)
             arc = arc_name(table.timing)
+            state = " ".join(f"{name}={level}" for name, level in sorted(table.state.items()))
             for (x1, x2), value in sorted(table.values.items()):
                 rows.append((table.cell.name, arc, table.name, table.corner.name, table.corner.vdd, table.corner.temp,
-                             x1, x2, "", value, "ok", deck))
+                             x1, x2, state, value, "ok", deck))
             for key, reason in sorted(table.failures.items(), key=str):
                 rows.append((table.cell.name, arc, table.name, table.corner.name, table.corner.vdd, table.corner.temp,
                              numpy.nan, numpy.nan, str(key), numpy.nan, f"failed: {reason}", deck))

@@ -37,6 +37,33 @@ def _commit():
         return "uncommitted"
 
 
+def constraint_tables(tables, leaves_out):
+    """(timing, {table name: Table}) of the constraint and pulse width tables of one cell and corner,
+    with the problems and the profile's listed omissions, each a line.
+
+    A flop table measured in several side states is written as the worst of them, the derived table
+    that covers them, never as one of its states."""
+    covered = {id(other) for table in tables for other in getattr(table, "covering", [])
+               if other.timing is table.timing}
+    written, problems, listed = {}, [], []
+    for table in tables:
+        if not table.complete():
+            problems.append(f"{table.timing.label} {table.name}: "
+                            + "; ".join(f"{key}: {reason}" for key, reason in table.failures.items()))
+            continue
+        if id(table) in covered:
+            continue
+        entry = leaves_out(table.timing, table.name)
+        if entry:
+            listed.append(f"{table.timing.label} {table.name}: {entry['reason']}")
+            continue
+        by_name = written.setdefault(id(table.timing), (table.timing, {}))[1]
+        if table.name in by_name:
+            raise ValueError(f"{table.timing.label} {table.name} has two tables to write")
+        by_name[table.name] = table.table()
+    return list(written.values()), problems, listed
+
+
 def characterize(arguments):
     profile = Profile.load(arguments.profile)
     job = Characterization(profile, arguments.jobs, arguments.corners, arguments.cells)
@@ -68,20 +95,12 @@ def characterize(arguments):
                     continue
                 tables = {table_name: arc.table(table_name) for table_name in arc.tables}
                 pins.setdefault(arc.timing.pin, (None, []))[1].append((arc.timing, tables))
-            tables = {}
-            for table in job.constraints + job.pulse_tables:
-                if table.corner is not corner or table.cell is not cell:
-                    continue
-                if not table.complete():
-                    problems.append(f"{table.timing.label} {table.name}: "
-                                    + "; ".join(f"{key}: {reason}" for key, reason in table.failures.items()))
-                    continue
-                entry = profile.leaves_out(cell.name, corner.name, table.timing, table.name)
-                if entry:
-                    listed.append(f"{cell.name}/{corner.name}: {table.timing.label} {table.name}: {entry['reason']}")
-                    continue
-                tables.setdefault(id(table.timing), (table.timing, {}))[1][table.name] = table.table()
-            for timing, by_name in tables.values():
+            tables, table_problems, table_listed = constraint_tables(
+                [table for table in job.constraints + job.pulse_tables if table.corner is corner and table.cell is cell],
+                lambda timing, table_name: profile.leaves_out(cell.name, corner.name, timing, table_name))
+            problems += table_problems
+            listed += [f"{cell.name}/{corner.name}: {line}" for line in table_listed]
+            for timing, by_name in tables:
                 pins.setdefault(timing.pin, (None, []))[1].append((timing, by_name))
             for pin, states in job.capacitance.get((corner.name, cell.name), {}).items():
                 failed = [state for state, figures in states.items() if "failure" in figures]
