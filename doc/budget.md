@@ -71,6 +71,8 @@ Both columns are `.ci/run` on a clean clone with an empty HOME and a cold cache 
 
 At 0967625 the largest costs are the SDFHx1 delay tables (284 runs, 14.4 CPU minutes) and the ICGx2 CLK to GCLK tables (408 runs, 12.5 CPU minutes). Every other load at tt moved the timed path by about 0.6% of the 10% bound, most of it in the transparent DHLx2 stage.
 
+Commit 7af26f1 changed the pulse-width clock and the full-run searches and added no run to the CI profile. `.ci/run` at 283dfcd on a clean clone with an empty HOME under `taskset -c 0,1` was green with SIGNOFF PASS in 2,629 s: tests 350 s (385 passed), characterisation 1,938 s, 1,483 runs and 61.9 CPU minutes, the timed path at +5.34% and +5.41%. Core 1 was shared with the full run at ff on cores 1 to 7 for the whole run, so these times are longer than on two free cores.
+
 ## Floored straps
 
 Every cell's extraction holds 11 to 22 resistors of 1e-5 ohm. At slow edges they made the Newton steps multiply: one SDFHx1 CLK to QN run at 320 ps and 46.08 fF at tt took 3,723 accepted time points at 13 ms each, against 1,500 points at 3 ms at 5 ps and 0.72 fF. The prepared netlists now raise every resistor below 0.05 ohm to 0.05 ohm, as signoff's decks do, and that run takes 1,930 points. The table is the output of `scripts/floor_compare.py` on the measurement code of commit 3a02601 at tt, one run of each point with the straps as extracted and floored (CPU seconds of the worker, with the other cores loaded).
