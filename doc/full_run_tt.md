@@ -6,8 +6,8 @@ The full profile (`profiles/full.toml`) measures every shipped arc of the six R 
 
 | | |
 | --- | --- |
-| Command | `UNSURE_BUILD=/work/runs/full2 unsure characterize --profile full --corners tt --cells DFFHQNx1 DFFLQx4 SDFHx1 DHLx2 DLLx1 ICGx2 --jobs 7` |
-| Commit | 7af26f1, a worktree with its own venv, workers on cores 1 to 7 of the 8-core development machine |
+| Command | `UNSURE_BUILD=<run folder> unsure characterize --profile full --corners tt --cells DFFHQNx1 DFFLQx4 SDFHx1 DHLx2 DLLx1 ICGx2 --jobs 7` |
+| Commit | 7af26f1, a worktree with its own venv, workers on cores 1 to 7 of the 8-core development machine. The run folder lay outside the checkout, and every later read of its cache used the same folder, because the decks name the prepared netlists by their path there. |
 | Start and end | 2026-12-20, 15:06:13 to 17:13:52 UTC (7,656 s) |
 | Runs | 20,505 simulated, none read from the cache, none failed, 4,512 shared between searches |
 | CPU | 874 CPU minutes (14.6 CPU hours) |
