@@ -129,7 +129,13 @@ R1 to R12 are serious, M1 to M6 are minor.
      - The table's median ratio is removed first. The rule decides only
        where the side-state spread exceeds twice the residual scatter and
        reports ``undecided`` elsewhere.
-     - ``brief:usecase:1-findings``
+     - Built in ``unsure check`` (``doc/method.md``, "Findings").
+       ``tests/test_findings.py``: a min-as-max case whose spread lies
+       within twice the scatter is ``undecided``
+       (``test_min_as_max_spread_within_the_scatter_is_undecided``), a
+       real one under a uniform 25% offset is named and its clean twin is
+       not, with the states in both orders
+       (``test_min_as_max_planted_and_clean``).
    * - R11
      - A limit of 200,000 time points let a stalled 0.40 V run take about
        29 minutes and 1 GB. One 0.30 V run with all nodes saved held
@@ -244,7 +250,12 @@ the pending list until then.
      - The median ratio common to both edges is divided out before the
        swap and transpose rules. A swap must match in both directions. The
        unit rule accepts ratios within 25% of a power of ten.
-     - ``brief:review:S3``
+     - Built in ``unsure check``. ``tests/test_findings.py``: measured
+       40 and 48 ps against shipped 50 and 60 ps name no swap
+       (``test_offset_common_to_both_edges_is_no_swap``), a table 800
+       times too large is a unit error and 740 and 760 times fall on
+       either side of the limit (``test_unit_scale_at_the_limit``), and a
+       swap is judged from both tables (``test_swap_planted_and_clean``).
    * - S4
      - Both fitted forms keep one sign at every supply, while setup and
        hold can change sign between supplies. At 0.225 V a 15 ps setup

@@ -149,6 +149,7 @@ class Arc:
     index_2: list
     points: dict = field(default_factory=dict)        # (transition, load) -> figures
     failures: dict = field(default_factory=dict)      # (transition, load) -> reason
+    states: dict = field(default_factory=dict)        # (transition, load) -> figures of each side state's run
 
     def __post_init__(self):
         self.decks = [plan.deck() for plan in self.plans]
@@ -306,8 +307,10 @@ class Characterization:
         if failed:
             arc.failures[(x1, x2)] = "; ".join(failed)
             arc.points.pop((x1, x2), None)
+            arc.states.pop((x1, x2), None)
             return
         arc.failures.pop((x1, x2), None)
+        arc.states[(x1, x2)] = [outcome.figures for outcome in outcomes]
         figures = slowest([outcome.figures for outcome in outcomes], arc.tables)
         figures["window"] = max(outcome.figures["window"] for outcome in outcomes)
         arc.points[(x1, x2)] = figures
@@ -360,6 +363,7 @@ class Characterization:
         misses = {}
         for arc, cell_index, axes, tables, x1, x2, _ in centres:
             figures = arc.points.pop((x1, x2), None)
+            arc.states.pop((x1, x2), None)
             if figures is None:
                 continue
             error = max(refine.interpolation_miss(table, x1, x2, figures[table.name]) for table in tables)

@@ -150,6 +150,12 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     median = commands.add_parser("check-median", help="median error of measured against shipped tables")
     median.add_argument("--profile", default="ci")
+    findings = commands.add_parser("check", help="use case 1: each measured table against the shipped one, "
+                                   "with its signed errors, histograms and suspected cause")
+    findings.add_argument("--profile", default="ci")
+    findings.add_argument("--cell", nargs="+")
+    findings.add_argument("--corners", nargs="+")
+    findings.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     commands.add_parser("check-path", help="timed path: OpenSTA with the written library against ngspice",
                         add_help=False)
     commands.add_parser("check-mapping", help="Yosys maps a small design with each written library", add_help=False)
@@ -174,6 +180,9 @@ def _command(parser, argv):
     try:
         if arguments.command == "characterize":
             return characterize(arguments)
+        if arguments.command == "check":
+            from .compare.check import check
+            return check(arguments)
         from .compare.median import check_median
         return check_median(arguments)
     except (kit.KitError, LibertyError, ProfileError, NgspiceError, ValueError) as error:

@@ -127,3 +127,23 @@ Capacitance is charge over swing. The pin is driven by its driver waveform at th
 ## Written Liberty
 
 The library is built as a liberty-parser group tree and printed by the package. Its header attributes and groups are taken one by one from the shipped header of the same corner. Each cell carries its area from the LEF `SIZE`, the shipped pin directions, functions and `ff` group, the measured capacitances and the measured tables. A cell with a failed point, at any of its arcs or pins, is left out of that corner's library and printed as left out, and the command exits non-zero. A measured table that a check has found wrong is listed under `[[left_out]]` in the profile with its reason, kept out of the written library, printed, and stands on `signoff/pending` with its measured value until the cause is found.
+
+## Findings
+
+`unsure check` plans and measures a profile as `unsure characterize` does, so a profile that has been characterised is read back from the cache, and it compares each measured table with the shipped table of the same timing group and corner. Only the points that the profile measured on the shipped grid are compared, and refinement points are not run. The compared value is the one that the library writes: the slowest side state of a delay, the worst of a constraint's states, the widest pulse.
+
+The signed error is (shipped - measured) / measured for delay and transition, and shipped - measured in ps for setup, hold and pulse width, so a positive error means that the shipped value is the larger. For each corner, `build/findings/<corner>/` holds a CSV of the error at every point of a cell, one histogram of each arc class (clock to output, data to output, setup, hold, pulse width), a Markdown note with the median and worst error of each table and the figures of its rules, and `tables.csv`, which lists every table of the corner. The histograms have fixed bins of 5% from -50 to +50% and of 2 ps from -20 to +20 ps, and the end bins also hold every value beyond them.
+
+Each table gets exactly one verdict: the first cause that a rule names, in the order of the table below, else `undecided` where the min-as-max rule cannot decide, else no cause.
+
+| Cause | Rule |
+| --- | --- |
+| unit scale | the median of shipped / measured lies within 25% of a power of ten other than one (constraints over the points of at least 2 ps only) |
+| rise/fall swap | with the median ratio of both edges divided out (constraints: the median difference subtracted), the shipped rise against the measured fall and the shipped fall against the measured rise each have less than half the median error of the direct comparison |
+| transposed index | with the same division, the shipped table read with its axes swapped has less than half the median error; only square tables whose two indices differ in value |
+| non-monotone row | along a row of a delay or transition table, between two measured loads, the shipped value falls by more than 1% while the measured value rises |
+| min written as max | below |
+
+The min-as-max rule needs two or more side states at a point. The spread of a point is slowest less fastest, over the slowest for delays and pulse widths and in ps for constraints. The shipped bias is taken where the states agree most, as the median of shipped / slowest over the points whose spread is at most the median spread, and the residual scatter is 1.4826 times the median absolute deviation of the residuals there. A point decides only where its spread exceeds twice the scatter. The rule names the cause when, with the bias divided out, the shipped value lies nearer the fastest state than the slowest at more than half of those points. It is `undecided` where no point decides, and also where the spread varies over the table by no more than twice the scatter, because a uniform bias and a uniform choice of state give the same table. Transition tables are not judged by it, because each state's transition is written with its delay.
+
+A table with a failed point, a measured table without a shipped table, a measured point off the shipped grid and a cell of the profile without a measured table are named and not compared, and the command exits non-zero. Two weaknesses on the kit's own tables stand on `signoff/pending` as misses: on the DLLx1 setup tables at tt, where the shipped values sit about 2 ps from ours, a planted swap is not named, and a transposed constraint table is never judged, because both of its axes hold the same transitions.
