@@ -105,6 +105,20 @@ def test_partial_entries_of_ended_workers_are_removed(tmp_path):
     cache.Cache(tmp_path / "absent").remove_partial([123])
 
 
+def test_check_path_names_a_garbled_entry(build, capsys):
+    command = ["check-path", "--corner", "tt", "--library", str(CASES / "path_cells.lib")]
+    cli.main(command)
+    assert "ngspice: 1 run, simulated, 0 failed" in capsys.readouterr().out
+    entry, = (build / "cache").rglob("*.json")
+    entry.write_text(GARBLED["truncated"](entry.read_text()))
+
+    cli.main(command)
+    printed = capsys.readouterr().out
+    assert "ngspice: 1 run, simulated, 0 failed" in printed
+    named = [line for line in printed.splitlines() if line.startswith("garbled cache entry, run again: ")]
+    assert len(named) == 1 and str(entry) in named[0]
+
+
 # SUMMARY
 class Finished:
     """A characterisation that ran and left only the counts to print."""

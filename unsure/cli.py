@@ -1,7 +1,6 @@
 """Command line: unsure characterize and the project checks."""
 
 import argparse
-import os
 import signal
 import subprocess
 import sys
@@ -12,6 +11,7 @@ from .characterize import Characterization, Profile, ProfileError
 from .liberty import write
 from .liberty.read import LibertyError, read_library
 from .spice.ngspice import NgspiceError
+from .spice.pool import default_workers
 
 
 class Terminated(BaseException):
@@ -124,7 +124,7 @@ def characterize(arguments):
     garbled = counts.get("garbled", [])
     print(f"runs: {counts['simulated']} simulated, {counts['cached']} read from cache, {counts['failed']} failed, "
           f"{counts['shared']} shared between searches, {len(garbled)} garbled cache entries run again, "
-          f"in {time.time() - started:.0f} s with {arguments.jobs} workers")
+          f"in {time.time() - started:.0f} s with {counts.get('workers', 0)} workers")
     for kind, (runs, points, cpu) in sorted(counts["cost"].items()):
         print(f"simulated {kind}: {runs} runs, {points} accepted time points, {cpu / 60:.1f} CPU minutes")
     for line in job.search_summary() + job.pulse_summary():
@@ -147,7 +147,7 @@ def main(argv=None):
     run.add_argument("--profile", default="default")
     run.add_argument("--corners", nargs="+")
     run.add_argument("--cells", nargs="+")
-    run.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    run.add_argument("--jobs", type=int, default=default_workers())
     median = commands.add_parser("check-median", help="median error of measured against shipped tables")
     median.add_argument("--profile", default="ci")
     findings = commands.add_parser("check", help="use case 1: each measured table against the shipped one, "
@@ -155,7 +155,7 @@ def main(argv=None):
     findings.add_argument("--profile", default="ci")
     findings.add_argument("--cell", nargs="+")
     findings.add_argument("--corners", nargs="+")
-    findings.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    findings.add_argument("--jobs", type=int, default=default_workers())
     commands.add_parser("check-path", help="timed path: OpenSTA with the written library against ngspice",
                         add_help=False)
     commands.add_parser("check-mapping", help="Yosys maps a small design with each written library", add_help=False)

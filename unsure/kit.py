@@ -8,7 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = Path(os.environ.get("UNSURE_BUILD", ROOT / "build"))
+# Made absolute once, when the command starts, because the workers change into their run folders.
+BUILD = Path(os.environ.get("UNSURE_BUILD", ROOT / "build")).resolve()
 
 KIT = "asap7"
 CELL_SUFFIX = "_ASAP7_75t_R"

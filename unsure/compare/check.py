@@ -139,7 +139,7 @@ def check(arguments):
 
     counts = job.counts
     print(f"runs: {counts['simulated']} simulated, {counts['cached']} read from cache, {counts['failed']} failed, "
-          f"in {time.time() - started:.0f} s with {arguments.jobs} workers")
+          f"in {time.time() - started:.0f} s with {counts.get('workers', 0)} workers")
     for line in counts["failures"]:
         print(f"failed run: {line}")
     for line in problems:

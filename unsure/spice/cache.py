@@ -4,7 +4,10 @@ import functools
 import hashlib
 import json
 import os
+import re
 from pathlib import Path
+
+from .. import kit
 
 PACKAGE = Path(__file__).resolve().parent.parent
 
@@ -30,10 +33,22 @@ def source_digest(folders=("measure", "decks", "check")):
 IMPORTED_SOURCE = source_digest()
 
 
-def key(job, version, limit, inputs, source):
-    """SHA-256 of the rendered deck with the point's parameters, the input files, ngspice and the code."""
+BUILD_TOKEN = "<build>"
+
+
+def portable(deck, build):
+    """The deck with the build folder at the start of a path written as a fixed token."""
+    return re.sub(rf"(?<![^\s\"'=]){re.escape(str(build))}(?=/)", BUILD_TOKEN, deck)
+
+
+def key(job, version, limit, inputs, source, build=None):
+    """SHA-256 of the rendered deck with the point's parameters, the input files, ngspice and the code.
+
+    The deck names the prepared netlists by their path under the build folder, and that folder is
+    replaced by a token so that a copied build folder still reads its cache. The netlists' content
+    is keyed through `inputs`."""
     parts = {
-        "deck": job.deck,
+        "deck": portable(job.deck, build or kit.BUILD),
         "params": sorted(job.params),
         "probes": list(job.probes),
         "tstop": job.tstop,

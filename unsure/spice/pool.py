@@ -1,6 +1,8 @@
 """Runs jobs on a pool of ngspice workers, each bound to one corner for its life."""
 
+import ctypes
 import importlib
+import multiprocessing
 import os
 import signal
 import time
@@ -43,14 +45,39 @@ class Outcome:
 _session = None
 _source = None
 
+# Workers are forked from the command's main thread, so that they inherit its state and so that
+# their parent-death signal follows that thread, which lives as long as the command.
+FORK = multiprocessing.get_context("fork")
+PR_SET_PDEATHSIG = 1
+STOPS = {signal.SIGTERM, signal.SIGINT}
 
-def _start(corner_name, folder, source):
+
+def default_workers():
+    """One worker for each core that this process may run on, which a CPU set can make fewer than the machine has."""
+    return len(os.sched_getaffinity(0))
+
+
+def _end_with_parent(parent):
+    # A worker whose command was killed would otherwise finish its point and wait for the next one
+    # for ever, holding its libngspice. The parent is checked after the call because it may have
+    # ended before the call took effect.
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def _start(corner_name, folder, source, parent):
     global _session, _source
+    _end_with_parent(parent)
 
     # A forked worker inherits the command's handlers. SIGINT is left to the command, which then ends
-    # its workers, and SIGTERM stops a worker at once, even inside ngspice.
+    # its workers, and SIGTERM stops a worker at once, even inside ngspice. Both were blocked from the
+    # fork until here, and a SIGTERM that arrived meanwhile ends the worker now.
     signal.signal(signal.SIGINT, signal.SIG_IGN)
     signal.signal(signal.SIGTERM, signal.SIG_DFL)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, STOPS)
     _session = Session(kit.kit_path(kit.OSDI), os.path.join(folder, f"{corner_name}-{os.getpid()}"))
     _source = source
 
@@ -60,9 +87,9 @@ def _extractor(name):
     return getattr(importlib.import_module(module), function)
 
 
-def _work(job, cache_folder):
+def _work(job, cache_folder, build):
     limit = point_limit(job.tstop, job.tmax)
-    digest = key(job, _session.version, limit, job.inputs, _source)
+    digest = key(job, _session.version, limit, job.inputs, _source, build)
     cache = Cache(cache_folder)
     try:
         hit = cache.get(digest)
@@ -100,37 +127,59 @@ class Pool:
 
     def __init__(self, workers, counts):
         shares = _share(workers, counts)
-        run_folder = str(kit.BUILD / "runs")
+        self.build = str(kit.BUILD)
+        self.run_folder = str(kit.BUILD / "runs")
         self.cache_folder = str(kit.BUILD / "cache")
-        source = IMPORTED_SOURCE
-        self.run_folder, self.source, self.extra = run_folder, source, []
-        self.executors = {name: ProcessPoolExecutor(max_workers=shares[name], initializer=_start,
-                                                    initargs=(name, run_folder, source)) for name in counts}
+        self.source, self.extra, self.started = IMPORTED_SOURCE, [], 0
+        self.earlier = set(multiprocessing.active_children())
+        self.executors = {name: self._executor(shares[name], name) for name in counts}
+
+    def _executor(self, workers, corner_name):
+        return ProcessPoolExecutor(max_workers=workers, mp_context=FORK, initializer=_start,
+                                   initargs=(corner_name, self.run_folder, self.source, os.getpid()))
 
     def submit(self, job):
-        return self.executors[job.corner].submit(_work, job, self.cache_folder)
+        return self._submit(self.executors[job.corner], job)
 
     def submit_alone(self, job):
         """Runs a job in a new worker process that has run nothing before."""
-        executor = ProcessPoolExecutor(max_workers=1, initializer=_start,
-                                       initargs=(job.corner, self.run_folder, self.source))
+        executor = self._executor(1, job.corner)
         self.extra.append(executor)
-        return executor.submit(_work, job, self.cache_folder)
+        return self._submit(executor, job)
+
+    def _submit(self, executor, job):
+        # The executor forks its workers here, and they are forked with SIGTERM and SIGINT blocked.
+        # Until it has set its own handlers, a worker would otherwise run the command's handler, which
+        # ignores every later signal, and a worker whose exception was swallowed in Python's fork hooks
+        # would never end.
+        previous = signal.pthread_sigmask(signal.SIG_BLOCK, STOPS)
+        try:
+            return executor.submit(_work, job, self.cache_folder, self.build)
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, previous)
 
     def __enter__(self):
         return self
 
     def __exit__(self, kind, error, trace):
+        # The executor's own process table is read because Python 3.11 has no public call that lists
+        # or ends its workers.
         executors = [*self.executors.values(), *self.extra]
+        workers = {pid: process for executor in executors for pid, process in (executor._processes or {}).items()}
+        self.started = len(workers)
         if kind is None:
             for executor in executors:
                 executor.shutdown(cancel_futures=True)
             return
 
         # Cut short by a signal or an error, so the workers are ended now instead of finishing their runs,
-        # and the temporary file of any entry that a worker was writing is removed. The executor's own
-        # process table is read because Python 3.11 has no public call that ends its workers.
-        workers = [process for executor in executors for process in (executor._processes or {}).values()]
+        # and the temporary file of any entry that a worker was writing is removed. A signal that lands
+        # while a worker is being started can leave it out of the executor's table, so every child started
+        # since the pool was made is ended too. One that was not even entered as a child ends with the
+        # command through its parent-death signal.
+        for process in set(multiprocessing.active_children()) - self.earlier:
+            workers.setdefault(process.pid, process)
+        workers = list(workers.values())
         for process in workers:
             process.terminate()
         for executor in executors:
@@ -154,8 +203,12 @@ def _single(job):
 
 
 def run_jobs(jobs, workers, description="runs"):
-    """Runs every job and returns the outcomes in job order. Equal jobs run once."""
-    results, _ = drive([Search(job.corner, _single(job)) for job in jobs], workers, description)
+    """Runs every job and returns the outcomes in job order. Equal jobs run once.
+
+    Every cache entry that could not be used is printed here, because the caller keeps only the outcomes."""
+    results, counts = drive([Search(job.corner, _single(job)) for job in jobs], workers, description)
+    for line in counts["garbled"]:
+        print(f"garbled cache entry, run again: {line}")
     return results
 
 
@@ -163,13 +216,15 @@ def drive(searches, workers, description="searches"):
     """Runs generator searches side by side. Each yields a list of jobs and is sent their outcomes;
     its return value is its result. Returns the results in order and the outcome counts, with the
     simulated runs, accepted time points and CPU seconds of each cell and measurement under "cost",
-    the failed runs under "failures" and the unusable cache entries, each run again, under "garbled".
+    the failed runs under "failures", the unusable cache entries, each run again, under "garbled" and
+    the most worker processes started at once under "workers".
 
     A job that another search has already asked for is not run again: its outcome is shared. A run
     that failed to converge after the whole ladder is run once more in a worker of its own, so that
     no such failure is recorded from a session that had run other decks before."""
     results = [None] * len(searches)
-    counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}, "failures": [], "garbled": []}
+    counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}, "failures": [], "garbled": [],
+              "workers": 0}
     if not searches:
         return results, counts
     corners = {}
@@ -246,6 +301,7 @@ def drive(searches, workers, description="searches"):
                 known[job] = outcome
                 for index, slot in asked.pop(job):
                     deliver(index, slot, outcome)
+    counts["workers"] = pool.started
     return results, counts
 
 
@@ -257,6 +313,8 @@ def add_counts(total, counts):
                 entry = total.setdefault("cost", {}).setdefault(extract, [0, 0, 0.0])
                 for index, figure in enumerate(figures):
                     entry[index] += figure
+        elif kind == "workers":
+            total[kind] = max(total.get(kind, 0), value)
         elif isinstance(value, list):
             total.setdefault(kind, []).extend(value)
         else:
@@ -264,10 +322,12 @@ def add_counts(total, counts):
 
 
 def _share(workers, counts):
-    """Splits the workers among corners in proportion to their jobs, at least one each."""
+    """Splits the workers among corners in proportion to their jobs, one each first, and no more than
+    `workers` in all. `drive` never asks for more corners than workers."""
     total = sum(counts.values())
-    shares = {name: max(1, workers * count // total) for name, count in counts.items()}
-    spare = workers - sum(shares.values())
-    for name in sorted(counts, key=counts.get, reverse=True)[:max(spare, 0)]:
+    spare = workers - len(counts)
+    shares = {name: 1 + spare * count // total for name, count in counts.items()}
+    left = workers - sum(shares.values())
+    for name in sorted(counts, key=counts.get, reverse=True)[:left]:
         shares[name] += 1
     return shares

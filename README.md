@@ -22,6 +22,8 @@ python3 -m venv build/venv && build/venv/bin/pip install -q -e ".[test]" && buil
 
 installs and runs the tests. The package must be installed editable, because it finds the locked corners and its build folder beside its own source.
 
+The build folder is `build/` beside the source unless `UNSURE_BUILD` names another, and a relative `UNSURE_BUILD` is resolved to an absolute path once, when the command starts. The cache key holds no path of the build folder, so a build folder that has been copied or moved still reads its cache.
+
 ## Tools
 
 | Tool | Used for |
@@ -44,7 +46,7 @@ InSpice is not used, because it does not import on Python 3.11 (its 1.6 releases
 | `unsure check-path --corner tt` | arrival at the end of the timed path (ICGx2, DFFHQNx1, transparent DHLx2, DFFHQNx1) in OpenSTA with the written library, against the same chain of kit netlists in ngspice, within 10%, with each stage's delay and input slew from both (`doc/timed_path.md`) |
 | `unsure check-mapping --profile ci` | Yosys maps a small design with each written library: every flop and latch to a written cell, and `clockgate` converts flops where an ICG is held |
 
-Each command prints how many runs were simulated, read from the cache and failed, and exits non-zero when any point failed. `unsure characterize` also prints the runs, accepted time points and CPU minutes of each cell and measurement, the runs that each constraint point's search took, every failed run with its reason, and every cache entry that could not be read and was run again. SIGTERM or SIGINT ends the workers, leaves no partial cache entry and exits with 128 plus the signal number. `--jobs` sets the number of ngspice workers (one per core by default).
+Each command prints how many runs were simulated, read from the cache and failed, and exits non-zero when any point failed. `unsure characterize` also prints the runs, accepted time points and CPU minutes of each cell and measurement, the runs that each constraint point's search took, every failed run with its reason, and every cache entry that could not be read and was run again. SIGTERM or SIGINT ends the workers, leaves no partial cache entry and exits with 128 plus the signal number. `--jobs` sets the number of ngspice workers (by default one for each core that the command may run on, which a CPU set can make fewer than the machine has), and the summary says how many were started.
 
 ## Method
 

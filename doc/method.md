@@ -15,7 +15,7 @@ A worker is one process with its own libngspice, its own run folder under `build
 - When a run does not converge, it is repeated with the stop time moved by half a maximum step (a stop time a hair past the last breakpoint makes ngspice stop with "timestep too small"), then with fixed gmin stepping (20 steps), then with fixed source stepping (20 steps). The first try uses ngspice's own dynamic gmin and source stepping. A run that fails every rung is run once more in a new worker and is not cached.
 - A failed run is never written to a table. A deterministic failure (an ngspice error, a missing crossing) is cached as a failure, and a halted run is not cached.
 
-The cache key is the SHA-256 of the rendered deck, the point's parameters, the probes and the measurement function, the hashes of the netlist and model files, the ngspice version, the count limit, and a hash of the source under `unsure/measure/`, `unsure/decks/` and `unsure/check/`. An entry that does not parse or does not hold exactly one result is named in the output, removed and run again, and every entry is synced to disk before it is renamed into place.
+The build folder is `build/` beside the source unless `UNSURE_BUILD` names another, and it is resolved to an absolute path once, when the command starts, because the workers change into their run folders. The cache key is the SHA-256 of the rendered deck with the build folder replaced by a fixed token, the point's parameters, the probes and the measurement function, the hashes of the netlist and model files, the ngspice version, the count limit, and a hash of the source under `unsure/measure/`, `unsure/decks/` and `unsure/check/`. It holds no path of the build folder (the prepared netlists enter it by their hashes), so a copied or moved build folder still reads its cache. An entry that does not parse or does not hold exactly one result is named in the output, removed and run again, and every entry is synced to disk before it is renamed into place.
 
 ## Clock to output
 
