@@ -276,7 +276,11 @@ the pending list until then.
      - The subthreshold exponent is b (298.15 K / T) (Vdd - Vth(T)). A
        point kept out of the fit at 0.225 V and 85 C is added to the CI
        and full runs.
-     - ``brief:review:S5``
+     - ``unsure/scaling/forms.py`` writes the exponent so, and the CI
+       sample keeps 0.225 V out at 25 and 85 C. There the form misses the
+       bound (+14.0% and -11.4%), so the subthreshold range of DFFHQNx1 is
+       refused with that error printed (``doc/scaling_ci.md``,
+       ``brief:scaling:DFFHQNx1/subthreshold``).
 
 Review of the search and step change
 ------------------------------------
@@ -331,3 +335,84 @@ and the run budget note, with nothing simulated. C1 to C3 are serious.
        the step, and the step rule at a window on each side of the floor
        and at a transition that sets the ceiling. The figures are in the
        run budget note.
+
+Review of the use-case-2 plan
+-----------------------------
+
+The use-case-2 plan was rewritten with device thresholds, fit ranges,
+grids and a CI scaling sample, read once more (U1 to U5, U5 from runs at
+the table's corners) and again after the offset and threshold were added
+to the alpha-power form (V1 to V3). All eight are serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Entry
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - U1
+     - With k flipped, m can turn negative and the fitted 85 C over 25 C
+       ratio can still cross 1 near 0.58 V, in the wrong direction,
+       while the direct signs differ on the two sides.
+     - At each confirming supply the direct sign must equal the fitted
+       sign, and an arc without inversion is confirmed at 0.40 and
+       0.80 V.
+     - ``brief:usecase:2-inversion`` and ``brief:fault:vth-sign``
+   * - U2
+     - The inversion is taken at 40 ps and 5.76 fF, which the CI subgrid
+       does not hold.
+     - The CI sample adds the centre point at every condition.
+     - The ``[scaling]`` table of ``profiles/ci.toml`` holds the centre
+       point, and ``unsure scale`` fits and gates it in CI
+       (``tests/test_campaign.py``, ``test_ci_plan_holds_the_sample``).
+       The inversion taken there stands on
+       ``brief:usecase:2-inversion``.
+   * - U3
+     - Neither form covers Vth(T) to Vth(T) + 0.07 V, and a condition
+       there would have been served 17% off.
+     - A condition in the band is refused, and one band point at 25 and
+       85 C is run and printed beside the gate.
+     - ``unsure scale`` in CI runs 0.30 V at 25 C and 0.275 V at 85 C and
+       prints both forms' errors there (``doc/scaling_ci.md``). A
+       kept-out condition in the band fails the plan
+       (``test_kept_out_condition_in_the_band_fails``).
+   * - U4
+     - 0.25 V at 85 C fed neither form and was dropped after its runs.
+     - Training supplies follow Vth(T), and a condition in neither range
+       fails the plan.
+     - ``test_training_condition_in_neither_range_fails_with_its_name``
+       in ``tests/test_campaign.py`` and
+       ``test_condition_feeding_neither_form_fails_the_plan`` in
+       ``tests/test_forms.py``.
+   * - U5
+     - The alpha-power form with the device threshold missed 15 of 70
+       points at the table's corners, worst -11.5% at 320 ps, 0.72 fF,
+       0.45 V and 85 C.
+     - The form fits its own Va and an offset c at each point; the
+       simple form is fitted and printed beside the gate.
+     - The gate of ``unsure scale`` in CI at the corner points (worst
+       -3.07%, ``doc/scaling_ci.md``), and
+       ``test_simple_model_keeps_the_device_threshold_and_no_offset``.
+   * - V1
+     - With k flipped in Vth(T), the CI plan stopped in the planner, so
+       the fault was caught, but not by the inversion check.
+     - The planted patch flips k where the fitted forms apply the
+       temperature shift, and the fault expects the inversion check's
+       own message.
+     - ``brief:fault:vth-sign``
+   * - V2
+     - A fit with Va = 0.31 V passes a bound set by the lowest training
+       supply but is undefined at the 85 C band point.
+     - Va(T) lies at least 0.03 V below the lowest served supply at every
+       temperature from -40 to 125 C, or the point fails.
+     - ``test_va_margin`` in ``tests/test_forms.py``, just inside and
+       just past the margin for delays and for constraints at -40 C.
+   * - V3
+     - No kept-out condition tested the temperature term where it is
+       large.
+     - Kept out also at 0.35 and 0.45 V at 85 C and at 0.40 V at 55 and
+       105 C.
+     - The ``[scaling]`` table of ``profiles/ci.toml`` and the gate of
+       ``unsure scale`` in CI.

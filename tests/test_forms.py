@@ -1,10 +1,12 @@
 import math
+import tomllib
+from pathlib import Path
 
 import numpy
 import pytest
 
 from unsure.scaling.forms import (AlphaPower, FitError, PlanError, Subthreshold, boundary, feeds, fit_alpha_power,
-                                  fit_point, fit_subthreshold, threshold_at)
+                                  fit_gain, fit_point, fit_subthreshold, threshold_at)
 
 VTH = 0.2765
 K = 0.00055
@@ -232,3 +234,46 @@ def test_boundary_without_subthreshold_form_fails():
     fit = fit_point("made setup", "constraint", CONSTRAINT, made(DELAY, CONSTRAINT), VTH, K)
     with pytest.raises(FitError, match="made setup: no subthreshold form"):
         boundary(fit, 25.0)
+
+
+# GAIN FIT ON A CI POINT
+CI_POINT = Path(__file__).parent / "cases" / "scaling_hand" / "cell_fall_320ps_0p72ff.toml"
+CI_NAME = "cell_fall 320 ps 0.72 fF"
+LOW, HIGH = (0.40, 25.0), (0.70, 25.0)
+
+
+def ci_point():
+    case = tomllib.loads(CI_POINT.read_text())
+    figures = {(entry["vdd_v"], entry["temp_c"]): entry["figure_ps"] for entry in case["training"]}
+    assert list(figures) == [LOW, HIGH]
+    return case["held"], figures
+
+
+def solved(figures, va, c):
+    """K and alpha through both conditions at 25 C, where the heat factor is 1."""
+    (v1, t1), (v2, t2) = [(condition[0], figures[condition]) for condition in (LOW, HIGH)]
+    alpha = math.log(((t1 - c) / v1) / ((t2 - c) / v2)) / math.log((v2 - va) / (v1 - va))
+    return (t1 - c) * (v1 - va) ** alpha / v1, alpha
+
+
+def fit_ci_point(held, figures):
+    return fit_gain(CI_NAME, "delay", [LOW, HIGH], figures, held["va_v"], held["c_ps"], held["m"], held["k_v_per_k"])
+
+
+def test_gain_fit_matches_the_closed_form_on_a_ci_point():
+    held, figures = ci_point()
+    gain, alpha = solved(figures, held["va_v"], held["c_ps"])
+    fitted = fit_ci_point(held, figures)
+    assert fitted.alpha == pytest.approx(alpha, rel=1e-6)
+    assert fitted.K == pytest.approx(gain, rel=1e-6)
+
+
+def test_gain_fit_catches_a_swapped_or_missing_condition():
+    held, figures = ci_point()
+    _, alpha = solved(figures, held["va_v"], held["c_ps"])
+    swapped = fit_ci_point(held, {LOW: figures[HIGH], HIGH: figures[LOW]})
+    assert swapped.alpha != pytest.approx(alpha, rel=1e-6)
+
+    del figures[HIGH]
+    with pytest.raises(FitError, match=f"{CI_NAME}: training condition 0.7 V 25 C has no figure"):
+        fit_ci_point(held, figures)

@@ -156,6 +156,10 @@ def main(argv=None):
     findings.add_argument("--cell", nargs="+")
     findings.add_argument("--corners", nargs="+")
     findings.add_argument("--jobs", type=int, default=default_workers())
+    scaling = commands.add_parser("scale", help="use case 2: DFFHQNx1 clock to output over supply and temperature, "
+                                  "its fits and their gate at conditions kept out of the fit")
+    scaling.add_argument("--profile", default="ci")
+    scaling.add_argument("--jobs", type=int, default=default_workers())
     commands.add_parser("check-path", help="timed path: OpenSTA with the written library against ngspice",
                         add_help=False)
     commands.add_parser("check-mapping", help="Yosys maps a small design with each written library", add_help=False)
@@ -183,6 +187,9 @@ def _command(parser, argv):
         if arguments.command == "check":
             from .compare.check import check
             return check(arguments)
+        if arguments.command == "scale":
+            from .scaling.campaign import scale
+            return scale(arguments)
         from .compare.median import check_median
         return check_median(arguments)
     except (kit.KitError, LibertyError, ProfileError, NgspiceError, ValueError) as error:

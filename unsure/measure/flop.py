@@ -4,7 +4,7 @@ from .. import decks, kit
 from ..liberty.read import LibertyError
 from ..spice.pool import Job
 from .stimulus import Storage, edge_shape, legal_states, pair_states
-from .waveform import MeasureError, crossing, transition
+from .waveform import MeasureError, Unfinished, crossing, transition
 
 STEPS_PER_WINDOW = 200       # maximum step is the expected window over this
 STEP_FLOOR = 0.5e-12         # s, least maximum step; set by the quarter-step runs of doc/budget.md
@@ -202,7 +202,10 @@ def measure(vectors, params, arguments):
 
     Each edge names the parameter at which its input edge starts, the input's direction and
     threshold, and the output level before and after it. An output edge must cross between its
-    input crossing and the input's next crossing in the other direction."""
+    input crossing and the input's next crossing in the other direction. An output edge that has not
+    crossed one of its levels when the run ends, or that crosses after the input's next edge, raises
+    Unfinished, so that the point can run again with a longer window. Away from the kit corners the
+    window is a guess, and an output too slow for it crosses after the next edge."""
     time = vectors["time"]
     source = vectors[f"v({arguments['input']})"]
     output = vectors[f"v({arguments['output']})"]
@@ -219,7 +222,8 @@ def measure(vectors, params, arguments):
         input_time = crossing(time, source, edge["threshold"] * vdd, edge["rising"], start)
         rising = bool(edge["after"])
         sense = "rise" if rising else "fall"
-        output_time = crossing(time, output, thresholds[f"output_threshold_pct_{sense}"] * vdd, rising, start)
+        output_time = crossing(time, output, thresholds[f"output_threshold_pct_{sense}"] * vdd, rising, start,
+                               Unfinished)
         direction = "rising" if edge["rising"] else "falling"
         if output_time < input_time:
             raise MeasureError(f"output {sense} at {output_time:.4g} s crosses before the {direction} input edge "
@@ -228,11 +232,12 @@ def measure(vectors, params, arguments):
         # Without a next input edge in the run the input stays at its active level, so no bound applies.
         following = _next_crossing(time, source, opposite * vdd, not edge["rising"], input_time)
         if following is not None and output_time > following:
-            raise MeasureError(f"output {sense} at {output_time:.4g} s crosses after the input's next edge at "
-                               f"{following:.4g} s, so the {direction} edge did not cause it")
+            raise Unfinished(f"output {sense} at {output_time:.4g} s crosses after the input's next edge at "
+                             f"{following:.4g} s, so the window is too short or the {direction} edge did not "
+                             f"cause it")
         slew = transition(time, output, thresholds[f"slew_lower_threshold_pct_{sense}"] * vdd,
                           thresholds[f"slew_upper_threshold_pct_{sense}"] * vdd, rising,
-                          after=start, derate=arguments["derate"])
+                          after=start, derate=arguments["derate"], missing=Unfinished)
         figures[f"cell_{sense}"] = (output_time - input_time) / scale
         figures[f"{sense}_transition"] = slew / scale
         windows.append(figures[f"cell_{sense}"] + figures[f"{sense}_transition"])

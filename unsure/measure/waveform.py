@@ -7,8 +7,13 @@ class MeasureError(ValueError):
     pass
 
 
-def crossing(time, values, level, rising, after=0.0):
-    """First time after `after` at which the waveform passes `level` in the given direction."""
+class Unfinished(MeasureError):
+    """The run ended before the waveform crossed its level."""
+
+
+def crossing(time, values, level, rising, after=0.0, missing=MeasureError):
+    """First time after `after` at which the waveform passes `level` in the given direction. Where it
+    never does, `missing` is raised."""
     time = numpy.asarray(time, dtype=float)
     values = numpy.asarray(values, dtype=float)
     if time.shape != values.shape or time.size < 2:
@@ -23,20 +28,20 @@ def crossing(time, values, level, rising, after=0.0):
         hits = numpy.nonzero((before > level) & (now <= level))[0]
     if hits.size == 0:
         edge = "rising" if rising else "falling"
-        raise MeasureError(f"no {edge} crossing of {level:.4g} after {after:.4g}")
+        raise missing(f"no {edge} crossing of {level:.4g} after {after:.4g}")
     index = start + hits[0]
     share = (level - values[index - 1]) / (values[index] - values[index - 1])
     return time[index - 1] + share * (time[index] - time[index - 1])
 
 
-def transition(time, values, low, high, rising, after=0.0, derate=1.0):
+def transition(time, values, low, high, rising, after=0.0, derate=1.0, missing=MeasureError):
     """Time between the lower and upper slew thresholds of one edge, times the library's slew derate."""
     if rising:
-        start = crossing(time, values, low, True, after)
-        end = crossing(time, values, high, True, start)
+        start = crossing(time, values, low, True, after, missing)
+        end = crossing(time, values, high, True, start, missing)
     else:
-        start = crossing(time, values, high, False, after)
-        end = crossing(time, values, low, False, start)
+        start = crossing(time, values, high, False, after, missing)
+        end = crossing(time, values, low, False, start, missing)
     return (end - start) * derate
 
 

@@ -285,6 +285,54 @@ def fit_simple(name, kind, conditions, figures, vth, k):
     return AlphaPower(math.exp(log_gain), float(alpha), float(m), vth, 0.0, k)
 
 
+def fit_gain(name, kind, conditions, figures, va, c, m, k):
+    """K and alpha of the alpha-power form with Va, c and m held."""
+    _check_kind(kind)
+    for label, value in (("Va", va), ("c", c), ("m", m)):
+        if not math.isfinite(value):
+            raise FitError(f"{name}: held {label} {value!r} is not a number")
+    if not (math.isfinite(k) and k > 0):
+        raise FitError(f"device slope k {k!r} V/K must be a positive number")
+    _enough(name, "alpha-power gain", conditions, 2)
+    figure = _figures(name, kind, conditions, figures, positive=kind != "constraint")
+    supply = numpy.array([condition[0] for condition in conditions])
+    temperature = numpy.array([condition[1] for condition in conditions])
+
+    overdrive = supply - threshold_at(va, k, temperature)
+    if not numpy.all(overdrive > 0):
+        raise FitError(f"{name}: held Va = {va:.4f} V leaves a training supply at or below Va(T)")
+    relative = kind != "constraint"
+    heat = (kelvin(temperature) / ROOM_KELVIN) ** m
+    scale = 1.0 / figure if relative else numpy.ones_like(figure)
+    target = numpy.ones_like(figure) if relative else figure
+
+    def shape(x):
+        log_gain, alpha = x
+        return numpy.exp(log_gain - alpha * numpy.log(overdrive)) * supply * heat
+
+    def residual(x):
+        return (c + shape(x)) * scale - target
+
+    def jacobian(x):
+        values = shape(x)
+        return numpy.column_stack([values, -values * numpy.log(overdrive)]) * scale[:, None]
+
+    best = None
+    for alpha in START_ALPHAS:
+        gain, _ = _linear_start(supply * heat / overdrive ** alpha, figure - c, scale, False, False)
+        result = least_squares(residual, [math.log(gain), alpha], jac=jacobian,
+                               bounds=([-numpy.inf, ALPHA_BOUNDS[0]], [numpy.inf, ALPHA_BOUNDS[1]]), method="trf",
+                               x_scale="jac", ftol=1e-14, xtol=1e-14, gtol=1e-14, max_nfev=5000)
+        if result.status <= 0 or not numpy.all(numpy.isfinite(result.fun)):
+            continue
+        if best is None or result.cost < best.cost:
+            best = result
+    if best is None:
+        raise FitError(f"{name}: no start of the gain fit converged")
+    log_gain, alpha = best.x
+    return AlphaPower(math.exp(log_gain), float(alpha), float(m), float(va), float(c), k)
+
+
 def fit_subthreshold(name, conditions, figures, vth, k):
     _check_device(vth, k)
     _enough(name, "subthreshold", conditions, SUBTHRESHOLD_PARAMETERS)

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from tqdm import tqdm
 
 from .. import kit
+from ..measure.waveform import Unfinished
 from .cache import IMPORTED_SOURCE, Cache, Garbled, key
 from .session import RunFailed, Session, point_limit
 
@@ -40,6 +41,7 @@ class Outcome:
     unsettled: bool = False       # no convergence after the whole ladder
     cpu: float = 0.0              # CPU seconds of the worker for this run
     garbled: str = None           # cache entry that could not be used, and why
+    unfinished: bool = False      # the run ended before the output edge had finished; never cached
 
 
 _session = None
@@ -113,6 +115,10 @@ def _simulate(job, cache, digest, limit):
         if failure.deterministic:
             cache.put(digest, {"failure": failure.reason})
         return Outcome(job, failure=failure.reason, unsettled=failure.unsettled,
+                       cpu=time.process_time() - started)
+    except Unfinished as error:
+        # Not cached, because the same point finishes in a longer window.
+        return Outcome(job, failure=str(error), points=result.points, unfinished=True,
                        cpu=time.process_time() - started)
     except ValueError as error:
         # A missing crossing or a garbled waveform is deterministic for this deck and point.

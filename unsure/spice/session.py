@@ -14,12 +14,16 @@ LIMIT_FACTOR = 20              # times the expected count of a run
 # The first rung is ngspice's own default (dynamic gmin stepping, then Gillespie source stepping).
 # The second moves the stop time by half a step, because a stop time that falls a hair past the
 # last breakpoint makes ngspice shrink the final step below its minimum ("timestep too small" at
-# the stop time). The later rungs switch to fixed gmin stepping and to fixed source stepping.
+# the stop time). The next rungs switch to fixed gmin stepping and to fixed source stepping. The
+# last goes back to the default stepping with 1000 operating-point iterations in place of 100
+# (DFFHQNx1 at 0.55 V and -40 C fails every other rung). An option stays set for the rest of the
+# session, so every rung sets itl1 itself.
 LADDER = (
-    ("gminsteps=1 srcsteps=1", 0.0),
-    ("gminsteps=1 srcsteps=1", 0.5),
-    ("gminsteps=20 srcsteps=1", 0.0),
-    ("gminsteps=0 srcsteps=20", 0.0),
+    ("gminsteps=1 srcsteps=1 itl1=100", 0.0),
+    ("gminsteps=1 srcsteps=1 itl1=100", 0.5),
+    ("gminsteps=20 srcsteps=1 itl1=100", 0.0),
+    ("gminsteps=0 srcsteps=20 itl1=100", 0.0),
+    ("gminsteps=1 srcsteps=1 itl1=1000", 0.0),
 )
 CONVERGENCE = re.compile(r"gmin stepping failed|source stepping failed|no convergence|timestep too small|singular matrix", re.I)
 

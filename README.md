@@ -43,6 +43,7 @@ InSpice is not used, because it does not import on Python 3.11 (its 1.6 releases
 | `unsure characterize --profile ci` | measures the profile's cells at its corners, writes `build/lib/<corner>/unsure_seq_r_<corner>.lib` and `build/results/<profile>.csv` (with `UNSURE_BUILD=build/full` for the full profile, which `signoff/unsure-full.toml` reads) |
 | `unsure check-median --profile ci` | median error of the measured tables against the shipped tables as our reader parsed them, at each corner, against the 25% bound of `signoff/unsure.limits.toml` |
 | `unsure check --profile ci` | each measured table against the shipped one: signed error at every point, a histogram of each arc class and one verdict a table (a named cause, `undecided` or no cause), written under `build/findings/<corner>/` (`doc/method.md`, "Findings") |
+| `unsure scale --profile ci` | use case 2 on DFFHQNx1 CLK to QN: device thresholds, runs at the `[scaling]` conditions of the profile, the fitted forms at each point, and the gate at the kept-out conditions (5% or 2 ps), which fails the command on a miss; the subthreshold range is refused and its error printed (`doc/scaling_ci.md`) |
 | `unsure check-path --corner tt` | arrival at the end of the timed path (ICGx2, DFFHQNx1, transparent DHLx2, DFFHQNx1) in OpenSTA with the written library, against the same chain of kit netlists in ngspice, within 10%, with each stage's delay and input slew from both (`doc/timed_path.md`) |
 | `unsure check-mapping --profile ci` | Yosys maps a small design with each written library: every flop and latch to a written cell, and `clockgate` converts flops where an ICG is held |
 
@@ -56,4 +57,4 @@ The full profile's runs and their signoff verdict are reported corner by corner 
 
 ## CI
 
-`.ci/run` prints `signoff/pending`, runs the test command above, characterises `profiles/ci.toml`, runs `unsure check-median`, `unsure check`, `unsure check-path` and `unsure check-mapping`, and runs `signoff run signoff/unsure.toml`, whose last line must be `SIGNOFF PASS`.
+`.ci/run` prints `signoff/pending`, runs the test command above, characterises `profiles/ci.toml`, runs `unsure check-median`, `unsure check`, `unsure check-path`, `unsure check-mapping` and `unsure scale`, and runs `signoff run signoff/unsure.toml`, whose last line must be `SIGNOFF PASS`.

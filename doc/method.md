@@ -12,7 +12,7 @@ A worker is one process with its own libngspice, its own run folder under `build
 
 - Only the probed nodes are saved, and every plot is destroyed once it has been read.
 - A run is limited by its count of accepted time points, counted in the SendData callback: 20 times the expected count (stop time over maximum step), and never more than 100,000. A run past the limit is halted and recorded as failed.
-- When a run does not converge, it is repeated with the stop time moved by half a maximum step (a stop time a hair past the last breakpoint makes ngspice stop with "timestep too small"), then with fixed gmin stepping (20 steps), then with fixed source stepping (20 steps). The first try uses ngspice's own dynamic gmin and source stepping. A run that fails every rung is run once more in a new worker and is not cached.
+- When a run does not converge, it is repeated with the stop time moved by half a maximum step (a stop time a hair past the last breakpoint makes ngspice stop with "timestep too small"), then with fixed gmin stepping (20 steps), then with fixed source stepping (20 steps), and last with ngspice's own stepping and 1000 operating-point iterations in place of 100, which the operating point of DFFHQNx1 at 0.55 V and -40 C needs. The first try uses ngspice's own dynamic gmin and source stepping. Every rung sets the iteration count itself, because an option set in a session stays set for its later runs. A run that fails every rung is run once more in a new worker and is not cached.
 - A failed run is never written to a table. A deterministic failure (an ngspice error, a missing crossing) is cached as a failure, and a halted run is not cached.
 
 The build folder is `build/` beside the source unless `UNSURE_BUILD` names another, and it is resolved to an absolute path once, when the command starts, because the workers change into their run folders. The cache key is the SHA-256 of the rendered deck with the build folder replaced by a fixed token, the point's parameters, the probes and the measurement function, the hashes of the netlist and model files, the ngspice version, the count limit, and a hash of the source under `unsure/measure/`, `unsure/decks/` and `unsure/check/`. It holds no path of the build folder (the prepared netlists enter it by their hashes), so a copied or moved build folder still reads its cache. An entry that does not parse or does not hold exactly one result is named in the output, removed and run again, and every entry is synced to disk before it is renamed into place.
@@ -38,7 +38,7 @@ Input edges follow the pin's `normalized_driver_waveform`, scaled to the transit
 
 Delays are taken between the clock and output crossings at the header's delay thresholds, and transitions between the slew thresholds times the slew derate. Before each measured edge the output must be within 10% of the supply of its expected level, or the point fails.
 
-An output edge must cross after its active clock crossing and before the clock's next crossing in the other direction, so an edge caused by the wrong clock edge fails the point. This guards the falling-edge flop (DFFLQx4), whose clock starts high and whose measured edges are falling.
+An output edge must cross after its active clock crossing and before the clock's next crossing in the other direction, so an edge caused by the wrong clock edge fails the point. This guards the falling-edge flop (DFFLQx4), whose clock starts high and whose measured edges are falling. An output edge that has not crossed when the run ends, or crosses only after the clock's next edge, is unfinished and never cached. At a kit corner it fails the point. Away from the kit corners, where the window is a guess, the point runs again with four times the window, up to 1000 times the window at 0.70 V, before it fails.
 
 ### Side states of a flop
 
@@ -147,3 +147,18 @@ Each table gets exactly one verdict: the first cause that a rule names, in the o
 The min-as-max rule needs two or more side states at a point. The spread of a point is slowest less fastest, over the slowest for delays and pulse widths and in ps for constraints. The shipped bias is taken where the states agree most, as the median of shipped / slowest over the points whose spread is at most the median spread, and the residual scatter is 1.4826 times the median absolute deviation of the residuals there. A point decides only where its spread exceeds twice the scatter. The rule names the cause when, with the bias divided out, the shipped value lies nearer the fastest state than the slowest at more than half of those points. It is `undecided` where no point decides, and also where the spread varies over the table by no more than twice the scatter, because a uniform bias and a uniform choice of state give the same table. Transition tables are not judged by it, because each state's transition is written with its delay.
 
 A table with a failed point, a measured table without a shipped table, a measured point off the shipped grid and a cell of the profile without a measured table are named and not compared, and the command exits non-zero. Two weaknesses on the kit's own tables stand on `signoff/pending` as misses: on the DLLx1 setup tables at tt, where the shipped values sit about 2 ps from ours, a planted swap is not named, and a transposed constraint table is never judged, because both of its axes hold the same transitions.
+
+## Supplies and temperatures
+
+Use case 2 fits each table point against supply and temperature, from runs at conditions: the tt models at one supply and one temperature, run by the tt workers with the supply and `.temp` of the condition in the deck. The shipped tt tables size the window at 0.70 V, and a condition's first window is that window times a ratio from the alpha-power form with the device threshold (alpha 1.5), or from an exponential of 30 per volt below Vth(T) + 0.05 V, times 1.4, so that the output finishes inside it. A point whose measured window lies outside 0.5 to 1.25 times its guess runs again with its measured window.
+
+The device threshold is the constant-current threshold of `nmos_rvt` and `pmos_rvt` at one fin: the gate voltage where the drain current is 100 nA times Weff / L with the drain at 0.70 V, Weff = 2 hfin + tfin and L from the model card (335.7 nA). It is found by a DC sweep in 5 mV steps at -40, 25, 85 and 125 C, interpolated in log current, and an operating point at the 25 C threshold must draw the criterion within 1%. Vth is the mean of the two devices at 25 C and k the mean of their slopes, and extraction fails unless both thresholds fall with temperature. Measured at tt: 0.2787 V and 0.547 mV/K (`tests/test_thresholds.py` runs the sweeps again).
+
+| Form | Serves | Fitted at each point |
+| --- | --- | --- |
+| t = c + K Vdd / (Vdd - Va(T))^alpha (T / 298.15 K)^m, Va(T) = Va - k (T - 25 C) | Vdd from Vth(T) + 0.07 V up | K, alpha, m, Va, c (c >= 0 for delays and slews) |
+| t = A Vdd exp(b (298.15 K / T) (Vdd - Vth(T))) | Vdd at or below Vth(T) | A, b (b < 0) |
+
+Va(T) must lie at least 0.03 V below the lowest supply that the form serves at every temperature from -40 to 125 C, or the point fails. Each training condition must feed one form, or the plan fails with its name. Between the two ranges neither form holds. The boundary of a point is the supply in that band where the two forms differ least, and the jump and the slope ratio there are reported. The first reference document's form (c = 0, Va = Vth(T)) is fitted too and its error printed beside the gate, never gated.
+
+The gate compares every kept-out condition with its direct run: a worst error of 5% or 2 ps, whichever is larger. A miss fails `unsure scale` and CI. On DFFHQNx1 the subthreshold form misses that bound at 0.225 V at both temperatures (+14.0% at 25 C and -11.4% at 85 C, mostly on the transition tables, whose training residuals reach 16%), also with 0.275 V added to its training. The subthreshold range of DFFHQNx1 is therefore refused: its runs are still made and fitted, and their error is printed as `refused` with the range's edges, but no value is served there. Served conditions start at Vth(T) + 0.07 V (0.349 V at 25 C). The CI sample, its fits and the gate's worst points are in `doc/scaling_ci.md`.
