@@ -9,6 +9,7 @@ from pathlib import Path
 import pandas
 import pytest
 
+from processes import alive, children, kill_left
 from unsure import cli
 from unsure.spice import cache
 from unsure.spice.pool import Job, Search, drive
@@ -158,22 +159,6 @@ def test_summary_names_garbled_entries_and_passes(build, tmp_path, monkeypatch, 
 
 
 # TERMINATION
-def _children(pid):
-    found = set()
-    for task in Path(f"/proc/{pid}/task").iterdir():
-        found.update(int(child) for child in (task / "children").read_text().split())
-    return {child: _started(child) for child in found}
-
-
-def _started(pid):
-    """Start time of a live process, or None once it has gone or is a zombie."""
-    try:
-        fields = Path(f"/proc/{pid}/stat").read_text().rpartition(")")[2].split()
-    except FileNotFoundError:
-        return None
-    return None if fields[0] in ("Z", "X") else fields[19]
-
-
 @pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT])
 def test_terminated_run_ends_its_workers(tmp_path, number):
     profile = tmp_path / "tiny.toml"
@@ -185,7 +170,7 @@ def test_terminated_run_ends_its_workers(tmp_path, number):
     with printed.open("w") as out, error.open("w") as err:
         command = subprocess.Popen([str(UNSURE), "characterize", "--profile", str(profile), "--jobs", "2"],
                                    env={**os.environ, "UNSURE_BUILD": str(build)}, stdout=out, stderr=err)
-    children = {}
+    workers = {}
     try:
         # A worker has loaded its first deck once deck.sp is in its run folder.
         for _ in range(2400):
@@ -194,13 +179,12 @@ def test_terminated_run_ends_its_workers(tmp_path, number):
             time.sleep(0.025)
         assert command.poll() is None, error.read_text()
         assert list(build.glob("runs/tt-*/deck.sp"))
-        children = _children(command.pid)
-        assert children
+        workers = children(command.pid)
+        assert workers
 
         command.send_signal(number)
         command.wait(timeout=120)
-        alive = [child for child, started in children.items() if started and _started(child) == started]
-        assert not alive
+        assert not alive(workers)
         assert command.returncode == 128 + number, error.read_text()
         assert f"terminated by {number.name}" in error.read_text()
         assert not list((build / "cache").rglob("*.tmp"))
@@ -211,6 +195,4 @@ def test_terminated_run_ends_its_workers(tmp_path, number):
         if command.poll() is None:
             command.kill()
             command.wait()
-        for child, started in children.items():
-            if started and _started(child) == started:
-                os.kill(child, signal.SIGKILL)
+        kill_left(workers)

@@ -10,6 +10,7 @@ from pathlib import Path
 import pandas
 import pytest
 
+from processes import children, kill_left, started, wait_until_gone
 from unsure import cli
 from unsure.spice import pool
 from unsure.spice.pool import Job, Search, add_counts, drive
@@ -31,40 +32,6 @@ def rc_job(corner, stop=1e-9):
 def single(job):
     outcome, = yield [job]
     return outcome
-
-
-# PROCESSES
-def children(pid):
-    found = set()
-    for task in Path(f"/proc/{pid}/task").iterdir():
-        found.update(int(child) for child in (task / "children").read_text().split())
-    return {child: started(child) for child in found}
-
-
-def started(pid):
-    """Start time of a live process, or None once it has gone or is a zombie."""
-    try:
-        fields = Path(f"/proc/{pid}/stat").read_text().rpartition(")")[2].split()
-    except FileNotFoundError:
-        return None
-    return None if fields[0] in ("Z", "X") else fields[19]
-
-
-def alive(processes):
-    return [pid for pid, start in processes.items() if start and started(pid) == start]
-
-
-def wait_until_gone(processes, polls=400, interval=0.025):
-    for _ in range(polls):
-        if not alive(processes):
-            return []
-        time.sleep(interval)
-    return alive(processes)
-
-
-def kill_left(processes):
-    for pid in alive(processes):
-        os.kill(pid, signal.SIGKILL)
 
 
 # DEFAULT COUNT
