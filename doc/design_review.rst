@@ -57,7 +57,12 @@ R1 to R12 are serious, M1 to M6 are minor.
        CLK to QN (near 0.61 V) where it was.
      - Vth and k come from device runs, extraction fails unless k > 0, and
        both stay fixed in every arc fit.
-     - ``brief:fault:vth-sign`` and ``brief:usecase:2-scaling``
+     - ``tests/test_thresholds.py``: a device whose threshold rises or
+       stays flat with temperature fails with its name, and the sweeps of
+       ``nmos_rvt`` and ``pmos_rvt`` at tt give Vth and k with an
+       operating point at the 25 C threshold within 1% of the criterion.
+       The fitted forms take k as given. The planted fault stands on
+       ``brief:fault:vth-sign``.
    * - R4
      - The lowest training supply (0.30 V) lay above the 0.28 V threshold
        and no point kept out of the fit lay below 0.475 V, so a wrong
@@ -65,7 +70,12 @@ R1 to R12 are serious, M1 to M6 are minor.
      - Training at 0.20 and 0.25 V at 25 and 85 C, a point kept out of the
        fit at 0.225 V, and each form fitted on its own side of Vth(T)
        before the boundary is found.
-     - ``brief:usecase:2-scaling`` and ``brief:check:held-out-supplies``
+     - ``unsure scale`` in CI trains at 0.20, 0.25 and 0.275 V at 25 C
+       and 0.15 and 0.20 V at 85 C, fits each form on its own side and
+       keeps 0.225 V out at both temperatures. The form misses there, so
+       that range of DFFHQNx1 is refused with its error printed
+       (``brief:scaling:DFFHQNx1/subthreshold``).
+       ``test_positive_subthreshold_slope_fails_its_point``.
    * - R5
      - A transposed read of the shipped tables was caught by no check,
        because signoff reads the kit tables itself and the findings gate
@@ -90,7 +100,7 @@ R1 to R12 are serious, M1 to M6 are minor.
        run.
      - ``tests/test_simulation.py::test_quarter_step_agrees`` (within
        0.2% at 0.7 V) and the run budget note with its measured time per run.
-       The lower supplies come with ``brief:usecase:2-scaling``.
+       At the lower supplies: ``brief:review:R6-low-supply-step``.
    * - R7
      - Fourteen fixed halvings, two bracket ends and a reference make 17
        runs a point, not about 10.
@@ -151,7 +161,9 @@ R1 to R12 are serious, M1 to M6 are minor.
      - Constraints are fitted on the 3 by 3 subgrid, and the full run is
        budgeted in run counts (about 100,000 and 130,000 for use cases 1
        and 2).
-     - ``brief:usecase:2-scaling``
+     - ``doc/full_run_tt.md`` and ``doc/full_run_ff.md`` state the run
+       counts of use case 1. Use case 2 stands on
+       ``brief:usecase:2-full-run``.
    * - M1
      - The operating point of the prepared DFFHQNx1 fails with the default
        solver because of 1e-5 ohm straps, and a deck at 0.55 V and 25 C
@@ -183,7 +195,8 @@ R1 to R12 are serious, M1 to M6 are minor.
        entered only as s/n.
      - One slope b for each point, which must come out negative. S5 adds
        the temperature term.
-     - ``brief:usecase:2-scaling``
+     - ``test_positive_subthreshold_slope_fails_its_point`` in
+       ``tests/test_forms.py``.
    * - M6
      - The signoff time was understated, at 30 transients or more for each
        cell and corner.

@@ -116,3 +116,19 @@ The pulse widths below were searched again by `scripts/pulse_compare.py` on the 
 Re-sourcing the deck for each pulse-width run costs 0.02 to 0.03 s.
 
 A coarser step was measured and not taken. `scripts/step_factor.py` searched 13 constraint points of SDFHx1, DFFLQx4, DLLx1 and ICGx2 at tt with every maximum step scaled by one factor (the search code of that script on the measurement code of commit 20a860b, six or seven workers). Against a quarter of the step, the constraints moved by at most 0.063 ps at the step as built, 0.13 ps at twice it and 0.32 ps at four times it. Twice the step saved only 15 to 25% of the CPU of each measurement, because the Newton iterations a time point rose as the points thinned, and four times saved about 2.3 times. Neither is worth a constraint error above the 0.1 ps resolution.
+
+## Findings, repairs and use case 2 in CI
+
+Three changes came after 156729a. `unsure check` reads the CI profile back from the cache (1,004 runs, none simulated, 31 s on two cores). The repairs of the build folder, the cache key and the workers add tests that run small characterisations in subprocesses. `unsure scale` runs DFFHQNx1 CLK to QN at the 31 conditions of the `[scaling]` table (17 points, 493 runs, `doc/scaling_ci.md`) and gates its fits. Both columns are `.ci/run` on a clean clone with an empty HOME and a cold cache under `taskset -c 0,1`.
+
+| | 6baae18 | a484250 |
+| --- | --- | --- |
+| adds | `unsure check`, the repairs | `unsure scale` |
+| other load | the full run at ff on all eight cores at nice 10, and test runs | the full run at ff pinned to cores 2 to 7 |
+| tests | 533 s, 513 passed | 542 s, 708 passed |
+| characterisation | 2,080 s, 1,483 runs | 1,917 s, 1,483 runs, 60.3 CPU minutes |
+| `unsure check` | 31 s, all from the cache | 31 s, all from the cache |
+| `unsure scale` | | 521 s, 493 runs, 16.8 CPU minutes, gate worst -3.07% |
+| whole `.ci/run` | 2,961 s (49 min), green, SIGNOFF PASS | 3,323 s (55.4 min), green, SIGNOFF PASS |
+
+At a484250 CI ends 4.6 minutes inside the 60-minute bound on two cores. The slowest tests are the linear sweeps that check the constraint search (57, 54 and 46 s) and the quarter-step check of an ICGx2 enabling setup (52 s), which stand for figures that signoff does not simulate again. The next sample that adds runs must cut elsewhere first, and fewer training conditions come before fewer delay points (0.275 V at 25 C trains only the refused subthreshold form).
