@@ -2,9 +2,9 @@
 
 UNSURE re-measures the timing of the ASAP7 sequential cells in ngspice, writes its own Liberty from those runs, and compares every measured point with the tables that the kit ships. Every number in a written library comes from the project's own runs on the kit's extracted R netlist and BSIM-CMG models. No table is copied from the shipped library, and a failed run is never given a value.
 
-This release measures DFFHQNx1, DFFLQx4, SDFHx1, DHLx2 and ICGx2 at the three kit corners (tt, ff, ss): every delay and transition table, refined where linear interpolation would miss, with the slowest side state where a table has no `when`; the setup and hold tables by a bracketed search to 0.1 ps, with each `when` state of the scan flop; the `min_pulse_width` tables by the same search on the clock pulse; and the pin capacitance of every input. The full profile (`profiles/full.toml`) holds every shipped arc of the six cells, DLLx1 included, on the whole shipped grid. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
+This release measures DFFHQNx1, DFFLQx4, SDFHx1, DHLx2 and ICGx2 at the three kit corners (tt, ff, ss): every delay and transition table, refined where linear interpolation would miss, with the slowest side state where a table has no `when`; the setup and hold tables by a bracketed search to 0.1 ps, with each `when` state of the scan flop; the `min_pulse_width` tables by the same search on the clock pulse; and the pin capacitance of every input. The full profile (`profiles/full.toml`) holds every shipped arc of the six cells, DLLx1 included, on the whole shipped grid. `unsure check` compares every measured table with the shipped one and gives each a named cause, `undecided` or no cause. `unsure scale` fits DFFHQNx1 CLK to QN over supply and temperature and gates the fits at conditions kept out of them; it serves supplies from Vth(T) + 0.07 V up and refuses the subthreshold range, where its form misses. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
 
-The CI profile (`profiles/ci.toml`) is a fixed sample of that, chosen by name. The three cells of the timed path (DFFHQNx1, DHLx2, ICGx2) keep every shipped transition with every other load at tt and take every other index of both at ff and ss. DFFLQx4 takes every other index, and SDFHx1 every third transition and every other load, at all three corners. Refinement adds points where linear interpolation would miss. DFFHQNx1 setup is measured at tt and hold at ff, the setup and hold of the SDFHx1 select pin and of the DFFLQx4 data pin at tt, and the DFFLQx4 pulse widths at tt, each at one point of its table (the smallest transitions). `doc/budget.md` says why.
+The CI profile (`profiles/ci.toml`) is a fixed sample of that, chosen by name. The three cells of the timed path (DFFHQNx1, DHLx2, ICGx2) keep every shipped transition with every other load at tt and take every other index of both at ff and ss. DFFLQx4 takes every other index, and SDFHx1 every third transition and every other load, at all three corners. Refinement adds points where linear interpolation would miss. DFFHQNx1 setup is measured at tt and hold at ff, the setup and hold of the SDFHx1 select pin and of the DFFLQx4 data pin at tt, and the DFFLQx4 pulse widths at tt, each at one point of its table (the smallest transitions). `doc/budget.md` says why. Its `[scaling]` table holds the use-case-2 sample: 17 points of DFFHQNx1 CLK to QN at 29 conditions (`doc/scaling_ci.md`).
 
 ## Set-up
 

@@ -119,7 +119,7 @@ A coarser step was measured and not taken. `scripts/step_factor.py` searched 13 
 
 ## Findings, repairs and use case 2 in CI
 
-Three changes came after 156729a. `unsure check` reads the CI profile back from the cache (1,004 runs, none simulated, 31 s on two cores). The repairs of the build folder, the cache key and the workers add tests that run small characterisations in subprocesses. `unsure scale` runs DFFHQNx1 CLK to QN at the 31 conditions of the `[scaling]` table (17 points, 493 runs, `doc/scaling_ci.md`) and gates its fits. Both columns are `.ci/run` on a clean clone with an empty HOME and a cold cache under `taskset -c 0,1`.
+Three changes came after 156729a. `unsure check` reads the CI profile back from the cache (1,004 runs, none simulated, 31 s on two cores). The repairs of the build folder, the cache key and the workers add tests that run small characterisations in subprocesses. `unsure scale` runs DFFHQNx1 CLK to QN at the 29 conditions of the `[scaling]` table (17 points, 493 runs, `doc/scaling_ci.md`) and gates its fits. Both columns are `.ci/run` on a clean clone with an empty HOME and a cold cache under `taskset -c 0,1`.
 
 | | 6baae18 | a484250 |
 | --- | --- | --- |
