@@ -7,7 +7,7 @@ import math
 import sys
 
 from unsure import kit
-from unsure.characterize import arc_name
+from unsure.measure.tables import arc_name
 from unsure.liberty.read import read_library
 from unsure.measure import constraint
 from unsure.measure.pulse import PulsePoint, PulseWidth
@@ -55,7 +55,7 @@ def metered(steps, cost):
 
 
 def searched(plan, deck, point, vdd, seed, cost):
-    """Reference, then the search seeded by `seed`, as one point of `Characterization._pulse_row`."""
+    """Reference, then the search seeded by `seed`, as one point of `pulse_tables.state_row`."""
     if plan.settles:
         settled, ratio = yield from constraint.counted(
             constraint.reference(plan, deck, point, vdd, vdd), cost["reference"])

@@ -5,10 +5,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from unsure.spice import cache
 from unsure.spice.pool import Job
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
+SAME_RUNS = ROOT / "scripts" / "same_runs.py"
 UNSURE = Path(sys.executable).parent / "unsure"
 TINY = CASES / "check_tiny.toml"
 RUNS = re.compile(r"^runs: (\d+) simulated, (\d+) read from cache, (\d+) failed", re.M)
@@ -24,15 +28,67 @@ def characterize(build):
     return tuple(int(count) for count in counts.groups())
 
 
-def test_moved_build_folder_reads_every_point_from_its_cache(tmp_path):
+@pytest.fixture(scope="module")
+def tiny(tmp_path_factory):
+    """(build folder, counts) of the tiny profile, simulated once for this module's tests."""
+    build = tmp_path_factory.mktemp("tiny") / "build"
+    return build, characterize(build)
+
+
+def test_moved_build_folder_reads_every_point_from_its_cache(tiny, tmp_path):
     first, moved = tmp_path / "first", tmp_path / "elsewhere" / "moved"
-    simulated, cached, failed = characterize(first)
+    shutil.copytree(tiny[0], first)
+    simulated, cached, failed = tiny[1]
     assert simulated > 0 and cached == 0 and failed == 0
 
     # The original is removed, so that nothing can be read from it.
     shutil.copytree(first, moved)
     shutil.rmtree(first)
     assert characterize(moved) == (0, simulated, 0)
+
+
+# SAME RUNS (scripts/same_runs.py)
+def same_runs(before, after, source=ROOT):
+    return subprocess.run([sys.executable, str(SAME_RUNS), "--profile", str(TINY), "--source", str(source),
+                           "--before", str(before), "--after", str(after), "--jobs", "2"],
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_same_code_reads_every_run_and_writes_the_same_library(tiny, tmp_path):
+    done = same_runs(tiny[0], tmp_path / "after")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "same_runs: PASS" in done.stdout
+    assert " 0 simulated" in done.stdout
+
+
+def test_changed_library_value_fails(tiny, tmp_path):
+    changed = tmp_path / "before"
+    shutil.copytree(tiny[0], changed)
+    library, = (changed / "lib").glob("*/*.lib")
+    lines = library.read_text().splitlines()
+    # The first row of the first values group, with its first digit changed.
+    number = next(index for index, line in enumerate(lines) if "values" in line) + 1
+    digit = next(character for character in lines[number] if character.isdigit())
+    lines[number] = lines[number].replace(digit, str((int(digit) + 1) % 10), 1)
+    library.write_text("\n".join(lines) + "\n")
+    done = same_runs(changed, tmp_path / "after")
+    assert done.returncode == 1
+    assert f"line {number + 1}:" in done.stdout
+
+
+def test_run_missing_from_the_cache_fails(tiny, tmp_path):
+    short = tmp_path / "before"
+    shutil.copytree(tiny[0], short)
+    next((short / "cache").rglob("*.json")).unlink()
+    done = same_runs(short, tmp_path / "after")
+    assert done.returncode == 1
+    assert "same_runs: FAIL: 1 runs simulated" in done.stdout
+
+
+def test_missing_earlier_checkout_fails(tiny, tmp_path):
+    done = same_runs(tiny[0], tmp_path / "after", source=tmp_path / "nowhere")
+    assert done.returncode == 2
+    assert "no such folder" in done.stderr
 
 
 # KEY

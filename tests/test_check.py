@@ -5,10 +5,12 @@ import pandas
 import pytest
 
 from unsure import cli, kit
-from unsure.characterize import Arc, ConstraintTable, PulseTable
 from unsure.compare.check import CheckError, arc_class, gather
 from unsure.compare.findings import errors
 from unsure.liberty.read import read_library
+from unsure.measure.constraint_tables import ConstraintTable
+from unsure.measure.delay_tables import Arc
+from unsure.measure.pulse_tables import PulseTable
 
 CASES = Path(__file__).parent / "cases"
 CELL = "DFFHQNx1"

@@ -2,8 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from unsure.characterize import Characterization
-from unsure.measure import constraint
+from unsure.measure import constraint, constraint_tables
 from unsure.measure.constraint import SEED_LINE_PS, SEED_PLANE_PS, SEED_PS, Point, SearchError
 from unsure.spice.pool import Outcome
 
@@ -132,7 +131,7 @@ def test_table_search_seeds_later_points_from_the_plane():
                             timing=SimpleNamespace(tables={"rise_constraint": Shipped()}),
                             values={}, failures={}, runs={}, reference_runs=[])
     grid = [[Point("setup", "rise", data, clock) for clock in index] for data in index]
-    asked = drive_grid(Characterization._constraint_grid(None, table, grid))
+    asked = drive_grid(constraint_tables.grid_search(table, grid))
     assert not table.failures
     for (data, clock), value in table.values.items():
         edge = edge_of(Point("setup", "rise", data, clock))

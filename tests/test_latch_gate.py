@@ -2,9 +2,9 @@ import numpy
 import pytest
 
 from unsure import kit
-from unsure.characterize import Characterization, ConstraintTable
 from unsure.liberty.read import read_library
-from unsure.measure import constraint, gate
+from unsure.measure import constraint, constraint_tables, gate
+from unsure.measure.constraint_tables import ConstraintTable
 from unsure.measure.waveform import MeasureError
 
 VDD = 0.7
@@ -145,7 +145,7 @@ def test_derived_table_is_the_worst_of_its_when_tables_in_both_orders():
     second = table("rise_constraint", [15.0, 5.0, 35.0, 25.0])
     falls = [table("fall_constraint", [1.0, 2.0, 3.0, 4.0])]
     for plans in ([first, second] + falls, [second, first] + falls):
-        derived = [item for item in Characterization._derive(plans, [(corner, cell, free)])
+        derived = [item for item in constraint_tables.derive(plans, [(corner, cell, free)])
                    if item.name == "rise_constraint"]
         assert derived[0].values == {(5.0, 5.0): 15.0, (5.0, 320.0): 20.0, (320.0, 5.0): 35.0, (320.0, 320.0): 40.0}
 

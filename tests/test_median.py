@@ -5,7 +5,7 @@ import pandas
 import pytest
 
 from unsure import kit
-from unsure.characterize import RESULT_COLUMNS
+from unsure.measure.tables import RESULT_COLUMNS
 from unsure.compare import median
 from unsure.compare.median import MedianError, check_median, errors, limit_pct
 from unsure.liberty.tables import Table

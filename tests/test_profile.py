@@ -1,6 +1,7 @@
 import pytest
 
-from unsure.characterize import Characterization, Profile, ProfileError
+from unsure.characterize import Characterization
+from unsure.profile import Profile, ProfileError
 
 
 def written(tmp_path, cell_lines, corners='["tt", "ff"]'):

@@ -5,11 +5,12 @@ import numpy
 import pytest
 
 from unsure import kit
-from unsure.characterize import Profile, ProfileError, PulseTable
 from unsure.liberty.read import LibertyError, read_library
 from unsure.measure import constraint, pulse
 from unsure.measure.pulse import PulsePoint, PulseWidth, Settled, pulse_passes, pulse_states
+from unsure.measure.pulse_tables import PulseTable
 from unsure.measure.stimulus import edge_shape
+from unsure.profile import Profile, ProfileError
 from unsure.spice.pool import Outcome, Search, drive, run_jobs
 
 CASES = Path(__file__).parent / "cases"

@@ -2,10 +2,11 @@ import numpy
 import pytest
 
 from unsure import kit
-from unsure.characterize import Characterization, ConstraintTable, ProfileError
 from unsure.liberty.read import LibertyError, read_library
-from unsure.measure import constraint, stimulus
+from unsure.measure import constraint, constraint_tables, stimulus
+from unsure.measure.constraint_tables import ConstraintTable
 from unsure.measure.flop import ClockToOutput, measure, side_runs
+from unsure.measure.tables import PlanError
 from unsure.measure.waveform import MeasureError
 from unsure.spice.pool import run_jobs
 
@@ -189,11 +190,11 @@ def test_planner_derives_the_scan_table_from_its_when_tables():
     falls = [table(when, state, [1.0] * 4, "fall_constraint")
              for when, state in (("(!SE * SI)", {"SE": 0, "SI": 1}), ("(!SE * !SI)", {"SE": 0, "SI": 0}))]
     for plans in ([first, second] + falls, [second, first] + falls):
-        derived = {item.name: item for item in Characterization._derive(plans, [(corner, cell, free)])}
+        derived = {item.name: item for item in constraint_tables.derive(plans, [(corner, cell, free)])}
         assert derived["rise_constraint"].values == dict(zip(POINTS, [15.0, 20.0, 35.0, 40.0]))
         assert derived["rise_constraint"].complete()
-    with pytest.raises(ProfileError, match="uncovered"):
-        Characterization._derive([first] + falls, [(corner, cell, free)])
+    with pytest.raises(PlanError, match="uncovered"):
+        constraint_tables.derive([first] + falls, [(corner, cell, free)])
 
 
 # WRONG CLOCK EDGE

@@ -66,7 +66,7 @@ def test_run_within_count_is_cached(build):
 # CACHE KEY
 def test_measure_change_misses_cache(tmp_path, monkeypatch):
     package = tmp_path / "unsure"
-    for folder in ("measure", "decks"):
+    for folder in ("measure", "decks", "check"):
         shutil.copytree(Path(cache.PACKAGE) / folder, package / folder)
     monkeypatch.setattr(cache, "PACKAGE", package)
     job = Job(corner="tt", deck="* deck\n.end\n", params=(("vdd", 0.7),), probes=(), tstop=1e-9, tmax=1e-12,
@@ -80,6 +80,11 @@ def test_measure_change_misses_cache(tmp_path, monkeypatch):
 
     assert cache.key(job, "ngspice-45", 2000, (), cache.source_digest()) != after
     assert cache.key(job, "ngspice-46", 1000, (), cache.source_digest()) != after
+
+    # A tree without one of the keyed folders is no checkout to key by.
+    shutil.rmtree(package / "check")
+    with pytest.raises(FileNotFoundError, match="check: no such folder"):
+        cache.source_digest()
 
 
 # OPERATING POINT

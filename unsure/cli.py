@@ -7,9 +7,10 @@ import sys
 import time
 
 from . import kit
-from .characterize import Characterization, Profile, ProfileError
+from .characterize import Characterization
 from .liberty import write
 from .liberty.read import LibertyError, read_library
+from .profile import Profile, ProfileError
 from .spice.ngspice import NgspiceError
 from .spice.pool import default_workers
 

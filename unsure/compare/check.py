@@ -5,8 +5,12 @@ import time
 import pandas
 
 from .. import kit
-from ..characterize import DELAY_TABLES, PULSE_TYPE, Characterization, Profile, cell_name
+from ..characterize import Characterization
 from ..liberty.read import read_library
+from ..measure.delay_tables import DELAY_TABLES
+from ..measure.pulse_tables import PULSE_TYPE
+from ..measure.tables import cell_name
+from ..profile import Profile
 from .findings import Compared, FindingsError, summary, write
 
 FOLDER = "findings"

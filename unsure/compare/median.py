@@ -6,8 +6,10 @@ import numpy
 import pandas
 
 from .. import kit
-from ..characterize import DELAY_TABLES, RESULT_COLUMNS, Profile
 from ..liberty.read import read_library
+from ..measure.delay_tables import DELAY_TABLES
+from ..measure.tables import RESULT_COLUMNS
+from ..profile import Profile
 
 
 class MedianError(ValueError):

@@ -1,10 +1,13 @@
 """Input pin capacitance as charge over swing, rise and fall, in each storage state."""
 
+import numpy
+
 from .. import decks
-from ..spice.pool import Job
+from ..spice.pool import Job, Search
 from .flop import STEPS_PER_WINDOW, window_estimate
 from .gate import ClockGate
 from .stimulus import Storage, edge_shape
+from .tables import row
 from .waveform import charge
 
 SETTLE_WINDOWS = 3.0          # each phase lasts this many expected output windows
@@ -116,3 +119,32 @@ def measure(vectors, params, arguments):
         swing = arguments["vdd"] if rising else -arguments["vdd"]
         figures["rise_capacitance" if rising else "fall_capacitance"] = delivered / swing / arguments["cap_scale"]
     return figures
+
+
+# PLANNING
+def searches(library, cell, corner, netlist, ports, clock_to_output, found):
+    """One search a pin and state of `cell` at the condition `corner`. Each fills
+    found[pin][state] with its figures, or with {"failure": reason}."""
+    measured = PinCapacitance(library, cell, corner, netlist, ports, clock_to_output)
+    return [Search(corner.name, _run(found, pin, state, measured.job(pin, state, levels)))
+            for pin, state, levels in measured.states()]
+
+
+def _run(found, pin, state, job):
+    outcome, = yield [job]
+    found.setdefault(pin, {})[state] = outcome.figures if not outcome.failure else {"failure": outcome.failure}
+
+
+def rows(cell, corner, pins):
+    """Result rows of a cell's pin capacitances at a condition, from what `searches` found."""
+    found = []
+    for pin, states in pins.items():
+        for state, figures in states.items():
+            if "failure" in figures:
+                found.append(row(cell, f"{pin} capacitance", "", corner, numpy.nan, numpy.nan, state, numpy.nan,
+                                 f"failed: {figures['failure']}", ""))
+                continue
+            for name, value in figures.items():
+                found.append(row(cell, f"{pin} capacitance", name, corner, numpy.nan, numpy.nan, state, value,
+                                 "ok", ""))
+    return found

@@ -6,9 +6,11 @@ import time
 from dataclasses import dataclass, field
 
 from .. import kit
-from ..characterize import WINDOW_RANGE
 from ..liberty.read import read_library
-from ..measure.flop import ClockToOutput, window_estimate
+from ..measure import delay_tables
+from ..measure.delay_tables import WINDOW_RANGE
+from ..measure.flop import window_estimate
+from ..measure.tables import OffGrid
 from ..spice.pool import Search, drive
 from . import plan as planning
 from .forms import ROOM_KELVIN, FitError, PlanError, boundary, feeds, fit_point, kelvin, threshold_at
@@ -113,19 +115,21 @@ class Campaign:
         missing = [name for name in planning.TABLES if name not in timing.tables]
         if missing:
             raise PlanError(f"{timing.label} has no {', '.join(missing)}")
-        shipped = timing.tables["cell_rise"]
-        index_1, index_2 = [float(x) for x in shipped.index_1], [float(x) for x in shipped.index_2]
-        outside = [planning.point_name(point) for point in self.plan.points
-                   if point[0] not in index_1 or point[1] not in index_2]
-        if outside:
-            raise PlanError(f"points {', '.join(outside)} are not on the shipped grid of {timing.label}")
-
+        grid = (sorted({point[0] for point in self.plan.points}), sorted({point[1] for point in self.plan.points}))
         netlist = kit.prepare_netlist(self.plan.cell)
         for condition in self.plan.conditions:
             supply, temperature = condition
-            measured = ClockToOutput(library, cell, timing, kit.Corner("tt", "tt", supply, temperature, shipped=False),
-                                     netlist)
-            deck = measured.deck()
+            at = kit.Corner("tt", "tt", supply, temperature, shipped=False)
+            try:
+                arcs = delay_tables.plan(library, cell, at, netlist, [self.plan.arc], grid)
+            except OffGrid as error:
+                outside = [planning.point_name(point) for point in self.plan.points
+                           if point[0] in error.outside or point[1] in error.outside]
+                raise PlanError(f"points {', '.join(outside)} are not on the shipped grid of {timing.label}") from None
+            arc, = [arc for arc in arcs if arc.timing is timing]
+            if len(arc.plans) != 1:
+                raise PlanError(f"{timing.label} is measured in {len(arc.plans)} side states, not one")
+            measured, deck = arc.plan, arc.decks[0]
             ratio = window_ratio(condition, self.vth, self.k)
             for point in self.plan.points:
                 nominal = window_estimate(timing, *point)

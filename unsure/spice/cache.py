@@ -17,13 +17,17 @@ def _file_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def source_digest(folders=("measure", "decks", "check")):
-    """Hash of the measurement code, the checks' extractors and the deck templates, so that a change misses the cache."""
+def source_digest(folders=("measure", "decks", "check"), package=None):
+    """Hash of the measurement code, the checks' extractors and the deck templates, so that a change misses the cache.
+    `package` is the unsure folder of a checkout, this one by default; a folder missing from it fails."""
+    package = Path(package or PACKAGE)
     digest = hashlib.sha256()
     for folder in folders:
-        for path in sorted((PACKAGE / folder).rglob("*")):
+        if not (package / folder).is_dir():
+            raise FileNotFoundError(f"{package / folder}: no such folder")
+        for path in sorted((package / folder).rglob("*")):
             if path.is_file() and path.suffix in (".py", ".sp"):
-                digest.update(str(path.relative_to(PACKAGE)).encode())
+                digest.update(str(path.relative_to(package)).encode())
                 digest.update(path.read_bytes())
     return digest.hexdigest()
 

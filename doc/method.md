@@ -17,6 +17,12 @@ A worker is one process with its own libngspice, its own run folder under `build
 
 The build folder is `build/` beside the source unless `UNSURE_BUILD` names another, and it is resolved to an absolute path once, when the command starts, because the workers change into their run folders. The cache key is the SHA-256 of the rendered deck with the build folder replaced by a fixed token, the point's parameters, the probes and the measurement function, the hashes of the netlist and model files, the ngspice version, the count limit, and a hash of the source under `unsure/measure/`, `unsure/decks/` and `unsure/check/`. It holds no path of the build folder (the prepared netlists enter it by their hashes), so a copied or moved build folder still reads its cache. An entry that does not parse or does not hold exactly one result is named in the output, removed and run again, and every entry is synced to disk before it is renamed into place.
 
+## Planning
+
+Each measurement kind in `unsure/measure/` plans its own points for a cell, a condition and a grid, runs them as searches on the pool, and gathers its own tables from the results: `delay_tables.py` (clock-to-output and data-to-output delays and transitions, with the window reruns and the grid refinement), `constraint_tables.py` (setup and hold searches, with the tables derived as the worst of their `when` tables), `pulse_tables.py` (minimum pulse width) and `capacitance.py` (pin capacitance). A condition is a kit corner, or the tt models at a supply and temperature of use case 2. `unsure/characterize.py` only chooses, from the profile, which kinds run on which cells, corners and grids, and drives their searches as one campaign; `unsure/scaling/campaign.py` plans its conditions through the same delay kind. The profile is read in `unsure/profile.py`.
+
+The move of this planning out of `characterize.py` changed no figure. `scripts/same_runs.py` characterises a profile with the moved code but keys every run by the measurement source of the earlier checkout, so that the moved code reads the earlier code's cache. Run on 2026-12-21 with the CI profile against a build folder that the code of b13be44 had characterised the same day (1,483 runs simulated there), it read all 1,523 runs from that cache, simulated none, and wrote the three CI libraries equal line for line to the earlier ones (but for the comment that names the commit) and the same 2,394 result rows (but for the deck hash, which covers the build folder's path). The conditions campaign builds the same deck and jobs through the delay kind as before; that was compared in one Python session at 0.45 V and 85 C, and its figures in CI are not compared with the earlier code's.
+
 ## Clock to output
 
 One transient measures both output edges at one table point. The flop is first loaded with the opposite state by a clock pulse with fast (5 ps) edges, the data input changes between clock pulses, and the two measured active edges use the table's input transition.
