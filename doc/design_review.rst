@@ -117,8 +117,11 @@ R1 to R12 are serious, M1 to M6 are minor.
        and the input and output voltage groups carry the use's own supply
        and temperature. Thresholds, units, templates and the driver
        waveform stay from TT.
-     - ``brief:corner:near_threshold_typ``, ``brief:corner:hot_85c`` and
-       ``brief:check:uses-configuration``
+     - ``tests/test_scaled_library.py`` compares the scaled header of each
+       named use with the locked uses file, and ``signoff run
+       signoff/unsure-uses.toml`` in CI judges the scaled DFFHQNx1 libraries
+       at both uses. The other five cells stand on
+       ``brief:corner:near_threshold_typ`` and ``brief:corner:hot_85c``.
    * - R9
      - With DFFHQNx1 and DHLx2 alone, Yosys ``clockgate`` converted no
        flops and raised no error. A DFFHQNx1-only library stopped
@@ -203,7 +206,10 @@ R1 to R12 are serious, M1 to M6 are minor.
      - About 50 s of CPU for each cell-corner is budgeted and measured in
        CI. If signoff stalls at near_threshold_typ, the ``[spice]`` options
        of the uses configuration set Gear.
-     - ``brief:check:uses-configuration``
+     - ``signoff run signoff/unsure-uses.toml`` in CI. On the scaled DFFHQNx1
+       libraries of both uses it took 14 s (27 s of CPU) and did not stall,
+       so the uses configuration sets no ``[spice]`` option
+       (``doc/scaling_ci.md``).
 
 Second review
 -------------
@@ -278,7 +284,10 @@ the pending list until then.
        fitted, and compared at points kept out of the fit, at 0.40 V and
        above only, still to 2 ps. Subthreshold constraints are listed as
        not built.
-     - ``brief:review:S4``
+     - ``unsure scale --profile ci`` fits and gates the rise_constraint of
+       DFFHQNx1 setup and hold at 40 by 40 ps at 7 kept-out conditions, and
+       ``tests/test_forms.py`` fits a constraint that changes sign. The
+       subthreshold constraints stand on ``brief:review:S4``.
    * - S5
      - One b for each point stands for s/(n kT/q), which falls about 17%
        from 25 to 85 C. A single A and b then miss the 0.20 and 0.25 V

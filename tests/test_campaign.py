@@ -397,9 +397,16 @@ class Made(campaign.Campaign):
         self.counts = {"simulated": len(self.runs), "cached": 0, "failed": 0, "cost": {}}
 
 
+def made_capacitances(plan, uses, window_ratio, workers):
+    """Pin capacitances of DFFHQNx1 at every use, in place of their runs."""
+    pins = {"CLK": {"rise": [0.5], "fall": [0.5]}, "D": {"rise": [0.6], "fall": [0.6]}}
+    return {use.name: pins for use in uses}, [], {"simulated": 0, "cached": 0, "failed": 0}
+
+
 def scale(tmp_path, monkeypatch, changes, old="index_1 = [5.0, 320.0]", new="index_1 = [5.0]"):
     monkeypatch.setattr(campaign, "extract", lambda workers: Thresholds("tt", {}, {}, {}, VTH, K))
     monkeypatch.setattr(campaign, "Campaign", Made)
+    monkeypatch.setattr(campaign.uses, "capacitances", made_capacitances)
     monkeypatch.setattr(Made, "changes", changes)
     text = SAMPLE.replace("index_1 = [5.0, 320.0]", "index_1 = [5.0]").replace(old, new)
     return cli.main(["scale", "--profile", str(written(tmp_path, text)), "--jobs", "1"])

@@ -92,3 +92,19 @@ def test_command_fails_without_written_libraries(tmp_path, build, capsys):
     assert mapping.main(["--profile", str(profile)]) == 1
     output = capsys.readouterr().out
     assert output.startswith("tt: FAIL") and "0 of 1 libraries map" in output
+
+
+def test_profile_that_scales_maps_the_named_uses_too(tmp_path):
+    profile = tmp_path / "scaled.toml"
+    profile.write_text('name = "scaled"\ncorners = ["tt"]\n\n[scaling]\ncell = "DFFHQNx1"\n')
+    assert mapping.profile_corners(str(profile)) == ["tt", "near_threshold_typ", "hot_85c"]
+    plain = tmp_path / "plain.toml"
+    plain.write_text('name = "plain"\ncorners = ["tt"]\n')
+    assert mapping.profile_corners(str(plain)) == ["tt"]
+
+
+def test_missing_scaled_library_fails(tmp_path, build, capsys):
+    profile = tmp_path / "scaled.toml"
+    profile.write_text('name = "scaled"\ncorners = ["near_threshold_typ"]\n\n[scaling]\ncell = "DFFHQNx1"\n')
+    assert mapping.main(["--profile", str(profile)]) == 1
+    assert "near_threshold_typ: FAIL" in capsys.readouterr().out

@@ -2,7 +2,6 @@
 
 import argparse
 import signal
-import subprocess
 import sys
 import time
 
@@ -28,14 +27,6 @@ def _terminate(number, frame):
     for name in (signal.SIGTERM, signal.SIGINT):
         signal.signal(name, signal.SIG_IGN)
     raise Terminated(number)
-
-
-def _commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "uncommitted"
 
 
 def constraint_tables(tables, leaves_out):
@@ -83,7 +74,7 @@ def characterize(arguments):
         shipped = read_library(corner.liberty)
         name = f"unsure_seq_r_{corner.name}"
         comment = (f"Measured by UNSURE in ngspice from {kit.NETLIST.format(flavour='R')} and "
-                   f"{kit.MODELS.format(process=corner.process.upper())}, profile {profile.name}, commit {_commit()}")
+                   f"{kit.MODELS.format(process=corner.process.upper())}, profile {profile.name}, commit {kit.commit()}")
         library = write.header(name, shipped, comment)
         for cell_name in job.cells:
             cell = shipped.cell(kit.full_name(cell_name))
@@ -161,6 +152,8 @@ def main(argv=None):
                                   "its fits and their gate at conditions kept out of the fit")
     scaling.add_argument("--profile", default="ci")
     scaling.add_argument("--jobs", type=int, default=default_workers())
+    scaling.add_argument("--vdd", type=float, help="also write a scaled library at this supply (V), with --temp")
+    scaling.add_argument("--temp", type=float, help="and this temperature (C)")
     commands.add_parser("check-path", help="timed path: OpenSTA with the written library against ngspice",
                         add_help=False)
     commands.add_parser("check-mapping", help="Yosys maps a small design with each written library", add_help=False)
@@ -189,6 +182,8 @@ def _command(parser, argv):
             from .compare.check import check
             return check(arguments)
         if arguments.command == "scale":
+            if (arguments.vdd is None) != (arguments.temp is None):
+                parser.error("--vdd and --temp go together")
             from .scaling.campaign import scale
             return scale(arguments)
         from .compare.median import check_median

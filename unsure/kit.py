@@ -2,6 +2,7 @@
 
 import hashlib
 import os
+import subprocess
 import re
 import tomllib
 from dataclasses import dataclass
@@ -185,7 +186,8 @@ def prepare_netlist(cell, flavour="R", out=None, floor=RESISTOR_FLOOR):
         raise KitError(f"{cell} in {source} has no transistors")
 
     out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_suffix(".tmp")
+    # Processes that prepare the same cell at once each write a file of their own.
+    temporary = out.with_name(f".{out.name}.{os.getpid()}.tmp")
     temporary.write_text(f"{first}\n* {cell} from {source.name}\n" + "\n".join(kept) + "\n")
     temporary.replace(out)
     return out
@@ -212,3 +214,12 @@ def lef_area(cell, flavour="R"):
     if not size:
         raise KitError(f"MACRO {cell} in {lef} has no SIZE")
     return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+def commit():
+    """The checkout's short commit, which written libraries name."""
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "uncommitted"

@@ -204,6 +204,9 @@ def profile_corners(name):
     corners = data.get("corners")
     if not isinstance(corners, list) or not corners or not all(isinstance(corner, str) for corner in corners):
         raise ValueError(f"{path}: corners must be a list of corner names")
+    # A profile that scales writes the named uses' libraries too (unsure scale).
+    if "scaling" in data:
+        corners = corners + [corner.name for corner in kit.corners(kit.USES) if corner.name not in corners]
     return corners
 
 

@@ -16,7 +16,7 @@ SETTLE_WINDOWS = 3.0          # each phase lasts this many expected output windo
 class PinCapacitance:
     """Plans the capacitance runs of a flop's clock and data pins."""
 
-    def __init__(self, library, cell, corner, netlist, ports, clock_to_output):
+    def __init__(self, library, cell, corner, netlist, ports, clock_to_output, window_scale=1.0):
         self.library, self.cell, self.corner, self.netlist, self.ports = library, cell, corner, netlist, ports
         if cell.group.get_attribute("clock_gating_integrated_cell") is not None:
             gate = ClockGate(cell)
@@ -28,7 +28,7 @@ class PinCapacitance:
         template = next(iter(clock_to_output.tables.values()))
         self.transition = float(template.index_1[len(template.index_1) // 2])
         self.fast = float(template.index_1[0])
-        self.window = window_estimate(clock_to_output, self.transition, float(template.index_2[0]))
+        self.window = window_scale * window_estimate(clock_to_output, self.transition, float(template.index_2[0]))
 
     def states(self):
         """(pin, state label, levels of the other inputs) for every planned run.
@@ -122,10 +122,11 @@ def measure(vectors, params, arguments):
 
 
 # PLANNING
-def searches(library, cell, corner, netlist, ports, clock_to_output, found):
+def searches(library, cell, corner, netlist, ports, clock_to_output, found, window_scale=1.0):
     """One search a pin and state of `cell` at the condition `corner`. Each fills
-    found[pin][state] with its figures, or with {"failure": reason}."""
-    measured = PinCapacitance(library, cell, corner, netlist, ports, clock_to_output)
+    found[pin][state] with its figures, or with {"failure": reason}. The windows come from the shipped
+    tables, times `window_scale` at a condition away from their supply and temperature."""
+    measured = PinCapacitance(library, cell, corner, netlist, ports, clock_to_output, window_scale)
     return [Search(corner.name, _run(found, pin, state, measured.job(pin, state, levels)))
             for pin, state, levels in measured.states()]
 

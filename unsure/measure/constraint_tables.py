@@ -144,26 +144,30 @@ def searches(tables, per_point=False):
     return found
 
 
-def grid_search(table, grid):
+def grid_search(table, grid, sized_at=None):
     """Searches the points of a grid row by row. A point is seeded from the points found before it
-    (`constraint.predicted`), or else by the shipped value of the same point, which is at the same
-    supply on a kit corner."""
+    (`constraint.predicted`), or else by the shipped value of the same point times the ratio of the
+    settled reference at its supply to that at the shipped tables' supply (1 on a kit corner).
+
+    The windows come from the shipped tables, so the reference is sized at their supply: the table's
+    own corner supply, or `sized_at` for a condition away from the kit's corners."""
     shipped = table.timing.tables[table.name]
+    supply = table.corner.vdd if sized_at is None else sized_at
     found = {}
     for row_index, points in enumerate(grid):
         for column, point in enumerate(points):
             key = (point.data_slew, point.clock_slew)
             seed, half = constraint.predicted(found, row_index, column)
-            if seed is None:
-                seed = float(shipped.at(point.data_slew, point.clock_slew))
+            scaled = seed is None
             reference = table.plan.reference_point(point, table.index_1, table.index_2)
             same = (reference.kind, reference.edge) == (table.kind, table.edge)
             runs = []
             try:
-                # The plan's windows come from the shipped tables of this corner, at its own supply.
                 settled, ratio = yield from constraint.counted(constraint.reference(
                     table.plan, table.deck if same else table.plan.deck(reference), reference,
-                    table.corner.vdd, table.corner.vdd), table.reference_runs)
+                    table.corner.vdd, supply), table.reference_runs)
+                if scaled:
+                    seed = float(shipped.at(point.data_slew, point.clock_slew)) * ratio
                 value = yield from constraint.counted(constraint.search(
                     table.plan, table.deck, point, table.corner.vdd, settled, ratio, seed, half), runs)
             except (constraint.SearchError, MeasureError) as error:

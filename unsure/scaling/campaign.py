@@ -12,6 +12,7 @@ from ..measure.delay_tables import WINDOW_RANGE
 from ..measure.flop import window_estimate
 from ..measure.tables import OffGrid
 from ..spice.pool import Search, drive
+from . import constraints, uses
 from . import plan as planning
 from .forms import ROOM_KELVIN, FitError, PlanError, boundary, feeds, fit_point, kelvin, threshold_at
 from .gate import bound, gate
@@ -108,13 +109,7 @@ class Campaign:
         corner = kit.corner("tt")
         library = read_library(corner.liberty)
         cell = library.cell(kit.full_name(self.plan.cell))
-        timings = [timing for timing in cell.timings(self.plan.arc) if not timing.when]
-        if len(timings) != 1:
-            raise PlanError(f"{cell.name}: {len(timings)} {self.plan.arc} groups without when, not one")
-        timing = timings[0]
-        missing = [name for name in planning.TABLES if name not in timing.tables]
-        if missing:
-            raise PlanError(f"{timing.label} has no {', '.join(missing)}")
+        timing = planning.clock_to_output(cell, self.plan.arc)
         grid = (sorted({point[0] for point in self.plan.points}), sorted({point[1] for point in self.plan.points}))
         netlist = kit.prepare_netlist(self.plan.cell)
         for condition in self.plan.conditions:
@@ -390,6 +385,7 @@ def scale(arguments):
         print("gate: nothing to compare")
 
     # REFUSED RANGE
+    measured_at = {}                          # temperature -> measured errors in the refused range and band
     rejected = []
     for condition in refused:
         low, high = planning.band_edges(condition[1], vth, k)
@@ -399,6 +395,7 @@ def scale(arguments):
         found = worst(own)
         measured = (f"subthreshold worst {found.relative:+.2%} ({found.table} {planning.point_name(found.point)}), "
                     f"{_past(own)} of {len(own)} tables past their bound" if found else "compared at no table")
+        measured_at.setdefault(condition[1], []).append(f"{planning.condition_name(condition)} {measured}")
         print(f"refused range below {high:.4f} V at {condition[1]:g} C (subthreshold form up to {low:.4f} V), "
               f"not gated: {planning.condition_name(condition)} {measured}")
 
@@ -420,6 +417,7 @@ def scale(arguments):
             found = worst(own)
             parts.append(f"{form} worst {found.relative:+.2%} ({found.table} {planning.point_name(found.point)}, "
                          f"defined at {len(own)} of {fitted} tables)" if found else f"{form} defined at no table")
+        measured_at.setdefault(condition[1], []).append(f"{planning.condition_name(condition)} " + ", ".join(parts))
         print(f"band point {planning.condition_name(condition)}, band {low:.4f} to {high:.4f} V, not gated: "
               + ", ".join(parts))
 
@@ -433,8 +431,36 @@ def scale(arguments):
         path = folder / name
         print(f"wrote {path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path}")
 
+    # CONSTRAINTS
+    constraints_passed, constraint_fits = True, []
+    if plan.constraint_point:
+        lines, constraints_passed, _, constraint_fits = constraints.run(plan, vth, k, arguments.jobs)
+        for line in lines:
+            print(line)
+    else:
+        print(f"constraints: the plan {plan.name} names no constraint point, so setup and hold are not run")
+
+    # SCALED LIBRARIES
+    # A library is written only from fits whose gate passed.
+    written = True
+    chosen = uses.named_uses() + ([uses.asked_use(arguments.vdd, arguments.temp)] if arguments.vdd is not None else [])
+    if not (passed and constraints_passed):
+        print("scaled libraries not written: a gate above missed")
+        written = False
+    else:
+        figures, missing, counts = uses.capacitances(plan, chosen, lambda condition: window_ratio(condition, vth, k),
+                                                     arguments.jobs)
+        print(f"use capacitance runs: {counts.get('simulated', 0)} simulated, {counts.get('cached', 0)} read from "
+              f"cache, {counts.get('failed', 0)} failed")
+        failures += [f"use capacitance failed: {line}" for line in missing]
+        measured = {temperature: "; ".join(texts) for temperature, texts in measured_at.items()}
+        lines, _, written = uses.write_uses(plan, chosen, fits, constraint_fits, figures, vth, k, measured)
+        for line in lines:
+            print(line)
+
     for line in failures:
         print(line)
-    failed = any(run.failure for run in job.runs) or failures or not passed
+    failed = (any(run.failure for run in job.runs) or failures or not passed or not constraints_passed
+              or not written)
     print(f"scale: {'FAIL' if failed else 'PASS'} in {time.time() - started:.0f} s")
     return 1 if failed else 0

@@ -57,6 +57,7 @@ class AlphaPower:
     va: float                 # V at 25 C
     c: float                  # ps
     k: float                  # V/K, the device slope
+    sign: float = 1.0         # -1 for a constraint that falls as the supply falls
 
     def threshold(self, temperature):
         return threshold_at(self.va, self.k, temperature)
@@ -71,12 +72,12 @@ class AlphaPower:
     def value(self, supply, temperature):
         overdrive = self._overdrive(supply, temperature)
         heat = (kelvin(temperature) / ROOM_KELVIN) ** self.m
-        return self.c + self.K * supply / overdrive ** self.alpha * heat
+        return self.c + self.sign * self.K * supply / overdrive ** self.alpha * heat
 
     def slope(self, supply, temperature):
         overdrive = self._overdrive(supply, temperature)
         heat = (kelvin(temperature) / ROOM_KELVIN) ** self.m
-        return self.K * heat * overdrive ** (-self.alpha - 1.0) * (overdrive - self.alpha * supply)
+        return self.sign * self.K * heat * overdrive ** (-self.alpha - 1.0) * (overdrive - self.alpha * supply)
 
 
 @dataclass(frozen=True)
@@ -168,8 +169,9 @@ def _enough(name, form, conditions, parameters):
                        f"of the {form} form")
 
 
-def _alpha_power_solve(kind, supply, temperature, figure, k, starts, va_bounds, va_fixed=None):
-    """Best least-squares alpha-power fit over the starts, as (cost, parameters) or None."""
+def _alpha_power_solve(kind, supply, temperature, figure, k, starts, va_bounds, va_fixed=None, sign=1.0):
+    """Best least-squares alpha-power fit over the starts, as (cost, parameters) or None. `sign` is
+    the sign of the supply-dependent term."""
     relative = kind != "constraint"
     ratio = numpy.log(kelvin(temperature) / ROOM_KELVIN)
     shift = k * (temperature - REFERENCE_CELSIUS)
@@ -185,7 +187,7 @@ def _alpha_power_solve(kind, supply, temperature, figure, k, starts, va_bounds, 
     def parts(x):
         log_gain, alpha, m, va, c = unpack(x)
         overdrive = supply - va + shift
-        shape = numpy.exp(log_gain - alpha * numpy.log(overdrive) + m * ratio) * supply
+        shape = sign * numpy.exp(log_gain - alpha * numpy.log(overdrive) + m * ratio) * supply
         return alpha, overdrive, shape, c
 
     def residual(x):
@@ -207,7 +209,8 @@ def _alpha_power_solve(kind, supply, temperature, figure, k, starts, va_bounds, 
     for alpha, va in starts:
         overdrive = supply - va + shift
         shape = supply / overdrive ** alpha
-        gain, offset = _linear_start(shape, figure, scale, free and kind == "constraint", free)
+        gain, offset = _linear_start(shape, sign * figure, scale, free and kind == "constraint", free)
+        offset *= sign
         x0 = [math.log(gain), alpha, 0.0] + ([va, offset] if free else [])
         result = least_squares(residual, x0, jac=jacobian, bounds=(lower, upper), method="trf",
                                x_scale="jac", ftol=1e-14, xtol=1e-14, gtol=1e-14, max_nfev=5000)
@@ -258,12 +261,17 @@ def fit_alpha_power(name, kind, conditions, figures, vth, k):
         raise FitError(f"{name}: training supplies leave no room for Va")
     starts = [(alpha, min(max(vth + offset, VA_FLOOR), va_top - 0.005))
               for alpha in START_ALPHAS for offset in START_VA_OFFSETS]
-    best = _alpha_power_solve(kind, supply, temperature, figure, k, starts, (VA_FLOOR, va_top))
+    # A hold can grow more negative as the supply falls, so a constraint's gain takes either sign.
+    best = None
+    for sign in ((1.0, -1.0) if kind == "constraint" else (1.0,)):
+        found = _alpha_power_solve(kind, supply, temperature, figure, k, starts, (VA_FLOOR, va_top), sign=sign)
+        if found is not None and (best is None or found[0] < best[0]):
+            best = (found[0], found[1], sign)
     if best is None:
         raise FitError(f"{name}: no start of the alpha-power fit converged")
 
     log_gain, alpha, m, va, c = best[1]
-    form = AlphaPower(math.exp(log_gain), float(alpha), float(m), float(va), float(c), k)
+    form = AlphaPower(math.exp(log_gain), float(alpha), float(m), float(va), float(c), k, best[2])
     check_margin(name, kind, form, vth, k)
     return form
 

@@ -4,13 +4,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
-from .forms import ALPHA_POWER_PARAMETERS, BAND_V, SUBTHRESHOLD_PARAMETERS, PlanError, feeds, split, threshold_at
+from .forms import (ALPHA_POWER_PARAMETERS, BAND_V, SUBTHRESHOLD_PARAMETERS, PlanError, feeds, lowest_served, split,
+                    threshold_at)
 
 PROFILES = kit.ROOT / "profiles"
 TABLES = {"cell_rise": "delay", "rise_transition": "slew", "cell_fall": "delay", "fall_transition": "slew"}
 ARCS = ("rising_edge", "falling_edge")
-KEYS = {"cell", "arc", "index_1", "index_2", "extra_points", "training", "kept_out", "band"}
+KEYS = {"cell", "arc", "index_1", "index_2", "extra_points", "training", "kept_out", "band",
+        "constraint_point", "constraint_training", "constraint_kept_out"}
 ROLES = ("training", "kept_out", "band")
+CONSTRAINT_ROLES = ("constraint_training", "constraint_kept_out")
 
 
 @dataclass(frozen=True)
@@ -22,10 +25,18 @@ class Plan:
     training: tuple           # (supply V, temperature C)
     kept_out: tuple           # compared with the fits, never fitted
     band: tuple               # run and printed only
+    constraint_point: tuple = ()              # (data transition ps, clock transition ps)
+    constraint_training: tuple = ()
+    constraint_kept_out: tuple = ()
+    grid: tuple = ()                          # (index_1, index_2) of the written tables
 
     @property
     def conditions(self):
         return self.training + self.kept_out + self.band
+
+    @property
+    def constraint_conditions(self):
+        return self.constraint_training + self.constraint_kept_out
 
 
 def condition_name(condition):
@@ -36,6 +47,11 @@ def condition_name(condition):
 def point_name(point):
     transition, load = point
     return f"{transition:g} ps {load:g} fF"
+
+
+def constraint_point_name(point):
+    data, clock = point
+    return f"{data:g} ps {clock:g} ps"
 
 
 # READING
@@ -80,7 +96,7 @@ def load(name):
     table = data.get("scaling")
     if not isinstance(table, dict):
         raise PlanError(f"{path}: no [scaling] table")
-    missing = sorted(KEYS - {"extra_points"} - set(table))
+    missing = sorted(KEYS - {"extra_points", "constraint_point", *CONSTRAINT_ROLES} - set(table))
     if missing:
         raise PlanError(f"{where}: lacks {', '.join(missing)}")
     unknown = sorted(set(table) - KEYS)
@@ -94,8 +110,8 @@ def load(name):
         raise PlanError(f"{where}: arc {arc!r} is none of {', '.join(ARCS)}")
 
     # POINTS
-    loads = _numbers(table["index_2"], "index_2", where)
-    points = [(transition, load) for transition in _numbers(table["index_1"], "index_1", where) for load in loads]
+    transitions, loads = _numbers(table["index_1"], "index_1", where), _numbers(table["index_2"], "index_2", where)
+    points = [(transition, load) for transition in transitions for load in loads]
     extras = table.get("extra_points", [])
     if not isinstance(extras, list):
         raise PlanError(f"{where}: extra_points must list pairs of a transition and a load, not {extras!r}")
@@ -116,10 +132,31 @@ def load(name):
     for condition in listed:
         if listed.count(condition) > 1:
             raise PlanError(f"{where}: condition {condition_name(condition)} is planned twice")
+
+    # CONSTRAINTS
+    # A plan runs setup and hold where it names their point and conditions, all three keys together.
+    named = [key for key in ("constraint_point", *CONSTRAINT_ROLES) if key in table]
+    constraint_point, constraints = (), {role: () for role in CONSTRAINT_ROLES}
+    if named and len(named) != 1 + len(CONSTRAINT_ROLES):
+        missing = sorted({"constraint_point", *CONSTRAINT_ROLES} - set(named))
+        raise PlanError(f"{where}: constraint keys {', '.join(named)} without {', '.join(missing)}")
+    if named:
+        constraint_point = tuple(_numbers(table["constraint_point"], "constraint_point", where))
+        if len(constraint_point) != 2 or min(constraint_point) <= 0:
+            raise PlanError(f"{where}: constraint_point {table['constraint_point']!r} is not a positive data and "
+                            "clock transition")
+        constraints = {role: _conditions(table[role], role, where) for role in CONSTRAINT_ROLES}
+        listed = [condition for role in CONSTRAINT_ROLES for condition in constraints[role]]
+        for condition in listed:
+            if listed.count(condition) > 1:
+                raise PlanError(f"{where}: constraint condition {condition_name(condition)} is planned twice")
+
     name = data.get("name", path.stem)
     if not isinstance(name, str) or not name:
         raise PlanError(f"{path}: name {name!r} is not a profile name")
-    return Plan(name, cell, arc, tuple(points), roles["training"], roles["kept_out"], roles["band"])
+    return Plan(name, cell, arc, tuple(points), roles["training"], roles["kept_out"], roles["band"],
+                constraint_point, constraints["constraint_training"], constraints["constraint_kept_out"],
+                (tuple(sorted(transitions)), tuple(sorted(loads))))
 
 
 # RANGES
@@ -172,3 +209,33 @@ def check(plan, vth, k):
             low, high = band_edges(condition[1], vth, k)
             raise PlanError(f"band condition {condition_name(condition)} lies outside the band from {low:.4f} to "
                             f"{high:.4f} V")
+
+    if plan.constraint_point:
+        check_constraints(plan, vth, k)
+
+
+def check_constraints(plan, vth, k):
+    """Every constraint condition feeds the alpha-power form, which has enough training conditions."""
+    if not plan.constraint_point or not plan.constraint_training or not plan.constraint_kept_out:
+        raise PlanError("constraint plan: no constraint point, training or kept-out conditions")
+    upper, _ = split(plan.constraint_training, "constraint", vth, k)
+    if len(upper) < ALPHA_POWER_PARAMETERS:
+        raise PlanError(f"constraint plan: {len(upper)} training conditions for the "
+                        f"{ALPHA_POWER_PARAMETERS} parameters of the alpha-power form")
+    for condition in plan.constraint_kept_out:
+        if feeds("constraint", *condition, vth, k) != "alpha-power":
+            lowest = lowest_served("constraint", condition[1], vth, k)
+            raise PlanError(f"constraint plan: kept-out condition {condition_name(condition)} lies below "
+                            f"{lowest:.4f} V, the lowest supply the constraint form serves")
+
+
+def clock_to_output(cell, arc):
+    """The one timing group of `arc` without `when`, with every table the plan fits."""
+    timings = [timing for timing in cell.timings(arc) if not timing.when]
+    if len(timings) != 1:
+        raise PlanError(f"{cell.name}: {len(timings)} {arc} groups without when, not one")
+    timing = timings[0]
+    missing = [name for name in TABLES if name not in timing.tables]
+    if missing:
+        raise PlanError(f"{timing.label} has no {', '.join(missing)}")
+    return timing

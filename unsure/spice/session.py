@@ -15,15 +15,20 @@ LIMIT_FACTOR = 20              # times the expected count of a run
 # The second moves the stop time by half a step, because a stop time that falls a hair past the
 # last breakpoint makes ngspice shrink the final step below its minimum ("timestep too small" at
 # the stop time). The next rungs switch to fixed gmin stepping and to fixed source stepping. The
-# last goes back to the default stepping with 1000 operating-point iterations in place of 100
-# (DFFHQNx1 at 0.55 V and -40 C fails every other rung). An option stays set for the rest of the
-# session, so every rung sets itl1 itself.
+# fifth goes back to the default stepping with 1000 operating-point iterations in place of 100
+# (DFFHQNx1 CLK to QN at 0.55 V and -40 C fails every rung before it). The last adds a 1e12 ohm
+# shunt from every node to ground, which the operating point of the DFFHQNx1 hold deck at 0.55 V
+# and -40 C needs; at 0.55 V and 25 C it moved a setup delay by 0.0002 ps. An option stays set for
+# the rest of the session and ngspice cannot switch the shunt off again, so every rung sets itl1
+# and the shunt itself, and the others set a 1e30 ohm shunt, which left the same figures to the
+# last printed digit.
 LADDER = (
-    ("gminsteps=1 srcsteps=1 itl1=100", 0.0),
-    ("gminsteps=1 srcsteps=1 itl1=100", 0.5),
-    ("gminsteps=20 srcsteps=1 itl1=100", 0.0),
-    ("gminsteps=0 srcsteps=20 itl1=100", 0.0),
-    ("gminsteps=1 srcsteps=1 itl1=1000", 0.0),
+    ("gminsteps=1 srcsteps=1 itl1=100 rshunt=1e30", 0.0),
+    ("gminsteps=1 srcsteps=1 itl1=100 rshunt=1e30", 0.5),
+    ("gminsteps=20 srcsteps=1 itl1=100 rshunt=1e30", 0.0),
+    ("gminsteps=0 srcsteps=20 itl1=100 rshunt=1e30", 0.0),
+    ("gminsteps=1 srcsteps=1 itl1=1000 rshunt=1e30", 0.0),
+    ("gminsteps=1 srcsteps=1 itl1=1000 rshunt=1e12", 0.0),
 )
 CONVERGENCE = re.compile(r"gmin stepping failed|source stepping failed|no convergence|timestep too small|singular matrix", re.I)
 

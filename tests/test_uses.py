@@ -1,0 +1,88 @@
+from types import SimpleNamespace
+
+import pytest
+
+from unsure import kit
+from unsure.liberty.read import read_library
+from unsure.scaling import plan as planning
+from unsure.scaling import uses
+from unsure.scaling.library import EXTRAPOLATED, RefusedError
+
+VTH, K = 0.2787, 0.547e-3     # device thresholds of the CI runs
+PINS = {"CLK": {"rise": [0.5], "fall": [0.5]}, "D": {"rise": [0.6], "fall": [0.6]}}
+
+
+class Linear:
+    """A made fit: 100 ps at 0.70 V and 25 C, 200 ps a volt lower, 0.1 ps a degree hotter, and
+    1 ps more for every picosecond of transition and femtofarad of load."""
+
+    def __init__(self, point):
+        self.point = point
+
+    def value(self, supply, temperature):
+        return 100.0 + 200.0 * (0.70 - supply) + 0.1 * (temperature - 25.0) + sum(self.point)
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return planning.load("ci")
+
+
+def made_fits(plan, leave_out=None):
+    return [SimpleNamespace(table=table, point=point, fit=None if (table, point) == leave_out else Linear(point))
+            for point in plan.points for table in planning.TABLES]
+
+
+def made_constraints(plan):
+    return [SimpleNamespace(kind=kind, point=plan.constraint_point,
+                            fit=SimpleNamespace(value=lambda supply, temperature, sign=sign: sign * 10.0 * supply))
+            for kind, sign in (("setup", 1.0), ("hold", -1.0))]
+
+
+def test_named_uses_are_the_locked_ones():
+    assert [(use.corner, use.supply, use.temperature) for use in uses.named_uses()] == [
+        ("near_threshold_typ", 0.45, 25.0), ("hot_85c", 0.7, 85.0)]
+    assert uses.asked_use(0.5, 40.0).name == "unsure_seq_r_tt_pvt_0p5v_40c"
+
+
+def test_named_uses_are_served_unmarked_and_a_hot_use_is_marked(plan):
+    for use in uses.named_uses():
+        assert uses.status_of(plan, use, VTH, K) is None
+    assert uses.status_of(plan, uses.asked_use(0.55, 130.0), VTH, K) == EXTRAPOLATED
+
+
+def test_use_in_the_band_is_refused_with_its_measured_error(plan):
+    with pytest.raises(RefusedError, match=r"from 0\.2787 to 0\.3487 V.*Measured in the band: made error"):
+        uses.status_of(plan, uses.asked_use(0.31, 25.0), VTH, K, "made error")
+
+
+def test_written_use_holds_the_fitted_values(plan, build):
+    chosen = uses.named_uses()
+    lines, paths, written = uses.write_uses(plan, chosen, made_fits(plan), made_constraints(plan),
+                                            {use.name: PINS for use in chosen}, VTH, K)
+    assert written and len(paths) == 2, lines
+    library = read_library(paths[0])
+    assert library.nom_voltage == pytest.approx(0.45)
+    cell = library.cell(kit.full_name(plan.cell))
+    timing, = [timing for timing in cell.timings("rising_edge") if not timing.when]
+    table = timing.tables["cell_fall"]
+    assert [float(x) for x in table.index_1] == list(plan.grid[0])
+    # 80 ps and 11.52 fF, off the first point in both axes
+    assert float(table.at(80.0, 11.52)) == pytest.approx(100.0 + 200.0 * 0.25 + 80.0 + 11.52, abs=1e-3)
+    hold, = cell.timings("hold_rising")
+    assert float(hold.tables["rise_constraint"].at(40.0, 40.0)) == pytest.approx(-4.5, abs=1e-6)
+
+
+def test_use_with_a_missing_fit_fails_by_name(plan, build):
+    chosen = uses.named_uses()[:1]
+    lines, paths, written = uses.write_uses(plan, chosen, made_fits(plan, ("cell_rise", (80.0, 11.52))), [],
+                                            {use.name: PINS for use in chosen}, VTH, K)
+    assert not written and not paths
+    assert "no fit at cell_rise 80 ps 11.52 fF" in lines[0]
+
+
+def test_use_without_a_pin_capacitance_fails(plan, build):
+    chosen = uses.named_uses()[:1]
+    lines, paths, written = uses.write_uses(plan, chosen, made_fits(plan), [], {chosen[0].name: {"CLK": PINS["CLK"]}},
+                                            VTH, K)
+    assert not written and "input pin D has no capacitance" in lines[0]

@@ -17,10 +17,10 @@ python3 -m venv build/venv && build/venv/bin/pip install -q -e . && build/venv/b
 measures DFFHQNx1 at tt (setup and hold on the 2 by 2 subgrid of the outer indices) and writes `build/lib/tt/unsure_seq_r_tt.lib`, and
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install -q -e ".[test]" && build/venv/bin/python -m pytest -q
+python3 -m venv build/venv && build/venv/bin/pip install -q -e ".[test]" && build/venv/bin/python -m pytest -q -n "$(nproc)"
 ```
 
-installs and runs the tests. The package must be installed editable, because it finds the locked corners and its build folder beside its own source.
+installs and runs the tests, one pytest worker for each core that the command may run on (pytest-xdist). The package must be installed editable, because it finds the locked corners and its build folder beside its own source.
 
 The build folder is `build/` beside the source unless `UNSURE_BUILD` names another, and a relative `UNSURE_BUILD` is resolved to an absolute path once, when the command starts. The cache key holds no path of the build folder, so a build folder that has been copied or moved still reads its cache.
 
@@ -43,9 +43,9 @@ InSpice is not used, because it does not import on Python 3.11 (its 1.6 releases
 | `unsure characterize --profile ci` | measures the profile's cells at its corners, writes `build/lib/<corner>/unsure_seq_r_<corner>.lib` and `build/results/<profile>.csv` (with `UNSURE_BUILD=build/full` for the full profile, which `signoff/unsure-full.toml` reads) |
 | `unsure check-median --profile ci` | median error of the measured tables against the shipped tables as our reader parsed them, at each corner, against the 25% bound of `signoff/unsure.limits.toml` |
 | `unsure check --profile ci` | each measured table against the shipped one: signed error at every point, a histogram of each arc class and one verdict a table (a named cause, `undecided` or no cause), written under `build/findings/<corner>/` (`doc/method.md`, "Findings") |
-| `unsure scale --profile ci` | use case 2 on DFFHQNx1 CLK to QN: device thresholds, runs at the `[scaling]` conditions of the profile, the fitted forms at each point, and the gate at the kept-out conditions (5% or 2 ps), which fails the command on a miss; the subthreshold range is refused and its error printed (`doc/scaling_ci.md`) |
+| `unsure scale --profile ci` | use case 2 on DFFHQNx1: device thresholds, CLK to QN runs at the `[scaling]` conditions of the profile and setup and hold searches at its constraint conditions, the fitted forms at each point, and the gate at the kept-out conditions (5% or 2 ps, 2 ps for setup and hold), which fails the command on a miss; the subthreshold range is refused and its error printed. It then writes the scaled libraries of the named uses under `build/lib/<use>/`, and with `--vdd` and `--temp` one more at that condition (`doc/scaling_ci.md`) |
 | `unsure check-path --corner tt` | arrival at the end of the timed path (ICGx2, DFFHQNx1, transparent DHLx2, DFFHQNx1) in OpenSTA with the written library, against the same chain of kit netlists in ngspice, within 10%, with each stage's delay and input slew from both (`doc/timed_path.md`) |
-| `unsure check-mapping --profile ci` | Yosys maps a small design with each written library: every flop and latch to a written cell, and `clockgate` converts flops where an ICG is held |
+| `unsure check-mapping --profile ci` | Yosys maps a small design with each written library, the scaled libraries of the named uses included: every flop and latch to a written cell, and `clockgate` converts flops where an ICG is held |
 
 Each command prints how many runs were simulated, read from the cache and failed, and exits non-zero when any point failed. `unsure characterize` also prints the runs, accepted time points and CPU minutes of each cell and measurement, the runs that each constraint point's search took, every failed run with its reason, and every cache entry that could not be read and was run again. SIGTERM or SIGINT ends the workers, leaves no partial cache entry and exits with 128 plus the signal number. `--jobs` sets the number of ngspice workers (by default one for each core that the command may run on, which a CPU set can make fewer than the machine has), and the summary says how many were started.
 
@@ -57,4 +57,4 @@ The full profile's runs and their signoff verdict are reported corner by corner 
 
 ## CI
 
-`.ci/run` prints `signoff/pending`, runs the test command above, characterises `profiles/ci.toml`, runs `unsure check-median`, `unsure check`, `unsure check-path`, `unsure check-mapping` and `unsure scale`, and runs `signoff run signoff/unsure.toml`, whose last line must be `SIGNOFF PASS`.
+`.ci/run` prints `signoff/pending`, runs the test command above, characterises `profiles/ci.toml`, runs `unsure check-median`, `unsure check`, `unsure check-path`, `unsure scale` and `unsure check-mapping`, and runs `signoff run signoff/unsure.toml` and `signoff run signoff/unsure-uses.toml`, whose last lines must both be `SIGNOFF PASS`.

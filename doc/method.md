@@ -12,7 +12,7 @@ A worker is one process with its own libngspice, its own run folder under `build
 
 - Only the probed nodes are saved, and every plot is destroyed once it has been read.
 - A run is limited by its count of accepted time points, counted in the SendData callback: 20 times the expected count (stop time over maximum step), and never more than 100,000. A run past the limit is halted and recorded as failed.
-- When a run does not converge, it is repeated with the stop time moved by half a maximum step (a stop time a hair past the last breakpoint makes ngspice stop with "timestep too small"), then with fixed gmin stepping (20 steps), then with fixed source stepping (20 steps), and last with ngspice's own stepping and 1000 operating-point iterations in place of 100, which the operating point of DFFHQNx1 at 0.55 V and -40 C needs. The first try uses ngspice's own dynamic gmin and source stepping. Every rung sets the iteration count itself, because an option set in a session stays set for its later runs. A run that fails every rung is run once more in a new worker and is not cached.
+- When a run does not converge, it is repeated with the stop time moved by half a maximum step (a stop time a hair past the last breakpoint makes ngspice stop with "timestep too small"), then with fixed gmin stepping (20 steps), then with fixed source stepping (20 steps), then with ngspice's own stepping and 1000 operating-point iterations in place of 100, which the operating point of DFFHQNx1 CLK to QN at 0.55 V and -40 C needs, and last with a 1e12 ohm shunt from every node to ground as well, which the DFFHQNx1 hold deck at 0.55 V and -40 C needs. The first try uses ngspice's own dynamic gmin and source stepping. Every rung sets the iteration count and the shunt itself, because an option set in a session stays set for its later runs and ngspice cannot remove a shunt once set; the rungs without one set a 1e30 ohm shunt, which left every figure of a CLK to QN, setup and hold run at 0.55 V the same to the last printed digit. A run that fails every rung is run once more in a new worker and is not cached.
 - A failed run is never written to a table. A deterministic failure (an ngspice error, a missing crossing) is cached as a failure, and a halted run is not cached.
 
 The build folder is `build/` beside the source unless `UNSURE_BUILD` names another, and it is resolved to an absolute path once, when the command starts, because the workers change into their run folders. The cache key is the SHA-256 of the rendered deck with the build folder replaced by a fixed token, the point's parameters, the probes and the measurement function, the hashes of the netlist and model files, the ngspice version, the count limit, and a hash of the source under `unsure/measure/`, `unsure/decks/` and `unsure/check/`. It holds no path of the build folder (the prepared netlists enter it by their hashes), so a copied or moved build folder still reads its cache. An entry that does not parse or does not hold exactly one result is named in the output, removed and run again, and every entry is synced to disk before it is renamed into place.
@@ -168,3 +168,15 @@ The device threshold is the constant-current threshold of `nmos_rvt` and `pmos_r
 Va(T) must lie at least 0.03 V below the lowest supply that the form serves at every temperature from -40 to 125 C, or the point fails. Each training condition must feed one form, or the plan fails with its name. Between the two ranges neither form holds. The boundary of a point is the supply in that band where the two forms differ least, and the jump and the slope ratio there are reported. The first reference document's form (c = 0, Va = Vth(T)) is fitted too and its error printed beside the gate, never gated.
 
 The gate compares every kept-out condition with its direct run: a worst error of 5% or 2 ps, whichever is larger. A miss fails `unsure scale` and CI. On DFFHQNx1 the subthreshold form misses that bound at 0.225 V at both temperatures (+14.0% at 25 C and -11.4% at 85 C, mostly on the transition tables, whose training residuals reach 16%), also with 0.275 V added to its training. The subthreshold range of DFFHQNx1 is therefore refused: its runs are still made and fitted, and their error is printed as `refused` with the range's edges, but no value is served there. Served conditions start at Vth(T) + 0.07 V (0.349 V at 25 C). The CI sample, its fits and the gate's worst points are in `doc/scaling_ci.md`.
+
+### Setup and hold over supply and temperature
+
+Setup and hold of DFFHQNx1 (D rising, `rise_constraint`) are searched at one point, 40 ps on D by 40 ps on CLK, at 9 training conditions (0.40, 0.50, 0.60, 0.70 and 0.80 V at 25 C, 0.40 and 0.80 V at 85 C, 0.55 V at -40 and 125 C) and 7 kept-out conditions (0.475 and 0.625 V at 25 C, 0.45 V at 85 C, 0.40 and 0.55 V at 55 and 105 C). The search is the one of the kit corners, with its settled reference sized at 0.70 V, where the shipped tt tables size the windows, and then at the condition's own supply by the measured ratio. A constraint is fitted with the alpha-power form from 0.40 V up, with a signed offset c and a gain of either sign: the hold at this point falls from -3.1 ps at 0.80 V to -21.1 ps at 0.40 V (25 C), which a positive gain cannot follow, so both signs are fitted and the one of smaller residual is kept. The gate is 2 ps at every kept-out condition, and a miss fails `unsure scale`. Subthreshold constraints are not built.
+
+The operating point of the hold deck at 0.55 V and -40 C converges on no rung of the ladder of the other runs, so a last rung adds a 1e12 ohm shunt from every node to ground (`Sessions`). At 0.55 V and 25 C, where both converge, the shunt moved a setup delay by 0.0002 ps.
+
+### Scaled libraries
+
+`unsure scale` writes a library for each named use of the locked uses file (`near_threshold_typ`, 0.45 V and 25 C, and `hot_85c`, 0.70 V and 85 C) under `build/lib/<use>/`, and one for any supply and temperature given with `--vdd` and `--temp`, named after its operating conditions. Each is written only when the gates above pass. The header is the tt header with the use's supply and temperature in `nom_voltage`, `nom_temperature`, the VDD entry of `voltage_map`, `operating_conditions` and the input and output voltage levels, and the units, thresholds, templates and driver waveform of tt. The CLK to QN tables hold the fitted value at every point of the plan's 4 by 4 grid, the setup and hold groups the fitted `rise_constraint` at their one point (their `fall_constraint` is not scaled yet), and the pin capacitances are run at the use itself, with windows scaled by the same ratio as the runs of the conditions.
+
+A library is marked `extrapolated` in its comment where its temperature lies outside -40 to 125 C, or where the form that serves it was not trained on both sides of it: its supply must lie within the training supplies of that form and its temperature within that form's training temperatures. A condition in the band between the forms, or in the refused subthreshold range of DFFHQNx1, is refused with the range's edges and the errors measured there. Both named uses are served unmarked.
