@@ -284,10 +284,12 @@ the pending list until then.
        fitted, and compared at points kept out of the fit, at 0.40 V and
        above only, still to 2 ps. Subthreshold constraints are listed as
        not built.
-     - ``unsure scale --profile ci`` fits and gates the rise_constraint of
+     - ``unsure scale --profile scaling``, run outside CI
+       (``doc/scaling_ci.md``), fits and gates the rise_constraint of
        DFFHQNx1 setup and hold at 40 by 40 ps at 7 kept-out conditions, and
-       ``tests/test_forms.py`` fits a constraint that changes sign. The
-       subthreshold constraints stand on ``brief:review:S4``.
+       ``tests/test_forms.py`` fits a constraint that changes sign. That the
+       CI plan runs no constraint, and the subthreshold constraints, stand on
+       ``brief:check:held-out-supplies`` and ``brief:review:S4``.
    * - S5
      - One b for each point stands for s/(n kT/q), which falls about 17%
        from 25 to 85 C. A single A and b then miss the 0.20 and 0.25 V

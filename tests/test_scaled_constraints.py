@@ -45,9 +45,13 @@ def made_values(plan):
 
 
 # PLAN
-def test_ci_plan_holds_the_constraint_conditions():
-    plan = planning.load("ci")
+def test_scaling_plan_holds_the_constraint_conditions():
+    plan = planning.load("scaling")
     assert plan.constraint_point == (40.0, 40.0)
+    # the same delay sample as CI, which runs no constraint
+    ci = planning.load("ci")
+    assert (plan.points, plan.training, plan.kept_out, plan.band) == (ci.points, ci.training, ci.kept_out, ci.band)
+    assert ci.constraint_point == ()
     assert (len(plan.constraint_training), len(plan.constraint_kept_out)) == (9, 7)
     assert (0.55, -40.0) in plan.constraint_training and (0.45, 85.0) in plan.constraint_kept_out
     planning.check(plan, VTH, K)
@@ -119,7 +123,7 @@ def test_constraint_form_needs_five_training_conditions(tmp_path):
 
 
 def test_plan_without_constraint_conditions_fails_the_check():
-    plan = dataclasses.replace(planning.load("ci"), constraint_kept_out=())
+    plan = dataclasses.replace(planning.load("scaling"), constraint_kept_out=())
     with pytest.raises(PlanError, match="no constraint point, training or kept-out"):
         planning.check(plan, VTH, K)
 
@@ -297,7 +301,7 @@ def made_runs(plan):
 
 
 def made_measure(failed=()):
-    def measure(runs, workers):
+    def measure(runs, workers, guess=None):
         for entry in runs:
             key = (entry.kind, entry.condition)
             if key in failed:
@@ -345,7 +349,7 @@ def test_failed_search_fails_its_point_by_name(build, monkeypatch):
 def test_scale_prints_the_constraint_lines_and_fails_on_a_miss(build, monkeypatch, capsys, constraints_pass, code):
     called = []
 
-    def run(plan, vth, k, workers):
+    def run(plan, vth, k, workers, guess=None):
         called.append((plan.constraint_point, workers))
         lines = ["constraint worst: made", f"constraints: {'PASS' if constraints_pass else 'FAIL'}"]
         return lines, constraints_pass, [], []
@@ -365,7 +369,7 @@ def test_scale_prints_the_constraint_lines_and_fails_on_a_miss(build, monkeypatc
 def test_setup_at_0p40v_and_25c_lands_within_2ps_of_68p3ps(build):
     # 68.3 ps is the figure of *UNSURE architecture*, Fitted forms, for D rising at 40 ps by 40 ps
     # and 0.72 fF.
-    plan = dataclasses.replace(planning.load("ci"), constraint_training=((0.40, 25.0),), constraint_kept_out=())
+    plan = dataclasses.replace(planning.load("scaling"), constraint_training=((0.40, 25.0),), constraint_kept_out=())
     setup = [entry for entry in constraints.prepare(plan) if entry.kind == "setup"]
     assert [entry.name for entry in setup] == ["setup rise_constraint 40 ps 40 ps at 0.4 V 25 C"]
     assert setup[0].table.plan.load == 0.72
@@ -375,7 +379,7 @@ def test_setup_at_0p40v_and_25c_lands_within_2ps_of_68p3ps(build):
 
 
 def test_hold_operating_point_at_0p55v_and_minus_40c_converges_on_the_shunt_rung(build):
-    plan = dataclasses.replace(planning.load("ci"), constraint_training=((0.55, -40.0),), constraint_kept_out=())
+    plan = dataclasses.replace(planning.load("scaling"), constraint_training=((0.55, -40.0),), constraint_kept_out=())
     hold, = [entry for entry in constraints.prepare(plan) if entry.kind == "hold"]
     table = hold.table
     point = constraint.Point(table.kind, table.edge, 40.0, 40.0)
@@ -402,3 +406,17 @@ def test_shipped_seed_is_scaled_by_the_reference_ratio(sized_at, centre):
     ratio = 4.0 if sized_at else 1.0
     assert [offset for _, offset, _, _ in searched[:2]] == pytest.approx(
         [centre - ratio * SEED_PS, centre + ratio * SEED_PS])
+
+
+@pytest.mark.parametrize("guess, first", [(1.0, 1.0), (4.0, 4.0), (0.5, 1.0)])
+def test_reference_at_a_condition_starts_from_the_guessed_ratio(guess, first):
+    # The settled delay is four times longer at 0.4 V: a guess of 4 settles at once, a guess of 1
+    # first runs too short a window for the measured ratio and is sized again.
+    table = one_point_table(0.4)
+    point = Point("setup", "rise", 20.0, 20.0)
+    asked = drive_supplies(constraint_tables.grid_search(table, [[point]], 0.7, guess))
+    references = asked[:len(asked) - table.runs[(20.0, 20.0)]]
+    at_condition = [ratio for _, _, vdd, ratio in references if vdd == 0.4]
+    assert at_condition[0] == first
+    assert at_condition[-1] == 4.0
+    assert len(at_condition) == (2 if guess == 4.0 else 4)

@@ -154,6 +154,10 @@ def main(argv=None):
     scaling.add_argument("--jobs", type=int, default=default_workers())
     scaling.add_argument("--vdd", type=float, help="also write a scaled library at this supply (V), with --temp")
     scaling.add_argument("--temp", type=float, help="and this temperature (C)")
+    inversion = commands.add_parser("inversion", help="use case 2: the supply where the 25 C and 85 C fits of "
+                                    "DFFHQNx1 clock to output cross, confirmed by direct runs")
+    inversion.add_argument("--profile", default="ci")
+    inversion.add_argument("--jobs", type=int, default=default_workers())
     commands.add_parser("check-path", help="timed path: OpenSTA with the written library against ngspice",
                         add_help=False)
     commands.add_parser("check-mapping", help="Yosys maps a small design with each written library", add_help=False)
@@ -186,6 +190,9 @@ def _command(parser, argv):
                 parser.error("--vdd and --temp go together")
             from .scaling.campaign import scale
             return scale(arguments)
+        if arguments.command == "inversion":
+            from .scaling.inversion import check
+            return check(arguments)
         from .compare.median import check_median
         return check_median(arguments)
     except (kit.KitError, LibertyError, ProfileError, NgspiceError, ValueError) as error:

@@ -393,17 +393,18 @@ def settle(plan, deck, point, vdd, ratio):
     raise SearchError(f"the reference moved by more than {100 * SETTLED_AGREEMENT:g}% after {MAX_DOUBLINGS} doublings")
 
 
-def reference(plan, deck, point, vdd, sized_at=NOMINAL_VDD):
+def reference(plan, deck, point, vdd, sized_at=NOMINAL_VDD, guess=1.0):
     """Settled delay at `vdd` and its ratio to the value at `sized_at`, the supply of the tables that
     size the plan's windows (0.7 V away from the kit corners), for sizing brackets and windows.
 
-    Away from that supply the ratio is not known before the first run, so the window is sized from a
-    fixed ladder of guesses (1, 4, 16 and 64 times) and then from the measured ratio, until the
-    measured ratio lies within 25% of the one the run was sized for."""
+    Away from that supply the ratio is not known before the first run, so the window is sized from
+    the caller's guess (1 by default) and a ladder of four times that after each run that does not
+    settle, and then from the measured ratio, until the measured ratio lies within 25% of the one the
+    run was sized for."""
     nominal, _ = yield from settle(plan, deck, point, sized_at, 1.0)
     if abs(vdd - sized_at) < 1e-9:
         return nominal, 1.0
-    ratio, reason = 1.0, ""
+    ratio, reason = max(guess, 1.0), ""
     for _ in range(6):
         try:
             settled, _ = yield from settle(plan, deck, point, vdd, ratio)

@@ -144,13 +144,14 @@ def searches(tables, per_point=False):
     return found
 
 
-def grid_search(table, grid, sized_at=None):
+def grid_search(table, grid, sized_at=None, ratio_guess=1.0):
     """Searches the points of a grid row by row. A point is seeded from the points found before it
     (`constraint.predicted`), or else by the shipped value of the same point times the ratio of the
     settled reference at its supply to that at the shipped tables' supply (1 on a kit corner).
 
     The windows come from the shipped tables, so the reference is sized at their supply: the table's
-    own corner supply, or `sized_at` for a condition away from the kit's corners."""
+    own corner supply, or `sized_at` for a condition away from the kit's corners, where the first
+    window at the condition is `ratio_guess` times the window there."""
     shipped = table.timing.tables[table.name]
     supply = table.corner.vdd if sized_at is None else sized_at
     found = {}
@@ -165,7 +166,7 @@ def grid_search(table, grid, sized_at=None):
             try:
                 settled, ratio = yield from constraint.counted(constraint.reference(
                     table.plan, table.deck if same else table.plan.deck(reference), reference,
-                    table.corner.vdd, supply), table.reference_runs)
+                    table.corner.vdd, supply, ratio_guess), table.reference_runs)
                 if scaled:
                     seed = float(shipped.at(point.data_slew, point.clock_slew)) * ratio
                 value = yield from constraint.counted(constraint.search(

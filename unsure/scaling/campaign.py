@@ -434,7 +434,12 @@ def scale(arguments):
     # CONSTRAINTS
     constraints_passed, constraint_fits = True, []
     if plan.constraint_point:
-        lines, constraints_passed, _, constraint_fits = constraints.run(plan, vth, k, arguments.jobs)
+        # A settled reference at a condition is first sized by the delay ratio that the window guess
+        # expects against 0.70 V at the same temperature.
+        def guess(condition):
+            return delay_scale(*condition, vth, k) / delay_scale(constraints.SIZED_AT, condition[1], vth, k)
+
+        lines, constraints_passed, _, constraint_fits = constraints.run(plan, vth, k, arguments.jobs, guess)
         for line in lines:
             print(line)
     else:

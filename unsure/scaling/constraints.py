@@ -79,15 +79,17 @@ def prepare(plan):
     return runs
 
 
-def measure(runs, workers):
-    """Searches every run's table side by side, sized at SIZED_AT. Returns the counts and the wall time."""
+def measure(runs, workers, guess=None):
+    """Searches every run's table side by side, sized at SIZED_AT, the first window at a condition
+    `guess(condition)` times the window at SIZED_AT. Returns the counts and the wall time."""
     started = time.time()
     searches = []
     for run in runs:
         table = run.table
         grid = [[constraint.Point(table.kind, table.edge, data, clock) for clock in table.index_2]
                 for data in table.index_1]
-        searches.append(Search(table.corner.name, constraint_tables.grid_search(table, grid, sized_at=SIZED_AT)))
+        first = guess(run.condition) if guess else 1.0
+        searches.append(Search(table.corner.name, constraint_tables.grid_search(table, grid, SIZED_AT, first)))
     _, counts = drive(searches, workers, "constraint conditions")
     return counts, time.time() - started
 
@@ -221,11 +223,11 @@ def verdict_lines(plan, values, fits):
 
 
 # CAMPAIGN
-def run(plan, vth, k, workers):
+def run(plan, vth, k, workers, guess=None):
     """Setup and hold of the plan's constraint point at every constraint condition, fitted and gated.
     Returns (lines, passed, rows, fits)."""
     runs = prepare(plan)
-    counts, wall = measure(runs, workers)
+    counts, wall = measure(runs, workers, guess)
     lines = summary(runs, counts, wall)
     failed = [entry for entry in runs if entry.failure]
     lines += [f"constraint failed point: {entry.name}: {entry.failure}" for entry in failed]
