@@ -247,7 +247,7 @@ library = functools.lru_cache(read_library)
 def made(build, monkeypatch):
     monkeypatch.setattr(inversion, "read_library", library)
     monkeypatch.setattr(inversion, "Campaign", MadeCampaign)
-    monkeypatch.setattr(inversion, "extract", lambda workers: Thresholds("tt", {}, {}, {}, VTH, K))
+    monkeypatch.setattr(campaign, "extract", lambda workers: Thresholds("tt", {}, {}, {}, VTH, K))
     monkeypatch.setattr(MadeCampaign, "failed", ())
     monkeypatch.setattr(inversion, "confirm", made_confirm())
     return planning.load(CASES / "sample.toml")

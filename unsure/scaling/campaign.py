@@ -338,17 +338,27 @@ def _past(comparisons):
     return sum(abs(comparison.error) > bound(comparison.kind, comparison.direct) for comparison in comparisons)
 
 
-def scale(arguments):
-    started = time.time()
+def planned(arguments):
+    """(plan, vth, k) of a command's profile, checked against the device thresholds, or None after
+    printing why the thresholds could not be extracted."""
     plan = planning.load(arguments.profile)
     try:
         thresholds = extract(arguments.jobs)
     except ThresholdError as error:
         print(f"unsure: device thresholds: {error}", file=sys.stderr)
-        return 2
+        return None
     vth, k = thresholds.vth, thresholds.k
     print(f"device thresholds: Vth {vth:.4f} V at 25 C, k {k * 1e3:.3f} mV/K")
     planning.check(plan, vth, k)
+    return plan, vth, k
+
+
+def scale(arguments):
+    started = time.time()
+    found = planned(arguments)
+    if found is None:
+        return 2
+    plan, vth, k = found
 
     job = Campaign(plan, vth, k, arguments.jobs)
     job.prepare()

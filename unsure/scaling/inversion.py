@@ -2,7 +2,6 @@ import csv
 import dataclasses
 import functools
 import math
-import sys
 import time
 from dataclasses import dataclass
 
@@ -15,9 +14,8 @@ from ..measure import delay_tables
 from ..measure.flop import window_estimate
 from ..spice.pool import Search, drive
 from . import plan as planning
-from .campaign import CEILING, Campaign, PointRun, fit_tables, ladder, window_ratio
+from .campaign import CEILING, Campaign, PointRun, fit_tables, ladder, planned, window_ratio
 from .forms import FitError, PlanError, lowest_served
-from .thresholds import ThresholdError, extract
 
 TABLES = ("cell_rise", "cell_fall")
 COLD, HOT = 25.0, 85.0        # C, the difference is HOT minus COLD
@@ -316,15 +314,10 @@ def run(plan, vth, k, workers):
 
 def check(arguments):
     started = time.time()
-    plan = planning.load(arguments.profile)
-    try:
-        thresholds = extract(arguments.jobs)
-    except ThresholdError as error:
-        print(f"unsure: device thresholds: {error}", file=sys.stderr)
+    found = planned(arguments)
+    if found is None:
         return 2
-    vth, k = thresholds.vth, thresholds.k
-    print(f"device thresholds: Vth {vth:.4f} V at 25 C, k {k * 1e3:.3f} mV/K")
-    planning.check(plan, vth, k)
+    plan, vth, k = found
     lines, passed = run(plan, vth, k, arguments.jobs)
     for line in lines:
         print(line)
