@@ -1,6 +1,6 @@
 # Full run at ff
 
-The full profile (`profiles/full.toml`) measures every shipped arc of the six R cells on the whole shipped grid: delay, transition and capacitance, setup and hold in every legal side state, and every `min_pulse_width` table. At ff all six cells have been measured, and no point failed. The run at tt is reported in `doc/full_run_tt.md`. ss has not been run (`signoff/pending`, `brief:full-run:ss`).
+The full profile (`profiles/full.toml`) measures every shipped arc of the six R cells on the whole shipped grid: delay, transition and capacitance, setup and hold in every legal side state, and every `min_pulse_width` table. At ff all six cells have been measured, and no point failed. The run at tt is reported in `doc/full_run_tt.md`, and the run at ss, made later, in `doc/full_run_ss.md`.
 
 ## Run
 
@@ -69,7 +69,7 @@ None. Every point of the six cells was measured, and no table is left out of the
 
 | Check | Result |
 | --- | --- |
-| liberty | 22 of 24 items passed. `tt/present` and `ss/present` are open: the library of the tt run is not in this build folder, and ss has not been run. |
+| liberty | 22 of 24 items passed. `tt/present` and `ss/present` were open: the library of the tt run is not in this build folder, and ss had not been run then (`doc/full_run_ss.md` gives the verdict with both ff and ss listed). |
 | reference | 1 of 1 passed. signoff notes that the constraints are 16% from the kit's at the median and does not judge them. |
 | logic | 6 of 6 passed |
 | arcs | 173 of 173 passed |

@@ -78,3 +78,30 @@ In the first CI sample the alpha-power form missed at 0.40 V and 55 C (rise_tran
 The operating point at 0.55 V and -40 C fails within ngspice's default 100 iterations at every stepping of the session ladder, and converges on its last rung, which allows 1000. The decks carry no iteration limit of their own. We ran all 17 points at 0.55 V -40 C, 0.45 V 25 C, 0.80 V 85 C and 0.20 V 25 C both ways, with a limit of 1000 in every deck and with the new ladder, and every delay, transition and window was the same. In one session over two points of each condition, 0.55 V -40 C converged on the last rung and the other three conditions on the first.
 
 An output that crosses after the clock's next edge is taken as a window too short for it, and the point runs again with 4 times the window. No point of this run needed that.
+
+## Setup and hold
+
+`profiles/scaling.toml` holds the same sample with setup and hold of DFFHQNx1 (D rising, `rise_constraint`) at 40 ps on D by 40 ps on CLK, searched at 9 training and 7 kept-out conditions. CI does not run it, because it takes CI past its 60 minutes on two cores (`doc/budget.md`). Two runs made its figures, both on 2026-12-21:
+
+| | CI at d9ac0bb | constraint campaign, working tree of 8cfe380 |
+| --- | --- | --- |
+| how | `.ci/run` on a clean clone under `taskset -c 0,1`, when the CI plan still named the constraint point | the constraint campaign of `unsure scale` alone, 2 workers on cores shared with the full run at ss |
+| runs | 466 simulated, none failed | 432 simulated, none failed |
+| settled-reference runs | 178 | 124 |
+| search runs a point | 10.7 on average, 14 at worst | 10.9 on average, 13 at worst |
+| accepted time points | 890,128 | 758,484 |
+| CPU and wall time | 12.5 CPU minutes, 377 s | 19.8 CPU minutes, 762 s, on shared cores |
+| gate | 14 comparisons, none past 2 ps, worst +0.475 ps (setup, 0.45 V 85 C) | 14 comparisons, none past 2 ps, worst +0.451 ps (setup, 0.475 V 25 C) |
+
+The second run sizes the settled reference at a condition by the delay ratio that the window guess expects, and scales the shipped seed by the measured ratio. Its fits:
+
+| Table | alpha | m | Va at 25 C | c | K | gain | worst training residual |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| setup | 2.434 | 1.120 | 0.2322 V | +0.27 ps | 2.206 | positive | -0.401 ps at 0.60 V 25 C |
+| hold | 3.264 | 0.990 | 0.0844 V | -0.30 ps | 1.197 | negative | +0.297 ps at 0.60 V 25 C |
+
+The hold at this point falls from -3.1 ps at 0.80 V to -21.1 ps at 0.40 V (25 C), so its gain is negative. With a positive gain only, the hold could not be fitted, and its training residual reached 11.0 ps. In the CI run at d9ac0bb the hold's Va came out at 0 V, the floor of the fit, and the gate still passed.
+
+## Scaled libraries
+
+`unsure scale --profile ci` writes the scaled DFFHQNx1 library of each named use from the fits above, with its pin capacitance run at the use (4 runs a use). Both uses lie inside the training range of the alpha-power form, so neither is marked `extrapolated`. In the CI run at d9ac0bb the libraries also held the setup and hold `rise_constraint` at 40 by 40 ps, and `signoff run signoff/unsure-uses.toml` ended with SIGNOFF PASS: liberty 14 of 14, logic 2 of 2, arcs 24 of 24, with a note that the `fall_constraint` of setup and hold is left out and that setup, hold and capacitance are compared only roughly. Since CI's plan names no constraint point, the CI libraries hold CLK to QN and the pin capacitances only.
