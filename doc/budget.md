@@ -132,3 +132,18 @@ Three changes came after 156729a. `unsure check` reads the CI profile back from 
 | whole `.ci/run` | 2,961 s (49 min), green, SIGNOFF PASS | 3,323 s (55.4 min), green, SIGNOFF PASS |
 
 At a484250 CI ends 4.6 minutes inside the 60-minute bound on two cores. The slowest tests are the linear sweeps that check the constraint search (57, 54 and 46 s) and the quarter-step check of an ICGx2 enabling setup (52 s), which stand for figures that signoff does not simulate again. The next sample that adds runs must cut elsewhere first, and fewer training conditions come before fewer delay points (0.275 V at 25 C trains only the refused subthreshold form).
+
+## Scaled libraries and setup and hold over supply and temperature
+
+`unsure scale` now writes the scaled libraries of the two named uses (4 capacitance runs each) and `signoff run signoff/unsure-uses.toml` judges them, and the tests run under pytest-xdist, one worker a core. Both columns are `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, while the full run at ss kept cores 2 to 7 busy, with runs of use case 2 beside it.
+
+| | d9ac0bb | c14bf7a |
+| --- | --- | --- |
+| CI plan | with the setup and hold of DFFHQNx1 at 16 conditions | without them (`profiles/scaling.toml` holds them) |
+| tests | 342 s, 883 passed | 344 s, 932 passed |
+| characterisation | 2,179 s, 1,483 runs, 68.7 CPU minutes | 1,721 s, 1,483 runs, 56.0 CPU minutes |
+| `unsure scale` | 920 s: 493 delay runs (520 s, 16.8 CPU minutes), 466 constraint runs (377 s, 12.5 CPU minutes), 8 capacitance runs | 508 s: 493 delay runs (477 s, 15.8 CPU minutes), 8 capacitance runs |
+| signoff at the named uses | SIGNOFF PASS | SIGNOFF PASS, liberty 14 of 14, logic 2 of 2, arcs 20 of 20 (setup and hold noted as left out) |
+| whole `.ci/run` | 3,818 s (63.6 min), green | 2,915 s (48.6 min), green, SIGNOFF PASS for both configurations |
+
+The setup and hold campaign put CI 3.6 minutes past its bound, so the CI plan names no constraint point and the campaign runs outside CI with `profiles/scaling.toml` (`doc/scaling_ci.md`). The characterisation of the same 1,483 runs took 2,179 s at d9ac0bb, under a heavier load on the other cores, and 1,721 s at c14bf7a, against 1,917 s at a484250. Under xdist the tests took 342 to 344 s against 542 s for fewer tests before. At c14bf7a CI ends 11.4 minutes inside its bound on two cores, and the setup and hold campaign (377 s at d9ac0bb, less with the reference sized by the expected ratio) needs that room and the cost of the inversion check before it can join CI.

@@ -105,3 +105,5 @@ The hold at this point falls from -3.1 ps at 0.80 V to -21.1 ps at 0.40 V (25 C)
 ## Scaled libraries
 
 `unsure scale --profile ci` writes the scaled DFFHQNx1 library of each named use from the fits above, with its pin capacitance run at the use (4 runs a use). Both uses lie inside the training range of the alpha-power form, so neither is marked `extrapolated`. In the CI run at d9ac0bb the libraries also held the setup and hold `rise_constraint` at 40 by 40 ps, and `signoff run signoff/unsure-uses.toml` ended with SIGNOFF PASS: liberty 14 of 14, logic 2 of 2, arcs 24 of 24, with a note that the `fall_constraint` of setup and hold is left out and that setup, hold and capacitance are compared only roughly. Since CI's plan names no constraint point, the CI libraries hold CLK to QN and the pin capacitances only.
+
+`samples/unsure_seq_r_near_threshold_typ_sample.lib` and `samples/unsure_seq_r_hot_85c_sample.lib` are the libraries of the CI run at 4c85157 on six cores (1,473 s, SIGNOFF PASS for both configurations), written by `scripts/liberty_sample.py`.
