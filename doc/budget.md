@@ -146,4 +146,4 @@ At a484250 CI ends 4.6 minutes inside the 60-minute bound on two cores. The slow
 | signoff at the named uses | SIGNOFF PASS | SIGNOFF PASS, liberty 14 of 14, logic 2 of 2, arcs 20 of 20 (setup and hold noted as left out) |
 | whole `.ci/run` | 3,818 s (63.6 min), green | 2,915 s (48.6 min), green, SIGNOFF PASS for both configurations |
 
-The setup and hold campaign put CI 3.6 minutes past its bound, so the CI plan names no constraint point and the campaign runs outside CI with `profiles/scaling.toml` (`doc/scaling_ci.md`). The characterisation of the same 1,483 runs took 2,179 s at d9ac0bb, under a heavier load on the other cores, and 1,721 s at c14bf7a, against 1,917 s at a484250. Under xdist the tests took 342 to 344 s against 542 s for fewer tests before. At c14bf7a CI ends 11.4 minutes inside its bound on two cores, and the setup and hold campaign (377 s at d9ac0bb, less with the reference sized by the expected ratio) needs that room and the cost of the inversion check before it can join CI.
+The setup and hold campaign put CI 3.6 minutes past its bound, so the CI plan names no constraint point and the campaign runs outside CI with `profiles/scaling.toml` (`doc/scaling_ci.md`). The characterisation of the same 1,483 runs took 2,179 s at d9ac0bb, under a heavier load on the other cores, and 1,721 s at c14bf7a, against 1,917 s at a484250. Under xdist the tests took 342 to 344 s against 542 s for fewer tests before. At c14bf7a CI ends 11.4 minutes inside its bound on two cores. The setup and hold campaign took 377 s at d9ac0bb, so it may fit beside c14bf7a's run, but CI with it has not been timed under that load, and the inversion check would add its own runs. A two-core run with both decides whether they join CI.
