@@ -230,7 +230,7 @@ class MadeCampaign(campaign.Campaign):
 
 
 def made_confirm(failed=(), asked=None):
-    def confirm(group, plan, point, conditions, vth, k, workers):
+    def confirm(plan, point, conditions, vth, k, workers):
         if asked is not None:
             asked.extend(conditions)
         runs = {condition: point_run(condition, None if condition in failed else made_figures(condition),
@@ -333,9 +333,9 @@ def test_confirming_runs_are_planned_at_their_condition_and_sized_by_the_ladder(
                 search.steps.send([Outcome(job, figures={"window": 0.9 * guess, "cell_rise": 50.0})])
         return [None] * len(searches), {"simulated": len(searches), "workers": workers}
 
-    monkeypatch.setattr(inversion, "drive", finished)
-    runs, counts = CONFIRM(group, made, CENTRE, list(guesses), VTH, K, 1)
-    assert counts == {"simulated": 2, "workers": 1}
+    monkeypatch.setattr(campaign, "drive", finished)
+    runs, counts = CONFIRM(made, CENTRE, list(guesses), VTH, K, 1)
+    assert counts["simulated"] == 2
     for condition, guess in guesses.items():
         run = runs[condition]
         assert run.failure is None and run.window == run.guess == pytest.approx(guess)

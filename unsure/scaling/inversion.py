@@ -1,6 +1,5 @@
 import csv
 import dataclasses
-import functools
 import math
 import time
 from dataclasses import dataclass
@@ -10,11 +9,8 @@ from scipy.optimize import brentq
 
 from .. import kit
 from ..liberty.read import read_library
-from ..measure import delay_tables
-from ..measure.flop import window_estimate
-from ..spice.pool import Search, drive
 from . import plan as planning
-from .campaign import CEILING, Campaign, PointRun, fit_tables, ladder, planned, window_ratio
+from .campaign import Campaign, fit_tables, planned
 from .forms import FitError, PlanError, lowest_served
 
 TABLES = ("cell_rise", "cell_fall")
@@ -180,25 +176,15 @@ def centre_point(timing):
     return tuple(float(axis[len(axis) // 2]) for axis in axes)
 
 
-def confirm(group, plan, point, conditions, vth, k, workers):
-    """One run of `point` at each condition, as ({condition: PointRun}, counts)."""
-    library, cell, timing = group
-    netlist = kit.prepare_netlist(plan.cell)
-    nominal = window_estimate(timing, *point)
-    runs, searches = {}, []
-    for condition in conditions:
-        at = kit.Corner("tt", "tt", *condition, shipped=False)
-        arcs = [arc for arc in delay_tables.plan(library, cell, at, netlist, [plan.arc], ([point[0]], [point[1]]))
-                if arc.timing is timing]
-        arc, = arcs
-        if len(arc.plans) != 1:
-            raise PlanError(f"{timing.label} is measured in {len(arc.plans)} side states, not one")
-        run = PointRun(condition, point, nominal * window_ratio(condition, vth, k), nominal * CEILING)
-        label = {"cell": cell.name, "condition": planning.condition_name(condition)}
-        runs[condition] = run
-        searches.append(Search("tt", ladder(run, functools.partial(arc.plan.job, arc.decks[0], *point, label=label))))
-    _, counts = drive(searches, workers, "inversion")
-    return runs, counts
+def confirm(plan, point, conditions, vth, k, workers):
+    """One run of `point` at each condition, as ({condition: PointRun}, counts): the conditions
+    campaign of a plan that holds only those conditions and that point, so the runs are the
+    campaign's own, window ladder included."""
+    job = Campaign(dataclasses.replace(plan, points=(point,), training=tuple(conditions), kept_out=(), band=()),
+                   vth, k, workers)
+    job.prepare()
+    job.measure()
+    return {run.condition: run for run in job.runs}, job.counts
 
 
 # REPORT
@@ -268,7 +254,7 @@ def run(plan, vth, k, workers):
     runs = {}
     if conditions:
         started = time.time()
-        runs, counts = confirm(group, plan, point, conditions, vth, k, workers)
+        runs, counts = confirm(plan, point, conditions, vth, k, workers)
         lines.append(f"confirming runs: {counts.get('simulated', 0)} simulated, {counts.get('cached', 0)} read from "
                      f"cache, {counts.get('failed', 0)} failed, in {time.time() - started:.0f} s with "
                      f"{counts.get('workers', 0)} workers")
