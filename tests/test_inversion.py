@@ -333,6 +333,8 @@ def test_confirming_runs_are_planned_at_their_condition_and_sized_by_the_ladder(
                 search.steps.send([Outcome(job, figures={"window": 0.9 * guess, "cell_rise": 50.0})])
         return [None] * len(searches), {"simulated": len(searches), "workers": workers}
 
+    # The confirming runs are the conditions campaign's own, with its planning and window ladder.
+    monkeypatch.setattr(inversion, "Campaign", campaign.Campaign)
     monkeypatch.setattr(campaign, "drive", finished)
     runs, counts = CONFIRM(made, CENTRE, list(guesses), VTH, K, 1)
     assert counts["simulated"] == 2
