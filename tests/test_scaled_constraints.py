@@ -45,13 +45,9 @@ def made_values(plan):
 
 
 # PLAN
-def test_scaling_plan_holds_the_constraint_conditions():
-    plan = planning.load("scaling")
+def test_ci_plan_holds_the_constraint_conditions():
+    plan = planning.load("ci")
     assert plan.constraint_point == (40.0, 40.0)
-    # the same delay sample as CI, which runs no constraint
-    ci = planning.load("ci")
-    assert (plan.points, plan.training, plan.kept_out, plan.band) == (ci.points, ci.training, ci.kept_out, ci.band)
-    assert ci.constraint_point == ()
     assert (len(plan.constraint_training), len(plan.constraint_kept_out)) == (9, 7)
     assert (0.55, -40.0) in plan.constraint_training and (0.45, 85.0) in plan.constraint_kept_out
     planning.check(plan, VTH, K)
@@ -123,7 +119,7 @@ def test_constraint_form_needs_five_training_conditions(tmp_path):
 
 
 def test_plan_without_constraint_conditions_fails_the_check():
-    plan = dataclasses.replace(planning.load("scaling"), constraint_kept_out=())
+    plan = dataclasses.replace(planning.load("ci"), constraint_kept_out=())
     with pytest.raises(PlanError, match="no constraint point, training or kept-out"):
         planning.check(plan, VTH, K)
 
@@ -369,7 +365,7 @@ def test_scale_prints_the_constraint_lines_and_fails_on_a_miss(build, monkeypatc
 def test_setup_at_0p40v_and_25c_lands_within_2ps_of_68p3ps(build):
     # 68.3 ps is the figure of *UNSURE architecture*, Fitted forms, for D rising at 40 ps by 40 ps
     # and 0.72 fF.
-    plan = dataclasses.replace(planning.load("scaling"), constraint_training=((0.40, 25.0),), constraint_kept_out=())
+    plan = dataclasses.replace(planning.load("ci"), constraint_training=((0.40, 25.0),), constraint_kept_out=())
     setup = [entry for entry in constraints.prepare(plan) if entry.kind == "setup"]
     assert [entry.name for entry in setup] == ["setup rise_constraint 40 ps 40 ps at 0.4 V 25 C"]
     assert setup[0].table.plan.load == 0.72
@@ -379,7 +375,7 @@ def test_setup_at_0p40v_and_25c_lands_within_2ps_of_68p3ps(build):
 
 
 def test_hold_operating_point_at_0p55v_and_minus_40c_converges_on_the_shunt_rung(build):
-    plan = dataclasses.replace(planning.load("scaling"), constraint_training=((0.55, -40.0),), constraint_kept_out=())
+    plan = dataclasses.replace(planning.load("ci"), constraint_training=((0.55, -40.0),), constraint_kept_out=())
     hold, = [entry for entry in constraints.prepare(plan) if entry.kind == "hold"]
     table = hold.table
     point = constraint.Point(table.kind, table.edge, 40.0, 40.0)

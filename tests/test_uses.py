@@ -25,7 +25,7 @@ class Linear:
 
 @pytest.fixture(scope="module")
 def plan():
-    return planning.load("scaling")
+    return planning.load("ci")
 
 
 def made_fits(plan, leave_out=None):
