@@ -61,8 +61,10 @@ R1 to R12 are serious, M1 to M6 are minor.
        stays flat with temperature fails with its name, and the sweeps of
        ``nmos_rvt`` and ``pmos_rvt`` at tt give Vth and k with an
        operating point at the 25 C threshold within 1% of the criterion.
-       The fitted forms take k as given. The planted fault stands on
-       ``brief:fault:vth-sign``.
+       The fitted forms take k as given. The ``flipped_k`` ``[[fault]]``
+       of ``signoff/unsure-uses.toml`` moves the crossings of the fits to
+       0.418 and 0.441 V, and the inversion check fails it
+       (``doc/inversion_ci.md``).
    * - R4
      - The lowest training supply (0.30 V) lay above the 0.28 V threshold
        and no point kept out of the fit lay below 0.475 V, so a wrong
@@ -284,12 +286,12 @@ the pending list until then.
        fitted, and compared at points kept out of the fit, at 0.40 V and
        above only, still to 2 ps. Subthreshold constraints are listed as
        not built.
-     - ``unsure scale --profile scaling``, run outside CI
-       (``doc/scaling_ci.md``), fits and gates the rise_constraint of
-       DFFHQNx1 setup and hold at 40 by 40 ps at 7 kept-out conditions, and
-       ``tests/test_forms.py`` fits a constraint that changes sign. That the
-       CI plan runs no constraint, and the subthreshold constraints, stand on
-       ``brief:check:held-out-supplies`` and ``brief:review:S4``.
+     - ``unsure scale --profile ci`` in CI (``doc/scaling_ci.md``) fits
+       and gates the rise_constraint of DFFHQNx1 setup and hold at 40 by
+       40 ps at 7 kept-out conditions, and ``tests/test_forms.py`` fits a
+       constraint that changes sign. The subthreshold constraints stand on
+       ``brief:review:S4``, and the other constraint points and cells on
+       ``brief:check:held-out-supplies``.
    * - S5
      - One b for each point stands for s/(n kT/q), which falls about 17%
        from 25 to 85 C. A single A and b then miss the 0.20 and 0.25 V
@@ -383,7 +385,12 @@ to the alpha-power form (V1 to V3). All eight are serious.
      - At each confirming supply the direct sign must equal the fitted
        sign, and an arc without inversion is confirmed at 0.40 and
        0.80 V.
-     - ``brief:usecase:2-inversion`` and ``brief:fault:vth-sign``
+     - ``unsure inversion --profile ci`` in CI (``doc/inversion_ci.md``),
+       and the ``flipped_k`` ``[[fault]]`` of ``signoff/unsure-uses.toml``,
+       which it fails with the fitted and direct signs opposite below each
+       false crossing. ``tests/test_inversion.py`` fails a made fit whose
+       crossing runs the wrong way and confirms a fit without a crossing at
+       0.40 and 0.80 V.
    * - U2
      - The inversion is taken at 40 ps and 5.76 fF, which the CI subgrid
        does not hold.
@@ -391,8 +398,8 @@ to the alpha-power form (V1 to V3). All eight are serious.
      - The ``[scaling]`` table of ``profiles/ci.toml`` holds the centre
        point, and ``unsure scale`` fits and gates it in CI
        (``tests/test_campaign.py``, ``test_ci_plan_holds_the_sample``).
-       The inversion taken there stands on
-       ``brief:usecase:2-inversion``.
+       ``unsure inversion --profile ci`` takes the inversion there in CI
+       (``doc/inversion_ci.md``).
    * - U3
      - Neither form covers Vth(T) to Vth(T) + 0.07 V, and a condition
        there would have been served 17% off.
@@ -425,7 +432,10 @@ to the alpha-power form (V1 to V3). All eight are serious.
      - The planted patch flips k where the fitted forms apply the
        temperature shift, and the fault expects the inversion check's
        own message.
-     - ``brief:fault:vth-sign``
+     - The ``flipped_k`` ``[[fault]]`` of ``signoff/unsure-uses.toml``
+       expects ``inversion: FAIL`` from ``unsure inversion --profile ci``
+       on a copy with ``tests/faults/flipped_k.patch`` applied. That run
+       is in ``doc/inversion_ci.md``.
    * - V2
      - A fit with Va = 0.31 V passes a bound set by the lowest training
        supply but is undefined at the 85 C band point.

@@ -106,3 +106,23 @@ def test_prepared_netlist_holds_no_resistor_below_the_floor(tmp_path):
     assert min(values) == kit.RESISTOR_FLOOR
     assert min(straps) < kit.RESISTOR_FLOOR
     assert floored.read_text().splitlines()[0].endswith(f"resistor floor {kit.RESISTOR_FLOOR:g}")
+
+
+def test_netlist_read_once_is_read_again_when_it_changes(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt DFFHQNx1_ASAP7_75t_R CLK D QN VDD VSS\n.ends\n")
+    first = (kit.subcircuits(netlist), kit.file_hash(netlist))
+    assert first[0] == {"DFFHQNx1_ASAP7_75t_R"}
+    netlist.write_text(".subckt DFFHQNx1_ASAP7_75t_R CLK D QN VDD VSS\n.ends\n"
+                       ".subckt DLLx1_ASAP7_75t_R CLK D Q VDD VSS\n.ends\n")
+    second = (kit.subcircuits(netlist), kit.file_hash(netlist))
+    assert second[0] == {"DFFHQNx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"}
+    assert second[1] != first[1]
+    # a caller that changes the returned set does not change what the next caller gets
+    second[0].clear()
+    assert kit.subcircuits(netlist) == {"DFFHQNx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"}
+
+
+def test_missing_netlist_fails_when_read_for_its_subcircuits(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        kit.subcircuits(tmp_path / "nokit.sp")

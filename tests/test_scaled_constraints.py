@@ -296,8 +296,10 @@ def made_runs(plan):
     return runs
 
 
-def made_measure(failed=()):
-    def measure(runs, workers, guess=None):
+def made_measure(failed=(), asked=None):
+    def measure(runs, workers, guess=None, seeds=None):
+        if asked is not None:
+            asked.append(([(entry.kind, entry.condition) for entry in runs], dict(seeds or {})))
         for entry in runs:
             key = (entry.kind, entry.condition)
             if key in failed:
@@ -317,7 +319,8 @@ def test_run_writes_every_comparison_and_passes(build, monkeypatch):
     lines, passed, rows, _ = constraints.run(plan, VTH, K, 2)
     assert passed and lines[-1] == "constraints: PASS"
     assert lines[0].startswith("constraint runs: 384 simulated, 0 read from cache, 0 failed")
-    assert lines[1] == "constraint CPU: 1.5 minutes, 1000 accepted time points"
+    # the training and kept-out searches are two drives, each made to cost 90 s and 1000 points
+    assert lines[1] == "constraint CPU: 3.0 minutes, 2000 accepted time points"
     assert any(line.startswith("constraint fit hold rise_constraint 40 ps 40 ps: alpha ") for line in lines)
     with open(build / "scaling" / "scaled_constraints" / "constraints.csv") as stream:
         written = list(csv.DictReader(stream))
@@ -416,3 +419,61 @@ def test_reference_at_a_condition_starts_from_the_guessed_ratio(guess, first):
     assert at_condition[0] == first
     assert at_condition[-1] == 4.0
     assert len(at_condition) == (2 if guess == 4.0 else 4)
+
+
+def test_kept_out_searches_start_from_the_fit_of_the_training_searches(build, monkeypatch):
+    plan = planning.load(PLAN)
+    asked = []
+    monkeypatch.setattr(constraints, "prepare", made_runs)
+    monkeypatch.setattr(constraints, "measure", made_measure(asked=asked))
+    _, passed, _, fits = constraints.run(plan, VTH, K, 2)
+    assert passed
+    (first, first_seeds), (second, seeds) = asked
+    assert sorted(first) == sorted((kind, condition) for kind in FORMS for condition in plan.constraint_training)
+    assert first_seeds == {}
+    assert sorted(second) == sorted((kind, condition) for kind in FORMS for condition in plan.constraint_kept_out)
+    assert sorted(seeds) == sorted(second)
+    by_kind = {entry.kind: entry.fit for entry in fits}
+    for (kind, condition), (value, half) in seeds.items():
+        assert value == pytest.approx(by_kind[kind].value(*condition), abs=1e-9)
+        assert value == pytest.approx(FORMS[kind].value(*condition), abs=0.5)
+        assert half == constraint.SEED_PLANE_PS
+
+
+def test_kept_out_searches_of_a_failed_fit_start_from_the_shipped_seed(build, monkeypatch):
+    # A failed hold search at a training condition leaves the hold fit four conditions short,
+    # so the kept-out hold searches get no seed and the setup searches keep theirs.
+    plan = planning.load(PLAN)
+    asked = []
+    failed = {("hold", condition) for condition in plan.constraint_training[:5]}
+    monkeypatch.setattr(constraints, "prepare", made_runs)
+    monkeypatch.setattr(constraints, "measure", made_measure(failed, asked=asked))
+    _, passed, _, fits = constraints.run(plan, VTH, K, 2)
+    assert not passed
+    assert {entry.kind for entry in fits if entry.fit is None} == {"hold"}
+    _, seeds = asked[1]
+    assert {kind for kind, _ in seeds} == {"setup"}
+    assert len(seeds) == len(plan.constraint_kept_out)
+
+
+@pytest.mark.parametrize("given", [(30.0, 0.375), None])
+def test_given_seed_is_centred_with_its_half_width_scaled_by_the_ratio(given):
+    # At 0.4 V the settled delay is four times that at 0.7 V, so a 0.375 ps half width opens 1.5 ps.
+    table = one_point_table(0.4)
+    table.timing = SimpleNamespace(tables={"rise_constraint": ShippedAt3()})
+    point = Point("setup", "rise", 20.0, 20.0)
+    seeds = {(20.0, 20.0): given} if given else None
+    asked = drive_supplies(constraint_tables.grid_search(table, [[point]], sized_at=0.7, seeds=seeds))
+    searched = asked[len(asked) - table.runs[(20.0, 20.0)]:]
+    centre, half = given or (4.0 * 3.0, SEED_PS)
+    assert [offset for _, offset, _, _ in searched[:2]] == pytest.approx([centre - 4.0 * half, centre + 4.0 * half])
+
+
+def test_given_seed_for_another_point_is_not_used():
+    table = one_point_table(0.4)
+    table.timing = SimpleNamespace(tables={"rise_constraint": ShippedAt3()})
+    point = Point("setup", "rise", 20.0, 20.0)
+    asked = drive_supplies(constraint_tables.grid_search(table, [[point]], sized_at=0.7,
+                                                         seeds={(5.0, 5.0): (30.0, 0.375)}))
+    searched = asked[len(asked) - table.runs[(20.0, 20.0)]:]
+    assert [offset for _, offset, _, _ in searched[:2]] == pytest.approx([12.0 - 4.0 * SEED_PS, 12.0 + 4.0 * SEED_PS])

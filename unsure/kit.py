@@ -1,5 +1,6 @@
 """Kit files, corners and netlist preparation for the ASAP7 sequential cells."""
 
+import functools
 import hashlib
 import os
 import subprocess
@@ -42,8 +43,20 @@ def kit_path(template, **fields):
     return path
 
 
+def _stamp(path):
+    """A file's path with its modification time and size, which key what is read from it once."""
+    path = Path(path).resolve()
+    status = path.stat()
+    return path, status.st_mtime_ns, status.st_size
+
+
 def file_hash(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    return _file_hash(*_stamp(path))
+
+
+@functools.lru_cache(maxsize=32)
+def _file_hash(path, mtime_ns, size):
+    return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
 # CORNERS
@@ -120,13 +133,19 @@ def _logical_lines(text):
 
 
 def subcircuits(path):
+    """The names of the subcircuits of a netlist, read once for each version of the file."""
+    return set(_subcircuits(*_stamp(path)))
+
+
+@functools.lru_cache(maxsize=8)
+def _subcircuits(path, mtime_ns, size):
     names = set()
     with open(path) as handle:
         for line in handle:
             match = re.match(r"\.subckt\s+(\S+)", line, re.I)
             if match:
                 names.add(match.group(1))
-    return names
+    return frozenset(names)
 
 
 def confirm_cells(cells, flavour="R"):

@@ -144,10 +144,11 @@ def searches(tables, per_point=False):
     return found
 
 
-def grid_search(table, grid, sized_at=None, ratio_guess=1.0):
+def grid_search(table, grid, sized_at=None, ratio_guess=1.0, seeds=None):
     """Searches the points of a grid row by row. A point is seeded from the points found before it
-    (`constraint.predicted`), or else by the shipped value of the same point times the ratio of the
-    settled reference at its supply to that at the shipped tables' supply (1 on a kit corner).
+    (`constraint.predicted`), else from `seeds[(data, clock)]`, a value in ps at the table's supply
+    with its half width at 0.7 V, or else by the shipped value of the same point times the ratio of
+    the settled reference at its supply to that at the shipped tables' supply (1 on a kit corner).
 
     The windows come from the shipped tables, so the reference is sized at their supply: the table's
     own corner supply, or `sized_at` for a condition away from the kit's corners, where the first
@@ -159,6 +160,8 @@ def grid_search(table, grid, sized_at=None, ratio_guess=1.0):
         for column, point in enumerate(points):
             key = (point.data_slew, point.clock_slew)
             seed, half = constraint.predicted(found, row_index, column)
+            if seed is None and seeds and key in seeds:
+                seed, half = seeds[key]
             scaled = seed is None
             reference = table.plan.reference_point(point, table.index_1, table.index_2)
             same = (reference.kind, reference.edge) == (table.kind, table.edge)

@@ -6,7 +6,7 @@ from .. import kit
 from ..liberty.read import read_library
 from ..measure import constraint, constraint_tables, delay_tables
 from ..measure.tables import OffGrid
-from ..spice.pool import Search, drive
+from ..spice.pool import Search, add_counts, drive
 from . import plan as planning
 from .forms import FitError, PlanError, fit_point
 from .gate import FLOOR_PS, gate
@@ -79,9 +79,11 @@ def prepare(plan):
     return runs
 
 
-def measure(runs, workers, guess=None):
+def measure(runs, workers, guess=None, seeds=None):
     """Searches every run's table side by side, sized at SIZED_AT, the first window at a condition
-    `guess(condition)` times the window at SIZED_AT. Returns the counts and the wall time."""
+    `guess(condition)` times the window at SIZED_AT. A run with an entry in `seeds`, by (kind,
+    condition), starts from that (value in ps, half width at 0.7 V) in place of the scaled shipped
+    value. Returns the counts and the wall time."""
     started = time.time()
     searches = []
     for run in runs:
@@ -89,7 +91,9 @@ def measure(runs, workers, guess=None):
         grid = [[constraint.Point(table.kind, table.edge, data, clock) for clock in table.index_2]
                 for data in table.index_1]
         first = guess(run.condition) if guess else 1.0
-        searches.append(Search(table.corner.name, constraint_tables.grid_search(table, grid, SIZED_AT, first)))
+        given = (seeds or {}).get((run.kind, run.condition))
+        searches.append(Search(table.corner.name, constraint_tables.grid_search(
+            table, grid, SIZED_AT, first, {run.key: given} if given else None)))
     _, counts = drive(searches, workers, "constraint conditions")
     return counts, time.time() - started
 
@@ -223,17 +227,39 @@ def verdict_lines(plan, values, fits):
 
 
 # CAMPAIGN
+def kept_out_seeds(plan, fits):
+    """The fitted value at each kept-out condition, with the half width of a plane seed, by (kind,
+    condition). A condition where a fit gives no value is left to the scaled shipped seed."""
+    seeds = {}
+    for entry in fits:
+        if entry.fit is None:
+            continue
+        for condition in plan.constraint_kept_out:
+            try:
+                seeds[(entry.kind, condition)] = (entry.fit.value(*condition), constraint.SEED_PLANE_PS)
+            except FitError:
+                continue
+    return seeds
+
+
 def run(plan, vth, k, workers, guess=None):
     """Setup and hold of the plan's constraint point at every constraint condition, fitted and gated.
-    Returns (lines, passed, rows, fits)."""
+    The training conditions are searched first and fitted, and the kept-out searches then start from
+    the fitted value: a seed moves only where the search starts, and a bracket that does not hold
+    the pass edge is widened. Returns (lines, passed, rows, fits)."""
     runs = prepare(plan)
-    counts, wall = measure(runs, workers, guess)
-    lines = summary(runs, counts, wall)
+    training = [entry for entry in runs if entry.condition in plan.constraint_training]
+    kept_out = [entry for entry in runs if entry.condition not in plan.constraint_training]
+    counts, wall = measure(training, workers, guess)
+    values = {(entry.kind, entry.condition): entry.value for entry in training if entry.failure is None}
+    fits = fit_tables(plan, vth, k, values)
+    more, more_wall = measure(kept_out, workers, guess, kept_out_seeds(plan, fits))
+    add_counts(counts, more)
+    lines = summary(runs, counts, wall + more_wall)
     failed = [entry for entry in runs if entry.failure]
     lines += [f"constraint failed point: {entry.name}: {entry.failure}" for entry in failed]
     values = {(entry.kind, entry.condition): entry.value for entry in runs if entry.failure is None}
 
-    fits = fit_tables(plan, vth, k, values)
     lines += [describe_fit(entry) for entry in fits]
     gated, passed, rows = verdict_lines(plan, values, fits)
     lines += gated

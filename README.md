@@ -43,7 +43,8 @@ InSpice is not used, because it does not import on Python 3.11 (its 1.6 releases
 | `unsure characterize --profile ci` | measures the profile's cells at its corners, writes `build/lib/<corner>/unsure_seq_r_<corner>.lib` and `build/results/<profile>.csv` (with `UNSURE_BUILD=build/full` for the full profile, which `signoff/unsure-full.toml` reads) |
 | `unsure check-median --profile ci` | median error of the measured tables against the shipped tables as our reader parsed them, at each corner, against the 25% bound of `signoff/unsure.limits.toml` |
 | `unsure check --profile ci` | each measured table against the shipped one: signed error at every point, a histogram of each arc class and one verdict a table (a named cause, `undecided` or no cause), written under `build/findings/<corner>/` (`doc/method.md`, "Findings") |
-| `unsure scale --profile ci` | use case 2 on DFFHQNx1: device thresholds, CLK to QN runs at the `[scaling]` conditions of the profile (and setup and hold searches at its constraint conditions, which `profiles/scaling.toml` names and CI's profile does not), the fitted forms at each point, and the gate at the kept-out conditions (5% or 2 ps, 2 ps for setup and hold), which fails the command on a miss; the subthreshold range is refused and its error printed. It then writes the scaled libraries of the named uses under `build/lib/<use>/`, and with `--vdd` and `--temp` one more at that condition (`doc/scaling_ci.md`) |
+| `unsure scale --profile ci` | use case 2 on DFFHQNx1: device thresholds, CLK to QN runs at the `[scaling]` conditions of the profile and setup and hold searches (`rise_constraint` at 40 by 40 ps) at its constraint conditions, the fitted forms at each point, and the gate at the kept-out conditions (5% or 2 ps, 2 ps for setup and hold), which fails the command on a miss; the subthreshold range is refused and its error printed. It then writes the scaled libraries of the named uses under `build/lib/<use>/`, and with `--vdd` and `--temp` one more at that condition (`doc/scaling_ci.md`) |
+| `unsure inversion --profile ci` | use case 2: the supply where the 25 C and 85 C fits of DFFHQNx1 CLK to QN cross at the centre point of the table, for each output edge, confirmed by direct runs at both temperatures 50 mV either side; fails when a direct 85 C minus 25 C difference has the other sign than the fitted one (`doc/inversion_ci.md`) |
 | `unsure check-path --corner tt` | arrival at the end of the timed path (ICGx2, DFFHQNx1, transparent DHLx2, DFFHQNx1) in OpenSTA with the written library, against the same chain of kit netlists in ngspice, within 10%, with each stage's delay and input slew from both (`doc/timed_path.md`) |
 | `unsure check-mapping --profile ci` | Yosys maps a small design with each written library, the scaled libraries of the named uses included: every flop and latch to a written cell, and `clockgate` converts flops where an ICG is held |
 

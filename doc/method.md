@@ -171,7 +171,7 @@ The gate compares every kept-out condition with its direct run: a worst error of
 
 ### Setup and hold over supply and temperature
 
-A plan that names a constraint point (`profiles/scaling.toml`) searches setup and hold of DFFHQNx1 (D rising, `rise_constraint`) at that point, 40 ps on D by 40 ps on CLK, at 9 training conditions (0.40, 0.50, 0.60, 0.70 and 0.80 V at 25 C, 0.40 and 0.80 V at 85 C, 0.55 V at -40 and 125 C) and 7 kept-out conditions (0.475 and 0.625 V at 25 C, 0.45 V at 85 C, 0.40 and 0.55 V at 55 and 105 C). The search is the one of the kit corners, with its settled reference sized at 0.70 V, where the shipped tt tables size the windows, and then at the condition's own supply, first with the delay ratio that the window guess of the conditions expects and then by the measured ratio. The shipped seed is scaled by the same measured ratio. A constraint is fitted with the alpha-power form from 0.40 V up, with a signed offset c and a gain of either sign: the hold at this point falls from -3.1 ps at 0.80 V to -21.1 ps at 0.40 V (25 C), which a positive gain cannot follow, so both signs are fitted and the one of smaller residual is kept. The gate is 2 ps at every kept-out condition, and a miss fails `unsure scale`. Subthreshold constraints are not built. The CI plan names no constraint point, because with these runs (466 runs and 377 s on two cores) CI took 3,818 s there (`doc/budget.md`).
+A plan that names a constraint point, as the `[scaling]` table of the CI profile does, searches setup and hold of DFFHQNx1 (D rising, `rise_constraint`) at that point, 40 ps on D by 40 ps on CLK, at 9 training conditions (0.40, 0.50, 0.60, 0.70 and 0.80 V at 25 C, 0.40 and 0.80 V at 85 C, 0.55 V at -40 and 125 C) and 7 kept-out conditions (0.475 and 0.625 V at 25 C, 0.45 V at 85 C, 0.40 and 0.55 V at 55 and 105 C). The search is the one of the kit corners, with its settled reference sized at 0.70 V, where the shipped tt tables size the windows, and then at the condition's own supply, first with the delay ratio that the window guess of the conditions expects and then by the measured ratio. The shipped seed is scaled by the same measured ratio. A constraint is fitted with the alpha-power form from 0.40 V up, with a signed offset c and a gain of either sign: the hold at this point falls from -3.1 ps at 0.80 V to -21.1 ps at 0.40 V (25 C), which a positive gain cannot follow, so both signs are fitted and the one of smaller residual is kept. The gate is 2 ps at every kept-out condition, and a miss fails `unsure scale`. Subthreshold constraints are not built. The CI figures are in `doc/scaling_ci.md`, and their cost in `doc/budget.md`.
 
 The operating point of the hold deck at 0.55 V and -40 C converges on no rung of the ladder of the other runs, so a last rung adds a 1e12 ohm shunt from every node to ground (`Sessions`). At 0.55 V and 25 C, where both converge, the shunt moved a setup delay by 0.0002 ps.
 
@@ -180,3 +180,7 @@ The operating point of the hold deck at 0.55 V and -40 C converges on no rung of
 `unsure scale` writes a library for each named use of the locked uses file (`near_threshold_typ`, 0.45 V and 25 C, and `hot_85c`, 0.70 V and 85 C) under `build/lib/<use>/`, and one for any supply and temperature given with `--vdd` and `--temp`, named after its operating conditions. Each is written only when the gates above pass. The header is the tt header with the use's supply and temperature in `nom_voltage`, `nom_temperature`, the VDD entry of `voltage_map`, `operating_conditions` and the input and output voltage levels, and the units, thresholds, templates and driver waveform of tt. The CLK to QN tables hold the fitted value at every point of the plan's 4 by 4 grid, the setup and hold groups, where the plan names a constraint point, the fitted `rise_constraint` at that point (their `fall_constraint` is not scaled yet), and the pin capacitances are run at the use itself, with windows scaled by the same ratio as the runs of the conditions.
 
 A library is marked `extrapolated` in its comment where its temperature lies outside -40 to 125 C, or where the form that serves it was not trained on both sides of it: its supply must lie within the training supplies of that form and its temperature within that form's training temperatures. A condition in the band between the forms, or in the refused subthreshold range of DFFHQNx1, is refused with the range's edges and the errors measured there. Both named uses are served unmarked.
+
+### Temperature inversion
+
+`unsure inversion` takes the centre point of the CLK to QN table (40 ps on CLK and 5.76 fF for DFFHQNx1), where the plan holds a point at every condition, and the alpha-power fits of `unsure scale` at that point. For each output edge it searches the supply where the fitted 85 C minus 25 C difference changes sign, from Vth(25 C) + 0.07 V to 0.80 V, on a 1 mV grid and then by Brent's method inside the bracket found. The crossing of the fits is reported as the inversion supply, and fits that cross more than once in that range fail. Direct runs at 25 and 85 C then confirm it at 50 mV on each side of each edge's own crossing, rounded to 1 mV, planned and sized by the conditions campaign as its other runs are. At each confirming supply the direct difference must have the sign of the fitted one, so a fit whose crossing runs in the wrong direction fails, even where the direct signs differ on the two sides. An edge whose fits do not cross in that range is confirmed the same way at 0.40 and 0.80 V and reported as having no crossing there. The kink between the forms at the boundary of each temperature is printed with its jump and slope ratio. A failed confirming run, a failed fit at the centre point or a sign that differs fails the command, which prints `inversion: FAIL` with the edge and the supply. `doc/inversion_ci.md` reports the CI run.

@@ -81,24 +81,24 @@ An output that crosses after the clock's next edge is taken as a window too shor
 
 ## Setup and hold
 
-`profiles/scaling.toml` holds the same sample with setup and hold of DFFHQNx1 (D rising, `rise_constraint`) at 40 ps on D by 40 ps on CLK, searched at 9 training and 7 kept-out conditions. CI does not run it, because it takes CI past its 60 minutes on two cores (`doc/budget.md`). Two runs made its figures, both on 2026-12-21:
+The `[scaling]` table of the CI profile also names setup and hold of DFFHQNx1 (D rising, `rise_constraint`) at 40 ps on D by 40 ps on CLK, searched at 9 training and 7 kept-out conditions, and CI runs them in `unsure scale`. Two runs made the figures below, both on 2026-12-21:
 
-| | CI at d9ac0bb | constraint campaign, working tree of 8cfe380 |
+| | CI at d9ac0bb | `unsure scale` at d5958b3 |
 | --- | --- | --- |
-| how | `.ci/run` on a clean clone under `taskset -c 0,1`, when the CI plan still named the constraint point | the constraint campaign of `unsure scale` alone, 2 workers on cores shared with the full run at ss |
+| how | `.ci/run` on a clean clone under `taskset -c 0,1` | `UNSURE_BUILD=<fresh folder> unsure scale --profile ci --jobs 4`, a clone on cores 2 to 7 shared with the full run at tt |
 | runs | 466 simulated, none failed | 432 simulated, none failed |
 | settled-reference runs | 178 | 124 |
 | search runs a point | 10.7 on average, 14 at worst | 10.9 on average, 13 at worst |
-| accepted time points | 890,128 | 758,484 |
-| CPU and wall time | 12.5 CPU minutes, 377 s | 19.8 CPU minutes, 762 s, on shared cores |
-| gate | 14 comparisons, none past 2 ps, worst +0.475 ps (setup, 0.45 V 85 C) | 14 comparisons, none past 2 ps, worst +0.451 ps (setup, 0.475 V 25 C) |
+| accepted time points | 890,128 | 758,405 |
+| CPU and wall time | 12.5 CPU minutes, 377 s | 15.8 CPU minutes, 254 s, on shared cores |
+| gate | 14 comparisons, none past 2 ps, worst +0.475 ps (setup, 0.45 V 85 C) | 14 comparisons, none past 2 ps, worst +0.452 ps (setup, 0.475 V 25 C: 33.15 ps fitted, 32.69 ps direct) |
 
-The second run sizes the settled reference at a condition by the delay ratio that the window guess expects, and scales the shipped seed by the measured ratio. Its fits:
+The second run, like every run since commit 8cfe380, sizes the settled reference at a condition by the delay ratio that the window guess expects, and scales the shipped seed by the measured ratio. Its fits:
 
 | Table | alpha | m | Va at 25 C | c | K | gain | worst training residual |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| setup | 2.434 | 1.120 | 0.2322 V | +0.27 ps | 2.206 | positive | -0.401 ps at 0.60 V 25 C |
-| hold | 3.264 | 0.990 | 0.0844 V | -0.30 ps | 1.197 | negative | +0.297 ps at 0.60 V 25 C |
+| setup | 2.436 | 1.120 | 0.2321 V | +0.28 ps | 2.203 | positive | -0.401 ps at 0.60 V 25 C |
+| hold | 3.262 | 0.990 | 0.0846 V | -0.30 ps | 1.197 | negative | +0.297 ps at 0.60 V 25 C |
 
 The hold at this point falls from -3.1 ps at 0.80 V to -21.1 ps at 0.40 V (25 C), so its gain is negative. With a positive gain only, the hold could not be fitted, and its training residual reached 11.0 ps. In the CI run at d9ac0bb the hold's Va came out at 0 V, the floor of the fit, and the gate still passed.
 
