@@ -290,8 +290,9 @@ the pending list until then.
        and gates the rise_constraint of DFFHQNx1 setup and hold at 40 by
        40 ps at 7 kept-out conditions, and ``tests/test_forms.py`` fits a
        constraint that changes sign. The subthreshold constraints stand on
-       ``brief:review:S4``, and the other constraint points and cells on
-       ``brief:check:held-out-supplies``.
+       ``brief:review:S4``, pulse width on ``brief:usecase:2-pulse-width``,
+       and the other constraint points and cells on
+       ``brief:usecase:2-full-run`` and ``brief:usecase:2-cells``.
    * - S5
      - One b for each point stands for s/(n kT/q), which falls about 17%
        from 25 to 85 C. A single A and b then miss the 0.20 and 0.25 V

@@ -171,7 +171,7 @@ The gate compares every kept-out condition with its direct run: a worst error of
 
 ### Setup and hold over supply and temperature
 
-A plan that names a constraint point, as the `[scaling]` table of the CI profile does, searches setup and hold of DFFHQNx1 (D rising, `rise_constraint`) at that point, 40 ps on D by 40 ps on CLK, at 9 training conditions (0.40, 0.50, 0.60, 0.70 and 0.80 V at 25 C, 0.40 and 0.80 V at 85 C, 0.55 V at -40 and 125 C) and 7 kept-out conditions (0.475 and 0.625 V at 25 C, 0.45 V at 85 C, 0.40 and 0.55 V at 55 and 105 C). The search is the one of the kit corners, with its settled reference sized at 0.70 V, where the shipped tt tables size the windows, and then at the condition's own supply, first with the delay ratio that the window guess of the conditions expects and then by the measured ratio. The shipped seed is scaled by the same measured ratio. A constraint is fitted with the alpha-power form from 0.40 V up, with a signed offset c and a gain of either sign: the hold at this point falls from -3.1 ps at 0.80 V to -21.1 ps at 0.40 V (25 C), which a positive gain cannot follow, so both signs are fitted and the one of smaller residual is kept. The gate is 2 ps at every kept-out condition, and a miss fails `unsure scale`. Subthreshold constraints are not built. The CI figures are in `doc/scaling_ci.md`, and their cost in `doc/budget.md`.
+A plan that names a constraint point, as the `[scaling]` table of the CI profile does, searches setup and hold of DFFHQNx1 (D rising, `rise_constraint`) at that point, 40 ps on D by 40 ps on CLK, at 9 training conditions (0.40, 0.50, 0.60, 0.70 and 0.80 V at 25 C, 0.40 and 0.80 V at 85 C, 0.55 V at -40 and 125 C) and 7 kept-out conditions (0.475 and 0.625 V at 25 C, 0.45 V at 85 C, 0.40 and 0.55 V at 55 and 105 C). The search is the one of the kit corners, with its settled reference sized at 0.70 V, where the shipped tt tables size the windows, and then at the condition's own supply, first with the delay ratio that the window guess of the conditions expects and then by the measured ratio. The shipped seed is scaled by the same measured ratio. The training conditions are searched first and fitted; a kept-out search then starts from the fitted value at its condition with the 0.375 ps half width of a plane seed, times the ratio, and widens its bracket fourfold while the bracket does not hold the pass edge. The seed moves only where the search starts: its value is still the pass edge found to 0.1 ps by runs at the condition. A constraint is fitted with the alpha-power form from 0.40 V up, with a signed offset c and a gain of either sign: the hold at this point falls from -3.1 ps at 0.80 V to -21.1 ps at 0.40 V (25 C), which a positive gain cannot follow, so both signs are fitted and the one of smaller residual is kept. The gate is 2 ps at every kept-out condition, and a miss fails `unsure scale`. Subthreshold constraints are not built. The CI figures are in `doc/scaling_ci.md`, and their cost in `doc/budget.md`.
 
 The operating point of the hold deck at 0.55 V and -40 C converges on no rung of the ladder of the other runs, so a last rung adds a 1e12 ohm shunt from every node to ground (`Sessions`). At 0.55 V and 25 C, where both converge, the shunt moved a setup delay by 0.0002 ps.
 
