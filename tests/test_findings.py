@@ -5,7 +5,8 @@ import numpy
 import pandas
 import pytest
 
-from unsure.compare.findings import RULES, Compared, FindingsError, Rule, causes, errors, histogram, verdict, write
+from unsure.compare.findings import (RULES, Compared, FindingsError, Rule, causes, errors, histogram, summary,
+                                     verdict, write)
 from unsure.liberty.tables import Table
 
 CASES = Path(__file__).parent / "cases" / "findings"
@@ -456,7 +457,11 @@ def note_rows(path):
 
 
 def test_writers_produce_csv_histograms_and_note(tmp_path):
-    paths = write(tmp_path / "findings", "DLLx1", "tt", findings_tables())
+    tables = findings_tables()
+    paths, judged = write(tmp_path / "findings", "DLLx1", "tt", tables)
+    # the rows of the listing come from the same judgement as the note, without judging again
+    # (NaN stands for the second index of a pulse-width table, so the rows are compared as frames)
+    assert pandas.DataFrame(summary(tables, judged)).equals(pandas.DataFrame(summary(tables)))
     folder = tmp_path / "findings" / "tt"
     assert paths == [folder / "DLLx1.csv", folder / "DLLx1_clock_to_output.png", folder / "DLLx1_setup.png",
                      folder / "DLLx1_pulse_width.png", folder / "DLLx1.md"]

@@ -125,8 +125,8 @@ def check(arguments):
                 problems.append(f"{name}/{corner.name}: no table measured")
                 continue
             try:
-                paths = write(folder, name, corner.name, chosen)
-                found = summary(chosen)
+                paths, judged = write(folder, name, corner.name, chosen)
+                found = summary(chosen, judged)
             except FindingsError as error:
                 problems.append(str(error))
                 continue

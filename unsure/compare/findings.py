@@ -500,10 +500,11 @@ def judge(compared_tables):
     return frames, rules, [verdict(table_rules) for table_rules in rules]
 
 
-def summary(compared_tables):
-    """One row a table: its error figures, its verdict and each rule's verdict and figure."""
+def summary(compared_tables, judged=None):
+    """One row a table: its error figures, its verdict and each rule's verdict and figure. `judged` is
+    what `judge` returned for these tables, where the caller has it already."""
     rows = []
-    for compared, frame, table_rules, found in zip(compared_tables, *judge(compared_tables)):
+    for compared, frame, table_rules, found in zip(compared_tables, *(judged or judge(compared_tables))):
         worst = frame.loc[frame["error"].abs().idxmax()]
         row = {"cell": compared.cell, "corner": compared.corner, "arc": compared.arc,
                "arc_class": compared.arc_class, "table": compared.table, "points": len(frame),
@@ -520,7 +521,7 @@ def summary(compared_tables):
 
 def write(folder, cell, corner, compared_tables):
     """Writes the CSV of point errors, one histogram a class and the note of one cell and corner; returns
-    their paths."""
+    their paths and the judgement of the tables, as `judge` gives it."""
     compared_tables = list(compared_tables)
     if not compared_tables:
         raise FindingsError(f"{cell} {corner}: no compared table")
@@ -549,4 +550,4 @@ def write(folder, cell, corner, compared_tables):
     note = out / f"{cell}.md"
     note.write_text(_note(cell, corner, compared_tables, frames, rules, verdicts))
     paths.append(note)
-    return paths
+    return paths, (frames, rules, verdicts)

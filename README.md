@@ -54,7 +54,7 @@ Each command prints how many runs were simulated, read from the cache and failed
 
 The method is described in `doc/method.md`, the measured run times and CI time in `doc/budget.md`, and the findings of the design review with what covers each in `doc/design_review.rst`.
 
-The full profile's runs and their signoff verdict are reported corner by corner (`doc/full_run_tt.md`, `doc/full_run_ff.md`, `doc/full_run_ss.md`), the findings of each table against the shipped one likewise at ff and ss (`doc/findings_ff.md`, `doc/findings_ss.md`; the tt findings wait for the tt run again), and `samples/` holds a small Liberty sample of each reported corner, written by `scripts/liberty_sample.py`.
+The full profile's runs and their signoff verdict are reported corner by corner (`doc/full_run_tt.md`, `doc/full_run_ff.md`, `doc/full_run_ss.md`), the findings of each table against the shipped one likewise (`doc/findings_tt.md`, `doc/findings_ff.md`, `doc/findings_ss.md`), and `samples/` holds a small Liberty sample of each reported corner, written by `scripts/liberty_sample.py`.
 
 ## CI
 

@@ -147,3 +147,24 @@ At a484250 CI ends 4.6 minutes inside the 60-minute bound on two cores. The slow
 | whole `.ci/run` | 3,818 s (63.6 min), green | 2,915 s (48.6 min), green, SIGNOFF PASS for both configurations |
 
 The setup and hold campaign put CI 3.6 minutes past its bound, so the CI plan names no constraint point and the campaign runs outside CI with `profiles/scaling.toml` (`doc/scaling_ci.md`). The characterisation of the same 1,483 runs took 2,179 s at d9ac0bb, under a heavier load on the other cores, and 1,721 s at c14bf7a, against 1,917 s at a484250. Under xdist the tests took 342 to 344 s against 542 s for fewer tests before. At c14bf7a CI ends 11.4 minutes inside its bound on two cores. The setup and hold campaign took 377 s at d9ac0bb, so it may fit beside c14bf7a's run, but CI with it has not been timed under that load, and the inversion check would add its own runs. A two-core run with both decides whether they join CI.
+
+## Setup and hold over supply and temperature, and the inversion, in CI
+
+The CI plan names the setup and hold point of DFFHQNx1 again, `.ci/run` runs `unsure inversion` after `unsure scale` (8 confirming runs; its other 493 runs are read from the cache of `unsure scale`), and `signoff/unsure-uses.toml` plants the `flipped_k` fault, whose command reads the same cache. Every column is `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, green with SIGNOFF PASS for both configurations. The first two ran while the full run at tt kept cores 2 to 7 busy at nice 10 with six workers; the third ran on two free cores, the condition of the figures in *UNSURE architecture*, "CI", with nothing else on the machine but the light steps of the tt findings on core 7 and one signoff run named below.
+
+| | d5958b3 | 83c2718 | c879474 |
+| --- | --- | --- | --- |
+| change | setup and hold and the inversion in CI | kept-out searches seeded by the fit; the kit netlist read once a version | start time of each step printed |
+| other cores | busy | busy | free |
+| tests | 376 s, 932 passed | 403 s, 939 passed | CI3_TESTS |
+| characterisation | 1,751 s, 1,483 runs | 1,760 s, 1,483 runs | CI3_CHAR |
+| `unsure check` | 40 s, all from the cache | 20 s, all from the cache | CI3_CHECK |
+| `unsure scale`, delay runs | 493 runs, 18.6 CPU minutes | 493 runs, 463 s, 15.3 CPU minutes | CI3_DELAY |
+| `unsure scale`, setup and hold | 432 runs, 494 s, 16.3 CPU minutes | 356 runs, 435 s, 14.3 CPU minutes | CI3_CONSTRAINT |
+| `unsure scale` in all | 1,086 s | 925 s | CI3_SCALE |
+| `unsure inversion` | 13 s, 8 runs | 12 s, 8 runs | CI3_INVERSION |
+| signoff, `signoff/unsure.toml` | logic 160 s, arcs 191 s, faults 37 s | logic 157 s, arcs 190 s, faults 31 s | CI3_SIGNOFF |
+| signoff at the named uses | faults 45 s | faults 33 s | CI3_USES |
+| whole `.ci/run` | 3,688 s (61.5 min) | 3,527 s (58.8 min) | CI3_TOTAL |
+
+With the other cores busy, the first cut took CI 1.5 minutes past its bound, and the second, which saves 76 constraint runs and 20 s of reading the kit netlist in each command, ended 1.2 minutes inside it. The same 1,483 characterisation runs took 1,111 s on two free cores at fe60013 and 1,721 to 1,760 s beside the full runs, so the load of the other cores costs CI far more than any one step. CI3_NOTE

@@ -12,7 +12,7 @@ Below some supply, a cell gets faster as it heats, because the device threshold 
 | Runs | the 493 runs of the conditions campaign, read from the cache that `unsure scale` had written, and 8 confirming runs, simulated, none failed |
 | Time | 10 s with 4 workers, the confirming runs 6 s |
 
-`.ci/run` runs the same command after `unsure scale`. The figures below are those printed by the run and written to `build/scaling/ci/inversion.csv`.
+`.ci/run` runs the same command after `unsure scale`. The figures below are those printed by the run and written to `build/scaling/ci/inversion.csv`. `.ci/run` at commits d5958b3 and 83c2718, each on a clean clone under `taskset -c 0,1`, printed the same crossings and the same confirming figures to the last digit, and in both the faults check of `signoff run signoff/unsure-uses.toml` passed with the `flipped_k` fault below.
 
 ## Crossings
 

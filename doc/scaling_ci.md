@@ -81,19 +81,22 @@ An output that crosses after the clock's next edge is taken as a window too shor
 
 ## Setup and hold
 
-The `[scaling]` table of the CI profile also names setup and hold of DFFHQNx1 (D rising, `rise_constraint`) at 40 ps on D by 40 ps on CLK, searched at 9 training and 7 kept-out conditions, and CI runs them in `unsure scale`. Two runs made the figures below, both on 2026-12-21:
+The `[scaling]` table of the CI profile also names setup and hold of DFFHQNx1 (D rising, `rise_constraint`) at 40 ps on D by 40 ps on CLK, searched at 9 training and 7 kept-out conditions, and CI runs them in `unsure scale`. Three runs made the figures below, all on 2026-12-21:
 
-| | CI at d9ac0bb | `unsure scale` at d5958b3 |
-| --- | --- | --- |
-| how | `.ci/run` on a clean clone under `taskset -c 0,1` | `UNSURE_BUILD=<fresh folder> unsure scale --profile ci --jobs 4`, a clone on cores 2 to 7 shared with the full run at tt |
-| runs | 466 simulated, none failed | 432 simulated, none failed |
-| settled-reference runs | 178 | 124 |
-| search runs a point | 10.7 on average, 14 at worst | 10.9 on average, 13 at worst |
-| accepted time points | 890,128 | 758,405 |
-| CPU and wall time | 12.5 CPU minutes, 377 s | 15.8 CPU minutes, 254 s, on shared cores |
-| gate | 14 comparisons, none past 2 ps, worst +0.475 ps (setup, 0.45 V 85 C) | 14 comparisons, none past 2 ps, worst +0.452 ps (setup, 0.475 V 25 C: 33.15 ps fitted, 32.69 ps direct) |
+| | CI at d9ac0bb | `unsure scale` at d5958b3 | CI at 83c2718 |
+| --- | --- | --- | --- |
+| how | `.ci/run` on a clean clone under `taskset -c 0,1` | `UNSURE_BUILD=<fresh folder> unsure scale --profile ci --jobs 4`, a clone on cores 2 to 7 shared with the full run at tt | `.ci/run` on a clean clone under `taskset -c 0,1` |
+| seeds | first bracket around the shipped value | shipped value scaled by the measured ratio | the same for training; kept-out from the fit |
+| runs | 466 simulated, none failed | 432 simulated, none failed | 356 simulated, 8 read from the cache of the training searches, none failed |
+| settled-reference runs | 178 | 124 | 124 |
+| search runs a point | 10.7 on average, 14 at worst | 10.9 on average, 13 at worst | 8.5 on average, 13 at worst |
+| accepted time points | 890,128 | 758,405 | 647,829 |
+| CPU and wall time | 12.5 CPU minutes, 377 s | 15.8 CPU minutes, 254 s, on shared cores | 14.3 CPU minutes, 435 s |
+| gate | 14 comparisons, none past 2 ps, worst +0.475 ps (setup, 0.45 V 85 C) | 14 comparisons, none past 2 ps, worst +0.452 ps (setup, 0.475 V 25 C: 33.15 ps fitted, 32.69 ps direct) | 14 comparisons, none past 2 ps, worst +0.415 ps (setup, 0.475 V 25 C: 33.15 ps fitted, 32.73 ps direct) |
 
-The second run, like every run since commit 8cfe380, sizes the settled reference at a condition by the delay ratio that the window guess expects, and scales the shipped seed by the measured ratio. Its fits:
+The kept-out searches of the third run start from the fitted value with a 0.375 ps half width times the ratio (`doc/method.md`, "Setup and hold over supply and temperature"), and their direct values lie within 0.037 ps of those of the second run, inside the search's resolution of 0.1 ps. The fits of the second and third runs are the same, since their training searches are.
+
+The second and third runs, like every run since commit 8cfe380, size the settled reference at a condition by the delay ratio that the window guess expects, and scale the shipped seed by the measured ratio. Their fits:
 
 | Table | alpha | m | Va at 25 C | c | K | gain | worst training residual |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -104,6 +107,6 @@ The hold at this point falls from -3.1 ps at 0.80 V to -21.1 ps at 0.40 V (25 C)
 
 ## Scaled libraries
 
-`unsure scale --profile ci` writes the scaled DFFHQNx1 library of each named use from the fits above, with its pin capacitance run at the use (4 runs a use). Both uses lie inside the training range of the alpha-power form, so neither is marked `extrapolated`. In the CI run at d9ac0bb the libraries also held the setup and hold `rise_constraint` at 40 by 40 ps, and `signoff run signoff/unsure-uses.toml` ended with SIGNOFF PASS: liberty 14 of 14, logic 2 of 2, arcs 24 of 24, with a note that the `fall_constraint` of setup and hold is left out and that setup, hold and capacitance are compared only roughly. Since CI's plan names no constraint point, the CI libraries hold CLK to QN and the pin capacitances only.
+`unsure scale --profile ci` writes the scaled DFFHQNx1 library of each named use from the fits above: CLK to QN on the 4 by 4 grid, the setup and hold `rise_constraint` at 40 by 40 ps, and the pin capacitances run at the use (4 runs a use). Both uses lie inside the training range of the alpha-power form, so neither is marked `extrapolated`. In the CI run at 83c2718, `signoff run signoff/unsure-uses.toml` ended with SIGNOFF PASS: liberty 14 of 14, logic 2 of 2, arcs 24 of 24 and faults 1 of 1 (the `flipped_k` fault of `doc/inversion_ci.md`), with a note that the `fall_constraint` of setup and hold is left out and that setup, hold and capacitance are compared only roughly. signoff compares no table of either use with the kit's, which ships none at 0.45 V or at 85 C.
 
-`samples/unsure_seq_r_near_threshold_typ_sample.lib` and `samples/unsure_seq_r_hot_85c_sample.lib` are the libraries of the CI run at 4c85157 on six cores (1,473 s, SIGNOFF PASS for both configurations), written by `scripts/liberty_sample.py`.
+`samples/unsure_seq_r_near_threshold_typ_sample.lib` and `samples/unsure_seq_r_hot_85c_sample.lib` are the libraries of that CI run, written by `scripts/liberty_sample.py`.
