@@ -150,21 +150,23 @@ The setup and hold campaign put CI 3.6 minutes past its bound, so the CI plan na
 
 ## Setup and hold over supply and temperature, and the inversion, in CI
 
-The CI plan names the setup and hold point of DFFHQNx1 again, `.ci/run` runs `unsure inversion` after `unsure scale` (8 confirming runs; its other 493 runs are read from the cache of `unsure scale`), and `signoff/unsure-uses.toml` plants the `flipped_k` fault, whose command reads the same cache. Every column is `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, green with SIGNOFF PASS for both configurations. The first two ran while the full run at tt kept cores 2 to 7 busy at nice 10 with six workers; the third ran on two free cores, the condition of the figures in *UNSURE architecture*, "CI", with nothing else on the machine but the light steps of the tt findings on core 7 and one signoff run named below.
+The CI plan names the setup and hold point of DFFHQNx1 again, `.ci/run` runs `unsure inversion` after `unsure scale` (8 confirming runs; its other 493 runs are read from the cache of `unsure scale`), and `signoff/unsure-uses.toml` plants the `flipped_k` fault, whose command reads the same cache. Every column is `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, green with SIGNOFF PASS for both configurations. The first two ran while the full run at tt kept cores 2 to 7 busy at nice 10 with six workers; the third ran on two free cores, the condition of the figures in *UNSURE architecture*, "CI", with nothing else on the machine but the one-core steps of the tt findings and, from 12:23 to 12:26 UTC, during the setup and hold searches, `signoff run signoff/unsure-full.toml` on cores 2 to 7.
 
 | | d5958b3 | 83c2718 | c879474 |
 | --- | --- | --- | --- |
 | change | setup and hold and the inversion in CI | kept-out searches seeded by the fit; the kit netlist read once a version | start time of each step printed |
 | other cores | busy | busy | free |
-| tests | 376 s, 932 passed | 403 s, 939 passed | CI3_TESTS |
-| characterisation | 1,751 s, 1,483 runs | 1,760 s, 1,483 runs | CI3_CHAR |
-| `unsure check` | 40 s, all from the cache | 20 s, all from the cache | CI3_CHECK |
-| `unsure scale`, delay runs | 493 runs, 18.6 CPU minutes | 493 runs, 463 s, 15.3 CPU minutes | CI3_DELAY |
-| `unsure scale`, setup and hold | 432 runs, 494 s, 16.3 CPU minutes | 356 runs, 435 s, 14.3 CPU minutes | CI3_CONSTRAINT |
-| `unsure scale` in all | 1,086 s | 925 s | CI3_SCALE |
-| `unsure inversion` | 13 s, 8 runs | 12 s, 8 runs | CI3_INVERSION |
-| signoff, `signoff/unsure.toml` | logic 160 s, arcs 191 s, faults 37 s | logic 157 s, arcs 190 s, faults 31 s | CI3_SIGNOFF |
-| signoff at the named uses | faults 45 s | faults 33 s | CI3_USES |
-| whole `.ci/run` | 3,688 s (61.5 min) | 3,527 s (58.8 min) | CI3_TOTAL |
+| tests | 376 s, 932 passed | 403 s, 939 passed | 357 s, 939 passed |
+| characterisation | 1,751 s, 1,483 runs | 1,760 s, 1,483 runs | 1,435 s, 1,483 runs, 47 CPU minutes |
+| `unsure check` | 40 s, all from the cache | 20 s, all from the cache | 22 s, all from the cache |
+| `unsure scale`, delay runs | 493 runs, 18.6 CPU minutes | 493 runs, 463 s, 15.3 CPU minutes | 493 runs, 542 s, 18.0 CPU minutes |
+| `unsure scale`, setup and hold | 432 runs, 494 s, 16.3 CPU minutes | 356 runs, 435 s, 14.3 CPU minutes | 356 runs, 481 s, 15.8 CPU minutes |
+| `unsure scale` in all | 1,086 s | 925 s | 1,054 s |
+| `unsure inversion` | 13 s, 8 runs | 12 s, 8 runs | 14 s, 8 runs |
+| signoff, `signoff/unsure.toml` | logic 160 s, arcs 191 s, faults 37 s | logic 157 s, arcs 190 s, faults 31 s | logic 192 s, arcs 227 s, faults 36 s; 265 s in all |
+| signoff at the named uses | faults 45 s | faults 33 s | faults 52 s; 70 s in all |
+| whole `.ci/run` | 3,688 s (61.5 min) | 3,527 s (58.8 min) | 3,349 s (55.8 min) |
 
-With the other cores busy, the first cut took CI 1.5 minutes past its bound, and the second, which saves 76 constraint runs and 20 s of reading the kit netlist in each command, ended 1.2 minutes inside it. The same 1,483 characterisation runs took 1,111 s on two free cores at fe60013 and 1,721 to 1,760 s beside the full runs, so the load of the other cores costs CI far more than any one step. CI3_NOTE
+With the other cores busy, the first cut took CI 1.5 minutes past its bound, and the second, which saves 76 constraint runs and 20 s of reading the kit netlist in each command, ended 1.2 minutes inside it. The same 1,483 characterisation runs took 1,111 s on two free cores at fe60013 and 1,721 to 1,760 s beside the full runs, so the load of the other cores costs CI more than any one step. Yet the 493 delay runs of `unsure scale`, with nothing else running, took 542 s and 18.0 CPU minutes at c879474 against 463 s and 15.3 CPU minutes beside the full run at 83c2718, so the same runs vary by about 15% from one CI run to the next on this machine.
+
+CI ends within its 60 minutes in the last two runs, but on two free cores it passes the 50 minutes at which *UNSURE architecture*, "CI", has a sample shrink by named counts. No sample has been shrunk yet, and `signoff/pending` says so (`brief:budget:ci-50-minutes`). The architecture prefers fewer training conditions to fewer delay points; 0.275 V at 25 C trains only the refused subthreshold form, and the largest costs of the use-case-1 sample are the SDFHx1 and ICGx2 delay tables (14.0 and 11.5 CPU minutes at c879474).

@@ -69,7 +69,16 @@ None. Every point of the six cells was measured, and no table is left out of the
 
 ## Signoff
 
-SIGNOFF_TT
+`signoff run signoff/unsure-full.toml` (signoff 1.6c) on the library of this run, copied to `build/full/lib/tt/`, ended with SIGNOFF OPEN on 2026-12-21. The configuration lists tt, the one corner whose library is in the build folder, and the corners without a library stand on `signoff/pending`:
+
+| Check | Result |
+| --- | --- |
+| liberty | 22 of 24 items passed. `ff/present` and `ss/present` are open: the libraries of those runs (`doc/full_run_ff.md`, `doc/full_run_ss.md`, each with its own verdict) are not in this build folder. |
+| reference | 1 of 1 passed. signoff notes that the constraints are 16% from the kit's at the median at tt and does not judge them. |
+| logic | 6 of 6 passed |
+| arcs | 173 of 173 passed |
+
+As at ff and ss, signoff notes that it does not simulate the ICGx2 high pulse width with `when` ENA + !ENA SE, because no allowed input sequence shows it, and that it compares setup, hold, pulse width and capacitance only roughly. Our own search measures that table in each of the three enabling states and writes the widest.
 
 ## Sample
 
