@@ -139,14 +139,14 @@ At a484250 CI ends 4.6 minutes inside the 60-minute bound on two cores. The slow
 
 | | d9ac0bb | c14bf7a |
 | --- | --- | --- |
-| CI plan | with the setup and hold of DFFHQNx1 at 16 conditions | without them (`profiles/scaling.toml` holds them) |
+| CI plan | with the setup and hold of DFFHQNx1 at 16 conditions | without them (a profile outside CI, `profiles/scaling.toml`, held them until commit d5958b3) |
 | tests | 342 s, 883 passed | 344 s, 932 passed |
 | characterisation | 2,179 s, 1,483 runs, 68.7 CPU minutes | 1,721 s, 1,483 runs, 56.0 CPU minutes |
 | `unsure scale` | 920 s: 493 delay runs (520 s, 16.8 CPU minutes), 466 constraint runs (377 s, 12.5 CPU minutes), 8 capacitance runs | 508 s: 493 delay runs (477 s, 15.8 CPU minutes), 8 capacitance runs |
 | signoff at the named uses | SIGNOFF PASS | SIGNOFF PASS, liberty 14 of 14, logic 2 of 2, arcs 20 of 20 (setup and hold noted as left out) |
 | whole `.ci/run` | 3,818 s (63.6 min), green | 2,915 s (48.6 min), green, SIGNOFF PASS for both configurations |
 
-The setup and hold campaign put CI 3.6 minutes past its bound, so the CI plan names no constraint point and the campaign runs outside CI with `profiles/scaling.toml` (`doc/scaling_ci.md`). The characterisation of the same 1,483 runs took 2,179 s at d9ac0bb, under a heavier load on the other cores, and 1,721 s at c14bf7a, against 1,917 s at a484250. Under xdist the tests took 342 to 344 s against 542 s for fewer tests before. At c14bf7a CI ends 11.4 minutes inside its bound on two cores. The setup and hold campaign took 377 s at d9ac0bb, so it may fit beside c14bf7a's run, but CI with it has not been timed under that load, and the inversion check would add its own runs. A two-core run with both decides whether they join CI.
+The setup and hold campaign put CI 3.6 minutes past its bound, so from c14bf7a the CI plan named no constraint point and the campaign ran outside CI with `profiles/scaling.toml`, until the section below brought it back. The characterisation of the same 1,483 runs took 2,179 s at d9ac0bb, under a heavier load on the other cores, and 1,721 s at c14bf7a, against 1,917 s at a484250. Under xdist the tests took 342 to 344 s against 542 s for fewer tests before. At c14bf7a CI ends 11.4 minutes inside its bound on two cores. The setup and hold campaign took 377 s at d9ac0bb, so it may fit beside c14bf7a's run, but CI with it has not been timed under that load, and the inversion check would add its own runs. A two-core run with both decides whether they join CI.
 
 ## Setup and hold over supply and temperature, and the inversion, in CI
 

@@ -12,7 +12,7 @@ The full profile (`profiles/full.toml`) measures every shipped arc of the six R 
 | Runs | 20,505 simulated, none read from the cache, none failed, 4,512 shared between searches |
 | CPU | 827.4 CPU minutes (13.8 CPU hours) of the workers; 829.3 minutes of user and system time for the whole command, by `/usr/bin/time` |
 
-The run ran at nice 10 with its six workers held to cores 2 to 7 of the 8-core development machine. For its whole length a CI run took cores 0 and 1, and from 09:10 to 09:25 UTC a run of `unsure scale` with four workers shared cores 2 to 7.
+The run ran at nice 10 with its six workers held to cores 2 to 7 of the 8-core development machine. For most of its length CI runs and test runs took cores 0 and 1, and from 09:10 to 09:25 UTC a run of `unsure scale` with four workers shared cores 2 to 7.
 
 This run replaces the report of the run at commit 7af26f1 (2026-12-20), whose library and results were not kept. Both took the same 20,505 runs with the same 33,597,176 accepted time points, cell by cell and measurement by measurement; that run took 874.4 CPU minutes on seven workers.
 
