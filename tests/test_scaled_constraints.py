@@ -441,8 +441,9 @@ def test_kept_out_searches_start_from_the_fit_of_the_training_searches(build, mo
 
 
 def test_kept_out_searches_of_a_failed_fit_start_from_the_shipped_seed(build, monkeypatch):
-    # A failed hold search at a training condition leaves the hold fit four conditions short,
-    # so the kept-out hold searches get no seed and the setup searches keep theirs.
+    # Failed hold searches at five of the nine training conditions leave the hold fit four
+    # conditions, one short of the five its form needs, so the kept-out hold searches get no seed
+    # and the setup searches keep theirs.
     plan = planning.load(PLAN)
     asked = []
     failed = {("hold", condition) for condition in plan.constraint_training[:5]}
