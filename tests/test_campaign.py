@@ -400,7 +400,7 @@ class Made(campaign.Campaign):
 def made_capacitances(plan, uses, window_ratio, workers):
     """Pin capacitances of DFFHQNx1 at every use, in place of their runs."""
     pins = {"CLK": {"rise": [0.5], "fall": [0.5]}, "D": {"rise": [0.6], "fall": [0.6]}}
-    return {use.name: pins for use in uses}, [], {"simulated": 0, "cached": 0, "failed": 0}
+    return {use.name: pins for use in uses}, {}, {"simulated": 0, "cached": 0, "failed": 0}
 
 
 def scale(tmp_path, monkeypatch, changes, old="index_1 = [5.0, 320.0]", new="index_1 = [5.0]"):
@@ -415,7 +415,7 @@ def scale(tmp_path, monkeypatch, changes, old="index_1 = [5.0, 320.0]", new="ind
 def test_scale_passes_on_made_figures_and_writes_both_files(build, tmp_path, monkeypatch, capsys):
     assert scale(tmp_path, monkeypatch, {}) == 0
     printed = capsys.readouterr().out
-    assert "gate: 64 comparisons at 8 kept-out conditions in the served range, 0 past their bound" in printed
+    assert "gate: 64 of 64 comparisons at 8 kept-out conditions in the served range, 0 past their bound" in printed
     assert ("refused range below 0.3487 V at 25 C (subthreshold form up to 0.2787 V), not gated: 0.225 V 25 C "
             "subthreshold worst") in printed
     assert "refused range below 0.3159 V at 85 C (subthreshold form up to 0.2459 V)" in printed
@@ -456,7 +456,7 @@ def test_miss_just_below_vth_is_printed_and_just_above_the_band_fails(build, tmp
         assert (f"not gated: {supply:g} V 25 C subthreshold worst -16.67% (cell_rise 5 ps 0.72 fF), "
                 "1 of 8 tables past their bound") in printed
         return
-    assert result == 1 and "gate: 72 comparisons at 9 kept-out conditions in the served range, 1 past" in printed
+    assert result == 1 and "gate: 72 of 72 comparisons at 9 kept-out conditions in the served range, 1 past" in printed
     assert f"worst: cell_rise 5 ps 0.72 fF at {supply:g} V 25 C" in printed
 
 
@@ -464,7 +464,7 @@ def test_subthreshold_range_is_gated_for_a_cell_not_refused(build, tmp_path, mon
     monkeypatch.setattr(planning, "SUBTHRESHOLD_REFUSED", frozenset())
     assert scale(tmp_path, monkeypatch, {((0.225, 85.0), (40.0, 5.76)): slower("fall_transition", 1.2)}) == 1
     printed = capsys.readouterr().out
-    assert "gate: 80 comparisons at 10 kept-out conditions in the served range, 1 past their bound" in printed
+    assert "gate: 80 of 80 comparisons at 10 kept-out conditions in the served range, 1 past their bound" in printed
     assert "worst: fall_transition 40 ps 5.76 fF at 0.225 V 85 C" in printed and "refused range" not in printed
 
 
@@ -482,6 +482,35 @@ def test_scale_names_the_worst_miss_and_exits_1(build, tmp_path, monkeypatch, ca
     assert "1 past their bound" in printed
     assert "worst: rise_transition 40 ps 5.76 fF at 0.55 V 105 C" in printed
     assert printed.rstrip().splitlines()[-1].startswith("scale: FAIL")
+
+
+def test_gate_fails_and_writes_no_library_when_kept_out_conditions_were_not_compared(build, tmp_path, monkeypatch,
+                                                                                     capsys):
+    lost = {(condition, point): lambda figures: None for condition in ((0.35, 85.0), (0.45, 85.0), (0.40, 55.0),
+                                                                       (0.55, 55.0), (0.40, 105.0), (0.55, 105.0))
+            for point in ((5.0, 0.72), (40.0, 5.76))}
+    assert scale(tmp_path, monkeypatch, lost) == 1
+    printed = capsys.readouterr().out
+    assert ("gate: compared at 2 of 8 kept-out conditions in the served range (0.475 V 25 C, 0.625 V 25 C) and "
+            "2 of 2 points") in printed
+    assert "gate: 16 of 64 comparisons at 8 kept-out conditions in the served range, 0 past their bound" in printed
+    assert "gate: FAIL, not compared: 0.35 V 85 C (8 of 8 tables)" in printed
+    assert "scaled libraries not written: a gate above missed" in printed
+    assert not (build / "lib").exists()
+    assert printed.rstrip().splitlines()[-1].startswith("scale: FAIL")
+
+
+def test_gate_fails_when_one_table_of_one_condition_was_not_compared(made):
+    plan, figures, fits = made
+    comparisons, _ = campaign.compare(plan, fits, figures, plan.kept_out)
+    lines, passed = campaign.delay_gate(plan, comparisons, plan.kept_out)
+    assert passed and not [line for line in lines if "FAIL" in line]
+    dropped = [comparison for comparison in comparisons
+               if comparison.name != "fall_transition 40 ps 5.76 fF at 0.4 V 105 C"]
+    lines, passed = campaign.delay_gate(plan, dropped, plan.kept_out)
+    assert not passed and "gate: FAIL, not compared: 0.4 V 105 C (1 of 8 tables)" in lines
+    lines, passed = campaign.delay_gate(plan, [], plan.kept_out)
+    assert not passed and "gate: nothing compared of 80 comparisons" in lines
 
 
 def test_scale_names_a_failed_fit_and_exits_1(build, tmp_path, monkeypatch, capsys):
@@ -511,6 +540,59 @@ def test_scale_with_a_training_condition_in_the_band_exits_2(build, tmp_path, mo
     profile = written(tmp_path, SAMPLE.replace("vdd = [0.20, 0.25, 0.35,", "vdd = [0.20, 0.25, 0.31, 0.35,"))
     assert cli.main(["scale", "--profile", str(profile), "--jobs", "1"]) == 2
     assert "0.31 V 25 C feeds neither" in capsys.readouterr().err
+
+
+# ASKED CONDITION
+def test_condition_in_the_band_is_refused_before_any_run(build, tmp_path, monkeypatch, capsys):
+    def no_runs(self):
+        raise AssertionError("the campaign ran")
+
+    monkeypatch.setattr(Made, "measure", no_runs)
+    monkeypatch.setattr(campaign, "extract", lambda workers: Thresholds("tt", {}, {}, {}, VTH, K))
+    monkeypatch.setattr(campaign, "Campaign", Made)
+    profile = str(written(tmp_path))
+    assert cli.main(["scale", "--profile", profile, "--jobs", "1", "--vdd", "0.33", "--temp", "25"]) == 2
+    error = capsys.readouterr().err
+    assert "unsure: unsure_seq_r_tt_pvt_0p33v_25c at 0.33 V 25 C: 0.33 V 25 C lies in the band from 0.2787" in error
+    assert "Measured in the band" not in error
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--vdd", "-1", "--temp", "25"], "supply -1 V is not positive"),
+    (["--vdd", "0", "--temp", "25"], "supply 0 V is not positive"),
+    (["--vdd", "nan", "--temp", "25"], "supply 'nan' is not a finite number"),
+    (["--vdd", "0.5", "--temp", "inf"], "temperature 'inf' is not a finite number"),
+    (["--vdd", "0.5", "--temp", "-273.15"], "temperature -273.15 C is at or below absolute zero"),
+    (["--vdd", "0.5", "--temp", "hot"], "temperature 'hot' is not a number"),
+    (["--vdd", "0.5"], "--vdd and --temp go together"),
+])
+def test_garbled_condition_exits_2_before_anything_runs(build, tmp_path, monkeypatch, capsys, arguments, message):
+    def no_thresholds(workers):
+        raise AssertionError("device runs started")
+
+    monkeypatch.setattr(campaign, "extract", no_thresholds)
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["scale", "--profile", str(written(tmp_path)), "--jobs", "1", *arguments])
+    assert stopped.value.code == 2 and message in capsys.readouterr().err
+
+
+def test_condition_where_a_run_fails_is_refused_with_the_run_named(build, tmp_path, monkeypatch, capsys):
+    def failing(plan, chosen, window_ratio, workers):
+        figures, _, counts = made_capacitances(plan, chosen[:2], window_ratio, workers)
+        return figures, {chosen[2].name: ["D capacitance in CLK=0: made failure"]}, counts
+
+    monkeypatch.setattr(campaign, "extract", lambda workers: Thresholds("tt", {}, {}, {}, VTH, K))
+    monkeypatch.setattr(campaign, "Campaign", Made)
+    monkeypatch.setattr(Made, "changes", {})
+    monkeypatch.setattr(campaign.uses, "capacitances", failing)
+    text = SAMPLE.replace("index_1 = [5.0, 320.0]", "index_1 = [5.0]")
+    assert cli.main(["scale", "--profile", str(written(tmp_path, text)), "--jobs", "1", "--vdd", "0.5",
+                     "--temp", "400"]) == 1
+    printed = capsys.readouterr().out
+    assert ("scaled library not written: unsure_seq_r_tt_pvt_0p5v_400c at 0.5 V 400 C: refused, 1 runs at the "
+            "condition failed, first D capacitance in CLK=0: made failure") in printed
+    assert "has no capacitance" not in printed
+    assert printed.rstrip().splitlines()[-1].startswith("scale: FAIL")
 
 
 # REAL RUN

@@ -5,6 +5,7 @@ import math
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -378,4 +379,28 @@ def test_flipped_k_fails_the_inversion_check(made, tmp_path, monkeypatch):
     assert not passed
     failed = [line for line in lines if line.startswith("inversion: FAIL")]
     assert failed and all(line.startswith((f"inversion: FAIL {RISE}", f"inversion: FAIL {FALL}")) for line in failed)
-    assert any(" V: direct 85 C minus 25 C " in line and "of the other sign" in line for line in failed)
+    assert any(inversion.OPPOSITE in line for line in failed)
+
+
+def test_only_the_sign_comparison_prints_the_fault_line(made, monkeypatch):
+    found = inversion.crossing(Made(right), VTH, K)
+    _, opposite = inversion.judge(RISE, found, {0.525: 2.5, 0.625: 0.7})
+    assert len(opposite) == 1 and inversion.OPPOSITE in opposite[0]
+    other = []
+    for directs in ({0.525: -1.0}, {0.525: -1.0, 0.625: math.nan}, {0.525: -1.0, 0.625: "direct run failed"}):
+        other += inversion.judge(RISE, found, directs)[1]
+    side = inversion.Crossing(0.36, (inversion.Side(0.31, failure="no fitted difference"), inversion.Side(0.41, 1.0)))
+    other += inversion.judge(RISE, side, {0.41: 1.0})[1]
+    monkeypatch.setattr(MadeCampaign, "failed", ((0.55, -40.0),))
+    lines, _ = inversion.run(made, VTH, K, 1)
+    other += lines
+    with pytest.raises(inversion.InversionError) as twice:
+        inversion.crossing(Made(lambda supply: (supply - 0.45) * (supply - 0.65)), VTH, K)
+    other.append(str(twice.value))
+    assert len(other) > 6 and not [line for line in other if inversion.OPPOSITE in line]
+
+
+def test_fault_entry_expects_the_sign_comparison_line():
+    configuration = tomllib.loads((ROOT / "signoff" / "unsure-uses.toml").read_text())
+    fault, = [entry for entry in configuration["fault"] if entry["name"] == "flipped_k"]
+    assert fault["says"] == inversion.OPPOSITE

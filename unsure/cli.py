@@ -1,6 +1,7 @@
 """Command line: unsure characterize and the project checks."""
 
 import argparse
+import math
 import signal
 import sys
 import time
@@ -27,6 +28,30 @@ def _terminate(number, frame):
     for name in (signal.SIGTERM, signal.SIGINT):
         signal.signal(name, signal.SIG_IGN)
     raise Terminated(number)
+
+
+def _finite(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{what} {text!r} is not a finite number")
+    return value
+
+
+def _supply(text):
+    value = _finite(text, "supply")
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"supply {value:g} V is not positive")
+    return value
+
+
+def _temperature(text):
+    value = _finite(text, "temperature")
+    if value <= -273.15:
+        raise argparse.ArgumentTypeError(f"temperature {value:g} C is at or below absolute zero")
+    return value
 
 
 def constraint_tables(tables, leaves_out):
@@ -152,8 +177,8 @@ def main(argv=None):
                                   "its fits and their gate at conditions kept out of the fit")
     scaling.add_argument("--profile", default="ci")
     scaling.add_argument("--jobs", type=int, default=default_workers())
-    scaling.add_argument("--vdd", type=float, help="also write a scaled library at this supply (V), with --temp")
-    scaling.add_argument("--temp", type=float, help="and this temperature (C)")
+    scaling.add_argument("--vdd", type=_supply, help="also write a scaled library at this supply (V), with --temp")
+    scaling.add_argument("--temp", type=_temperature, help="and this temperature (C)")
     inversion = commands.add_parser("inversion", help="use case 2: the supply where the 25 C and 85 C fits of "
                                     "DFFHQNx1 clock to output cross, confirmed by direct runs")
     inversion.add_argument("--profile", default="ci")

@@ -16,6 +16,7 @@ from . import constraints, uses
 from . import plan as planning
 from .forms import ROOM_KELVIN, FitError, PlanError, boundary, feeds, fit_point, kelvin, threshold_at
 from .gate import bound, gate
+from .library import RefusedError
 from .thresholds import ThresholdError, extract
 
 NOMINAL = (0.70, 25.0)        # V and C of the shipped tt tables
@@ -334,6 +335,47 @@ def write_gate(path, groups):
                                  100 * comparison.relative, limit, abs(comparison.error) > limit])
 
 
+def delay_gate(plan, comparisons, served):
+    """Lines of the delay and slew gate at the served kept-out conditions, and whether it passed.
+
+    The gate passes only when every table of every point was compared at every served condition
+    and none missed its bound, so a failed run or fit at a kept-out condition fails it."""
+    expected = {(table, point, condition) for table in planning.TABLES for point in plan.points
+                for condition in served}
+    compared = {(comparison.table, comparison.point, comparison.condition) for comparison in comparisons}
+    lacking = expected - compared
+    conditions = sorted({condition for _, _, condition in compared})
+    points = sorted({point for _, point, _ in compared})
+    lines = [f"gate: compared at {len(conditions)} of {len(served)} kept-out conditions in the served range ("
+             + (", ".join(planning.condition_name(condition) for condition in conditions) or "none")
+             + f") and {len(points)} of {len(plan.points)} points"]
+    passed = False
+    if comparisons:
+        verdict = _gated(comparisons)
+        found = next(comparison for comparison in comparisons if comparison.name == verdict.worst.name)
+        passed = verdict.passed and not lacking
+        lines.append(f"gate: {verdict.count} of {len(expected)} comparisons at {len(served)} kept-out conditions "
+                     f"in the served range, {verdict.misses} past their bound")
+        lines.append(f"worst: {_describe(found)}, bound {verdict.worst.bound:.4g} ps, {found.form} form")
+        missed = {}
+        for comparison in comparisons:
+            if abs(comparison.error) > bound(comparison.kind, comparison.direct):
+                name = f"{planning.condition_name(comparison.condition)} {comparison.form}"
+                missed[name] = missed.get(name, 0) + 1
+        if missed:
+            lines.append("past their bound: " + ", ".join(f"{name} {count}" for name, count in sorted(missed.items())))
+    else:
+        lines.append(f"gate: nothing compared of {len(expected)} comparisons")
+    if lacking:
+        by_condition = {}
+        for _, _, condition in lacking:
+            by_condition[condition] = by_condition.get(condition, 0) + 1
+        lines.append("gate: FAIL, not compared: " + ", ".join(
+            f"{planning.condition_name(condition)} ({count} of {len(planning.TABLES) * len(plan.points)} tables)"
+            for condition, count in sorted(by_condition.items())))
+    return lines, passed
+
+
 def _past(comparisons):
     return sum(abs(comparison.error) > bound(comparison.kind, comparison.direct) for comparison in comparisons)
 
@@ -360,6 +402,14 @@ def scale(arguments):
         return 2
     plan, vth, k = found
 
+    # A use that the plan cannot serve is refused before the campaign.
+    chosen = uses.named_uses() + ([uses.asked_use(arguments.vdd, arguments.temp)] if arguments.vdd is not None else [])
+    try:
+        uses.check_uses(plan, chosen, vth, k)
+    except RefusedError as error:
+        print(f"unsure: {error}", file=sys.stderr)
+        return 2
+
     job = Campaign(plan, vth, k, arguments.jobs)
     job.prepare()
     job.measure()
@@ -376,26 +426,12 @@ def scale(arguments):
     failures += [f"not compared: {line}" for line in missing]
     fitted = sum(entry.fit is not None for entry in fits)
     print(f"fits: {fitted} of {len(fits)} point tables at {len(plan.training)} training conditions")
-    passed = False
-    if comparisons:
-        verdict = _gated(comparisons)
-        found = next(comparison for comparison in comparisons if comparison.name == verdict.worst.name)
-        passed = verdict.passed
-        print(f"gate: {verdict.count} comparisons at {len(served)} kept-out conditions in the served range, "
-              f"{verdict.misses} past their bound")
-        print(f"worst: {_describe(found)}, bound {verdict.worst.bound:.4g} ps, {found.form} form")
-        missed = {}
-        for comparison in comparisons:
-            if abs(comparison.error) > bound(comparison.kind, comparison.direct):
-                name = f"{planning.condition_name(comparison.condition)} {comparison.form}"
-                missed[name] = missed.get(name, 0) + 1
-        if missed:
-            print("past their bound: " + ", ".join(f"{name} {count}" for name, count in sorted(missed.items())))
-    else:
-        print("gate: nothing to compare")
+    gated, passed = delay_gate(plan, comparisons, served)
+    for line in gated:
+        print(line)
 
     # REFUSED RANGE
-    measured_at = {}                          # temperature -> measured errors in the refused range and band
+    measured_at = {"refused": {}, "band": {}}  # by temperature, the measured errors there
     rejected = []
     for condition in refused:
         low, high = planning.band_edges(condition[1], vth, k)
@@ -405,7 +441,7 @@ def scale(arguments):
         found = worst(own)
         measured = (f"subthreshold worst {found.relative:+.2%} ({found.table} {planning.point_name(found.point)}), "
                     f"{_past(own)} of {len(own)} tables past their bound" if found else "compared at no table")
-        measured_at.setdefault(condition[1], []).append(f"{planning.condition_name(condition)} {measured}")
+        measured_at["refused"].setdefault(condition[1], []).append(f"{planning.condition_name(condition)} {measured}")
         print(f"refused range below {high:.4f} V at {condition[1]:g} C (subthreshold form up to {low:.4f} V), "
               f"not gated: {planning.condition_name(condition)} {measured}")
 
@@ -427,7 +463,8 @@ def scale(arguments):
             found = worst(own)
             parts.append(f"{form} worst {found.relative:+.2%} ({found.table} {planning.point_name(found.point)}, "
                          f"defined at {len(own)} of {fitted} tables)" if found else f"{form} defined at no table")
-        measured_at.setdefault(condition[1], []).append(f"{planning.condition_name(condition)} " + ", ".join(parts))
+        measured_at["band"].setdefault(condition[1], []).append(f"{planning.condition_name(condition)} "
+                                                                + ", ".join(parts))
         print(f"band point {planning.condition_name(condition)}, band {low:.4f} to {high:.4f} V, not gated: "
               + ", ".join(parts))
 
@@ -442,14 +479,14 @@ def scale(arguments):
         print(f"wrote {path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path}")
 
     # CONSTRAINTS
-    constraints_passed, constraint_fits = True, []
+    constraints_passed = True
     if plan.constraint_point:
         # A settled reference at a condition is first sized by the delay ratio that the window guess
         # expects against 0.70 V at the same temperature.
         def guess(condition):
             return delay_scale(*condition, vth, k) / delay_scale(constraints.SIZED_AT, condition[1], vth, k)
 
-        lines, constraints_passed, _, constraint_fits = constraints.run(plan, vth, k, arguments.jobs, guess)
+        lines, constraints_passed, _, _ = constraints.run(plan, vth, k, arguments.jobs, guess)
         for line in lines:
             print(line)
     else:
@@ -458,7 +495,6 @@ def scale(arguments):
     # SCALED LIBRARIES
     # A library is written only from fits whose gate passed.
     written = True
-    chosen = uses.named_uses() + ([uses.asked_use(arguments.vdd, arguments.temp)] if arguments.vdd is not None else [])
     if not (passed and constraints_passed):
         print("scaled libraries not written: a gate above missed")
         written = False
@@ -467,9 +503,10 @@ def scale(arguments):
                                                      arguments.jobs)
         print(f"use capacitance runs: {counts.get('simulated', 0)} simulated, {counts.get('cached', 0)} read from "
               f"cache, {counts.get('failed', 0)} failed")
-        failures += [f"use capacitance failed: {line}" for line in missing]
-        measured = {temperature: "; ".join(texts) for temperature, texts in measured_at.items()}
-        lines, _, written = uses.write_uses(plan, chosen, fits, constraint_fits, figures, vth, k, measured)
+        failures += [f"use capacitance failed: {name} {line}" for name, lines in missing.items() for line in lines]
+        measured = {role: {temperature: "; ".join(texts) for temperature, texts in by_temperature.items()}
+                    for role, by_temperature in measured_at.items()}
+        lines, _, written = uses.write_uses(plan, chosen, fits, figures, vth, k, measured, missing)
         for line in lines:
             print(line)
 

@@ -21,6 +21,7 @@ GRID_STEP_V = 0.001
 OFFSET_V = 0.05               # confirming supplies on each side of the crossing
 NONE_SUPPLIES = (0.40, 0.80)  # confirming supplies where the fits never cross
 FAIL = "inversion: FAIL"
+OPPOSITE = "fitted and direct 85 C minus 25 C of opposite sign"   # printed by the sign comparison only
 COLUMNS = ["table", "transition_ps", "load_ff", "crossing_v", "side", "vdd_v", "temp_c", "direct_ps", "fitted_ps",
            "direct_difference_ps", "fitted_difference_ps", "agrees", "failure"]
 
@@ -136,8 +137,8 @@ def judge(name, found, directs):
         if failure:
             failures.append(f"{FAIL} {name} at {supply:g} V: {failure}")
         elif not confirmation.agrees:
-            failures.append(f"{FAIL} {name} at {supply:g} V: direct 85 C minus 25 C {direct:+.3f} ps, fitted "
-                            f"{fitted:+.3f} ps, of the other sign")
+            failures.append(f"{FAIL} {name} at {supply:g} V: {OPPOSITE}, direct {direct:+.3f} ps, fitted "
+                            f"{fitted:+.3f} ps")
     return confirmations, failures
 
 
@@ -282,7 +283,7 @@ def run(plan, vth, k, workers):
                       else f"failed ({confirmation.failure})")
             fitted = "none" if confirmation.fitted is None else f"{confirmation.fitted:+.3f} ps"
             lines.append(f"{name} at {confirmation.supply:g} V: direct 85 C minus 25 C {figure}, fitted {fitted}, "
-                         f"{'same sign' if confirmation.agrees else 'FAIL'}")
+                         f"{'same sign' if confirmation.agrees else 'not confirmed'}")
         lines.append(f"{name}: kink at the region boundary, {_kinks(entry)}")
         if entry.table in plan_figures:
             lines.append(f"{name}: in the plan, the direct runs change sign between {PLAN_DIRECT_V[0]:.2f} and "

@@ -4,11 +4,11 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..liberty.read import read_library
-from ..liberty.tables import Table
 from ..measure import capacitance
 from ..spice.pool import drive
 from . import plan as planning
-from .library import (EXTRAPOLATED, RefusedError, ScaledError, condition_status, conditions_name, scaled_cell,
+from .forms import feeds
+from .library import (RefusedError, ScaledError, condition_status, conditions_name, scaled_cell,
                       write_scaled)
 
 
@@ -36,18 +36,30 @@ def asked_use(supply, temperature):
 
 
 def status_of(plan, use, vth, k, measured=None):
-    """None or "extrapolated", from the delay and slew form and, where the plan has them, the
-    constraint form. A refused condition raises RefusedError, with `measured` in its message."""
-    marks = [condition_status("delay", *use.condition, plan.training, vth, k, measured, cell=plan.cell)]
-    if plan.constraint_training:
-        marks.append(condition_status("constraint", *use.condition, plan.constraint_training, vth, k, measured))
-    return EXTRAPOLATED if EXTRAPOLATED in marks else None
+    """None or "extrapolated", from the delay and slew form, which every table of a scaled library
+    comes from. A refused condition raises RefusedError, with the errors measured where that kind
+    of refusal lies: `measured` maps "band" and "refused" to a text."""
+    measured = measured or {}
+    form = feeds("delay", *use.condition, vth, k)
+    text = measured.get("band") if form is None else measured.get("refused")
+    return condition_status("delay", *use.condition, plan.training, vth, k, text, cell=plan.cell)
+
+
+def check_uses(plan, chosen, vth, k):
+    """Refuses, before any run, a use that the plan cannot serve, as RefusedError."""
+    for use in chosen:
+        try:
+            status_of(plan, use, vth, k)
+        except RefusedError as error:
+            raise RefusedError(f"{use.name} at {planning.condition_name(use.condition)}: {error}. The errors "
+                               f"measured at the plan's band and refused points are printed by a run of "
+                               f"unsure scale --profile {plan.name}") from None
 
 
 def capacitances(plan, uses, window_ratio, workers):
     """Pin capacitances of the plan's cell at each use, run with the tt models there and windows
     `window_ratio(condition)` times the shipped ones, as
-    ({use name: {pin: {"rise": [...], "fall": [...]}}}, failures, counts)."""
+    ({use name: {pin: {"rise": [...], "fall": [...]}}}, {use name: failed runs}, counts)."""
     corner = kit.corner("tt")
     library = read_library(corner.liberty)
     cell = library.cell(kit.full_name(plan.cell))
@@ -60,14 +72,14 @@ def capacitances(plan, uses, window_ratio, workers):
         searches += capacitance.searches(library, cell, at, netlist, kit.ports(netlist, cell.name), timing,
                                          found[use.name], window_ratio(use.condition))
     _, counts = drive(searches, workers, "use capacitances")
-    figures, failures = {}, []
+    figures, failures = {}, {}
     for use in uses:
         pins = {}
         for pin, states in found[use.name].items():
-            failed = [f"{use.name} {pin} {state}: {entry['failure']}" for state, entry in states.items()
+            failed = [f"{pin} capacitance in {state}: {entry['failure']}" for state, entry in states.items()
                       if "failure" in entry]
             if failed:
-                failures += failed
+                failures.setdefault(use.name, []).extend(failed)
                 continue
             pins[pin] = {"rise": [entry["rise_capacitance"] for entry in states.values()],
                          "fall": [entry["fall_capacitance"] for entry in states.values()]}
@@ -75,25 +87,11 @@ def capacitances(plan, uses, window_ratio, workers):
     return figures, failures, counts
 
 
-def constraint_groups(cell, fits, supply, temperature):
-    """(timing, {rise_constraint: Table}) of each fitted setup and hold group, on its one point."""
-    groups = []
-    for entry in fits:
-        timing_type = {"setup": "setup_rising", "hold": "hold_rising"}[entry.kind]
-        timings = [timing for timing in cell.timings(timing_type) if not timing.when]
-        if len(timings) != 1:
-            raise ScaledError(f"{cell.name}: {len(timings)} {timing_type} groups without when, not one")
-        shipped = timings[0].tables["rise_constraint"]
-        data, clock = entry.point
-        value = float(entry.fit.value(supply, temperature))
-        table = Table("rise_constraint", shipped.template, shipped.variables, [data], [clock], [[value]])
-        groups.append((timings[0], {"rise_constraint": table}))
-    return groups
-
-
-def write_uses(plan, uses, fits, constraint_fits, figures, vth, k, measured=None):
+def write_uses(plan, uses, fits, figures, vth, k, measured=None, failed_runs=None):
     """One scaled library a use, as (lines, paths, all written). A use that cannot be written fails
-    by name. `measured` gives, by temperature, the errors measured where a condition is refused."""
+    by name, and a use where a run failed is refused with that run named. `measured` maps "band" and
+    "refused" to the errors measured there, by temperature. The scaled libraries hold no constraint
+    table, because setup and hold are fitted at one point only."""
     corner = kit.corner("tt")
     shipped = read_library(corner.liberty)
     cell = shipped.cell(kit.full_name(plan.cell))
@@ -101,11 +99,18 @@ def write_uses(plan, uses, fits, constraint_fits, figures, vth, k, measured=None
     lines, paths, failed = [], [], False
     for use in uses:
         where = f"{use.name} at {planning.condition_name(use.condition)}"
+        runs = (failed_runs or {}).get(use.name, [])
+        if runs:
+            lines.append(f"scaled library not written: {where}: refused, {len(runs)} runs at the condition failed, "
+                         f"first {runs[0]}")
+            failed = True
+            continue
         try:
-            status = status_of(plan, use, vth, k, (measured or {}).get(use.temperature))
-            constraints = constraint_groups(cell, constraint_fits, *use.condition)
+            texts = {role: by_temperature.get(use.temperature)
+                     for role, by_temperature in (measured or {}).items()}
+            status = status_of(plan, use, vth, k, texts)
             group = scaled_cell(cell, kit.lef_area(plan.cell), by_table, plan.grid, *use.condition,
-                                figures[use.name], constraints, plan.arc)
+                                figures[use.name], (), plan.arc)
             path = write_scaled(kit.BUILD / "lib" / use.corner / f"{use.name}.lib", use.name, shipped,
                                 *use.condition, [group], status, f"profile {plan.name}, commit {kit.commit()}")
         except (RefusedError, ScaledError) as error:
