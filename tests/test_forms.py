@@ -5,8 +5,10 @@ from pathlib import Path
 import numpy
 import pytest
 
-from unsure.scaling.forms import (AlphaPower, FitError, PlanError, Subthreshold, boundary, feeds, fit_alpha_power,
-                                  fit_gain, fit_point, fit_subthreshold, threshold_at)
+from unsure.scaling import forms
+from unsure.scaling.forms import (ALPHA_BOUNDS, BOUND_SLACK, AlphaPower, FitError, PlanError, Subthreshold, boundary,
+                                  feeds, fit_alpha_power, fit_gain, fit_point, fit_simple, fit_subthreshold,
+                                  threshold_at)
 
 VTH = 0.2765
 K = 0.00055
@@ -124,6 +126,151 @@ def test_va_margin(kind, conditions, va, passes):
         where = r"\(-40 C\)" if kind == "constraint" else r"\("
         with pytest.raises(FitError, match=r"made point: fitted Va" + where):
             fit_alpha_power("made point", kind, conditions, figures, VTH, K)
+
+
+# BOUNDS
+# Made CLK to QN figures run from about 20 ps at 0.80 V to about 300 ps at 0.35 V (25 C), on the
+# alpha-power training of the CI plan. The constraints take its constraint training.
+CI_UPPER = ([(supply, 25.0) for supply in (0.35, 0.40, 0.50, 0.60, 0.70, 0.80)]
+            + [(supply, 85.0) for supply in (0.325, 0.40, 0.55, 0.80)] + [(0.55, -40.0), (0.55, 125.0)])
+CI_CONSTRAINT = ([(supply, 25.0) for supply in (0.40, 0.50, 0.60, 0.70, 0.80)]
+                 + [(0.40, 85.0), (0.80, 85.0), (0.55, -40.0), (0.55, 125.0)])
+HOLD = AlphaPower(K=5.0, alpha=3.26, m=0.99, va=0.085, c=-0.3, k=K, sign=-1.0)
+
+
+def ci_conditions(kind):
+    return CI_CONSTRAINT if kind == "constraint" else CI_UPPER
+
+
+@pytest.mark.parametrize("kind, true, message", [
+    ("delay", AlphaPower(K=15.0, alpha=4.9, m=1.0, va=-0.10, c=0.0, k=K), r"Va = \S+ V on its lower bound 0 V"),
+    ("slew", AlphaPower(K=0.5, alpha=5.5, m=1.0, va=0.09, c=15.0, k=K), "alpha = 5 on its upper bound 5"),
+    ("delay", AlphaPower(K=15.0, alpha=0.05, m=1.0, va=0.22, c=3.0, k=K), r"alpha = 0.1 on its lower bound 0.1"),
+    ("delay", AlphaPower(K=6.0, alpha=2.2, m=10.5, va=0.22, c=3.0, k=K), "m = 10 on its upper bound 10"),
+    ("delay", AlphaPower(K=6.0, alpha=2.2, m=-10.5, va=0.22, c=3.0, k=K), "m = -10 on its lower bound -10"),
+    ("constraint", AlphaPower(K=5.0, alpha=3.26, m=0.99, va=-0.10, c=-0.3, k=K, sign=-1.0),
+     r"Va = \S+ V on its lower bound 0 V"),
+    # 0.35 V at 25 C leaves Va at most 0.349 V
+    ("delay", AlphaPower(K=6.0, alpha=2.2, m=1.2, va=0.3495, c=3.0, k=K), "Va = 0.349 V on its upper bound 0.349 V"),
+], ids=["va floor", "alpha top", "alpha floor", "m top", "m floor", "hold va floor", "va top"])
+def test_fit_on_a_bound_fails_naming_it(kind, true, message):
+    with pytest.raises(FitError, match=f"made point: the alpha-power fit ends on a bound: .*{message}"):
+        fit_alpha_power("made point", kind, ci_conditions(kind), made(true, ci_conditions(kind)), VTH, K)
+
+
+@pytest.mark.parametrize("kind, true", [
+    ("delay", AlphaPower(K=10.0, alpha=4.2, m=1.0, va=0.01, c=0.0, k=K)),
+    ("slew", AlphaPower(K=0.5, alpha=4.95, m=1.0, va=0.09, c=15.0, k=K)),
+    ("delay", AlphaPower(K=15.0, alpha=0.15, m=1.0, va=0.22, c=3.0, k=K)),
+    ("delay", AlphaPower(K=6.0, alpha=2.2, m=9.9, va=0.22, c=3.0, k=K)),
+    ("delay", AlphaPower(K=6.0, alpha=2.2, m=-9.9, va=0.22, c=3.0, k=K)),
+    ("constraint", HOLD),
+], ids=["va floor", "alpha top", "alpha floor", "m top", "m floor", "hold"])
+def test_fit_just_inside_its_bounds_passes(kind, true):
+    figures = made(true, ci_conditions(kind))
+    if kind != "constraint":
+        assert 15.0 < figures[(0.80, 25.0)] < 35.0
+    fitted = fit_alpha_power("made point", kind, ci_conditions(kind), figures, VTH, K)
+    assert_recovered(fitted, true)
+    assert fitted.sign == true.sign
+
+
+def test_delay_offset_on_its_floor_passes():
+    true = AlphaPower(K=10.0, alpha=2.0, m=1.0, va=0.22, c=0.0, k=K)
+    assert fit_alpha_power("made point", "delay", CI_UPPER, made(true, CI_UPPER), VTH, K).c == pytest.approx(0.0, abs=C_ATOL)
+
+
+def shifted(monkeypatch, moves):
+    """Runs each start's least-squares search and then moves its result as `moves[start]` says:
+    (alpha or None, active mask or None, cost or None)."""
+    calls = []
+
+    def moved(*arguments, **options):
+        result = least_squares(*arguments, **options)
+        alpha, mask, cost = moves.get(len(calls), (None, None, None))
+        calls.append(result)
+        if alpha is not None:
+            result.x = result.x.copy()
+            result.x[1] = alpha
+        if mask is not None:
+            result.active_mask = numpy.array(mask)
+        if cost is not None:
+            result.cost = cost
+        return result
+
+    least_squares = forms.least_squares
+    monkeypatch.setattr(forms, "least_squares", moved)
+    return calls
+
+
+@pytest.mark.parametrize("gap, fails", [(0.5, True), (2.0, False)])
+def test_alpha_within_the_slack_of_its_bound_ends_on_it(monkeypatch, gap, fails):
+    top = ALPHA_BOUNDS[1]
+    alpha = top - gap * BOUND_SLACK * (ALPHA_BOUNDS[1] - ALPHA_BOUNDS[0])
+    shifted(monkeypatch, {start: (alpha, [0] * 5, None) for start in range(9)})
+    if fails:
+        with pytest.raises(FitError, match="alpha = 5 on its upper bound 5"):
+            fit_alpha_power("made point", "delay", CI_UPPER, made(DELAY, CI_UPPER), VTH, K)
+    else:
+        assert fit_alpha_power("made point", "delay", CI_UPPER, made(DELAY, CI_UPPER), VTH, K).alpha == alpha
+
+
+def test_active_mask_alone_marks_a_bound(monkeypatch):
+    shifted(monkeypatch, {start: (None, [0, 0, 1, 0, 0], None) for start in range(9)})
+    with pytest.raises(FitError, match=r"m = \S+ on its upper bound 10"):
+        fit_alpha_power("made point", "delay", CI_UPPER, made(DELAY, CI_UPPER), VTH, K)
+
+
+@pytest.mark.parametrize("bounded_start", [0, 8])
+def test_only_the_best_start_is_judged(monkeypatch, bounded_start):
+    # One start ends on alpha's top at a worse cost and is passed over, in either order.
+    shifted(monkeypatch, {bounded_start: (ALPHA_BOUNDS[1], [0, 1, 0, 0, 0], 1.0)})
+    fitted = fit_alpha_power("made point", "delay", CI_UPPER, made(DELAY, CI_UPPER), VTH, K)
+    assert_recovered(fitted, DELAY)
+
+
+@pytest.mark.parametrize("bounded_start", [0, 8])
+def test_best_start_on_a_bound_fails(monkeypatch, bounded_start):
+    shifted(monkeypatch, {bounded_start: (ALPHA_BOUNDS[1], [0, 1, 0, 0, 0], 0.0)})
+    with pytest.raises(FitError, match="alpha = 5 on its upper bound 5"):
+        fit_alpha_power("made point", "delay", CI_UPPER, made(DELAY, CI_UPPER), VTH, K)
+
+
+def test_hold_of_the_other_sign_on_a_bound_is_not_judged(monkeypatch):
+    # The nine starts of the positive gain come first, and each ends on alpha's top at a worse cost.
+    shifted(monkeypatch, {start: (ALPHA_BOUNDS[1], [0, 1, 0, 0, 0], 1e3) for start in range(9)})
+    fitted = fit_alpha_power("made hold", "constraint", CI_CONSTRAINT, made(HOLD, CI_CONSTRAINT), VTH, K)
+    assert fitted.sign == -1.0
+    assert_recovered(fitted, HOLD)
+
+
+def test_simple_fit_on_a_bound_is_marked_not_failed():
+    # Va far below Vth leaves the simple form, with Va at Vth, more temperature to take up in m.
+    true = AlphaPower(K=10.0, alpha=4.2, m=-9.9, va=0.01, c=0.0, k=K)
+    fit = fit_point("made delay", "delay", CI_UPPER, made(true, CI_UPPER), VTH, K)
+    assert_recovered(fit.alpha_power, true)
+    assert fit.alpha_power.on_bound == ()
+    assert fit.simple.on_bound == ("m = -10 on its lower bound -10",)
+    assert fit.simple.m == pytest.approx(-10.0)
+
+
+def test_simple_fit_inside_its_bounds_is_not_marked():
+    assert fit_simple("made delay", "delay", CI_UPPER, made(DELAY, CI_UPPER), VTH, K).on_bound == ()
+
+
+GAIN = [(0.40, 25.0), (0.70, 25.0)]
+
+
+@pytest.mark.parametrize("alpha, bound", [(5.5, "alpha = 5 on its upper bound 5"), (4.9, None),
+                                          (0.05, "alpha = 0.1 on its lower bound 0.1"), (0.15, None)])
+def test_gain_fit_on_a_bound_fails(alpha, bound):
+    true = AlphaPower(K=0.3, alpha=alpha, m=1.0, va=0.05, c=2.0, k=K)
+    figures = made(true, GAIN)
+    if bound is None:
+        assert fit_gain("made point", "delay", GAIN, figures, 0.05, 2.0, 1.0, K).alpha == pytest.approx(alpha, rel=1e-6)
+    else:
+        with pytest.raises(FitError, match=f"made point: the gain fit ends on a bound: {bound}$"):
+            fit_gain("made point", "delay", GAIN, figures, 0.05, 2.0, 1.0, K)
 
 
 # RANGES
@@ -271,8 +418,10 @@ def test_gain_fit_matches_the_closed_form_on_a_ci_point():
 def test_gain_fit_catches_a_swapped_or_missing_condition():
     held, figures = ci_point()
     _, alpha = solved(figures, held["va_v"], held["c_ps"])
-    swapped = fit_ci_point(held, {LOW: figures[HIGH], HIGH: figures[LOW]})
-    assert swapped.alpha != pytest.approx(alpha, rel=1e-6)
+    # Swapped, the delay grows with the supply, so the fit ends on the floor of alpha.
+    with pytest.raises(FitError, match=f"{CI_NAME}: the gain fit ends on a bound: alpha = 0.1 on its lower bound"):
+        fit_ci_point(held, {LOW: figures[HIGH], HIGH: figures[LOW]})
+    assert fit_ci_point(held, figures).alpha == pytest.approx(alpha, rel=1e-6)
 
     del figures[HIGH]
     with pytest.raises(FitError, match=f"{CI_NAME}: training condition 0.7 V 25 C has no figure"):

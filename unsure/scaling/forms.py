@@ -24,7 +24,14 @@ ALPHA_BOUNDS = (0.1, 5.0)
 M_BOUNDS = (-10.0, 10.0)
 VA_FLOOR = 0.0
 VA_CLEARANCE = 0.001          # V below the lowest training supply, keeps the form finite
+BOUND_SLACK = 1e-6            # of a bound's span; a parameter this near a bound ends on it
 BAND_STEPS = 700
+
+# Only alpha, m and Va are judged on their bounds. The floor c = 0 of a delay or slew is physical,
+# and K and a constraint's c are free.
+PARAMETER_NAMES = ("K", "alpha", "m", "Va", "c")
+JUDGED = frozenset({"alpha", "m", "Va"})
+UNITS = {"Va": " V"}
 
 
 class PlanError(ValueError):
@@ -58,6 +65,7 @@ class AlphaPower:
     c: float                  # ps
     k: float                  # V/K, the device slope
     sign: float = 1.0         # -1 for a constraint that falls as the supply falls
+    on_bound: tuple = ()      # parameters of the simple fit that ended on a bound, as text
 
     def threshold(self, temperature):
         return threshold_at(self.va, self.k, temperature)
@@ -169,9 +177,24 @@ def _enough(name, form, conditions, parameters):
                        f"of the {form} form")
 
 
+def _bounds_reached(result, names, lower, upper):
+    """Each judged parameter of a least-squares result that ended on a bound of its search, as text
+    with its value and the bound."""
+    reached = []
+    for index, name in enumerate(names):
+        if name not in JUDGED:
+            continue
+        value, unit = float(result.x[index]), UNITS.get(name, "")
+        slack = BOUND_SLACK * (upper[index] - lower[index])
+        for side, bound, mark in (("lower", lower[index], -1), ("upper", upper[index], 1)):
+            if result.active_mask[index] == mark or abs(value - bound) <= slack:
+                reached.append(f"{name} = {value:.6g}{unit} on its {side} bound {bound:.6g}{unit}")
+    return reached
+
+
 def _alpha_power_solve(kind, supply, temperature, figure, k, starts, va_bounds, va_fixed=None, sign=1.0):
-    """Best least-squares alpha-power fit over the starts, as (cost, parameters) or None. `sign` is
-    the sign of the supply-dependent term."""
+    """Best least-squares alpha-power fit over the starts, as (cost, parameters, bounds reached) or
+    None. `sign` is the sign of the supply-dependent term."""
     relative = kind != "constraint"
     ratio = numpy.log(kelvin(temperature) / ROOM_KELVIN)
     shift = k * (temperature - REFERENCE_CELSIUS)
@@ -205,6 +228,7 @@ def _alpha_power_solve(kind, supply, temperature, figure, k, starts, va_bounds, 
     lower = [-numpy.inf, ALPHA_BOUNDS[0], M_BOUNDS[0]] + ([va_bounds[0], c_low] if free else [])
     upper = [numpy.inf, ALPHA_BOUNDS[1], M_BOUNDS[1]] + ([va_bounds[1], numpy.inf] if free else [])
 
+    names = PARAMETER_NAMES if free else PARAMETER_NAMES[:3]
     best = None
     for alpha, va in starts:
         overdrive = supply - va + shift
@@ -217,7 +241,7 @@ def _alpha_power_solve(kind, supply, temperature, figure, k, starts, va_bounds, 
         if result.status <= 0 or not numpy.all(numpy.isfinite(result.fun)):
             continue
         if best is None or result.cost < best[0]:
-            best = (result.cost, unpack(result.x))
+            best = (result.cost, unpack(result.x), _bounds_reached(result, names, lower, upper))
     return best
 
 
@@ -262,16 +286,20 @@ def fit_alpha_power(name, kind, conditions, figures, vth, k):
     starts = [(alpha, min(max(vth + offset, VA_FLOOR), va_top - 0.005))
               for alpha in START_ALPHAS for offset in START_VA_OFFSETS]
     # A hold can grow more negative as the supply falls, so a constraint's gain takes either sign.
-    best = None
+    best, chosen = None, None
     for sign in ((1.0, -1.0) if kind == "constraint" else (1.0,)):
         found = _alpha_power_solve(kind, supply, temperature, figure, k, starts, (VA_FLOOR, va_top), sign=sign)
         if found is not None and (best is None or found[0] < best[0]):
-            best = (found[0], found[1], sign)
+            best, chosen = found, sign
     if best is None:
         raise FitError(f"{name}: no start of the alpha-power fit converged")
 
-    log_gain, alpha, m, va, c = best[1]
-    form = AlphaPower(math.exp(log_gain), float(alpha), float(m), float(va), float(c), k, best[2])
+    # Only the best start of both signs is judged. A fit that ends on a bound fails its point,
+    # because the other parameters then take up what the bound holds back.
+    _, (log_gain, alpha, m, va, c), reached = best
+    if reached:
+        raise FitError(f"{name}: the alpha-power fit ends on a bound: {'; '.join(reached)}")
+    form = AlphaPower(math.exp(log_gain), float(alpha), float(m), float(va), float(c), k, chosen)
     check_margin(name, kind, form, vth, k)
     return form
 
@@ -289,8 +317,9 @@ def fit_simple(name, kind, conditions, figures, vth, k):
     best = _alpha_power_solve(kind, supply, temperature, figure, k, starts, None, va_fixed=vth)
     if best is None:
         raise FitError(f"{name}: no start of the simple fit converged")
-    log_gain, alpha, m, _, _ = best[1]
-    return AlphaPower(math.exp(log_gain), float(alpha), float(m), vth, 0.0, k)
+    # The simple form is only compared, so a bound is carried with it rather than failing the point.
+    _, (log_gain, alpha, m, _, _), reached = best
+    return AlphaPower(math.exp(log_gain), float(alpha), float(m), vth, 0.0, k, on_bound=tuple(reached))
 
 
 def fit_gain(name, kind, conditions, figures, va, c, m, k):
@@ -325,11 +354,11 @@ def fit_gain(name, kind, conditions, figures, va, c, m, k):
         values = shape(x)
         return numpy.column_stack([values, -values * numpy.log(overdrive)]) * scale[:, None]
 
+    lower, upper = [-numpy.inf, ALPHA_BOUNDS[0]], [numpy.inf, ALPHA_BOUNDS[1]]
     best = None
     for alpha in START_ALPHAS:
         gain, _ = _linear_start(supply * heat / overdrive ** alpha, figure - c, scale, False, False)
-        result = least_squares(residual, [math.log(gain), alpha], jac=jacobian,
-                               bounds=([-numpy.inf, ALPHA_BOUNDS[0]], [numpy.inf, ALPHA_BOUNDS[1]]), method="trf",
+        result = least_squares(residual, [math.log(gain), alpha], jac=jacobian, bounds=(lower, upper), method="trf",
                                x_scale="jac", ftol=1e-14, xtol=1e-14, gtol=1e-14, max_nfev=5000)
         if result.status <= 0 or not numpy.all(numpy.isfinite(result.fun)):
             continue
@@ -337,6 +366,9 @@ def fit_gain(name, kind, conditions, figures, va, c, m, k):
             best = result
     if best is None:
         raise FitError(f"{name}: no start of the gain fit converged")
+    reached = _bounds_reached(best, PARAMETER_NAMES[:2], lower, upper)
+    if reached:
+        raise FitError(f"{name}: the gain fit ends on a bound: {'; '.join(reached)}")
     log_gain, alpha = best.x
     return AlphaPower(math.exp(log_gain), float(alpha), float(m), float(va), float(c), k)
 

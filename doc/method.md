@@ -165,7 +165,7 @@ The device threshold is the constant-current threshold of `nmos_rvt` and `pmos_r
 | t = c + K Vdd / (Vdd - Va(T))^alpha (T / 298.15 K)^m, Va(T) = Va - k (T - 25 C) | Vdd from Vth(T) + 0.07 V up | K, alpha, m, Va, c (c >= 0 for delays and slews) |
 | t = A Vdd exp(b (298.15 K / T) (Vdd - Vth(T))) | Vdd at or below Vth(T) | A, b (b < 0) |
 
-Va(T) must lie at least 0.03 V below the lowest supply that the form serves at every temperature from -40 to 125 C, or the point fails. Each training condition must feed one form, or the plan fails with its name. Between the two ranges neither form holds. The boundary of a point is the supply in that band where the two forms differ least, and the jump and the slope ratio there are reported. The first reference document's form (c = 0, Va = Vth(T)) is fitted too and its error printed beside the gate, never gated.
+Va(T) must lie at least 0.03 V below the lowest supply that the form serves at every temperature from -40 to 125 C, or the point fails. The alpha-power fit searches alpha from 0.1 to 5, m from -10 to 10 and Va from 0 V to 1 mV below the lowest training supply (taken to 25 C), from several starts, and the best start (of both signs for a constraint) is the fit. Where it ends on one of these bounds, as the solver's active set or within a millionth of the bound's span, the point fails with the parameter, the bound and the value, because the other parameters then take up what the bound holds back. A delay or slew may end on c = 0, which is a physical floor. Each training condition must feed one form, or the plan fails with its name. Between the two ranges neither form holds. The boundary of a point is the supply in that band where the two forms differ least, and the jump and the slope ratio there are reported. The first reference document's form (c = 0, Va = Vth(T)) is fitted too and its error printed beside the gate, never gated. Because it is only compared, a bound that its fit ends on does not fail the point and is carried with the fit as text (`on_bound`).
 
 The gate compares every kept-out condition with its direct run: a worst error of 5% or 2 ps, whichever is larger. A miss fails `unsure scale` and CI. On DFFHQNx1 the subthreshold form misses that bound at 0.225 V at both temperatures (+14.0% at 25 C and -11.4% at 85 C, mostly on the transition tables, whose training residuals reach 16%), also with 0.275 V added to its training. The subthreshold range of DFFHQNx1 is therefore refused: its runs are still made and fitted, and their error is printed as `refused` with the range's edges, but no value is served there. Served conditions start at Vth(T) + 0.07 V (0.349 V at 25 C). The CI sample, its fits and the gate's worst points are in `doc/scaling_ci.md`.
 
