@@ -195,6 +195,79 @@ def test_mark_follows_the_training_range_of_the_serving_form(kind, supply, tempe
     assert condition_status(kind, supply, temperature, training, VTH, K) == status
 
 
+@pytest.fixture(scope="module", params=["file order", "reversed"])
+def constraint_training(request):
+    conditions = list(planning.load("ci").constraint_training)
+    return conditions if request.param == "file order" else conditions[::-1]
+
+
+# The alpha-power form of the CI plan is trained at 0.35 to 0.80 V at 25 C, 0.325 to 0.80 V at 85 C
+# and 0.55 V alone at -40 and 125 C, its subthreshold form at 0.20 to 0.275 V at 25 C and 0.15 to
+# 0.20 V at 85 C. Between two training temperatures a supply must lie within the supplies of both.
+@pytest.mark.parametrize("kind, supply, temperature, status", [
+    # at -40 C only 0.55 V is trained
+    ("delay", 0.41, -40.0, EXTRAPOLATED),
+    ("delay", 0.45, -40.0, EXTRAPOLATED),
+    ("delay", 0.55, -40.0, None),
+    ("delay", 0.551, -40.0, EXTRAPOLATED),
+    ("delay", 0.549, -40.0, EXTRAPOLATED),
+    # between -40 and 25 C
+    ("delay", 0.40, -10.0, EXTRAPOLATED),
+    ("delay", 0.55, -10.0, None),
+    ("delay", 0.551, -10.0, EXTRAPOLATED),
+    ("slew", 0.549, -10.0, EXTRAPOLATED),
+    ("delay", 0.55, 24.9, None),
+    ("delay", 0.45, 24.9, EXTRAPOLATED),
+    # the named uses
+    ("delay", 0.45, 25.0, None),
+    ("delay", 0.70, 85.0, None),
+    # between 25 and 85 C, where 0.35 V at 25 C and 0.80 V at both bind
+    ("delay", 0.351, 55.0, None),
+    ("delay", 0.349, 55.0, EXTRAPOLATED),
+    ("delay", 0.40, 55.0, None),
+    ("delay", 0.799, 55.0, None),
+    ("slew", 0.801, 55.0, EXTRAPOLATED),
+    ("delay", 0.349, 85.0, None),
+    # between 85 and 125 C only 0.55 V
+    ("delay", 0.55, 105.0, None),
+    ("delay", 0.551, 105.0, EXTRAPOLATED),
+    ("delay", 0.549, 105.0, EXTRAPOLATED),
+    ("delay", 0.40, 105.0, EXTRAPOLATED),
+    ("delay", 0.70, 85.1, EXTRAPOLATED),
+    # subthreshold between 25 and 85 C only 0.20 V
+    ("delay", 0.20, 55.0, None),
+    ("delay", 0.201, 55.0, EXTRAPOLATED),
+    ("delay", 0.199, 55.0, EXTRAPOLATED),
+    ("slew", 0.16, 84.9, EXTRAPOLATED),
+    ("slew", 0.16, 85.0, None),
+])
+def test_mark_takes_the_training_temperatures_on_each_side(kind, supply, temperature, status, training):
+    assert condition_status(kind, supply, temperature, training, VTH, K) == status
+
+
+# The constraint form of the CI plan is trained at 0.40 to 0.80 V at 25 C, 0.40 and 0.80 V at 85 C
+# and 0.55 V alone at -40 and 125 C.
+@pytest.mark.parametrize("supply, temperature, status", [
+    (0.45, 25.0, None),
+    (0.70, 85.0, None),
+    (0.41, -40.0, EXTRAPOLATED),
+    (0.55, -40.0, None),
+    (0.55, -10.0, None),
+    (0.551, -10.0, EXTRAPOLATED),
+    (0.40, 55.0, None),
+    (0.799, 55.0, None),
+    (0.801, 55.0, EXTRAPOLATED),
+    (0.80, 85.0, None),
+    (0.801, 85.0, EXTRAPOLATED),
+    (0.55, 105.0, None),
+    (0.45, 105.0, EXTRAPOLATED),
+    (0.55, 125.0, None),
+    (0.55, 125.1, EXTRAPOLATED),
+])
+def test_constraint_mark_takes_its_own_training(supply, temperature, status, constraint_training):
+    assert condition_status("constraint", supply, temperature, constraint_training, VTH, K) == status
+
+
 def test_mark_follows_the_form_not_the_whole_plan():
     mild = [condition for condition in planning.load("ci").training if condition[1] in (25.0, 85.0)]
     assert condition_status("delay", 0.55, 85.0, mild, VTH, K) is None

@@ -51,6 +51,11 @@ def test_named_uses_are_served_unmarked_and_a_hot_use_is_marked(plan):
     assert uses.status_of(plan, uses.asked_use(0.55, 130.0), VTH, K) == EXTRAPOLATED
 
 
+@pytest.mark.parametrize("supply, temperature", [(0.41, -40.0), (0.40, -10.0)])
+def test_use_between_the_training_supplies_of_one_temperature_only_is_marked(plan, supply, temperature):
+    assert uses.status_of(plan, uses.asked_use(supply, temperature), VTH, K) == EXTRAPOLATED
+
+
 def test_use_in_the_band_is_refused_with_its_measured_error(plan):
     with pytest.raises(RefusedError, match=r"from 0\.2787 to 0\.3487 V.*Measured in the band: made error"):
         uses.status_of(plan, uses.asked_use(0.31, 25.0), VTH, K, "made error")

@@ -91,12 +91,23 @@ def condition_status(kind, supply, temperature, training, vth, k, measured=None,
     trained = [(float(entry[0]), float(entry[1])) for entry in (upper if form == "alpha-power" else lower)]
     if not trained:
         raise RefusedError(f"{name} needs the {form} form, which has no training condition")
-    supplies = [entry[0] for entry in trained]
-    temperatures = [entry[1] for entry in trained]
-    inside = (min(supplies) - EDGE_V <= supply <= max(supplies) + EDGE_V
-              and min(temperatures) - EDGE_CELSIUS <= temperature <= max(temperatures) + EDGE_CELSIUS
-              and SPAN_CELSIUS[0] - EDGE_CELSIUS <= temperature <= SPAN_CELSIUS[1] + EDGE_CELSIUS)
-    return None if inside else EXTRAPOLATED
+    return None if _inside(supply, temperature, trained) else EXTRAPOLATED
+
+
+def _inside(supply, temperature, trained):
+    """Whether the supply lies within the training supplies at the nearest training temperature at or
+    below the condition and at the nearest at or above it."""
+    if not SPAN_CELSIUS[0] - EDGE_CELSIUS <= temperature <= SPAN_CELSIUS[1] + EDGE_CELSIUS:
+        return False
+    supplies = {}
+    for entry_supply, entry_temperature in trained:
+        supplies.setdefault(entry_temperature, []).append(entry_supply)
+    below = [entry for entry in supplies if entry <= temperature + EDGE_CELSIUS]
+    above = [entry for entry in supplies if entry >= temperature - EDGE_CELSIUS]
+    if not below or not above:
+        return False
+    return all(min(supplies[side]) - EDGE_V <= supply <= max(supplies[side]) + EDGE_V
+               for side in (max(below), min(above)))
 
 
 def _status(status):
