@@ -1,7 +1,10 @@
 import pytest
 
+from unsure import kit
 from unsure.characterize import Characterization
 from unsure.profile import Profile, ProfileError
+from unsure.scaling import plan as planning
+from unsure.scaling.forms import PlanError
 
 
 def written(tmp_path, cell_lines, corners='["tt", "ff"]'):
@@ -143,3 +146,68 @@ def test_pulse_widths_are_planned_at_their_own_corners(build, tmp_path):
     job.plan_pulses()
     assert {table.corner.name for table in job.pulse_tables} == {"ff"}
     assert len(job.pulse_tables) == 4
+
+
+# SCALING PLAN
+SCALING = """name = "scaling"
+
+[scaling]
+cell = "DFFHQNx1"
+arc = "rising_edge"
+index_1 = [5.0, 320.0]
+index_2 = [0.72]
+training = [{temp = 25.0, vdd = [0.20, 0.25, 0.35, 0.40, 0.50, 0.60, 0.80]},
+            {temp = 85.0, vdd = [0.15, 0.20, 0.325, 0.55, 0.80]}]
+kept_out = [{temp = 25.0, vdd = [0.475]}]
+band = [{temp = 25.0, vdd = [0.30]}]
+constraint_point = [40.0, 40.0]
+constraint_training = [{temp = 25.0, vdd = [0.40, 0.50, 0.60, 0.80]}, {temp = 85.0, vdd = [0.40, 0.80]}]
+constraint_kept_out = [{temp = 25.0, vdd = [0.475]}]
+"""
+
+
+def scaling_plan(tmp_path, old=None, new=None):
+    text = SCALING if old is None else SCALING.replace(old, new)
+    assert old is None or text != SCALING
+    path = tmp_path / "scaling.toml"
+    path.write_text(text)
+    return planning.load(path)
+
+
+def test_named_uses_are_read_from_the_locked_file():
+    assert {(use.name, use.vdd, use.temp) for use in kit.corners(kit.USES)} == {("near_threshold_typ", 0.45, 25.0),
+                                                                                ("hot_85c", 0.7, 85.0)}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vdd = [0.20, 0.25, 0.35, 0.40, 0.50, 0.60, 0.80]", "vdd = [0.20, 0.25, 0.35, 0.40, 0.45, 0.50, 0.60, 0.80]",
+     "training holds 0.45 V 25 C, the condition of the named use near_threshold_typ"),
+    ("vdd = [0.15, 0.20, 0.325, 0.55, 0.80]", "vdd = [0.15, 0.20, 0.325, 0.55, 0.70, 0.80]",
+     "training holds 0.7 V 85 C, the condition of the named use hot_85c"),
+    ("{temp = 85.0, vdd = [0.40, 0.80]}", "{temp = 85.0, vdd = [0.40, 0.70, 0.80]}",
+     "constraint_training holds 0.7 V 85 C, the condition of the named use hot_85c"),
+    ("vdd = [0.40, 0.50, 0.60, 0.80]}", "vdd = [0.40, 0.45, 0.50, 0.60, 0.80]}",
+     "constraint_training holds 0.45 V 25 C, the condition of the named use near_threshold_typ"),
+])
+def test_plan_trained_at_a_named_use_fails(tmp_path, old, new, message):
+    with pytest.raises(PlanError, match=message):
+        scaling_plan(tmp_path, old, new)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("kept_out = [{temp = 25.0, vdd = [0.475]}]", "kept_out = [{temp = 25.0, vdd = [0.45, 0.475]}]"),
+    ("constraint_kept_out = [{temp = 25.0, vdd = [0.475]}]", "constraint_kept_out = [{temp = 85.0, vdd = [0.70]}]"),
+    ("vdd = [0.20, 0.25, 0.35, 0.40, 0.50, 0.60, 0.80]", "vdd = [0.20, 0.25, 0.35, 0.40, 0.451, 0.50, 0.60, 0.80]"),
+    ("vdd = [0.20, 0.25, 0.35, 0.40, 0.50, 0.60, 0.80]", "vdd = [0.20, 0.25, 0.35, 0.40, 0.449, 0.50, 0.60, 0.80]"),
+    ("{temp = 85.0, vdd = [0.40, 0.80]}", "{temp = 85.0, vdd = [0.40, 0.80]}, {temp = 85.1, vdd = [0.70]}"),
+    ("{temp = 85.0, vdd = [0.40, 0.80]}", "{temp = 85.0, vdd = [0.40, 0.80]}, {temp = 84.9, vdd = [0.70]}"),
+])
+def test_plan_beside_or_kept_out_at_a_named_use_loads(tmp_path, old, new):
+    scaling_plan(tmp_path, old, new)
+
+
+def test_plan_without_the_uses_file_fails(tmp_path, monkeypatch):
+    scaling_plan(tmp_path)
+    monkeypatch.setattr(kit, "USES", tmp_path / "absent.limits.toml")
+    with pytest.raises(kit.KitError, match="limits file missing"):
+        scaling_plan(tmp_path)

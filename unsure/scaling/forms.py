@@ -13,6 +13,7 @@ MARGIN_V = 0.03               # least gap from Va(T) to the lowest served supply
 CONSTRAINT_LOWEST_V = 0.40
 SPAN_CELSIUS = (-40.0, 125.0)
 EDGE_V = 1e-9                 # slack on a range edge
+EDGE_CELSIUS = 1e-9           # and on a temperature
 
 ALPHA_POWER_PARAMETERS = 5
 SIMPLE_PARAMETERS = 3

@@ -9,11 +9,10 @@ from .. import kit
 from ..liberty import write
 from ..liberty.tables import Table
 from . import plan as planning
-from .forms import EDGE_V, SPAN_CELSIUS, FitError, PlanError, feeds, lowest_served, split
+from .forms import EDGE_CELSIUS, EDGE_V, SPAN_CELSIUS, FitError, PlanError, feeds, lowest_served, split
 
 EXTRAPOLATED = "extrapolated"
 STATUSES = (None, EXTRAPOLATED)
-EDGE_CELSIUS = 1e-9           # slack on a temperature edge
 TIME_SCALE = 1e-12            # grid and fits are in ps
 CAP_SCALE = 1e-15             # and loads in fF
 

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
-from .forms import (ALPHA_POWER_PARAMETERS, BAND_V, SUBTHRESHOLD_PARAMETERS, PlanError, feeds, lowest_served, split,
-                    threshold_at)
+from .forms import (ALPHA_POWER_PARAMETERS, BAND_V, EDGE_CELSIUS, EDGE_V, SUBTHRESHOLD_PARAMETERS, PlanError, feeds,
+                    lowest_served, split, threshold_at)
 
 PROFILES = kit.ROOT / "profiles"
 TABLES = {"cell_rise": "delay", "rise_transition": "slew", "cell_fall": "delay", "fall_transition": "slew"}
@@ -14,6 +14,7 @@ KEYS = {"cell", "arc", "index_1", "index_2", "extra_points", "training", "kept_o
         "constraint_point", "constraint_training", "constraint_kept_out"}
 ROLES = ("training", "kept_out", "band")
 CONSTRAINT_ROLES = ("constraint_training", "constraint_kept_out")
+TRAINING_ROLES = ("training", "constraint_training")
 
 
 @dataclass(frozen=True)
@@ -150,6 +151,16 @@ def load(name):
         for condition in listed:
             if listed.count(condition) > 1:
                 raise PlanError(f"{where}: constraint condition {condition_name(condition)} is planned twice")
+
+    # NAMED USES
+    # The runs at a named use must judge points that no fit has seen, so no form may be trained there.
+    by_role = roles | constraints
+    for use in kit.corners(kit.USES):
+        for role in TRAINING_ROLES:
+            for supply, temperature in by_role[role]:
+                if abs(supply - use.vdd) <= EDGE_V and abs(temperature - use.temp) <= EDGE_CELSIUS:
+                    raise PlanError(f"{where}: {role} holds {condition_name((supply, temperature))}, the condition "
+                                    f"of the named use {use.name}")
 
     name = data.get("name", path.stem)
     if not isinstance(name, str) or not name:

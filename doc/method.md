@@ -177,7 +177,7 @@ The operating point of the hold deck at 0.55 V and -40 C converges on no rung of
 
 ### Scaled libraries
 
-`unsure scale` writes a library for each named use of the locked uses file (`near_threshold_typ`, 0.45 V and 25 C, and `hot_85c`, 0.70 V and 85 C) under `build/lib/<use>/`, and one for any supply and temperature given with `--vdd` and `--temp`, named after its operating conditions. Each is written only when the gates above pass. The header is the tt header with the use's supply and temperature in `nom_voltage`, `nom_temperature`, the VDD entry of `voltage_map`, `operating_conditions` and the input and output voltage levels, and the units, thresholds, templates and driver waveform of tt. The CLK to QN tables hold the fitted value at every point of the plan's 4 by 4 grid, the setup and hold groups, where the plan names a constraint point, the fitted `rise_constraint` at that point (their `fall_constraint` is not scaled yet), and the pin capacitances are run at the use itself, with windows scaled by the same ratio as the runs of the conditions.
+`unsure scale` writes a library for each named use of the locked uses file (`near_threshold_typ`, 0.45 V and 25 C, and `hot_85c`, 0.70 V and 85 C) under `build/lib/<use>/`, and one for any supply and temperature given with `--vdd` and `--temp`, named after its operating conditions. Each is written only when the gates above pass. A plan whose `training` or `constraint_training` holds the supply and temperature of a named use is refused when it is read, because signoff's runs at a use must judge points that no fit has seen. The header is the tt header with the use's supply and temperature in `nom_voltage`, `nom_temperature`, the VDD entry of `voltage_map`, `operating_conditions` and the input and output voltage levels, and the units, thresholds, templates and driver waveform of tt. The CLK to QN tables hold the fitted value at every point of the plan's 4 by 4 grid, the setup and hold groups, where the plan names a constraint point, the fitted `rise_constraint` at that point (their `fall_constraint` is not scaled yet), and the pin capacitances are run at the use itself, with windows scaled by the same ratio as the runs of the conditions.
 
 A library is marked `extrapolated` in its comment unless the forms that serve it were trained around it. Of the training conditions of each form (the constraint form has its own), we take the nearest training temperature at or below the library's and the nearest at or above it, and the library's supply must lie within the training supplies at each of the two. A temperature outside the training temperatures of the form, or outside -40 to 125 C, is marked. With the CI plan, 0.41 V at -40 C is marked, because only 0.55 V is trained there. The mark changes nothing in the gate, which judges every kept-out condition of the served range. A condition in the band between the forms, or in the refused subthreshold range of DFFHQNx1, is refused with the range's edges and the errors measured there. Both named uses are served unmarked.
 
