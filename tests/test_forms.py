@@ -145,12 +145,13 @@ def ci_conditions(kind):
 @pytest.mark.parametrize("kind, true, message", [
     ("delay", AlphaPower(K=15.0, alpha=4.9, m=1.0, va=-0.10, c=0.0, k=K), r"Va = \S+ V on its lower bound 0 V"),
     ("slew", AlphaPower(K=0.5, alpha=5.5, m=1.0, va=0.09, c=15.0, k=K), "alpha = 5 on its upper bound 5"),
+    # Only a delay that grows with the supply reaches the floor of alpha.
     ("delay", AlphaPower(K=15.0, alpha=0.05, m=1.0, va=0.22, c=3.0, k=K), r"alpha = 0.1 on its lower bound 0.1"),
     ("delay", AlphaPower(K=6.0, alpha=2.2, m=10.5, va=0.22, c=3.0, k=K), "m = 10 on its upper bound 10"),
     ("delay", AlphaPower(K=6.0, alpha=2.2, m=-10.5, va=0.22, c=3.0, k=K), "m = -10 on its lower bound -10"),
     ("constraint", AlphaPower(K=5.0, alpha=3.26, m=0.99, va=-0.10, c=-0.3, k=K, sign=-1.0),
      r"Va = \S+ V on its lower bound 0 V"),
-    # 0.35 V at 25 C leaves Va at most 0.349 V
+    # 0.35 V at 25 C leaves Va at most 0.349 V, and a Va just above that makes the figure there huge.
     ("delay", AlphaPower(K=6.0, alpha=2.2, m=1.2, va=0.3495, c=3.0, k=K), "Va = 0.349 V on its upper bound 0.349 V"),
 ], ids=["va floor", "alpha top", "alpha floor", "m top", "m floor", "hold va floor", "va top"])
 def test_fit_on_a_bound_fails_naming_it(kind, true, message):
@@ -183,12 +184,12 @@ def test_delay_offset_on_its_floor_passes():
 def shifted(monkeypatch, moves):
     """Runs each start's least-squares search and then moves its result as `moves[start]` says:
     (alpha or None, active mask or None, cost or None)."""
-    calls = []
+    solve, starts = forms.least_squares, []
 
     def moved(*arguments, **options):
-        result = least_squares(*arguments, **options)
-        alpha, mask, cost = moves.get(len(calls), (None, None, None))
-        calls.append(result)
+        result = solve(*arguments, **options)
+        alpha, mask, cost = moves.get(len(starts), (None, None, None))
+        starts.append(result)
         if alpha is not None:
             result.x = result.x.copy()
             result.x[1] = alpha
@@ -198,9 +199,7 @@ def shifted(monkeypatch, moves):
             result.cost = cost
         return result
 
-    least_squares = forms.least_squares
     monkeypatch.setattr(forms, "least_squares", moved)
-    return calls
 
 
 @pytest.mark.parametrize("gap, fails", [(0.5, True), (2.0, False)])
