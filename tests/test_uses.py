@@ -45,6 +45,11 @@ def test_named_uses_are_served_unmarked_and_a_hot_use_is_marked(plan):
     assert uses.status_of(plan, uses.asked_use(0.55, 130.0), VTH, K) == EXTRAPOLATED
 
 
+@pytest.mark.parametrize("supply, temperature", [(0.41, -40.0), (0.40, -10.0)])
+def test_use_between_the_training_supplies_of_one_temperature_only_is_marked(plan, supply, temperature):
+    assert uses.status_of(plan, uses.asked_use(supply, temperature), VTH, K) == EXTRAPOLATED
+
+
 MEASURED = {"band": "0.3 V 25 C band error", "refused": "0.225 V 25 C subthreshold error"}
 
 

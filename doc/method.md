@@ -165,7 +165,7 @@ The device threshold is the constant-current threshold of `nmos_rvt` and `pmos_r
 | t = c + K Vdd / (Vdd - Va(T))^alpha (T / 298.15 K)^m, Va(T) = Va - k (T - 25 C) | Vdd from Vth(T) + 0.07 V up | K, alpha, m, Va, c (c >= 0 for delays and slews) |
 | t = A Vdd exp(b (298.15 K / T) (Vdd - Vth(T))) | Vdd at or below Vth(T) | A, b (b < 0) |
 
-Va(T) must lie at least 0.03 V below the lowest supply that the form serves at every temperature from -40 to 125 C, or the point fails. Each training condition must feed one form, or the plan fails with its name. Between the two ranges neither form holds. The boundary of a point is the supply in that band where the two forms differ least, and the jump and the slope ratio there are reported. The first reference document's form (c = 0, Va = Vth(T)) is fitted too and its error printed beside the gate, never gated.
+Va(T) must lie at least 0.03 V below the lowest supply that the form serves at every temperature from -40 to 125 C, or the point fails. The alpha-power fit searches alpha from 0.1 to 5, m from -10 to 10 and Va from 0 V to 1 mV below the lowest training supply (taken to 25 C), from several starts, and the best start (of both signs for a constraint) is the fit. Where it ends on one of these bounds, as the solver's active set or within a millionth of the bound's span, the point fails with the parameter, the bound and the value, because the other parameters then take up what the bound holds back. A delay or slew may end on c = 0, which is a physical floor. Each training condition must feed one form, or the plan fails with its name. Between the two ranges neither form holds. The boundary of a point is the supply in that band where the two forms differ least, and the jump and the slope ratio there are reported. The first reference document's form (c = 0, Va = Vth(T)) is fitted too and its error printed beside the gate, never gated. Because it is only compared, a bound that its fit ends on does not fail the point and is carried with the fit as text (`on_bound`).
 
 The gate compares every kept-out condition with its direct run: a worst error of 5% or 2 ps, whichever is larger. A miss fails `unsure scale` and CI. On DFFHQNx1 the subthreshold form misses that bound at 0.225 V at both temperatures (+14.0% at 25 C and -11.4% at 85 C, mostly on the transition tables, whose training residuals reach 16%), also with 0.275 V added to its training. The subthreshold range of DFFHQNx1 is therefore refused: its runs are still made and fitted, and their error is printed as `refused` with the range's edges, but no value is served there. Served conditions start at Vth(T) + 0.07 V (0.349 V at 25 C). The CI sample, its fits and the gate's worst points are in `doc/scaling_ci.md`.
 
@@ -177,9 +177,9 @@ The operating point of the hold deck at 0.55 V and -40 C converges on no rung of
 
 ### Scaled libraries
 
-`unsure scale` writes a library for each named use of the locked uses file (`near_threshold_typ`, 0.45 V and 25 C, and `hot_85c`, 0.70 V and 85 C) under `build/lib/<use>/`, and one for any supply and temperature given with `--vdd` and `--temp`, named after its operating conditions. Each is written only when the gates above pass. The header is the tt header with the use's supply and temperature in `nom_voltage`, `nom_temperature`, the VDD entry of `voltage_map`, `operating_conditions` and the input and output voltage levels, and the units, thresholds, templates and driver waveform of tt. The CLK to QN tables hold the fitted value at every point of the plan's 4 by 4 grid, the setup and hold groups, where the plan names a constraint point, the fitted `rise_constraint` at that point (their `fall_constraint` is not scaled yet), and the pin capacitances are run at the use itself, with windows scaled by the same ratio as the runs of the conditions.
+`unsure scale` writes a library for each named use of the locked uses file (`near_threshold_typ`, 0.45 V and 25 C, and `hot_85c`, 0.70 V and 85 C) under `build/lib/<use>/`, and one for any supply and temperature given with `--vdd` and `--temp`, named after its operating conditions. Each is written only when the gates above pass. A plan whose `training` or `constraint_training` holds the supply and temperature of a named use is refused when it is read, because signoff's runs at a use must judge points that no fit has seen. The header is the tt header with the use's supply and temperature in `nom_voltage`, `nom_temperature`, the VDD entry of `voltage_map`, `operating_conditions` and the input and output voltage levels, and the units, thresholds, templates and driver waveform of tt. The CLK to QN tables hold the fitted value at every point of the plan's 4 by 4 grid, the setup and hold groups, where the plan names a constraint point, the fitted `rise_constraint` at that point (their `fall_constraint` is not scaled yet), and the pin capacitances are run at the use itself, with windows scaled by the same ratio as the runs of the conditions.
 
-A library is marked `extrapolated` in its comment where its temperature lies outside -40 to 125 C, or where the form that serves it was not trained on both sides of it: its supply must lie within the training supplies of that form and its temperature within that form's training temperatures. A condition in the band between the forms, or in the refused subthreshold range of DFFHQNx1, is refused with the range's edges and the errors measured there. Both named uses are served unmarked.
+A library is marked `extrapolated` in its comment unless the forms that serve it were trained around it. Of the training conditions of each form (the constraint form has its own), we take the nearest training temperature at or below the library's and the nearest at or above it, and the library's supply must lie within the training supplies at each of the two. A temperature outside the training temperatures of the form, or outside -40 to 125 C, is marked. With the CI plan, 0.41 V at -40 C is marked, because only 0.55 V is trained there. The mark changes nothing in the gate, which judges every kept-out condition of the served range. A condition in the band between the forms, or in the refused subthreshold range of DFFHQNx1, is refused with the range's edges and the errors measured there. Both named uses are served unmarked.
 
 ### Temperature inversion
 
