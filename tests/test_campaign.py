@@ -427,6 +427,8 @@ def test_scale_passes_on_made_figures_and_writes_both_files(build, tmp_path, mon
     with open(build / "scaling" / "sample" / "gate.csv") as stream:
         rows = list(csv.DictReader(stream))
     assert len(fits) == 8 and all(row["failure"] == "" and row["worst_condition"] for row in fits)
+    assert "simple model fits on a bound, not gated: 0 of 8" in printed
+    assert {row["simple_on_bound"] for row in fits} == {""}
     roles = {role: [row for row in rows if row["role"] == role] for role in campaign.ROLES}
     assert {role: len(own) for role, own in roles.items()} == {"gated": 64, "refused": 16, "simple": 64, "band": 32}
     assert {row["form"] for row in roles["refused"]} == {"subthreshold"}

@@ -287,7 +287,8 @@ def write_fits(path, fits, comparisons):
         by_table.setdefault((comparison.table, comparison.point), []).append(comparison)
     kink_columns = [f"{name}_{temperature:g}c" for temperature in KINK_TEMPERATURES
                     for name in ("boundary_v", "jump", "slope_ratio", "crossed")]
-    header = ["table", "kind", "transition_ps", "load_ff", "alpha", "m", "va_v", "c_ps", "K", "A", "b_per_v",
+    header = ["table", "kind", "transition_ps", "load_ff", "alpha", "m", "va_v", "c_ps", "K", "simple_on_bound", "A",
+              "b_per_v",
               *kink_columns, "worst_training_pct", "worst_training_condition", "worst_error_ps", "worst_error_pct",
               "worst_condition", "failure"]
     with open(path, "w", newline="") as stream:
@@ -299,7 +300,7 @@ def write_fits(path, fits, comparisons):
                 writer.writerow(row + [""] * (len(header) - len(row) - 1) + [entry.failure])
                 continue
             upper, lower = entry.fit.alpha_power, entry.fit.subthreshold
-            row += [upper.alpha, upper.m, upper.va, upper.c, upper.K]
+            row += [upper.alpha, upper.m, upper.va, upper.c, upper.K, "; ".join(entry.fit.simple.on_bound)]
             row += [lower.A, lower.b] if lower is not None else ["", ""]
             for temperature in KINK_TEMPERATURES:
                 kink = entry.kinks[temperature]
@@ -451,6 +452,9 @@ def scale(arguments):
     if found:
         print(f"simple model (Va at Vth, c = 0), not gated: worst error {found.relative:+.2%} over {len(simple)} "
               f"comparisons, {_describe(found)}")
+    bounded = [entry for entry in fits if entry.fit is not None and entry.fit.simple.on_bound]
+    print(f"simple model fits on a bound, not gated: {len(bounded)} of {fitted}"
+          + "".join(f"; {entry.name} ({', '.join(entry.fit.simple.on_bound)})" for entry in bounded))
     banded = []
     for condition in plan.band:
         low, high = planning.band_edges(condition[1], vth, k)
