@@ -20,6 +20,10 @@ class Characterization:
         self.workers = workers
         self.corners = [kit.corner(name) for name in (corners or profile.corners)]
         self.cells = cells or profile.cells
+        outside = [name for name in self.cells if name not in profile.cells]
+        if outside:
+            raise ProfileError(f"profile {profile.name} holds no cell {', '.join(outside)}, "
+                               f"only {', '.join(profile.cells)}")
         self.arcs = []
         self.capacitance = {}                 # (corner, cell) -> {pin: {state: figures}}
         self.constraints = []                 # ConstraintTable, measured and derived

@@ -35,7 +35,10 @@ class Profile:
         path = Path(name) if str(name).endswith(".toml") else PROFILES / f"{name}.toml"
         if not path.is_file():
             raise ProfileError(f"profile missing: {path}")
-        data = tomllib.loads(path.read_text())
+        try:
+            data = tomllib.loads(path.read_text())
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+            raise ProfileError(f"{path}: {error}") from None
         try:
             cells = [entry["name"] for entry in data["cell"]]
             arcs = {entry["name"]: list(entry["arcs"]) for entry in data["cell"]}

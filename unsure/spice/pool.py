@@ -54,6 +54,13 @@ PR_SET_PDEATHSIG = 1
 STOPS = {signal.SIGTERM, signal.SIGINT}
 
 
+def counted(workers):
+    """The worker count, which must be a whole number of at least 1."""
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise ValueError(f"the worker count must be at least 1, not {workers!r}")
+    return workers
+
+
 def default_workers():
     """One worker for each core that this process may run on, which a CPU set can make fewer than the machine has."""
     return len(os.sched_getaffinity(0))
@@ -132,7 +139,7 @@ class Pool:
     """Executors bound to one corner each, sharing `workers` processes in proportion to `counts`."""
 
     def __init__(self, workers, counts):
-        shares = _share(workers, counts)
+        shares = _share(counted(workers), counts)
         self.build = str(kit.BUILD)
         self.run_folder = str(kit.BUILD / "runs")
         self.cache_folder = str(kit.BUILD / "cache")
@@ -228,6 +235,7 @@ def drive(searches, workers, description="searches"):
     A job that another search has already asked for is not run again: its outcome is shared. A run
     that failed to converge after the whole ladder is run once more in a worker of its own, so that
     no such failure is recorded from a session that had run other decks before."""
+    counted(workers)
     results = [None] * len(searches)
     counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}, "failures": [], "garbled": [],
               "workers": 0}

@@ -1,0 +1,82 @@
+import importlib
+from pathlib import Path
+
+import pytest
+
+from unsure import cli
+from unsure.characterize import Characterization
+from unsure.profile import Profile, ProfileError
+from unsure.spice import pool
+from unsure.spice.pool import Job, Search, drive, run_jobs
+
+CASES = Path(__file__).parent / "cases"
+TINY = CASES / "check_tiny.toml"
+COMMANDS = {"characterize": ("unsure.cli", "characterize"), "check": ("unsure.compare.check", "check"),
+            "scale": ("unsure.scaling.campaign", "scale"), "inversion": ("unsure.scaling.inversion", "check")}
+
+
+def rc_job():
+    return Job(corner="tt", deck=(CASES / "rc_tiny_step.sp").read_text(), params=(("tmax", 1e-12), ("tstop", 1e-9)),
+               probes=("v(out)",), tstop=1e-9, tmax=1e-12, extract="tests.test_reliability:final_voltage")
+
+
+def error_lines(text):
+    return [line for line in text.splitlines() if line.strip()]
+
+
+# CELLS
+def test_cell_outside_the_profile_is_named_with_the_profile_cells(build, capsys):
+    assert cli.main(["characterize", "--profile", str(TINY), "--cells", "DLLx1", "--jobs", "1"]) == 2
+    line, = error_lines(capsys.readouterr().err)
+    assert line.startswith("unsure: ") and "DLLx1" in line and "DFFHQNx1" in line and "check_tiny" in line
+
+
+def test_characterization_refuses_a_cell_outside_the_profile():
+    profile = Profile.load(TINY)
+    with pytest.raises(ProfileError, match="DLLx1"):
+        Characterization(profile, 1, None, ["DFFHQNx1", "DLLx1"])
+    assert Characterization(profile, 1, None, ["DFFHQNx1"]).cells == ["DFFHQNx1"]
+
+
+# JOBS
+@pytest.mark.parametrize("command", COMMANDS)
+@pytest.mark.parametrize("count", ["0", "-2"])
+def test_jobs_below_one_are_refused_at_parsing(command, count, monkeypatch, capsys):
+    module, name = COMMANDS[command]
+    monkeypatch.setattr(importlib.import_module(module), name, lambda arguments: pytest.fail("command ran"))
+    with pytest.raises(SystemExit) as raised:
+        cli.main([command, "--jobs", count])
+    assert raised.value.code == 2
+    printed = capsys.readouterr().err
+    assert "--jobs" in printed and count in printed and "at least 1" in printed
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+def test_one_job_is_taken(command, monkeypatch):
+    module, name = COMMANDS[command]
+    seen = []
+    monkeypatch.setattr(importlib.import_module(module), name, lambda arguments: seen.append(arguments.jobs) or 0)
+    assert cli.main([command, "--jobs", "1"]) == 0
+    assert seen == [1]
+
+
+@pytest.mark.parametrize("workers", [0, -2])
+def test_pool_refuses_fewer_than_one_worker(build, workers):
+    with pytest.raises(ValueError, match="at least 1"):
+        drive([Search("tt", iter(()))], workers)
+    with pytest.raises(ValueError, match="at least 1"):
+        run_jobs([rc_job()], workers)
+    with pytest.raises(ValueError, match="at least 1"):
+        pool.Pool(workers, {"tt": 1})
+    assert not (build / "runs").exists()
+
+
+# PROFILE
+def test_profile_syntax_error_names_its_file(tmp_path, capsys):
+    profile = tmp_path / "broken.toml"
+    profile.write_text('name = "broken"\ncorners = [tt\n')
+    with pytest.raises(ProfileError, match="broken.toml"):
+        Profile.load(profile)
+    assert cli.main(["characterize", "--profile", str(profile), "--jobs", "1"]) == 2
+    line, = error_lines(capsys.readouterr().err)
+    assert line.startswith("unsure: ") and str(profile) in line and "line 2" in line
