@@ -1,4 +1,7 @@
 import importlib
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -6,10 +9,11 @@ import pytest
 from unsure import cli
 from unsure.characterize import Characterization
 from unsure.profile import Profile, ProfileError
-from unsure.spice import pool
+from unsure.spice import ngspice, pool
 from unsure.spice.pool import Job, Search, drive, run_jobs
 
 CASES = Path(__file__).parent / "cases"
+UNSURE = Path(sys.executable).parent / "unsure"
 TINY = CASES / "check_tiny.toml"
 COMMANDS = {"characterize": ("unsure.cli", "characterize"), "check": ("unsure.compare.check", "check"),
             "scale": ("unsure.scaling.campaign", "scale"), "inversion": ("unsure.scaling.inversion", "check")}
@@ -80,3 +84,38 @@ def test_profile_syntax_error_names_its_file(tmp_path, capsys):
     assert cli.main(["characterize", "--profile", str(profile), "--jobs", "1"]) == 2
     line, = error_lines(capsys.readouterr().err)
     assert line.startswith("unsure: ") and str(profile) in line and "line 2" in line
+
+
+# WORKER START
+def characterize(tmp_path, **environment):
+    build = tmp_path / "build"
+    env = {**os.environ, "UNSURE_BUILD": str(build), **environment}
+    return subprocess.run([str(UNSURE), "characterize", "--profile", str(TINY), "--jobs", "1"], env=env,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_missing_libngspice_is_named(tmp_path):
+    missing = tmp_path / "absent" / "libngspice.so"
+    done = characterize(tmp_path, UNSURE_LIBNGSPICE=str(missing))
+    assert done.returncode == 2, done.stderr
+    line, = error_lines(done.stderr)
+    assert line.startswith("unsure: ") and str(missing) in line and "libngspice not found" in line
+    assert "Traceback" not in done.stdout
+
+
+def test_run_folder_that_cannot_be_made_is_named(tmp_path):
+    runs = tmp_path / "build" / "runs"
+    runs.parent.mkdir()
+    runs.write_text("in the way\n")
+    done = characterize(tmp_path)
+    assert done.returncode == 2, done.stderr
+    line, = error_lines(done.stderr)
+    assert line.startswith("unsure: ") and str(runs) in line
+
+
+def test_libngspice_that_is_found_nowhere_is_named(build, monkeypatch, capsys):
+    monkeypatch.delenv("UNSURE_LIBNGSPICE", raising=False)
+    monkeypatch.setattr(ngspice.ctypes.util, "find_library", lambda name: None)
+    assert cli.main(["characterize", "--profile", str(TINY), "--jobs", "1"]) == 2
+    line, = error_lines(capsys.readouterr().err)
+    assert line.startswith("unsure: ") and "libngspice not found" in line

@@ -36,7 +36,12 @@ class NgspiceError(RuntimeError):
 
 
 def library_path():
-    path = os.environ.get("UNSURE_LIBNGSPICE") or ctypes.util.find_library("ngspice")
+    named = os.environ.get("UNSURE_LIBNGSPICE")
+    if named:
+        if not os.path.isfile(named):
+            raise NgspiceError(f"libngspice not found: UNSURE_LIBNGSPICE names {named}, which is no file")
+        return named
+    path = ctypes.util.find_library("ngspice")
     if not path:
         raise NgspiceError("libngspice not found: install ngspice with the shared library or set UNSURE_LIBNGSPICE")
     return path
@@ -50,8 +55,12 @@ class Ngspice:
     def __init__(self):
         if Ngspice._instance is not None:
             raise NgspiceError("libngspice is already loaded in this process")
+        path = library_path()
+        try:
+            self.lib = ctypes.CDLL(path)
+        except OSError as error:
+            raise NgspiceError(f"libngspice at {path} does not load: {error}") from None
         Ngspice._instance = self
-        self.lib = ctypes.CDLL(library_path())
         self.lib.ngSpice_Init.argtypes = [SEND_CHAR, SEND_STAT, CONTROLLED_EXIT, SEND_DATA, SEND_INIT_DATA,
                                           BG_THREAD_RUNNING, ctypes.c_void_p]
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]

@@ -14,7 +14,12 @@ from tqdm import tqdm
 from .. import kit
 from ..measure.waveform import Unfinished
 from .cache import IMPORTED_SOURCE, Cache, Garbled, key
+from .ngspice import NgspiceError
 from .session import RunFailed, Session, point_limit
+
+
+class WorkerStartError(NgspiceError):
+    """A worker without its ngspice session: libngspice, the OSDI model or the run folder failed."""
 
 
 @dataclass(frozen=True)
@@ -46,6 +51,7 @@ class Outcome:
 
 _session = None
 _source = None
+_start_failure = None
 
 # Workers are forked from the command's main thread, so that they inherit its state and so that
 # their parent-death signal follows that thread, which lives as long as the command.
@@ -78,7 +84,7 @@ def _end_with_parent(parent):
 
 
 def _start(corner_name, folder, source, parent):
-    global _session, _source
+    global _session, _source, _start_failure
     _end_with_parent(parent)
 
     # A forked worker inherits the command's handlers. SIGINT is left to the command, which then ends
@@ -87,7 +93,13 @@ def _start(corner_name, folder, source, parent):
     signal.signal(signal.SIGINT, signal.SIG_IGN)
     signal.signal(signal.SIGTERM, signal.SIG_DFL)
     signal.pthread_sigmask(signal.SIG_UNBLOCK, STOPS)
-    _session = Session(kit.kit_path(kit.OSDI), os.path.join(folder, f"{corner_name}-{os.getpid()}"))
+
+    # An initialiser that raises breaks the whole executor and its cause never reaches the parent, so
+    # the cause is kept here and raised by the first job instead.
+    try:
+        _session = Session(kit.kit_path(kit.OSDI), os.path.join(folder, f"{corner_name}-{os.getpid()}"))
+    except (NgspiceError, OSError, kit.KitError) as error:
+        _start_failure = f"a {corner_name} worker could not start: {error}"
     _source = source
 
 
@@ -97,6 +109,8 @@ def _extractor(name):
 
 
 def _work(job, cache_folder, build):
+    if _start_failure:
+        raise WorkerStartError(_start_failure)
     limit = point_limit(job.tstop, job.tmax)
     digest = key(job, _session.version, limit, job.inputs, _source, build)
     cache = Cache(cache_folder)
