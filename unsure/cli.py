@@ -5,7 +5,7 @@ import signal
 import sys
 import time
 
-from . import kit
+from . import files, kit
 from .characterize import Characterization
 from .liberty import write
 from .liberty.read import LibertyError, read_library
@@ -67,7 +67,8 @@ def characterize(arguments):
 
     results_folder = kit.BUILD / "results"
     results_folder.mkdir(parents=True, exist_ok=True)
-    results.to_csv(results_folder / f"{profile.name}.csv", index=False)
+    with files.replacing(results_folder / f"{profile.name}.csv") as stream:
+        results.to_csv(stream, index=False)
 
     missing, listed = [], []
     for corner in job.corners:

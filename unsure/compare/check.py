@@ -4,7 +4,7 @@ import time
 
 import pandas
 
-from .. import kit
+from .. import files, kit
 from ..characterize import Characterization
 from ..liberty.read import read_library
 from ..measure.delay_tables import DELAY_TABLES
@@ -139,7 +139,8 @@ def check(arguments):
         listing.parent.mkdir(parents=True, exist_ok=True)
         corner_rows = [row for row in rows if row["corner"] == corner.name]
         if corner_rows:
-            pandas.DataFrame(corner_rows).to_csv(listing, index=False)
+            with files.replacing(listing) as stream:
+                pandas.DataFrame(corner_rows).to_csv(stream, index=False)
 
     counts = job.counts
     print(f"runs: {counts['simulated']} simulated, {counts['cached']} read from cache, {counts['failed']} failed, "

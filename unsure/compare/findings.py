@@ -8,6 +8,7 @@ import matplotlib
 import numpy
 import pandas
 
+from .. import files
 from ..liberty.tables import Table
 
 matplotlib.use("Agg")
@@ -428,7 +429,8 @@ def _plot(path, cell, corner, arc_class, unit, values):
     axes.set_ylabel("points")
     axes.set_xlim(edges[0], edges[-1])
     figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    with files.replacing(path, binary=True) as stream:
+        figure.savefig(stream, format="png", dpi=100)
     pyplot.close(figure)
 
 
@@ -534,7 +536,8 @@ def write(folder, cell, corner, compared_tables):
     out = Path(folder) / corner
     out.mkdir(parents=True, exist_ok=True)
     paths = [out / f"{cell}.csv"]
-    points.to_csv(paths[0], index=False)
+    with files.replacing(paths[0]) as stream:
+        points.to_csv(stream, index=False)
 
     for arc_class in ARC_CLASSES:
         group = points[points["arc_class"] == arc_class]
@@ -548,6 +551,6 @@ def write(folder, cell, corner, compared_tables):
         paths.append(path)
 
     note = out / f"{cell}.md"
-    note.write_text(_note(cell, corner, compared_tables, frames, rules, verdicts))
+    files.write_text(note, _note(cell, corner, compared_tables, frames, rules, verdicts))
     paths.append(note)
     return paths, (frames, rules, verdicts)

@@ -5,6 +5,8 @@ import copy
 import numpy
 from liberty.types import Attribute, EscapedString, Group
 
+from .. import files
+
 # Header attributes taken one by one from the shipped header of the same corner
 HEADER_ATTRIBUTES = (
     "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
@@ -114,11 +116,4 @@ def cell_group(shipped_cell, area, pins, storage=True):
 
 def write(library, path):
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    try:
-        temporary.write_text(str(library) + "\n")
-        temporary.replace(path)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
-    return path
+    return files.write_text(path, str(library) + "\n")

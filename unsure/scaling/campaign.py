@@ -5,7 +5,7 @@ import sys
 import time
 from dataclasses import dataclass, field
 
-from .. import kit
+from .. import files, kit
 from ..liberty.read import read_library
 from ..measure import delay_tables
 from ..measure.delay_tables import WINDOW_RANGE
@@ -289,7 +289,7 @@ def write_fits(path, fits, comparisons):
     header = ["table", "kind", "transition_ps", "load_ff", "alpha", "m", "va_v", "c_ps", "K", "A", "b_per_v",
               *kink_columns, "worst_training_pct", "worst_training_condition", "worst_error_ps", "worst_error_pct",
               "worst_condition", "failure"]
-    with open(path, "w", newline="") as stream:
+    with files.replacing(path, newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(header)
         for entry in fits:
@@ -320,7 +320,7 @@ ROLES = ("gated", "refused", "simple", "band")
 def write_gate(path, groups):
     """Every comparison with its role, from (role, comparisons) pairs. Only the gated rows are judged;
     the others carry their bound and miss for reading."""
-    with open(path, "w", newline="") as stream:
+    with files.replacing(path, newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["role", "table", "kind", "transition_ps", "load_ff", "vdd_v", "temp_c", "form",
                          "predicted_ps", "direct_ps", "error_ps", "error_pct", "bound_ps", "missed"])

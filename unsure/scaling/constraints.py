@@ -2,7 +2,7 @@ import csv
 import time
 from dataclasses import dataclass
 
-from .. import kit
+from .. import files, kit
 from ..liberty.read import read_library
 from ..measure import constraint, constraint_tables, delay_tables
 from ..measure.tables import OffGrid
@@ -205,7 +205,7 @@ def rows_of(comparisons):
 
 
 def write(path, rows):
-    with open(path, "w", newline="") as stream:
+    with files.replacing(path, newline="") as stream:
         writer = csv.DictWriter(stream, fieldnames=COLUMNS)
         writer.writeheader()
         writer.writerows(rows)

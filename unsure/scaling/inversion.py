@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy
 from scipy.optimize import brentq
 
-from .. import kit
+from .. import files, kit
 from ..liberty.read import read_library
 from . import plan as planning
 from .campaign import Campaign, fit_tables, planned
@@ -210,7 +210,7 @@ def _rows(entry, found, confirmations, runs):
 
 
 def write(path, rows):
-    with open(path, "w", newline="") as stream:
+    with files.replacing(path, newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(COLUMNS)
         writer.writerows(rows)
