@@ -7,6 +7,10 @@ from pathlib import Path
 
 import pytest
 
+from unsure import kit
+from unsure.characterize import Characterization
+from unsure.measure.tables import deck_hash
+from unsure.profile import Profile
 from unsure.spice import cache
 from unsure.spice.pool import Job
 
@@ -112,3 +116,43 @@ def test_key_keeps_a_path_that_only_starts_like_the_build_folder():
     deck = "* rc\n.include {}/netlists/R/rc.sp\n.end\n"
     assert key(deck.format("/one/build2"), Path("/one/build")) != key(deck.format("/two/b2"), Path("/two/b"))
     assert key(deck.format("/one/build"), Path("/one/build")) != key(deck.format("/one/build2"), Path("/one/build"))
+
+
+# RESULTS TABLE
+def planned_results(build, monkeypatch):
+    """Result rows of one planned point of each table of the deck hash profile, with the build folder `build`."""
+    monkeypatch.setattr(kit, "BUILD", build)
+    job = Characterization(Profile.load(CASES / "deck_hash_tiny.toml"), 1)
+    job.plan()
+    job.plan_constraints()
+    job.plan_pulses()
+    for arc in job.arcs:
+        arc.points[(arc.index_1[0], arc.index_2[0])] = {name: 1.0 for name in arc.tables}
+    for table in job.constraint_plans:
+        table.values[(table.index_1[0], table.index_2[0])] = 1.0
+    for table in job.pulse_tables:
+        table.values[(table.plans[0].state, table.index_1[0])] = 1.0
+    job.constraints = job.constraint_plans
+    decks = [deck for arc in job.arcs for deck in arc.decks] + [table.deck for table in job.constraint_plans]
+    decks += [deck for table in job.pulse_tables for deck in table.decks]
+    return job.results(), decks
+
+
+def test_deck_hash_holds_no_build_folder_or_checkout(tmp_path, monkeypatch):
+    first, first_decks = planned_results(tmp_path / "one" / "build", monkeypatch)
+    second, second_decks = planned_results(tmp_path / "elsewhere" / "b", monkeypatch)
+    timing_types = {arc.split()[1] for arc in first["arc"]}
+    assert timing_types == {"falling_edge", "setup_falling", "hold_falling", "min_pulse_width"}
+    assert all(str(tmp_path / "one" / "build") in deck for deck in first_decks)
+    assert not any(str(kit.ROOT) in deck for deck in first_decks + second_decks)
+    assert first["deck_hash"].tolist() == second["deck_hash"].tolist()
+    assert first["deck_hash"].str.len().eq(16).all()
+
+
+def test_deck_hash_follows_the_deck():
+    deck = "* rc\n.include {}/netlists/R/rc.sp\n.end\n"
+    assert deck_hash(deck.format("/one/build"), Path("/one/build")) == deck_hash(deck.format("/two/b"), Path("/two/b"))
+    assert deck_hash(deck.format("/one/build"), Path("/one/build")) != deck_hash(deck.format("/one/build2"),
+                                                                                Path("/one/build"))
+    assert deck_hash(deck.format("/one/build"), Path("/one/build")) != deck_hash(
+        deck.format("/one/build") + "* more\n", Path("/one/build"))

@@ -4,6 +4,7 @@ error and the columns of the results table."""
 import hashlib
 
 from .. import kit
+from ..spice.cache import portable
 
 RESULT_COLUMNS = ("cell", "arc", "table", "corner", "vdd", "temp", "index_1", "index_2", "side_state",
                   "value", "status", "deck_hash")
@@ -45,8 +46,10 @@ def arc_name(timing):
     return f"{timing.related_pin}->{timing.pin} {timing.timing_type}{when}"
 
 
-def deck_hash(text):
-    return hashlib.sha256(text.encode()).hexdigest()[:16]
+def deck_hash(text, build=None):
+    """Short hash of a rendered deck, which names the build folder by the cache's token, so that a copied
+    or moved build folder or checkout gives the same hash."""
+    return hashlib.sha256(portable(text, build or kit.BUILD).encode()).hexdigest()[:16]
 
 
 def row(cell, arc, table, corner, x1, x2, state, value, status, deck):
