@@ -11,7 +11,7 @@ from unsure.measure.pulse import PulsePoint, PulseWidth, Settled, pulse_passes, 
 from unsure.measure.pulse_tables import PulseTable
 from unsure.measure.stimulus import edge_shape
 from unsure.profile import Profile, ProfileError
-from unsure.spice.pool import Outcome, Search, drive, run_jobs
+from unsure.spice.pool import Outcome, Search, drive, produces, run_jobs
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.7
@@ -272,6 +272,7 @@ def test_profile_refuses_empty_pulse_points():
 
 
 # DECK
+@produces("width", "peak")
 def clock_figures(vectors, params, arguments):
     time, clock = vectors["time"], vectors["v(clk)"]
     start = params["tp1"] * arguments["time_scale"]

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 import signal
@@ -10,14 +11,18 @@ import pandas
 import pytest
 
 from processes import alive, children, kill_left
-from unsure import cli
-from unsure.spice import cache
-from unsure.spice.pool import Job, Search, drive
+from unsure import cli, kit
+from unsure.liberty.read import read_library
+from unsure.measure.constraint import FlopConstraint, Point
+from unsure.measure.flop import ClockToOutput
+from unsure.spice import cache, pool
+from unsure.spice.pool import Job, Search, drive, produces
 
 CASES = Path(__file__).parent / "cases"
 UNSURE = Path(sys.executable).parent / "unsure"
 
 
+@produces("final")
 def final_voltage(vectors, params, arguments):
     return {"final": float(vectors["v(out)"][-1])}
 
@@ -196,3 +201,100 @@ def test_terminated_run_ends_its_workers(tmp_path, number):
             command.kill()
             command.wait()
         kill_left(workers)
+
+
+# ENTRIES WITHOUT THEIR FIGURES
+def delay_job():
+    corner = kit.corner("tt")
+    library = read_library(corner.liberty)
+    cell = library.cell("DFFHQNx1_ASAP7_75t_R")
+    timing = cell.timings("rising_edge")[0]
+    plan = ClockToOutput(library, cell, timing, corner, kit.prepare_netlist("DFFHQNx1"))
+    return plan.job(plan.deck(), 5.0, 0.72, plan.expected_window(5.0, 0.72))
+
+
+def setup_job():
+    corner = kit.corner("tt")
+    library = read_library(corner.liberty)
+    cell = library.cell("DFFHQNx1_ASAP7_75t_R")
+    plan = FlopConstraint(library, cell, corner, kit.prepare_netlist("DFFHQNx1"), "D", cell.timings("rising_edge")[0])
+    point = Point("setup", "rise", 5.0, 5.0)
+    return plan.job(plan.deck(point), point, 20.0, corner.vdd, 1.0)
+
+
+@pytest.mark.parametrize("make, dropped", [(delay_job, "rise_transition"), (delay_job, "window"),
+                                           (setup_job, "kept"), (setup_job, "delay")])
+def test_entry_without_a_figure_of_its_measurement_runs_again(build, make, dropped):
+    first, counts = run_once(make())
+    assert first.failure is None and not first.cached and dropped in first.figures
+    entry, = (build / "cache").rglob("*.json")
+    figures = dict(first.figures)
+    del figures[dropped]
+    entry.write_text(json.dumps({"figures": figures}))
+
+    again, counts = run_once(make())
+    assert not again.cached and again.failure is None and again.figures == first.figures
+    named, = counts["garbled"]
+    assert str(entry) in named and dropped in named
+    assert json.loads(entry.read_text()) == {"figures": first.figures}
+
+
+def test_empty_figures_of_a_setup_run_are_garbled(build):
+    first, _ = run_once(setup_job())
+    entry, = (build / "cache").rglob("*.json")
+    entry.write_text('{"figures": {}}')
+    again, counts = run_once(setup_job())
+    assert not again.cached and again.figures == first.figures
+    named, = counts["garbled"]
+    assert "delay" in named and "kept" in named
+
+
+def test_entry_with_its_figures_and_more_is_read(build):
+    first, _ = run_once(rc_job())
+    entry, = (build / "cache").rglob("*.json")
+    entry.write_text(json.dumps({"figures": {**first.figures, "extra": 1.0}}))
+    again, counts = run_once(rc_job())
+    assert again.cached and counts["garbled"] == [] and again.figures["final"] == first.figures["final"]
+
+
+@pytest.mark.parametrize("extract, arguments, figures", [
+    ("unsure.measure.constraint:measure_latch", {"kind": "hold"}, ["held"]),
+    ("unsure.measure.constraint:measure_latch", {"kind": "setup"}, ["delay", "kept"]),
+    ("unsure.measure.gate:measure_constraint", {"enabled": False}, ["held"]),
+    ("unsure.measure.gate:measure_constraint", {"enabled": True}, ["delay", "kept"]),
+    ("unsure.measure.pulse:measure", {"mode": "gate"}, ["rise_delay", "late", "fall_delay", "kept"]),
+    ("unsure.measure.pulse:measure", {"mode": "block"}, ["held"]),
+    ("unsure.measure.pulse:measure", {"mode": "ff"}, ["delay", "kept"]),
+    ("unsure.measure.capacitance:measure", {"windows": [(0, 1, True), (1, 2, False)]},
+     ["rise_capacitance", "fall_capacitance"]),
+    ("unsure.measure.operating_point:measure", {"outputs": ["QN", "Q"]}, ["QN", "Q"]),
+    ("unsure.measure.device:sweep", {}, ["gate", "current"]),
+    ("unsure.measure.device:operating_point", {}, ["current"]),
+    ("unsure.check.timed_path:measure", {}, ["rise", "fall"]),
+])
+def test_each_measurement_names_its_figures(extract, arguments, figures):
+    job = Job(corner="tt", deck="", params=(), probes=(), tstop=None, tmax=None, extract=extract, arguments=arguments)
+    assert pool.lacking(job, {}) == figures
+    assert pool.lacking(job, dict.fromkeys(figures, None)) == []
+
+
+def undeclared(vectors, params, arguments):
+    return {"final": 0.7}
+
+
+def test_extractor_that_names_no_figures_fails():
+    job = Job(corner="tt", deck="", params=(), probes=(), tstop=None, tmax=None,
+              extract="tests.test_reliability:undeclared")
+    with pytest.raises(TypeError, match="undeclared"):
+        pool.lacking(job, {"final": 0.7})
+
+
+@produces("final", "peak")
+def short_of_a_figure(vectors, params, arguments):
+    return {"final": float(vectors["v(out)"][-1])}
+
+
+def test_run_whose_extractor_gives_fewer_figures_than_it_names_fails_uncached(build):
+    outcome, counts = run_once(dataclasses.replace(rc_job(), extract="tests.test_reliability:short_of_a_figure"))
+    assert outcome.failure and "peak" in outcome.failure and counts["failed"] == 1
+    assert not list((build / "cache").rglob("*.json"))

@@ -8,12 +8,13 @@ from unsure.liberty.read import read_library
 from unsure.measure import operating_point
 from unsure.measure.flop import ClockToOutput, window_estimate
 from unsure.spice import cache
-from unsure.spice.pool import Job, Search, drive, run_jobs
+from unsure.spice.pool import Job, Search, drive, produces, run_jobs
 
 CASES = Path(__file__).parent / "cases"
 CELL = "DFFHQNx1_ASAP7_75t_R"
 
 
+@produces("final")
 def rc_measure(vectors, params, arguments):
     return {"final": float(vectors["v(out)"][-1])}
 

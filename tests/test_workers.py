@@ -13,13 +13,14 @@ import pytest
 from processes import children, kill_left, started, wait_until_gone
 from unsure import cli
 from unsure.spice import pool
-from unsure.spice.pool import Job, Search, add_counts, drive
+from unsure.spice.pool import Job, Search, add_counts, drive, produces
 
 CASES = Path(__file__).parent / "cases"
 UNSURE = Path(sys.executable).parent / "unsure"
 TINY = CASES / "check_tiny.toml"
 
 
+@produces("final")
 def final_voltage(vectors, params, arguments):
     return {"final": float(vectors["v(out)"][-1])}
 

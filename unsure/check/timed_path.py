@@ -15,7 +15,7 @@ from ..measure.flop import STEPS_PER_WINDOW, timeline
 from ..measure.stimulus import edge_shape
 from ..measure.waveform import MeasureError, crossing, transition
 from ..spice.ngspice import NgspiceError
-from ..spice.pool import Job, run_jobs
+from ..spice.pool import Job, produces, run_jobs
 
 BOUND = 0.10                  # relative to the ngspice arrival
 CLOCK_TRANSITION = 40.0       # ps at the clock port, in OpenSTA and in ngspice
@@ -275,6 +275,7 @@ def _sense(kind, edge):
     return "rise" if kind == "clock" else edge
 
 
+@produces(*(edge for _, edge in LAUNCHES))
 def measure(vectors, params, arguments):
     """Clock port to endpoint arrival of each launch and the delay and input slew of each stage,
     in the library's time unit, by endpoint edge."""

@@ -3,7 +3,7 @@
 import numpy
 
 from .. import decks
-from ..spice.pool import Job, Search
+from ..spice.pool import Job, Search, produces
 from .flop import STEPS_PER_WINDOW, window_estimate
 from .gate import ClockGate
 from .stimulus import Storage, edge_shape
@@ -108,6 +108,8 @@ class PinCapacitance:
         return f"v{pin.lower()} {pin.lower()} 0 pwl({pwl})"
 
 
+@produces(named_by=lambda arguments: ["rise_capacitance" if rising else "fall_capacitance"
+                                       for _, _, rising in arguments["windows"]])
 def measure(vectors, params, arguments):
     """Rise and fall capacitance from the charge that the measured source delivers over each edge."""
     time = vectors["time"]

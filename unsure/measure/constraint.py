@@ -7,7 +7,7 @@ import numpy
 
 from .. import decks, kit
 from ..liberty.read import LibertyError
-from ..spice.pool import Job
+from ..spice.pool import Job, produces
 from .flop import SETUP_ALLOWANCE_PS, max_step, window_estimate
 from .stimulus import Storage, edge_shape
 from .waveform import MeasureError, crossing
@@ -199,6 +199,7 @@ class FlopConstraint:
         return point.clock_slew
 
 
+@produces("delay", "kept")
 def measure(vectors, params, arguments):
     """CLK to output delay at the measured edge, or None when the output does not switch, and
     whether the output keeps the captured level from its crossing to the end of the run."""
@@ -336,6 +337,7 @@ class LatchConstraint:
         return point.data_slew
 
 
+@produces(named_by=lambda arguments: ("held",) if arguments["kind"] == "hold" else ("delay", "kept"))
 def measure_latch(vectors, params, arguments):
     """Latch setup: D to Q delay and whether Q keeps the new level. Latch hold: whether Q keeps the held level."""
     time = vectors["time"]

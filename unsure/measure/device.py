@@ -2,7 +2,7 @@ import math
 import re
 
 from .. import decks
-from ..spice.pool import Job
+from ..spice.pool import Job, produces
 
 DRAIN = 0.70                  # V, drain to source magnitude
 GATE_STOP = 0.70              # V, last gate to source magnitude of the sweep
@@ -97,6 +97,7 @@ def _current(vectors, polarity):
     return [-polarity * float(value) for value in vectors["i(vd)"]]
 
 
+@produces("gate", "current")
 def sweep(vectors, params, arguments):
     polarity = arguments["polarity"]
     gate = [polarity * float(value) for value in vectors["v(g)"]]
@@ -106,6 +107,7 @@ def sweep(vectors, params, arguments):
     return {"gate": gate, "current": current}
 
 
+@produces("current")
 def operating_point(vectors, params, arguments):
     current = _current(vectors, arguments["polarity"])
     if len(current) != 1 or not math.isfinite(current[0]):

@@ -2,7 +2,7 @@
 
 from .. import decks, kit
 from ..liberty.read import LibertyError
-from ..spice.pool import Job
+from ..spice.pool import Job, produces
 from .stimulus import Storage, edge_shape, legal_states, pair_states
 from .waveform import MeasureError, Unfinished, crossing, transition
 
@@ -197,6 +197,15 @@ def _next_crossing(time, wave, level, rising, after):
         return None
 
 
+def _edge_figures(arguments):
+    names = []
+    for edge in arguments["edges"]:
+        sense = "rise" if edge["after"] else "fall"
+        names += [f"cell_{sense}", f"{sense}_transition"]
+    return names + ["window"]
+
+
+@produces(named_by=_edge_figures)
 def measure(vectors, params, arguments):
     """Delay and transition of each listed output edge, in the library's time unit.
 

@@ -8,7 +8,7 @@ from liberty.types import parse_boolean_function
 
 from .. import decks, kit
 from ..liberty.read import LibertyError
-from ..spice.pool import Job
+from ..spice.pool import Job, produces
 from .constraint import KEPT_WINDOWS, FlopConstraint, LatchConstraint, Point, constrained_levels
 from .flop import FIRST_EDGE_PS, SETUP_ALLOWANCE_PS, max_step, window_estimate
 from .stimulus import edge_shape
@@ -276,6 +276,7 @@ class GateConstraint:
         return point.clock_slew
 
 
+@produces(named_by=lambda arguments: ("delay", "kept") if arguments["enabled"] else ("held",))
 def measure_constraint(vectors, params, arguments):
     """GCLK over the measured clock pulse: the CLK to GCLK rise and whether GCLK stays above 90% of
     the supply until CLK has fallen, or, where the gate must block, whether GCLK stays low."""

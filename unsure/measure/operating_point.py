@@ -1,7 +1,7 @@
 """Operating point of a prepared cell with its inputs held at given levels."""
 
 from .. import decks, kit
-from ..spice.pool import Job
+from ..spice.pool import Job, produces
 
 
 def job(cell, corner, netlist, inputs, outputs, vdd=None):
@@ -19,5 +19,6 @@ def job(cell, corner, netlist, inputs, outputs, vdd=None):
                inputs=(str(netlist), str(corner.models)), label={"cell": cell, "state": state})
 
 
+@produces(named_by=lambda arguments: arguments["outputs"])
 def measure(vectors, params, arguments):
     return {name: float(vectors[f"v({name.lower()})"][-1]) for name in arguments["outputs"]}

@@ -35,7 +35,7 @@ from liberty.types import parse_boolean_function
 
 from .. import decks, kit
 from ..liberty.read import LibertyError
-from ..spice.pool import Job
+from ..spice.pool import Job, produces
 from .constraint import KEPT_WINDOWS, LEVEL_TOLERANCE, PUSHOUT, RESOLUTION_PS, FlopConstraint, SearchError, passes
 from .constraint import measure as measure_storage_edge
 from .flop import FIRST_EDGE_PS, SETUP_ALLOWANCE_PS, max_step, window_estimate
@@ -398,6 +398,7 @@ def clock_pulse(vectors, params, arguments):
     return True
 
 
+@produces(named_by=lambda arguments: tuple(RUNT[arguments["mode"]]))
 def measure(vectors, params, arguments):
     """Figures of one pulse run, by the mode of the plan. A clock pulse that never crosses the
     threshold fails the width, as a pulse too narrow to clock the cell."""

@@ -68,7 +68,7 @@ def key(job, version, limit, inputs, source, build=None):
 
 
 class Garbled(Exception):
-    """A cache entry that does not parse or does not hold exactly one result."""
+    """A cache entry that does not parse, does not hold exactly one result or lacks a figure."""
 
     def __init__(self, path, reason):
         super().__init__(f"{path}: {reason}")
@@ -95,14 +95,19 @@ class Cache:
     def _path(self, digest):
         return self.folder / digest[:2] / f"{digest}.json"
 
-    def get(self, digest):
-        """The stored result, or None on a miss. Raises Garbled for an entry that can't be used."""
+    def get(self, digest, check=None):
+        """The stored result, or None on a miss. Raises Garbled for an entry that can't be used, which
+        includes figures that `check` gives a reason against."""
         path = self._path(digest)
         try:
             text = path.read_bytes()
         except (FileNotFoundError, NotADirectoryError):
             return None
-        return _entry(path, text)
+        value = _entry(path, text)
+        reason = check(value["figures"]) if check and "figures" in value else None
+        if reason:
+            raise Garbled(path, reason)
+        return value
 
     def discard(self, digest):
         self._path(digest).unlink(missing_ok=True)

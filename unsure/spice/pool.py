@@ -108,6 +108,31 @@ def _extractor(name):
     return getattr(importlib.import_module(module), function)
 
 
+# FIGURES
+def produces(*names, named_by=None):
+    """Marks an extractor with the figures that each of its results holds: `names`, or those that
+    `named_by` gives for a job's arguments. A cache entry without one of them is garbled."""
+    def mark(extract):
+        extract.figures = named_by or (lambda arguments: names)
+        return extract
+    return mark
+
+
+def lacking(job, figures):
+    """The figures that the job's extractor gives and `figures` lacks, in the extractor's order."""
+    named = getattr(_extractor(job.extract), "figures", None)
+    if named is None:
+        raise TypeError(f"{job.extract} names no figures, so its cache entries cannot be checked")
+    return [name for name in dict.fromkeys(named(job.arguments)) if name not in figures]
+
+
+def _lacks(job):
+    def reason(figures):
+        missing = lacking(job, figures)
+        return f"lacks {', '.join(missing)} of {job.extract}" if missing else None
+    return reason
+
+
 def _work(job, cache_folder, build):
     if _start_failure:
         raise WorkerStartError(_start_failure)
@@ -115,7 +140,7 @@ def _work(job, cache_folder, build):
     digest = key(job, _session.version, limit, job.inputs, _source, build)
     cache = Cache(cache_folder)
     try:
-        hit = cache.get(digest)
+        hit = cache.get(digest, _lacks(job))
     except Garbled as garbled:
         cache.discard(digest)
         outcome = _simulate(job, cache, digest, limit)
@@ -145,6 +170,12 @@ def _simulate(job, cache, digest, limit):
         # A missing crossing or a garbled waveform is deterministic for this deck and point.
         cache.put(digest, {"failure": str(error)})
         return Outcome(job, failure=str(error), points=result.points, cpu=time.process_time() - started)
+
+    # An extractor that gives less than it names would leave an entry that reads as garbled every time.
+    missing = lacking(job, figures)
+    if missing:
+        return Outcome(job, failure=f"{job.extract} gave no {', '.join(missing)}", points=result.points,
+                       cpu=time.process_time() - started)
     cache.put(digest, {"figures": figures})
     return Outcome(job, figures, points=result.points, cpu=time.process_time() - started)
 
