@@ -119,3 +119,48 @@ def test_libngspice_that_is_found_nowhere_is_named(build, monkeypatch, capsys):
     assert cli.main(["characterize", "--profile", str(TINY), "--jobs", "1"]) == 2
     line, = error_lines(capsys.readouterr().err)
     assert line.startswith("unsure: ") and "libngspice not found" in line
+
+
+# PROFILE CONTENT
+def profile_with(tmp_path, corners='["tt"]', name='"DFFHQNx1"', arcs='["rising_edge"]', more=""):
+    path = tmp_path / "sample.toml"
+    path.write_text(f'name = "sample"\ncorners = {corners}\n\n[[cell]]\nname = {name}\narcs = {arcs}\n' + more)
+    return path
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("corners", '"tt"', "corners"),
+    ("corners", '["tt", 3]', "corners"),
+    ("corners", '["tt", "tt"]', "tt twice"),
+    ("name", "5", "cell name"),
+    ("arcs", '"rising_edge"', "arcs of DFFHQNx1"),
+    ("arcs", "[1]", "arcs of DFFHQNx1"),
+    ("more", '\n[[cell]]\nname = "DFFHQNx1"\narcs = ["falling_edge"]\n', "DFFHQNx1 twice"),
+])
+def test_garbled_profile_lists_fail_with_the_file(tmp_path, capsys, field, value, message):
+    path = profile_with(tmp_path, **{field: value})
+    with pytest.raises(ProfileError, match=message):
+        Profile.load(path)
+    assert cli.main(["characterize", "--profile", str(path), "--jobs", "1"]) == 2
+    line, = error_lines(capsys.readouterr().err)
+    assert line.startswith("unsure: ") and str(path) in line
+
+
+@pytest.mark.parametrize("arc", ["rising_edg", "falling_edge"])
+def test_arc_that_the_cell_does_not_have_fails(build, tmp_path, capsys, arc):
+    path = profile_with(tmp_path, arcs=f'["rising_edge", "{arc}"]')
+    job = Characterization(Profile.load(path), 1)
+    with pytest.raises(ProfileError, match=f"DFFHQNx1 has no {arc} "):
+        job.plan()
+    assert cli.main(["characterize", "--profile", str(path), "--jobs", "1"]) == 2
+    line, = error_lines(capsys.readouterr().err)
+    assert line.startswith("unsure: ") and arc in line
+    assert not (build / "lib").exists()
+
+
+@pytest.mark.parametrize("option, names", [("--cells", ["DFFHQNx1", "DFFHQNx1"]), ("--corners", ["tt", "tt"])])
+def test_name_given_twice_is_refused(build, capsys, option, names):
+    assert cli.main(["characterize", "--profile", str(TINY), option, *names, "--jobs", "1"]) == 2
+    line, = error_lines(capsys.readouterr().err)
+    assert line.startswith("unsure: ") and f"{names[0]} twice" in line
+    assert not (build / "lib").exists()

@@ -18,6 +18,10 @@ class Characterization:
     def __init__(self, profile, workers, corners=None, cells=None):
         self.profile = profile
         self.workers = workers
+        for option, names in (("--corners", corners or []), ("--cells", cells or [])):
+            twice = sorted({name for name in names if names.count(name) > 1})
+            if twice:
+                raise ProfileError(f"{option} names {', '.join(twice)} twice")
         self.corners = [kit.corner(name) for name in (corners or profile.corners)]
         self.cells = cells or profile.cells
         outside = [name for name in self.cells if name not in profile.cells]
@@ -38,7 +42,18 @@ class Characterization:
             library = read_library(corner.liberty)
             _check_header(library, corner)
             for name in self.cells:
-                yield corner, library, name, library.cell(kit.full_name(name)), kit.prepare_netlist(name)
+                cell = library.cell(kit.full_name(name))
+                self._check_arcs(name, cell, library)
+                yield corner, library, name, cell, kit.prepare_netlist(name)
+
+    def _check_arcs(self, name, cell, library):
+        """Every timing type that the profile lists for a cell must be one of its timing groups."""
+        held = {timing.timing_type for timing in cell.timings()}
+        listed = self.profile.arcs[name] + ([PULSE_TYPE] if name in self.profile.pulse_cells else [])
+        missing = [timing_type for timing_type in listed if timing_type not in held]
+        if missing:
+            raise ProfileError(f"{name} has no {', '.join(missing)} timing group in {library.path.name}; "
+                               f"it has {', '.join(sorted(held))}")
 
     # PLAN
     def plan(self):

@@ -15,6 +15,14 @@ class ProfileError(ValueError):
     pass
 
 
+def _names(listed):
+    return isinstance(listed, list) and bool(listed) and all(isinstance(name, str) for name in listed)
+
+
+def _twice(listed):
+    return sorted({name for name in listed if listed.count(name) > 1})
+
+
 @dataclass
 class Profile:
     name: str
@@ -41,16 +49,30 @@ class Profile:
             raise ProfileError(f"{path}: {error}") from None
         try:
             cells = [entry["name"] for entry in data["cell"]]
-            arcs = {entry["name"]: list(entry["arcs"]) for entry in data["cell"]}
+            arcs = {entry["name"]: entry["arcs"] for entry in data["cell"]}
             sampled = {entry["name"]: dict(entry["constraint_corners"]) for entry in data["cell"]
                        if "constraint_corners" in entry}
             subgrids = {entry["name"]: entry["delay_points"] for entry in data["cell"] if "delay_points" in entry}
             pins = {entry["name"]: entry["constraint_pins"] for entry in data["cell"] if "constraint_pins" in entry}
             constraint_subgrids = {entry["name"]: dict(entry["constraint_points"]) for entry in data["cell"]
                                    if "constraint_points" in entry}
-            corners = list(data["corners"])
+            corners = data["corners"]
         except (KeyError, TypeError) as error:
             raise ProfileError(f"{path}: missing {error}") from None
+
+        # NAMES
+        stray = [name for name in cells if not isinstance(name, str)]
+        if stray:
+            raise ProfileError(f"{path}: a cell name must be a string, not {stray[0]!r}")
+        if _twice(cells):
+            raise ProfileError(f"{path}: [[cell]] names {', '.join(_twice(cells))} twice")
+        if not _names(corners):
+            raise ProfileError(f"{path}: corners must list corner names, not {corners!r}")
+        if _twice(corners):
+            raise ProfileError(f"{path}: corners name {', '.join(_twice(corners))} twice")
+        for name, listed in arcs.items():
+            if not _names(listed):
+                raise ProfileError(f"{path}: arcs of {name} must list timing types, not {listed!r}")
         unknown = [cell for cell in cells if cell not in kit.FIRST_RELEASE]
         if unknown:
             raise ProfileError(f"{path}: {', '.join(unknown)} not among the cells of this release")
