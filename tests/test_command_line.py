@@ -55,6 +55,15 @@ def test_jobs_below_one_are_refused_at_parsing(command, count, monkeypatch, caps
     assert "--jobs" in printed and count in printed and "at least 1" in printed
 
 
+@pytest.mark.parametrize("count", ["0", "-2"])
+def test_check_path_refuses_jobs_below_one(count, capsys):
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["check-path", "--jobs", count])
+    assert raised.value.code == 2
+    printed = capsys.readouterr()
+    assert "--jobs" in printed.err and "at least 1" in printed.err and "timed path" not in printed.out
+
+
 @pytest.mark.parametrize("command", COMMANDS)
 def test_one_job_is_taken(command, monkeypatch):
     module, name = COMMANDS[command]

@@ -11,7 +11,7 @@ from .liberty import write
 from .liberty.read import LibertyError, read_library
 from .profile import Profile, ProfileError
 from .spice.ngspice import NgspiceError
-from .spice.pool import default_workers
+from .spice.pool import default_workers, worker_count
 
 
 class Terminated(BaseException):
@@ -133,16 +133,6 @@ def characterize(arguments):
     return 1 if counts["failed"] or missing else 0
 
 
-def _count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"the worker count must be at least 1, not {value}")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="unsure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -150,7 +140,7 @@ def main(argv=None):
     run.add_argument("--profile", default="default")
     run.add_argument("--corners", nargs="+")
     run.add_argument("--cells", nargs="+")
-    run.add_argument("--jobs", type=_count, default=default_workers())
+    run.add_argument("--jobs", type=worker_count, default=default_workers())
     median = commands.add_parser("check-median", help="median error of measured against shipped tables")
     median.add_argument("--profile", default="ci")
     findings = commands.add_parser("check", help="use case 1: each measured table against the shipped one, "
@@ -158,17 +148,17 @@ def main(argv=None):
     findings.add_argument("--profile", default="ci")
     findings.add_argument("--cell", nargs="+")
     findings.add_argument("--corners", nargs="+")
-    findings.add_argument("--jobs", type=_count, default=default_workers())
+    findings.add_argument("--jobs", type=worker_count, default=default_workers())
     scaling = commands.add_parser("scale", help="use case 2: DFFHQNx1 clock to output over supply and temperature, "
                                   "its fits and their gate at conditions kept out of the fit")
     scaling.add_argument("--profile", default="ci")
-    scaling.add_argument("--jobs", type=_count, default=default_workers())
+    scaling.add_argument("--jobs", type=worker_count, default=default_workers())
     scaling.add_argument("--vdd", type=float, help="also write a scaled library at this supply (V), with --temp")
     scaling.add_argument("--temp", type=float, help="and this temperature (C)")
     inversion = commands.add_parser("inversion", help="use case 2: the supply where the 25 C and 85 C fits of "
                                     "DFFHQNx1 clock to output cross, confirmed by direct runs")
     inversion.add_argument("--profile", default="ci")
-    inversion.add_argument("--jobs", type=_count, default=default_workers())
+    inversion.add_argument("--jobs", type=worker_count, default=default_workers())
     commands.add_parser("check-path", help="timed path: OpenSTA with the written library against ngspice",
                         add_help=False)
     commands.add_parser("check-mapping", help="Yosys maps a small design with each written library", add_help=False)

@@ -15,7 +15,7 @@ from ..measure.flop import STEPS_PER_WINDOW, timeline
 from ..measure.stimulus import edge_shape
 from ..measure.waveform import MeasureError, crossing, transition
 from ..spice.ngspice import NgspiceError
-from ..spice.pool import Job, produces, run_jobs
+from ..spice.pool import Job, produces, run_jobs, worker_count
 
 BOUND = 0.10                  # relative to the ngspice arrival
 CLOCK_TRANSITION = 40.0       # ps at the clock port, in OpenSTA and in ngspice
@@ -330,7 +330,7 @@ def main(argv=None):
                                      description="Timed path arrival in OpenSTA against ngspice")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--library", help="written Liberty to time (default build/lib/<corner>/unsure_seq_r_<corner>.lib)")
-    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--jobs", type=worker_count, default=1)
     parser.add_argument("--report", action="store_true", help="print the OpenSTA path reports")
     arguments = parser.parse_args(argv)
     library = Path(arguments.library or kit.BUILD / "lib" / arguments.corner / f"unsure_seq_r_{arguments.corner}.lib")

@@ -1,5 +1,6 @@
 """Runs jobs on a pool of ngspice workers, each bound to one corner for its life."""
 
+import argparse
 import ctypes
 import importlib
 import multiprocessing
@@ -65,6 +66,17 @@ def counted(workers):
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
         raise ValueError(f"the worker count must be at least 1, not {workers!r}")
     return workers
+
+
+def worker_count(text):
+    """--jobs of a command line, refused at parsing below 1."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"the worker count must be at least 1, not {value}")
+    return value
 
 
 def default_workers():
