@@ -15,7 +15,9 @@ A worker is one process with its own libngspice, its own run folder under `build
 - When a run does not converge, it is repeated with the stop time moved by half a maximum step (a stop time a hair past the last breakpoint makes ngspice stop with "timestep too small"), then with fixed gmin stepping (20 steps), then with fixed source stepping (20 steps), then with ngspice's own stepping and 1000 operating-point iterations in place of 100, which the operating point of DFFHQNx1 CLK to QN at 0.55 V and -40 C needs, and last with a 1e12 ohm shunt from every node to ground as well, which the DFFHQNx1 hold deck at 0.55 V and -40 C needs. The first try uses ngspice's own dynamic gmin and source stepping. Every rung sets the iteration count and the shunt itself, because an option set in a session stays set for its later runs and ngspice cannot remove a shunt once set; the rungs without one set a 1e30 ohm shunt, which left every figure of a CLK to QN, setup and hold run at 0.55 V the same to the last printed digit. A run that fails every rung is run once more in a new worker and is not cached.
 - A failed run is never written to a table. A deterministic failure (an ngspice error, a missing crossing) is cached as a failure, and a halted run is not cached.
 
-The build folder is `build/` beside the source unless `UNSURE_BUILD` names another, and it is resolved to an absolute path once, when the command starts, because the workers change into their run folders. The cache key is the SHA-256 of the rendered deck with the build folder replaced by a fixed token, the point's parameters, the probes and the measurement function, the hashes of the netlist and model files, the ngspice version, the count limit, and a hash of the source under `unsure/measure/`, `unsure/decks/` and `unsure/check/`. It holds no path of the build folder (the prepared netlists enter it by their hashes), so a copied or moved build folder still reads its cache. An entry that does not parse or does not hold exactly one result is named in the output, removed and run again, and every entry is synced to disk before it is renamed into place.
+The build folder is `build/` beside the source unless `UNSURE_BUILD` names another, and it is resolved to an absolute path once, when the command starts, because the workers change into their run folders. The cache key is the SHA-256 of the rendered deck with the build folder replaced by a fixed token, the point's parameters, the probes and the measurement function, the hashes of the netlist and model files, the ngspice version, the count limit, and a hash of the source under `unsure/measure/`, `unsure/decks/` and `unsure/check/`. It holds no path of the build folder (the prepared netlists enter it by their hashes), so a copied or moved build folder still reads its cache. An entry that does not parse, does not hold exactly one result, or lacks a figure that its measurement gives is named in the output, removed and run again, and every entry is synced to disk before it is renamed into place. Each measurement function names the figures of its results beside its own code, and a run whose function gives fewer than it names fails and is not cached. The `deck_hash` column of the results table hashes the deck with the same token, so it does not change with the build folder's path either.
+
+A worker that cannot load libngspice (from `UNSURE_LIBNGSPICE`, else the system's library path) or make its run folder keeps the cause and raises it with its first run, and the command prints it on one line and exits with 2. The library, the results table, the findings and the scaling tables are each written under a temporary name of their own beside the file, synced and renamed into place, so two commands on one build folder leave one whole file.
 
 ## Planning
 
