@@ -137,6 +137,13 @@ def profile_with(tmp_path, corners='["tt"]', name='"DFFHQNx1"', arcs='["rising_e
     return path
 
 
+def test_profile_without_cells_fails(tmp_path):
+    path = tmp_path / "empty.toml"
+    path.write_text('name = "empty"\ncorners = ["tt"]\ncell = []\n')
+    with pytest.raises(ProfileError, match=r"empty.toml: no \[\[cell\]\]"):
+        Profile.load(path)
+
+
 @pytest.mark.parametrize("field, value, message", [
     ("corners", '"tt"', "corners"),
     ("corners", '["tt", 3]', "corners"),

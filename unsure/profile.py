@@ -61,6 +61,8 @@ class Profile:
             raise ProfileError(f"{path}: missing {error}") from None
 
         # NAMES
+        if not cells:
+            raise ProfileError(f"{path}: no [[cell]] to measure")
         stray = [name for name in cells if not isinstance(name, str)]
         if stray:
             raise ProfileError(f"{path}: a cell name must be a string, not {stray[0]!r}")
