@@ -18,10 +18,10 @@ class Characterization:
     def __init__(self, profile, workers, corners=None, cells=None):
         self.profile = profile
         self.workers = workers
-        for option, names in (("--corners", corners or []), ("--cells", cells or [])):
+        for kind, names in (("corners", corners or []), ("cells", cells or [])):
             twice = sorted({name for name in names if names.count(name) > 1})
             if twice:
-                raise ProfileError(f"{option} names {', '.join(twice)} twice")
+                raise ProfileError(f"the {kind} asked for name {', '.join(twice)} twice")
         self.corners = [kit.corner(name) for name in (corners or profile.corners)]
         self.cells = cells or profile.cells
         outside = [name for name in self.cells if name not in profile.cells]
@@ -52,8 +52,8 @@ class Characterization:
         listed = self.profile.arcs[name] + ([PULSE_TYPE] if name in self.profile.pulse_cells else [])
         missing = [timing_type for timing_type in listed if timing_type not in held]
         if missing:
-            raise ProfileError(f"{name} has no {', '.join(missing)} timing group in {library.path.name}; "
-                               f"it has {', '.join(sorted(held))}")
+            raise ProfileError(f"{name} has no {', '.join(missing)} timing group in {library.path.name}, "
+                               f"only {', '.join(sorted(held))}")
 
     # PLAN
     def plan(self):
