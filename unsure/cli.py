@@ -6,13 +6,13 @@ import signal
 import sys
 import time
 
-from . import kit
+from . import files, kit
 from .characterize import Characterization
 from .liberty import write
 from .liberty.read import LibertyError, read_library
 from .profile import Profile, ProfileError
 from .spice.ngspice import NgspiceError
-from .spice.pool import default_workers
+from .spice.pool import default_workers, worker_count
 
 
 class Terminated(BaseException):
@@ -92,7 +92,8 @@ def characterize(arguments):
 
     results_folder = kit.BUILD / "results"
     results_folder.mkdir(parents=True, exist_ok=True)
-    results.to_csv(results_folder / f"{profile.name}.csv", index=False)
+    with files.replacing(results_folder / f"{profile.name}.csv") as stream:
+        results.to_csv(stream, index=False)
 
     missing, listed = [], []
     for corner in job.corners:
@@ -164,7 +165,7 @@ def main(argv=None):
     run.add_argument("--profile", default="default")
     run.add_argument("--corners", nargs="+")
     run.add_argument("--cells", nargs="+")
-    run.add_argument("--jobs", type=int, default=default_workers())
+    run.add_argument("--jobs", type=worker_count, default=default_workers())
     median = commands.add_parser("check-median", help="median error of measured against shipped tables")
     median.add_argument("--profile", default="ci")
     findings = commands.add_parser("check", help="use case 1: each measured table against the shipped one, "
@@ -172,17 +173,17 @@ def main(argv=None):
     findings.add_argument("--profile", default="ci")
     findings.add_argument("--cell", nargs="+")
     findings.add_argument("--corners", nargs="+")
-    findings.add_argument("--jobs", type=int, default=default_workers())
+    findings.add_argument("--jobs", type=worker_count, default=default_workers())
     scaling = commands.add_parser("scale", help="use case 2: DFFHQNx1 clock to output over supply and temperature, "
                                   "its fits and their gate at conditions kept out of the fit")
     scaling.add_argument("--profile", default="ci")
-    scaling.add_argument("--jobs", type=int, default=default_workers())
+    scaling.add_argument("--jobs", type=worker_count, default=default_workers())
     scaling.add_argument("--vdd", type=_supply, help="also write a scaled library at this supply (V), with --temp")
     scaling.add_argument("--temp", type=_temperature, help="and this temperature (C)")
     inversion = commands.add_parser("inversion", help="use case 2: the supply where the 25 C and 85 C fits of "
                                     "DFFHQNx1 clock to output cross, confirmed by direct runs")
     inversion.add_argument("--profile", default="ci")
-    inversion.add_argument("--jobs", type=int, default=default_workers())
+    inversion.add_argument("--jobs", type=worker_count, default=default_workers())
     commands.add_parser("check-path", help="timed path: OpenSTA with the written library against ngspice",
                         add_help=False)
     commands.add_parser("check-mapping", help="Yosys maps a small design with each written library", add_help=False)
@@ -220,7 +221,7 @@ def _command(parser, argv):
             return check(arguments)
         from .compare.median import check_median
         return check_median(arguments)
-    except (kit.KitError, LibertyError, ProfileError, NgspiceError, ValueError) as error:
+    except (kit.KitError, LibertyError, ProfileError, NgspiceError, ValueError, OSError) as error:
         print(f"unsure: {error}", file=sys.stderr)
         return 2
 

@@ -1,5 +1,6 @@
 """Runs jobs on a pool of ngspice workers, each bound to one corner for its life."""
 
+import argparse
 import ctypes
 import importlib
 import multiprocessing
@@ -14,7 +15,12 @@ from tqdm import tqdm
 from .. import kit
 from ..measure.waveform import Unfinished
 from .cache import IMPORTED_SOURCE, Cache, Garbled, key
+from .ngspice import NgspiceError
 from .session import RunFailed, Session, point_limit
+
+
+class WorkerStartError(NgspiceError):
+    """A worker without its ngspice session: libngspice, the OSDI model or the run folder failed."""
 
 
 @dataclass(frozen=True)
@@ -46,12 +52,31 @@ class Outcome:
 
 _session = None
 _source = None
+_start_failure = None
 
 # Workers are forked from the command's main thread, so that they inherit its state and so that
 # their parent-death signal follows that thread, which lives as long as the command.
 FORK = multiprocessing.get_context("fork")
 PR_SET_PDEATHSIG = 1
 STOPS = {signal.SIGTERM, signal.SIGINT}
+
+
+def counted(workers):
+    """The worker count, which must be a whole number of at least 1."""
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise ValueError(f"the worker count must be at least 1, not {workers!r}")
+    return workers
+
+
+def worker_count(text):
+    """--jobs of a command line, refused at parsing below 1."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"the worker count must be at least 1, not {value}")
+    return value
 
 
 def default_workers():
@@ -71,7 +96,7 @@ def _end_with_parent(parent):
 
 
 def _start(corner_name, folder, source, parent):
-    global _session, _source
+    global _session, _source, _start_failure
     _end_with_parent(parent)
 
     # A forked worker inherits the command's handlers. SIGINT is left to the command, which then ends
@@ -80,7 +105,13 @@ def _start(corner_name, folder, source, parent):
     signal.signal(signal.SIGINT, signal.SIG_IGN)
     signal.signal(signal.SIGTERM, signal.SIG_DFL)
     signal.pthread_sigmask(signal.SIG_UNBLOCK, STOPS)
-    _session = Session(kit.kit_path(kit.OSDI), os.path.join(folder, f"{corner_name}-{os.getpid()}"))
+
+    # An initialiser that raises breaks the whole executor and its cause never reaches the parent, so
+    # the cause is kept here and raised by the first job instead.
+    try:
+        _session = Session(kit.kit_path(kit.OSDI), os.path.join(folder, f"{corner_name}-{os.getpid()}"))
+    except (NgspiceError, OSError, kit.KitError) as error:
+        _start_failure = f"a {corner_name} worker could not start: {error}"
     _source = source
 
 
@@ -89,12 +120,39 @@ def _extractor(name):
     return getattr(importlib.import_module(module), function)
 
 
+# FIGURES
+def produces(*names, named_by=None):
+    """Marks an extractor with the figures that each of its results holds: `names`, or those that
+    `named_by` gives for a job's arguments. A cache entry without one of them is garbled."""
+    def mark(extract):
+        extract.figures = named_by or (lambda arguments: names)
+        return extract
+    return mark
+
+
+def lacking(job, figures):
+    """The figures that the job's extractor gives and `figures` lacks, in the extractor's order."""
+    named = getattr(_extractor(job.extract), "figures", None)
+    if named is None:
+        raise TypeError(f"{job.extract} names no figures, so its cache entries cannot be checked")
+    return [name for name in dict.fromkeys(named(job.arguments)) if name not in figures]
+
+
+def _lacks(job):
+    def reason(figures):
+        missing = lacking(job, figures)
+        return f"lacks {', '.join(missing)} of {job.extract}" if missing else None
+    return reason
+
+
 def _work(job, cache_folder, build):
+    if _start_failure:
+        raise WorkerStartError(_start_failure)
     limit = point_limit(job.tstop, job.tmax)
     digest = key(job, _session.version, limit, job.inputs, _source, build)
     cache = Cache(cache_folder)
     try:
-        hit = cache.get(digest)
+        hit = cache.get(digest, _lacks(job))
     except Garbled as garbled:
         cache.discard(digest)
         outcome = _simulate(job, cache, digest, limit)
@@ -124,6 +182,12 @@ def _simulate(job, cache, digest, limit):
         # A missing crossing or a garbled waveform is deterministic for this deck and point.
         cache.put(digest, {"failure": str(error)})
         return Outcome(job, failure=str(error), points=result.points, cpu=time.process_time() - started)
+
+    # An extractor that gives less than it names would leave an entry that reads as garbled every time.
+    missing = lacking(job, figures)
+    if missing:
+        return Outcome(job, failure=f"{job.extract} gave no {', '.join(missing)}", points=result.points,
+                       cpu=time.process_time() - started)
     cache.put(digest, {"figures": figures})
     return Outcome(job, figures, points=result.points, cpu=time.process_time() - started)
 
@@ -132,7 +196,7 @@ class Pool:
     """Executors bound to one corner each, sharing `workers` processes in proportion to `counts`."""
 
     def __init__(self, workers, counts):
-        shares = _share(workers, counts)
+        shares = _share(counted(workers), counts)
         self.build = str(kit.BUILD)
         self.run_folder = str(kit.BUILD / "runs")
         self.cache_folder = str(kit.BUILD / "cache")
@@ -228,6 +292,7 @@ def drive(searches, workers, description="searches"):
     A job that another search has already asked for is not run again: its outcome is shared. A run
     that failed to converge after the whole ladder is run once more in a worker of its own, so that
     no such failure is recorded from a session that had run other decks before."""
+    counted(workers)
     results = [None] * len(searches)
     counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}, "failures": [], "garbled": [],
               "workers": 0}
