@@ -180,3 +180,13 @@ def test_name_given_twice_is_refused(build, capsys, option, names):
     line, = error_lines(capsys.readouterr().err)
     assert line.startswith("unsure: ") and f"{names[0]} twice" in line
     assert not (build / "lib").exists()
+
+
+# BUILD FOLDER
+def test_build_folder_that_is_a_file_is_named_on_one_line(tmp_path, monkeypatch, capsys):
+    blocked = tmp_path / "build"
+    blocked.write_text("not a folder")
+    monkeypatch.setattr(cli.kit, "BUILD", blocked)
+    assert cli.main(["characterize", "--profile", str(TINY), "--jobs", "1"]) == 2
+    line, = error_lines(capsys.readouterr().err)
+    assert line.startswith("unsure: ") and "Not a directory" in line and str(blocked) in line
