@@ -457,9 +457,11 @@ def boundary(fit, temperature):
     high = low + BAND_V
 
     def difference(supply):
-        if supply <= upper_form.threshold(temperature):
+        try:
+            upper = upper_form.value(supply, temperature)
+        except FitError:
             return math.inf     # alpha-power form undefined at or below Va(T)
-        return upper_form.value(supply, temperature) / lower_form.value(supply, temperature) - 1.0
+        return upper / lower_form.value(supply, temperature) - 1.0
 
     grid = numpy.linspace(low, high, BAND_STEPS + 1)
     differences = numpy.array([difference(supply) for supply in grid])
