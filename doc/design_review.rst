@@ -451,3 +451,171 @@ to the alpha-power form (V1 to V3). All eight are serious.
        105 C.
      - The ``[scaling]`` table of ``profiles/ci.toml`` and the gate of
        ``unsure scale`` in CI.
+
+Repairs of use case 2 after the review of every cell
+----------------------------------------------------
+
+These cases were seen on a clean clone of the CI sample, or shown on the
+project's own functions with made figures. G1 to G6 are serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Entry
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - G1
+     - With every kept-out run at 55, 85 and 105 C failed, the delay gate
+       judged 2 of 8 conditions, printed "0 past" and wrote both scaled
+       libraries before the command exited 1.
+     - The gate passes only when every kept-out condition of the served
+       range was compared at every point and table. It prints the
+       conditions and points it compared, and no library is written
+       otherwise.
+     - ``test_gate_fails_and_writes_no_library_when_kept_out_conditions_were_not_compared``
+       and ``test_gate_fails_when_one_table_of_one_condition_was_not_compared``
+       in ``tests/test_campaign.py``.
+   * - G2
+     - With a true Va of -0.10 V the alpha-power fit stopped at Va = 0,
+       alpha and c took up the rest, the gate passed, and the fitted
+       inversion moved from 0.6186 to 0.5677 V.
+     - A fit whose best start ends on a bound of alpha, m or Va fails its
+       point with the bound named. A delay or slew may end on c = 0. The
+       simple fit, which is only compared, carries its bounds, printed and
+       written to ``fits.csv``.
+     - ``test_fit_on_a_bound_fails_naming_it``,
+       ``test_fit_just_inside_its_bounds_passes``,
+       ``test_best_start_on_a_bound_fails`` and
+       ``test_simple_fit_on_a_bound_is_marked_not_failed`` in
+       ``tests/test_forms.py``.
+   * - G3
+     - The ``extrapolated`` mark took the training supplies and
+       temperatures as two separate ranges, so 0.41 V at -40 C, trained at
+       0.55 V only, was served unmarked, 8.4% off a direct run.
+     - A condition is unmarked only where its supply lies within the
+       training supplies of its form at the training temperatures on each
+       side of it. The gate still judges every kept-out condition of the
+       served range, marked or not.
+     - ``test_mark_takes_the_training_temperatures_on_each_side`` and
+       ``test_constraint_mark_takes_its_own_training`` in
+       ``tests/test_scaled_library.py``.
+   * - G4
+     - A plan with 0.45 V at 25 C in its training passed the plan check, and
+       signoff's runs at the use then judged points the fits had seen.
+     - The plan reader refuses a training or constraint training condition
+       that is the condition of a named use in the locked uses file.
+     - ``test_plan_trained_at_a_named_use_fails`` and
+       ``test_plan_beside_or_kept_out_at_a_named_use_loads`` in
+       ``tests/test_profile.py``.
+   * - G5
+     - The scaled libraries held setup and hold as tables of one point at
+       40 by 40 ps, which OpenSTA applied at every transition, and a falling
+       D got no check.
+     - The scaled libraries hold no constraint table until the 3 by 3
+       subgrid of both data edges is fitted. The constraint gate stays in
+       CI.
+     - ``test_written_use_holds_the_fitted_values`` in
+       ``tests/test_uses.py`` and the ``brief:corner`` rows of
+       ``signoff/pending``.
+   * - G6
+     - The flipped-k fault expected ``inversion: FAIL``, which a failed fit,
+       a failed run or a second crossing prints too. Once G2 was built, the
+       old patch, which flipped k in the fit as well, was caught by alpha
+       and Va ending on their bounds.
+     - The fault expects a line that only the sign comparison prints, and
+       the patch flips k where the alpha-power form evaluates Va(T), so the
+       fit and its guards stay whole.
+     - ``test_flipped_k_fails_the_inversion_check``,
+       ``test_only_the_sign_comparison_prints_the_fault_line`` and
+       ``test_fault_entry_expects_the_sign_comparison_line`` in
+       ``tests/test_inversion.py``, and the ``flipped_k`` ``[[fault]]`` of
+       ``signoff/unsure-uses.toml`` in CI.
+   * - G7
+     - ``unsure scale --vdd 0.33 --temp 25`` refused the band after 1,639 s
+       of runs, ``--vdd -1`` and ``--vdd nan`` exited after the campaign
+       with no verdict, and ``--temp 400`` ended on a missing pin
+       capacitance. The band refusal labelled the 0.225 V figure as
+       measured in the band.
+     - A garbled condition exits 2 at parsing, and a use is checked
+       against the plan after the device sweeps and before the campaign.
+       A use where a run fails is refused with the run named. Errors
+       measured in the band and in a refused range are labelled apart.
+     - ``test_condition_in_the_band_is_refused_before_any_run``,
+       ``test_garbled_condition_exits_2_before_anything_runs`` and
+       ``test_condition_where_a_run_fails_is_refused_with_the_run_named``
+       in ``tests/test_campaign.py``, and
+       ``test_use_in_the_refused_range_is_not_labelled_as_the_band`` in
+       ``tests/test_uses.py``.
+
+Repairs of the command line and the runs
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Entry
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - K1
+     - ``unsure characterize --cells DLLx1`` with a profile without DLLx1
+       ended in a KeyError traceback.
+     - A cell outside the profile is refused with the profile's cells
+       named, exit 2.
+     - ``test_cell_outside_the_profile_is_named_with_the_profile_cells``
+       in ``tests/test_command_line.py``.
+   * - K2
+     - ``--jobs 0`` or ``-2`` recursed until RecursionError.
+     - Every ``--jobs`` refuses a count below 1 at parsing, and the pool
+       refuses it when called directly.
+     - ``test_jobs_below_one_are_refused_at_parsing``,
+       ``test_check_path_refuses_jobs_below_one`` and
+       ``test_pool_refuses_fewer_than_one_worker`` in
+       ``tests/test_command_line.py``.
+   * - K3
+     - Two characterisations of one build folder crashed one of 15 pairs
+       on the fixed temporary name of the library.
+     - The library, results table, findings and scaling tables are written
+       under a temporary name of their own and renamed.
+     - ``tests/test_whole_files.py``.
+   * - K4
+     - A worker that could not load libngspice or make its run folder ended
+       in BrokenProcessPool, and the cause was never printed.
+     - The worker keeps its start failure and raises it with its first
+       run, and the command names it on one line, exit 2.
+     - ``test_missing_libngspice_is_named`` and
+       ``test_run_folder_that_cannot_be_made_is_named`` in
+       ``tests/test_command_line.py``.
+   * - K5
+     - A cache entry ``{"figures": {}}`` was used and moved a written
+       setup value from 41.9882 to 41.994 ps.
+     - Each measurement names its figures, and an entry that lacks one is
+       garbled, named and run again.
+     - ``test_entry_without_a_figure_of_its_measurement_runs_again`` in
+       ``tests/test_reliability.py``.
+   * - K6
+     - A profile with a TOML syntax error was reported without its file,
+       and a profile arc that the cell does not hold wrote an empty
+       library with exit 0.
+     - The profile reader names the file, and refuses an arc the cell does
+       not hold, a name given twice and a list given as a string.
+     - ``test_profile_syntax_error_names_its_file``,
+       ``test_arc_that_the_cell_does_not_have_fails`` and
+       ``test_garbled_profile_lists_fail_with_the_file`` in
+       ``tests/test_command_line.py``.
+   * - K7
+     - The ``deck_hash`` column of the results changed with the build
+       folder's path, unlike the cache key.
+     - The deck is hashed with the build folder replaced by the cache's
+       token.
+     - ``test_deck_hash_holds_no_build_folder_or_checkout`` in
+       ``tests/test_cache_move.py``.
+   * - K8
+     - A build folder that could not be written ended in an OSError
+       traceback.
+     - The command names the error on one ``unsure:`` line, exit 2.
+     - ``test_build_folder_that_is_a_file_is_named_on_one_line`` in
+       ``tests/test_command_line.py``.

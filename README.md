@@ -2,27 +2,31 @@
 
 UNSURE re-measures the timing of the ASAP7 sequential cells in ngspice, writes its own Liberty from those runs, and compares every measured point with the tables that the kit ships. Every number in a written library comes from the project's own runs on the kit's extracted R netlist and BSIM-CMG models. No table is copied from the shipped library, and a failed run is never given a value.
 
-This release measures DFFHQNx1, DFFLQx4, SDFHx1, DHLx2 and ICGx2 at the three kit corners (tt, ff, ss): every delay and transition table, refined where linear interpolation would miss, with the slowest side state where a table has no `when`; the setup and hold tables by a bracketed search to 0.1 ps, with each `when` state of the scan flop; the `min_pulse_width` tables by the same search on the clock pulse; and the pin capacitance of every input. The full profile (`profiles/full.toml`) holds every shipped arc of the six cells, DLLx1 included, on the whole shipped grid. `unsure check` compares every measured table with the shipped one and gives each a named cause, `undecided` or no cause. `unsure scale` fits DFFHQNx1 CLK to QN over supply and temperature and gates the fits at conditions kept out of them; it serves supplies from Vth(T) + 0.07 V up and refuses the subthreshold range, where its form misses. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
+This release measures DFFHQNx1, DFFLQx4, SDFHx1, DHLx2 and ICGx2 at the three kit corners (tt, ff, ss): every delay and transition table, refined where linear interpolation would miss, with the slowest side state where a table has no `when`; the setup and hold tables by a bracketed search to 0.1 ps, with each `when` state of the scan flop; the `min_pulse_width` tables by the same search on the clock pulse; and the pin capacitance of every input. The full profile (`profiles/full.toml`) holds every shipped arc of the six cells, DLLx1 included, on the whole shipped grid. `unsure check` compares every measured table with the shipped one and gives each a named cause, `undecided` or no cause. `unsure scale` fits DFFHQNx1 CLK to QN and its setup and hold at one point over supply and temperature and gates the fits at conditions kept out of them. It serves supplies from Vth(T) + 0.07 V up and refuses the subthreshold range, where its form misses, and its scaled libraries of the two named uses hold CLK to QN and the pin capacitances of DFFHQNx1. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
 
 The CI profile (`profiles/ci.toml`) is a fixed sample of that, chosen by name. The three cells of the timed path (DFFHQNx1, DHLx2, ICGx2) keep every shipped transition with every other load at tt and take every other index of both at ff and ss. DFFLQx4 takes every other index, and SDFHx1 every third transition and every other load, at all three corners. Refinement adds points where linear interpolation would miss. DFFHQNx1 setup is measured at tt and hold at ff, the setup and hold of the SDFHx1 select pin and of the DFFLQx4 data pin at tt, and the DFFLQx4 pulse widths at tt, each at one point of its table (the smallest transitions). `doc/budget.md` says why. Its `[scaling]` table holds the use-case-2 sample: 17 points of DFFHQNx1 CLK to QN at 29 conditions (`doc/scaling_ci.md`).
 
 ## Set-up
 
-On a machine with ngspice 45 (with libngspice), OpenSTA, Yosys, `$PDK_ROOT` holding asap7 and `$FLOW_HOME` holding the OpenROAD flow scripts, from a clone of this repository:
+The stack is Python 3.11. On a machine with ngspice 45 (with libngspice), OpenSTA, Yosys, `$PDK_ROOT` holding asap7 and `$FLOW_HOME` holding the OpenROAD flow scripts, from a clone of this repository:
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install -q -e . && build/venv/bin/unsure characterize
+python3.11 -m venv build/venv && build/venv/bin/pip install -q -e . && build/venv/bin/unsure characterize
 ```
 
 measures DFFHQNx1 at tt (setup and hold on the 2 by 2 subgrid of the outer indices) and writes `build/lib/tt/unsure_seq_r_tt.lib`, and
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install -q -e ".[test]" && build/venv/bin/python -m pytest -q -n "$(nproc)"
+python3.11 -m venv build/venv && build/venv/bin/pip install -q -e ".[test]" && build/venv/bin/python -m pytest -q -n "$(nproc)"
 ```
 
-installs and runs the tests, one pytest worker for each core that the command may run on (pytest-xdist). The package must be installed editable, because it finds the locked corners and its build folder beside its own source.
+installs and runs the tests, one pytest worker for each core that the command may run on (pytest-xdist). The package must be installed editable, because it finds the locked corners and its build folder beside its own source. `unsure` in the tables below is `build/venv/bin/unsure`.
 
-The build folder is `build/` beside the source unless `UNSURE_BUILD` names another, and a relative `UNSURE_BUILD` is resolved to an absolute path once, when the command starts. The cache key holds no path of the build folder, so a build folder that has been copied or moved still reads its cache.
+TIMINGS
+
+ngspice is driven only through its shared library, libngspice, never the `ngspice` program. The library is found by the system's loader, or at the path that `UNSURE_LIBNGSPICE` names. A library that cannot be loaded ends the command with one `unsure:` line that names the cause.
+
+The build folder is `build/` beside the source unless `UNSURE_BUILD` names another, and a relative `UNSURE_BUILD` is resolved to an absolute path once, when the command starts. Neither the cache key nor the `deck_hash` column of the results holds a path of the build folder, so a build folder that has been copied or moved still reads its cache.
 
 ## Tools
 
@@ -38,17 +42,23 @@ InSpice is not used, because it does not import on Python 3.11 (its 1.6 releases
 
 ## Commands
 
-| Command | Does |
-| --- | --- |
-| `unsure characterize --profile ci` | measures the profile's cells at its corners, writes `build/lib/<corner>/unsure_seq_r_<corner>.lib` and `build/results/<profile>.csv` (with `UNSURE_BUILD=build/full` for the full profile, which `signoff/unsure-full.toml` reads) |
-| `unsure check-median --profile ci` | median error of the measured tables against the shipped tables as our reader parsed them, at each corner, against the 25% bound of `signoff/unsure.limits.toml` |
-| `unsure check --profile ci` | each measured table against the shipped one: signed error at every point, a histogram of each arc class and one verdict a table (a named cause, `undecided` or no cause), written under `build/findings/<corner>/` (`doc/method.md`, "Findings") |
-| `unsure scale --profile ci` | use case 2 on DFFHQNx1: device thresholds, CLK to QN runs at the `[scaling]` conditions of the profile and setup and hold searches (`rise_constraint` at 40 by 40 ps) at its constraint conditions, the fitted forms at each point, and the gate at the kept-out conditions (5% or 2 ps, 2 ps for setup and hold), which fails the command on a miss; the subthreshold range is refused and its error printed. It then writes the scaled libraries of the named uses under `build/lib/<use>/`, and with `--vdd` and `--temp` one more at that condition (`doc/scaling_ci.md`) |
-| `unsure inversion --profile ci` | use case 2: the supply where the 25 C and 85 C fits of DFFHQNx1 CLK to QN cross at the centre point of the table, for each output edge, confirmed by direct runs at both temperatures 50 mV either side; fails when a direct 85 C minus 25 C difference has the other sign than the fitted one (`doc/inversion_ci.md`) |
-| `unsure check-path --corner tt` | arrival at the end of the timed path (ICGx2, DFFHQNx1, transparent DHLx2, DFFHQNx1) in OpenSTA with the written library, against the same chain of kit netlists in ngspice, within 10%, with each stage's delay and input slew from both (`doc/timed_path.md`) |
-| `unsure check-mapping --profile ci` | Yosys maps a small design with each written library, the scaled libraries of the named uses included: every flop and latch to a written cell, and `clockgate` converts flops where an ICG is held |
+| Command | Reads by default | Does |
+| --- | --- | --- |
+| `unsure characterize` | `profiles/default.toml` | measures the profile's cells at its corners, writes `build/lib/<corner>/unsure_seq_r_<corner>.lib` and `build/results/<profile>.csv` (with `UNSURE_BUILD=build/full` for the full profile, which `signoff/unsure-full.toml` reads) |
+| `unsure check-median` | `profiles/ci.toml` | median error of the measured tables against the shipped tables as our reader parsed them, at each corner, against the 25% bound of `signoff/unsure.limits.toml` |
+| `unsure check` | `profiles/ci.toml` | each measured table against the shipped one: signed error at every point, a histogram of each arc class and one verdict a table (a named cause, `undecided` or no cause), written under `build/findings/<corner>/` (`doc/method.md`, "Findings") |
+| `unsure scale` | `profiles/ci.toml`, its `[scaling]` table | use case 2 on DFFHQNx1 (below) |
+| `unsure inversion` | `profiles/ci.toml`, its `[scaling]` table | use case 2: the supply where the 25 C and 85 C fits of DFFHQNx1 CLK to QN cross at the centre point of the table, for each output edge, confirmed by direct runs at both temperatures 50 mV either side; fails when a direct 85 C minus 25 C difference has the other sign than the fitted one (`doc/inversion_ci.md`) |
+| `unsure check-path` | the tt library, `build/lib/tt/unsure_seq_r_tt.lib` | arrival at the end of the timed path (ICGx2, DFFHQNx1, transparent DHLx2, DFFHQNx1) in OpenSTA with the written library, against the same chain of kit netlists in ngspice, within 10%, with each stage's delay and input slew from both (`doc/timed_path.md`) |
+| `unsure check-mapping` | `profiles/ci.toml` and the libraries it writes | Yosys maps a small design with each written library, the scaled libraries of the named uses included: every flop and latch to a written cell, and `clockgate` converts flops where an ICG is held |
 
-Each command prints how many runs were simulated, read from the cache and failed, and exits non-zero when any point failed. `unsure characterize` also prints the runs, accepted time points and CPU minutes of each cell and measurement, the runs that each constraint point's search took, every failed run with its reason, and every cache entry that could not be read and was run again. SIGTERM or SIGINT ends the workers, leaves no partial cache entry and exits with 128 plus the signal number. `--jobs` sets the number of ngspice workers (by default one for each core that the command may run on, which a CPU set can make fewer than the machine has), and the summary says how many were started.
+`--profile` names another profile in `profiles/` or a `.toml` path, and `check-path` takes `--corner`. Each command prints how many runs were simulated, read from the cache and failed, and exits non-zero when any point failed. `unsure characterize` also prints the runs, accepted time points and CPU minutes of each cell and measurement, the runs that each constraint point's search took, every failed run with its reason, and every cache entry that could not be read or lacked a figure of its measurement and was run again. SIGTERM or SIGINT ends the workers, leaves no partial cache entry and exits with 128 plus the signal number. `--jobs` sets the number of ngspice workers, at least one (by default one for each core that the command may run on, which a CPU set can make fewer than the machine has), and the summary says how many were started. A bad argument or profile ends the command with one `unsure:` line and exit code 2.
+
+### unsure scale
+
+`unsure scale` measures the device thresholds, runs DFFHQNx1 CLK to QN at the `[scaling]` conditions of the profile and setup and hold (`rise_constraint` at 40 by 40 ps) at its constraint conditions, and fits each point with the forms of `doc/method.md`. A fit that ends on a bound of alpha, m or Va fails its point. The gate compares the fits with direct runs at the kept-out conditions (5% or 2 ps, 2 ps for setup and hold). It passes only when every kept-out condition of the served range was compared at every point and table and none missed, and it prints the conditions and points it compared. The subthreshold range of DFFHQNx1 is refused and its measured error printed.
+
+Only when both gates pass does it write the scaled libraries of the named uses under `build/lib/<use>/`, and with `--vdd` and `--temp` one more at that condition (`doc/scaling_ci.md`). They hold CLK to QN and the pin capacitances run at the condition, and no setup or hold table, because a table of one point is never written. A condition is checked against the plan before the campaign, after the device sweeps that place the band: a supply in the band or in a refused range exits 2, and a garbled supply or temperature exits 2 at parsing. A library is marked `extrapolated` unless its supply lies within the training supplies of the form at the training temperatures on each side of it. A condition where a run fails is refused with that run named. A profile whose training holds a named use is refused, so that signoff judges the uses at conditions the fits never saw.
 
 ## Method
 
