@@ -141,14 +141,14 @@ class Measured:
     pulse_summary = search_summary
 
 
-def test_results_csv_cut_short_keeps_the_earlier_file(build, monkeypatch):
+def test_results_csv_cut_short_keeps_the_earlier_file(build, monkeypatch, capsys):
     results = build / "results" / "check_tiny.csv"
     results.parent.mkdir(parents=True)
     results.write_text("earlier\n")
     monkeypatch.setattr(cli, "Characterization", Measured)
     full_disk_at(monkeypatch, 0)
-    with pytest.raises(OSError):
-        cli.main(["characterize", "--profile", str(TINY), "--jobs", "1"])
+    assert cli.main(["characterize", "--profile", str(TINY), "--jobs", "1"]) == 2
+    assert "unsure: [Errno 28] No space left on device" in capsys.readouterr().err
     assert results.read_text() == "earlier\n"
     assert [entry.name for entry in results.parent.iterdir()] == [results.name]
 
@@ -179,7 +179,7 @@ class Checked:
     measure = plan
 
 
-def test_findings_listing_cut_short_keeps_the_earlier_file(build, monkeypatch):
+def test_findings_listing_cut_short_keeps_the_earlier_file(build, monkeypatch, capsys):
     listing = build / "findings" / "tt" / "tables.csv"
     listing.parent.mkdir(parents=True)
     listing.write_text("earlier\n")
@@ -188,7 +188,7 @@ def test_findings_listing_cut_short_keeps_the_earlier_file(build, monkeypatch):
     monkeypatch.setattr(check, "write", lambda folder, cell, corner, chosen: ([], None))
     monkeypatch.setattr(check, "summary", lambda chosen, judged: [{"corner": "tt", "verdict": "no cause"}])
     full_disk_at(monkeypatch, 0)
-    with pytest.raises(OSError):
-        cli.main(["check", "--profile", str(TINY), "--jobs", "1"])
+    assert cli.main(["check", "--profile", str(TINY), "--jobs", "1"]) == 2
+    assert "unsure: [Errno 28] No space left on device" in capsys.readouterr().err
     assert listing.read_text() == "earlier\n"
     assert [entry.name for entry in listing.parent.iterdir()] == [listing.name]
