@@ -1,3 +1,4 @@
+import functools
 import tomllib
 from pathlib import Path
 
@@ -5,8 +6,10 @@ import numpy
 import pandas
 import pytest
 
-from unsure.compare.findings import (RULES, Compared, FindingsError, Rule, causes, errors, histogram, summary,
-                                     verdict, write)
+from unsure import kit
+from unsure.compare.findings import (PARTNERS, RULES, Compared, FindingsError, Rule, causes, errors, histogram,
+                                     summary, verdict, write)
+from unsure.liberty.read import read_library
 from unsure.liberty.tables import Table
 
 CASES = Path(__file__).parent / "cases" / "findings"
@@ -131,31 +134,103 @@ def test_unit_scale_leaves_out_small_constraints():
 
 
 # RISE/FALL SWAP
-@pytest.mark.parametrize("section, names", [("delay", ("cell_rise", "cell_fall")),
-                                            ("setup", ("rise_constraint", "fall_constraint"))])
-@pytest.mark.parametrize("planted", [True, False])
-def test_swap_planted_and_clean(section, names, planted):
+SWAP_SECTIONS = [("delay", ("cell_rise", "cell_fall")), ("setup", ("rise_constraint", "fall_constraint"))]
+
+
+def swap_pair(section, names, planted, offset=OFFSET, offset_ps=OFFSET_PS):
     rise, fall = (measured_values(name, section) for name in names)
     shipped_from = (fall, rise) if planted else (rise, fall)
     if section == "setup":
-        shipped = [values + OFFSET_PS + scatter_ps(values.shape, seed) for seed, values in enumerate(shipped_from)]
+        shipped = [values + offset_ps + scatter_ps(values.shape, seed) for seed, values in enumerate(shipped_from)]
     else:
-        shipped = [OFFSET * values * scatter(values.shape, seed) for seed, values in enumerate(shipped_from)]
-    tables = [make(name, values, measured, section) for name, values, measured in zip(names, shipped, (rise, fall))]
+        shipped = [offset * values * scatter(values.shape, seed) for seed, values in enumerate(shipped_from)]
+    return [make(name, values, measured, section) for name, values, measured in zip(names, shipped, (rise, fall))]
 
+
+def pair_named(tables):
+    return all(verdict(causes(table, partner)) == "rise/fall swap" for table, partner in (tables, tables[::-1]))
+
+
+# Under the 25% and 5 ps offsets of this case the planted swap is not named, because pairs are compared on raw
+# values and each offset is close to the distance between the edges (about 12% and 8.3 ps). signoff/pending
+# lists each case while it is not named.
+@pytest.mark.parametrize("section, names", SWAP_SECTIONS)
+@pytest.mark.parametrize("planted", [True, False])
+def test_swap_planted_and_clean(section, names, planted):
+    tables = swap_pair(section, names, planted)
+    if planted:
+        case = f"findings/swap/dllx1-{section}-offset"
+        named = pair_named(tables)
+        assert named != listed_miss(case), f"{case}: named is {named}; signoff/pending must list it exactly when not"
+    else:
+        for table, partner in (tables, tables[::-1]):
+            rules = causes(table, partner)
+            assert rule(rules, "rise/fall swap").verdict != "named"
+            assert verdict(rules) != "rise/fall swap"
+    assert rule(causes(tables[0]), "rise/fall swap").verdict == "not applicable"
+
+
+@pytest.mark.parametrize("section, names", SWAP_SECTIONS)
+@pytest.mark.parametrize("planted", [True, False])
+def test_swap_under_a_small_offset(section, names, planted):
+    tables = swap_pair(section, names, planted, offset=1.02, offset_ps=0.5)
     for table, partner in (tables, tables[::-1]):
         rules = causes(table, partner)
         assert (rule(rules, "rise/fall swap").verdict == "named") == planted
         assert (verdict(rules) == "rise/fall swap") == planted
-    assert rule(causes(tables[0]), "rise/fall swap").verdict == "not applicable"
 
 
 def test_offset_common_to_both_edges_is_no_swap():
+    # cell_fall lies 25% from its own edge and 50% from the other, which are 16.7% apart.
     rise = make("cell_rise", numpy.full((7, 7), 50.0), numpy.full((7, 7), 40.0))
     fall = make("cell_fall", numpy.full((7, 7), 60.0), numpy.full((7, 7), 48.0))
     assert rule(causes(rise, fall), "rise/fall swap").verdict == "clear"
-    assert rule(causes(fall, rise), "rise/fall swap").verdict == "clear"
+    assert rule(causes(fall, rise), "rise/fall swap").verdict == "cannot be seen"
     assert verdict(causes(rise, fall)) == "no cause"
+    assert verdict(causes(fall, rise)) == "swap cannot be seen"
+
+
+def uniform_pair(shipped_rise, shipped_fall, measured_rise, measured_fall):
+    full = numpy.full((7, 7), 1.0)
+    return (make("cell_rise", shipped_rise * full, measured_rise * full),
+            make("cell_fall", shipped_fall * full, measured_fall * full))
+
+
+@pytest.mark.parametrize("shipped, named", [
+    ((185.0, 100.0), True),          # cell_rise 0.498 of its direct miss swapped
+    ((186.5, 100.0), False),         # 0.502
+    ((130.0, 82.0), True),           # cell_fall 0.488
+    ((130.0, 80.5), False),          # 0.512
+])
+def test_swap_at_half_the_direct_miss(shipped, named):
+    rise, fall = uniform_pair(*shipped, 100.0, 130.0)
+    assert (rule(causes(rise, fall), "rise/fall swap").verdict == "named") == named
+    assert (rule(causes(fall, rise), "rise/fall swap").verdict == "named") == named
+
+
+@pytest.mark.parametrize("shipped_rise, seen", [
+    (90.1, "clear"),                 # 9.9% direct, nearer than the edges' 10%
+    (89.9, "cannot be seen"),        # 10.1% direct
+    (120.9, "clear"),                # 9.9% swapped
+    (121.2, "cannot be seen"),       # 10.2% swapped
+])
+def test_swap_cannot_be_seen_just_past_the_edges_apart(shipped_rise, seen):
+    rise, fall = uniform_pair(shipped_rise, 110.0, 100.0, 110.0)
+    found = rule(causes(rise, fall), "rise/fall swap")
+    assert found.verdict == seen
+    assert "edges 10.0% apart" in found.figure
+    assert rule(causes(fall, rise), "rise/fall swap").verdict == "clear"
+
+
+def test_swap_takes_out_a_power_of_ten_named_on_either_table():
+    rise, fall = (measured_values(name) for name in ("cell_rise", "cell_fall"))
+    tables = [make("cell_rise", 1000 * fall * scatter(fall.shape, 14), rise),
+              make("cell_fall", rise * scatter(rise.shape, 15), fall)]
+    rules = causes(*tables)
+    assert verdict(rules) == "unit scale"
+    assert rule(rules, "rise/fall swap").verdict == "named"
+    assert "shipped cell_rise divided by 1e3" in rule(rules, "rise/fall swap").figure
+    assert verdict(causes(*tables[::-1])) == "rise/fall swap"
 
 
 def test_partner_of_another_arc_fails():
@@ -165,6 +240,15 @@ def test_partner_of_another_arc_fails():
         causes(rise, fall)
     with pytest.raises(FindingsError, match="is not its partner"):
         causes(rise, clean("cell_rise", seed=2))
+
+
+@pytest.mark.parametrize("value, message", [(float("nan"), "is nan"), ("fast", "is not a number")])
+def test_garbled_partner_fails(value, message):
+    rise, fall = clean("cell_rise"), clean("cell_fall")
+    fall.measured[(5.0, 0.72)] = value
+    with pytest.raises(FindingsError, match=message) as error:
+        causes(rise, fall)
+    assert "cell_fall" in str(error.value)
 
 
 # TRANSPOSED INDEX
@@ -342,7 +426,19 @@ def test_verdict_undecided_and_no_cause(reverse):
     assert verdict(order(not_applicable)) == "no cause"
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_verdict_of_a_swap_that_cannot_be_seen(reverse):
+    order = (lambda rules: rules[::-1]) if reverse else (lambda rules: rules)
+    blind = [Rule(rule.name, "cannot be seen", "", "") if rule.name == "rise/fall swap" else rule
+             for rule in rules_with(named=("non-monotone row",))]
+    assert verdict(order(blind)) == "non-monotone row"
+    blind = [Rule(rule.name, "cannot be seen", "", "") if rule.name == "rise/fall swap" else rule
+             for rule in rules_with(undecided=("min written as max",))]
+    assert verdict(order(blind)) == "swap cannot be seen"
+
+
 @pytest.mark.parametrize("rules, message", [
+    ([Rule("unit scale", "cannot be seen", "", "")] + rules_with()[1:], "only the swap rule"),
     (rules_with()[:4], "no result of min written as max"),
     (rules_with() + [Rule("unit scale", "clear", "", "")], "given twice"),
     (rules_with() + [Rule("wrong kit", "named", "", "")], "unknown rule"),
@@ -434,7 +530,8 @@ def test_garbled_table_fails(change, message):
 
 # WRITERS
 def findings_tables():
-    """A swapped delay pair, a clean setup pair and a pulse pair with a unit error in its rise table."""
+    """A delay pair swapped under a 25% offset, a clean setup pair and a pulse pair with a unit error in its
+    rise table."""
     rise, fall = measured_values("cell_rise"), measured_values("cell_fall")
     tables = [make("cell_rise", OFFSET * fall * scatter(fall.shape, 9), rise),
               make("cell_fall", OFFSET * rise * scatter(rise.shape, 10), fall),
@@ -482,14 +579,15 @@ def test_writers_produce_csv_histograms_and_note(tmp_path):
 
     rows = note_rows(folder / "DLLx1.md")
     verdicts = {key: row[-1] for key, row in rows.items()}
-    assert verdicts == {("CLK->Q falling_edge", "cell_rise"): "rise/fall swap",
-                        ("CLK->Q falling_edge", "cell_fall"): "rise/fall swap",
+    assert verdicts == {("CLK->Q falling_edge", "cell_rise"): "swap cannot be seen",
+                        ("CLK->Q falling_edge", "cell_fall"): "swap cannot be seen",
                         ("CLK->D setup_rising", "rise_constraint"): "no cause",
                         ("CLK->D setup_rising", "fall_constraint"): "no cause",
                         ("CLK->CLK min_pulse_width when D", "rise_constraint"): "unit scale",
                         ("CLK->CLK min_pulse_width when D", "fall_constraint"): "no cause"}
     text = (folder / "DLLx1.md").read_text()
-    assert "### CLK->Q falling_edge, cell_rise: rise/fall swap" in text
+    assert "### CLK->Q falling_edge, cell_rise: swap cannot be seen" in text
+    assert "| rise/fall swap | cannot be seen | cell_rise 25.4% swapped, 41.2% direct" in text
     assert "### CLK->CLK min_pulse_width when D, rise_constraint: unit scale" in text
     assert "setup_rising, rise_constraint:" not in text
     assert "| unit scale | named | median ratio 800 | within 25% of a power of ten other than one |" in text
@@ -564,3 +662,216 @@ def test_transposed_kit_setup_table_is_named():
     table = make("rise_constraint", shipped["rise_constraint"].values.T, measured, "setup")
     named = verdict(causes(table)) == "transposed index"
     assert named != listed_miss(case), f"{case}: named is {named}; signoff/pending must list it exactly when not"
+
+
+# KIT TABLES WITH PLANTED DEFECTS
+# Each case copies shipped tables from the kit's tt Liberty, plants a defect in the copy and compares it with
+# measured tables made from the unplanted copy.
+@functools.cache
+def kit_library():
+    return read_library(kit.corner("tt").liberty)
+
+
+def kit_timing(cell, timing_type, pin=None, when=None):
+    found = [timing for timing in kit_library().cell(kit.full_name(cell)).timings(timing_type)
+             if (pin is None or timing.pin == pin) and timing.when == when]
+    assert len(found) == 1
+    return found[0]
+
+
+def copied(shipped, values):
+    return Table(shipped.name, shipped.template, tuple(shipped.variables), shipped.index_1.copy(),
+                 shipped.index_2.copy(), values)
+
+
+def compared_kit(cell, timing, name, shipped_values, measured_values, kind, arc_class, loads=None, states=None):
+    """A compared table on the kit's grid. `loads` keeps only those positions of index_2, as a sample does."""
+    shipped = copied(timing.tables[name], numpy.asarray(shipped_values, dtype=float))
+    measured_values = numpy.atleast_1d(numpy.asarray(measured_values, dtype=float))
+    if shipped.two_dimensional:
+        columns = range(len(shipped.index_2)) if loads is None else loads
+        points = {(float(shipped.index_1[i]), float(shipped.index_2[j])): float(measured_values[i, j])
+                  for i in range(len(shipped.index_1)) for j in columns}
+    else:
+        points = {(float(x),): float(measured_values[i]) for i, x in enumerate(shipped.index_1)}
+    return Compared(cell, "tt", timing.label, arc_class, name, kind, shipped, points, states or {})
+
+
+CI_LOADS = (0, 2, 4, 6)         # every other load, as the CI sample takes at tt
+CLOCK_TO_QN = ("DFFHQNx1", "rising_edge")
+
+
+# ONE TABLE DOES NOT HIDE ITS PARTNER
+@pytest.mark.parametrize("loads", [None, CI_LOADS], ids=["full", "ci"])
+@pytest.mark.parametrize("transposed", ["rise_transition", "fall_transition"])
+def test_transposed_table_beside_a_unit_scaled_partner(loads, transposed):
+    timing = kit_timing(*CLOCK_TO_QN)
+    scaled = PARTNERS[transposed]
+    tables = {}
+    for seed, name in enumerate(("rise_transition", "fall_transition")):
+        values = timing.tables[name].values
+        shipped = values.T if name == transposed else 1000 * values
+        measured = 1.03 * values * scatter(values.shape, seed, 0.01)
+        tables[name] = compared_kit("DFFHQNx1", timing, name, shipped, measured, "slew", "clock to output", loads)
+
+    own = causes(tables[transposed], tables[scaled])
+    other = causes(tables[scaled], tables[transposed])
+    assert verdict(own) == "transposed index"
+    assert verdict(other) == "unit scale"
+    assert rule(own, "rise/fall swap").verdict != "named" and rule(other, "rise/fall swap").verdict != "named"
+
+
+def test_table_both_transposed_and_unit_scaled_is_named_in_the_fixed_order():
+    timing = kit_timing(*CLOCK_TO_QN)
+    values = timing.tables["rise_transition"].values
+    rules = causes(compared_kit("DFFHQNx1", timing, "rise_transition", 1000 * values.T, 1.03 * values,
+                                "slew", "clock to output"))
+    assert rule(rules, "transposed index").verdict == "named"
+    assert verdict(rules) == "unit scale"
+
+
+# RISE/FALL SWAP ON RAW VALUES
+def rise_above_fall_pair(shipped_rise, shipped_fall, bias=1.0, loads=None):
+    """An arc whose rise is 1.3 times its fall everywhere, the fall being the kit's DFFHQNx1 CLK to QN
+    cell_fall; shipped values are given as multiples of that fall."""
+    timing = kit_timing(*CLOCK_TO_QN)
+    fall = timing.tables["cell_fall"].values
+    measured = {"cell_rise": 1.3 * fall, "cell_fall": fall}
+    shipped = {"cell_rise": shipped_rise * fall, "cell_fall": shipped_fall * fall}
+    return [compared_kit("DFFHQNx1", timing, name, shipped[name],
+                         bias * measured[name] * scatter(fall.shape, seed, 0.005), "delay", "clock to output", loads)
+            for seed, name in enumerate(("cell_rise", "cell_fall"))]
+
+
+@pytest.mark.parametrize("bias", [1.0, 1.05])
+@pytest.mark.parametrize("loads", [None, CI_LOADS], ids=["full", "ci"])
+def test_swap_of_rise_1_3_times_fall_is_named(bias, loads):
+    rise, fall = rise_above_fall_pair(1.0, 1.3, bias, loads)
+    for table, partner in ((rise, fall), (fall, rise)):
+        rules = causes(table, partner)
+        assert rule(rules, "rise/fall swap").verdict == "named"
+        assert verdict(rules) == "rise/fall swap"
+
+
+@pytest.mark.parametrize("moved", ["cell_rise", "cell_fall"])
+def test_swap_needs_both_swapped_comparisons(moved):
+    # The moved table lies 15% beyond the other edge, away from its own, and its partner is right, so only
+    # the moved table's swapped comparison beats its direct one.
+    shipped = {"cell_rise": 0.85, "cell_fall": 1.0} if moved == "cell_rise" else \
+        {"cell_rise": 1.3, "cell_fall": 1.3 / 0.85}
+    rise, fall = rise_above_fall_pair(shipped["cell_rise"], shipped["cell_fall"])
+    for table, partner in ((rise, fall), (fall, rise)):
+        rules = causes(table, partner)
+        assert rule(rules, "rise/fall swap").verdict != "named"
+        assert verdict(rules) != "rise/fall swap"
+
+
+# ONE-POINT TABLES
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+def test_min_as_max_on_one_point_is_not_a_swap(timing_type):
+    # SDFHx1 SE at 5 by 5 ps, as the CI sample measures it. The shipped fall_constraint is replaced by the
+    # least of its when tables, so shipped and measured disagree on which edge is the larger.
+    plain = kit_timing("SDFHx1", timing_type, "SE")
+    states = [kit_timing("SDFHx1", timing_type, "SE", when) for when in ("(D * !SI)", "(!D * SI)")]
+    key = (5.0, 5.0)
+    tables = []
+    for name in ("rise_constraint", "fall_constraint"):
+        values = [state.tables[name].values[0, 0] + 1.0 for state in states]
+        shipped = plain.tables[name].values.copy()
+        if name == "fall_constraint":
+            shipped = numpy.minimum(*(state.tables[name].values for state in states))
+        table = compared_kit("SDFHx1", plain, name, shipped, numpy.zeros(shipped.shape), "constraint",
+                             "setup" if timing_type == "setup_rising" else "hold")
+        table.measured = {key: max(values)}
+        table.states = {key: values}
+        tables.append(table)
+
+    for table, partner in (tables, tables[::-1]):
+        rules = causes(table, partner)
+        assert rule(rules, "rise/fall swap").verdict != "named"
+        assert verdict(rules) != "rise/fall swap"
+        for name in ("transposed index", "non-monotone row", "min written as max"):
+            assert rule(rules, name).verdict != "named"
+
+
+def test_rules_that_need_a_shape_name_nothing_on_one_point():
+    # DHLx2 D to Q cell_rise transposed and measured at one point off the diagonal, where the shipped value
+    # is the fastest of two side states.
+    timing = kit_timing("DHLx2", "combinational")
+    shipped = timing.tables["cell_rise"].values.T
+    table = compared_kit("DHLx2", timing, "cell_rise", shipped, shipped, "delay", "data to output")
+    key, value = (320.0, 2.88), float(shipped[6, 1])
+    table.measured = {key: 1.2 * value}
+    table.states = {key: [value, 1.2 * value]}
+    rules = causes(table)
+    for name in ("transposed index", "non-monotone row", "min written as max"):
+        found = rule(rules, name)
+        assert found.verdict != "named"
+        assert "one point" in found.figure
+    assert verdict(rules) == "undecided"
+
+
+# EDGES CLOSER THAN THE SCATTER
+def clock_to_qn_swapped(loads=None):
+    # Measured tables made from the shipped ones with the median errors of the full run at tt (shipped
+    # cell_rise 4.8% and cell_fall 6.4% faster) and 1% scatter. The shipped tables are then swapped.
+    timing = kit_timing(*CLOCK_TO_QN)
+    rise, fall = timing.tables["cell_rise"].values, timing.tables["cell_fall"].values
+    measured = {"cell_rise": rise / 0.952 * scatter(rise.shape, 21, 0.01),
+                "cell_fall": fall / 0.936 * scatter(fall.shape, 22, 0.01)}
+    shipped = {"cell_rise": fall, "cell_fall": rise}
+    return [compared_kit("DFFHQNx1", timing, name, shipped[name], measured[name], "delay", "clock to output", loads)
+            for name in ("cell_rise", "cell_fall")]
+
+
+@pytest.mark.parametrize("loads", [None, CI_LOADS], ids=["full", "ci"])
+def test_swap_of_clock_to_qn_says_it_cannot_be_seen(tmp_path, loads):
+    tables = clock_to_qn_swapped(loads)
+    for table, partner in (tables, tables[::-1]):
+        rules = causes(table, partner)
+        found = rule(rules, "rise/fall swap")
+        assert found.verdict == "cannot be seen"
+        assert "apart" in found.figure and "nearer edge" in found.figure
+        assert verdict(rules) == "swap cannot be seen"
+
+    write(tmp_path, "DFFHQNx1", "tt", tables)
+    text = (tmp_path / "tt" / "DFFHQNx1.md").read_text()
+    assert "### CLK->QN rising_edge, cell_rise: swap cannot be seen" in text
+    assert "| rise/fall swap | cannot be seen |" in text
+    rows = summary(tables)
+    assert [row["verdict"] for row in rows] == ["swap cannot be seen"] * 2
+    assert all(row["rise/fall swap"].startswith("cannot be seen: ") for row in rows)
+
+
+def test_swap_of_clock_to_qn_is_named():
+    case = "findings/swap/dffhqnx1-clk-qn-tt"
+    rise, fall = clock_to_qn_swapped(CI_LOADS)
+    named = verdict(causes(rise, fall)) == "rise/fall swap" and verdict(causes(fall, rise)) == "rise/fall swap"
+    assert named != listed_miss(case), f"{case}: named is {named}; signoff/pending must list it exactly when not"
+
+
+# NON-MONOTONE ROW AND THE CI SAMPLE
+def dhlx2_with_a_fall(loads):
+    # DHLx2 D to Q cell_rise with the shipped value at 11.52 fF 3% below the one at 5.76 fF, in the 40 ps row.
+    timing = kit_timing("DHLx2", "combinational")
+    values = timing.tables["cell_rise"].values
+    shipped = values.copy()
+    shipped[3, 3] = 0.97 * shipped[3, 2]
+    return compared_kit("DHLx2", timing, "cell_rise", shipped, 1.04 * values * scatter(values.shape, 23, 0.005),
+                        "delay", "data to output", loads)
+
+
+def test_non_monotone_row_of_the_full_grid_is_named():
+    rules = causes(dhlx2_with_a_fall(None))
+    assert rule(rules, "non-monotone row").figure == "worst fall 3.0% from (40, 5.76) to (40, 11.52)"
+    assert verdict(rules) == "non-monotone row"
+
+
+def test_ci_sample_does_not_see_a_fall_between_loads_it_skips():
+    # Every other load (1.44, 5.76, 23.04 and 92.16 fF) leaves out 11.52 fF, so the planted fall is not in
+    # the sample, and only the full profile can name it.
+    table = dhlx2_with_a_fall(CI_LOADS)
+    assert sorted({key[1] for key in table.measured}) == [1.44, 5.76, 23.04, 92.16]
+    found = rule(causes(table), "non-monotone row")
+    assert found.verdict == "clear"
+    assert found.figure == "no shipped fall where measured rises"

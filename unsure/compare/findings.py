@@ -25,7 +25,8 @@ PARTNERS = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
             "rise_transition": "fall_transition", "fall_transition": "rise_transition",
             "rise_constraint": "fall_constraint", "fall_constraint": "rise_constraint"}
 RULES = ("unit scale", "rise/fall swap", "transposed index", "non-monotone row", "min written as max")
-VERDICTS = ("named", "clear", "undecided", "not applicable")
+VERDICTS = ("named", "clear", "undecided", "not applicable", "cannot be seen")
+NOT_SEEN = "swap cannot be seen"           # table verdict where the swap rule cannot see a swap
 COLUMNS = ("cell", "corner", "arc", "arc_class", "table", "index_1", "index_2", "shipped", "measured", "error",
            "error_unit")
 LOAD = "total_output_net_capacitance"
@@ -175,78 +176,84 @@ def _arrays(points):
     return shipped, measured
 
 
-def _bias(compared, pairs):
-    """Median shipped / measured, or for constraints the median shipped - measured in ps, over (shipped,
-    measured) array pairs pooled."""
-    shipped = numpy.concatenate([pair[0] for pair in pairs])
-    measured = numpy.concatenate([pair[1] for pair in pairs])
+def _miss(compared, shipped, measured):
+    """Median |shipped - measured|, over |measured| for ratio kinds and in ps for constraints."""
     if _ratio_kind(compared):
-        return float(numpy.median(shipped / measured))
-    return float(numpy.median(shipped - measured)) * compared.ps_per_unit
+        return float(numpy.median(numpy.abs(shipped - measured) / numpy.abs(measured)))
+    return float(numpy.median(numpy.abs(shipped - measured))) * compared.ps_per_unit
 
 
-def _distance(compared, shipped, measured, bias):
+def _shape_miss(compared, shipped, measured):
+    """The miss left once the median ratio (constraints: the median difference) of this reading is taken out,
+    or None where that ratio is not positive."""
     if _ratio_kind(compared):
-        return float(numpy.median(numpy.abs(shipped / bias - measured) / numpy.abs(measured)))
-    return float(numpy.median(numpy.abs((shipped - measured) * compared.ps_per_unit - bias)))
+        ratio = shipped / measured
+        bias = float(numpy.median(ratio))
+        if not bias > 0:
+            return None
+        return float(numpy.median(numpy.abs(ratio / bias - 1.0)))
+    difference = (shipped - measured) * compared.ps_per_unit
+    return float(numpy.median(numpy.abs(difference - numpy.median(difference))))
 
 
 def _common(grid, partner_grid):
     return [key for key in grid if key in partner_grid]
 
 
-def _pair_bias(compared, grid, partner_grid):
-    """The bias of rule 2, pooled over the points both tables measured, else the table's own."""
-    keys = _common(grid, partner_grid) if partner_grid else []
-    if keys:
-        return _bias(compared, [_arrays([grid[key] for key in keys]),
-                                _arrays([partner_grid[key] for key in keys])])
-    return _bias(compared, [_arrays(grid.values())])
-
-
 def _unit_scale(compared, grid):
+    """(rule, power of ten it names, else 0)."""
     threshold = f"within {100 * UNIT_TOLERANCE:.0f}% of a power of ten other than one"
     shipped, measured = _arrays(grid.values())
     if not _ratio_kind(compared):
         large = numpy.abs(measured * compared.ps_per_unit) >= UNIT_FLOOR_PS
         if not large.any():
-            return Rule(RULES[0], "not applicable", f"no measured point of {UNIT_FLOOR_PS:g} ps or more", threshold)
+            return Rule(RULES[0], "not applicable", f"no measured point of {UNIT_FLOOR_PS:g} ps or more",
+                        threshold), 0
         shipped, measured = shipped[large], measured[large]
     ratio = float(numpy.median(shipped / measured))
     figure = f"median ratio {ratio:.3g}"
     if not ratio > 0:
-        return Rule(RULES[0], "clear", figure, threshold)
+        return Rule(RULES[0], "clear", figure, threshold), 0
     power = round(math.log10(ratio))
     named = power != 0 and abs(ratio / 10.0 ** power - 1.0) <= UNIT_TOLERANCE
-    return Rule(RULES[0], "named" if named else "clear", figure, threshold)
+    return Rule(RULES[0], "named" if named else "clear", figure, threshold), power if named else 0
 
 
-def _swap(compared, partner, grid, partner_grid):
-    threshold = "swapped error under half the direct error in both tables"
+def _swap(compared, partner, grid, partner_grid, powers):
+    threshold = ("swapped error under half the direct error in both tables, not seen where the measured edges lie "
+                 "closer together than the table lies to the nearer edge")
     if partner is None:
         return Rule(RULES[1], "not applicable", f"no {PARTNERS[compared.table]} table", threshold)
     keys = _common(grid, partner_grid)
     if not keys:
         return Rule(RULES[1], "not applicable", "no point measured in both tables", threshold)
 
+    # Raw values, less only a power of ten that the unit-scale rule named. A median ratio taken out of
+    # each table would also take out the magnitude that a swap moves between the edges.
     own_shipped, own_measured = _arrays([grid[key] for key in keys])
     other_shipped, other_measured = _arrays([partner_grid[key] for key in keys])
-    bias = _bias(compared, [(own_shipped, own_measured), (other_shipped, other_measured)])
-    if _ratio_kind(compared) and not bias > 0:
-        return Rule(RULES[1], "undecided", f"median ratio {bias:.3g}", threshold)
+    own_shipped = own_shipped / 10.0 ** powers[0]
+    other_shipped = other_shipped / 10.0 ** powers[1]
 
-    direct = (_distance(compared, own_shipped, own_measured, bias),
-              _distance(compared, other_shipped, other_measured, bias))
-    swapped = (_distance(compared, own_shipped, other_measured, bias),
-               _distance(compared, other_shipped, own_measured, bias))
+    direct = (_miss(compared, own_shipped, own_measured), _miss(compared, other_shipped, other_measured))
+    swapped = (_miss(compared, own_shipped, other_measured), _miss(compared, other_shipped, own_measured))
     named = all(cross < 0.5 * straight for cross, straight in zip(swapped, direct))
+    apart = _miss(compared, other_measured, own_measured)
+    nearer = min(direct[0], swapped[0])
+
     figure = (f"{compared.table} {_size(compared, swapped[0])} swapped, {_size(compared, direct[0])} direct, "
-              f"{partner.table} {_size(compared, swapped[1])} swapped, {_size(compared, direct[1])} direct")
-    return Rule(RULES[1], "named" if named else "clear", figure, threshold)
+              f"{partner.table} {_size(compared, swapped[1])} swapped, {_size(compared, direct[1])} direct, "
+              f"edges {_size(compared, apart)} apart, {compared.table} {_size(compared, nearer)} from the nearer edge")
+    for table, power in zip((compared.table, partner.table), powers):
+        if power:
+            figure += f", shipped {table} divided by 1e{power}"
+    if named:
+        return Rule(RULES[1], "named", figure, threshold)
+    return Rule(RULES[1], "cannot be seen" if apart < nearer else "clear", figure, threshold)
 
 
-def _transposed(compared, grid, partner_grid):
-    threshold = "transposed error under half the direct error"
+def _transposed(compared, grid):
+    threshold = "transposed error under half the direct error, the median ratio of each reading taken out"
     shipped = compared.shipped
     if not shipped.two_dimensional:
         return Rule(RULES[2], "not applicable", "one-dimensional table", threshold)
@@ -255,17 +262,22 @@ def _transposed(compared, grid, partner_grid):
                     f"{len(shipped.index_1)} by {len(shipped.index_2)} table", threshold)
     if numpy.array_equal(shipped.index_1, shipped.index_2):
         return Rule(RULES[2], "not applicable", "both axes alike", threshold)
-
-    bias = _pair_bias(compared, grid, partner_grid)
-    if _ratio_kind(compared) and not bias > 0:
-        return Rule(RULES[2], "undecided", f"median ratio {bias:.3g}", threshold)
     positions = [point[0] for point in grid.values()]
+    if len(positions) == 1:
+        return Rule(RULES[2], "not applicable", "one point", threshold)
+    if len({position[0] for position in positions}) < 2 or len({position[1] for position in positions}) < 2:
+        return Rule(RULES[2], "not applicable", "measured points in one row or column", threshold)
+
+    # A table that is k times its own transpose is symmetric with k = 1, so taking out the median ratio
+    # of each reading cannot hide a transpose, and a unit scale or an offset does not mask it.
     _, measured = _arrays(grid.values())
     swapped_axes = shipped.transposed().values
     straight = numpy.array([shipped.values[position] for position in positions])
     crossed = numpy.array([swapped_axes[position] for position in positions])
-    direct = _distance(compared, straight, measured, bias)
-    transposed = _distance(compared, crossed, measured, bias)
+    direct = _shape_miss(compared, straight, measured)
+    transposed = _shape_miss(compared, crossed, measured)
+    if direct is None or transposed is None:
+        return Rule(RULES[2], "undecided", "median ratio not positive", threshold)
     named = transposed < 0.5 * direct
     figure = f"{_size(compared, transposed)} transposed, {_size(compared, direct)} direct"
     return Rule(RULES[2], "named" if named else "clear", figure, threshold)
@@ -281,10 +293,14 @@ def _non_monotone(compared, grid):
         return Rule(RULES[3], "not applicable", "no load axis", threshold)
     load_axis = variables.index(LOAD)
 
+    if len(grid) == 1:
+        return Rule(RULES[3], "not applicable", "one point", threshold)
     rows = {}
     for key, (position, shipped, measured) in grid.items():
         row = position[1 - load_axis] if dimensions == 2 else 0
         rows.setdefault(row, []).append((position[load_axis], key, shipped, measured))
+    if all(len(row) < 2 for row in rows.values()):
+        return Rule(RULES[3], "not applicable", "one load in every row", threshold)
 
     worst = None
     for row in rows.values():
@@ -320,6 +336,9 @@ def _min_as_max(compared, grid):
     states = _side_states(compared, grid)
     if not states:
         return Rule(RULES[4], "not applicable", "one side state at every point", threshold)
+    if len(grid) == 1:
+        return Rule(RULES[4], "undecided", "one point, where a bias and a choice of state give the same value",
+                    threshold)
 
     keys = list(states)
     fast = numpy.array([states[key][0] for key in keys])
@@ -370,21 +389,26 @@ def causes(compared, partner=None):
         if not same or partner.table != PARTNERS[compared.table]:
             raise FindingsError(f"{_where(compared)}: {_where(partner)} ({partner.kind}) is not its partner")
         partner_grid = _grid(partner)
-    return [_unit_scale(compared, grid),
-            _swap(compared, partner, grid, partner_grid),
-            _transposed(compared, grid, partner_grid),
+    unit, power = _unit_scale(compared, grid)
+    partner_power = _unit_scale(partner, partner_grid)[1] if partner is not None else 0
+    return [unit,
+            _swap(compared, partner, grid, partner_grid, (power, partner_power)),
+            _transposed(compared, grid),
             _non_monotone(compared, grid),
             _min_as_max(compared, grid)]
 
 
 def verdict(rules):
-    """The first named cause in the fixed rule order, else undecided or no cause."""
+    """The first named cause in the fixed rule order, else a swap that cannot be seen, else undecided or no
+    cause."""
     found = {}
     for rule in rules:
         if rule.name not in RULES:
             raise FindingsError(f"unknown rule {rule.name!r}")
         if rule.verdict not in VERDICTS:
             raise FindingsError(f"{rule.name}: unknown verdict {rule.verdict!r}")
+        if rule.verdict == "cannot be seen" and rule.name != RULES[1]:
+            raise FindingsError(f"{rule.name}: only the swap rule gives 'cannot be seen'")
         if rule.name in found:
             raise FindingsError(f"{rule.name} given twice")
         found[rule.name] = rule.verdict
@@ -395,6 +419,8 @@ def verdict(rules):
     for name in RULES:
         if found[name] == "named":
             return name
+    if found[RULES[1]] == "cannot be seen":
+        return NOT_SEEN
     return "undecided" if "undecided" in found.values() else "no cause"
 
 
@@ -470,7 +496,9 @@ def _note(cell, corner, compared_tables, frames, rules, verdicts):
              "Every measured point is compared with the shipped value at the same grid point. The error is "
              "(shipped - measured) / measured for delay and transition tables and shipped - measured in ps for "
              "setup, hold and pulse width, so a positive error means the shipped value is the larger. The verdict "
-             "is the first cause named in the order " + ", ".join(RULES) + ".", "",
+             "is the first cause named in the order " + ", ".join(RULES) + ", else `" + NOT_SEEN + "` where the "
+             "measured edges lie closer together than the shipped table lies to the nearer of them, else "
+             "`undecided` where a rule cannot decide, else `no cause`.", "",
              "| Arc | Table | Points | Median error | Worst error | Worst point | Verdict |",
              "| --- | --- | --- | --- | --- | --- | --- |"]
     for compared, frame, found in zip(compared_tables, frames, verdicts):
