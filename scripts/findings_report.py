@@ -10,7 +10,7 @@ import pandas
 COLUMNS = ("cell", "corner", "arc", "arc_class", "table", "points", "error_unit", "median_error",
            "median_abs_error", "median_abs_measured", "worst_error", "worst_index_1", "worst_index_2", "verdict")
 VERDICTS = ("unit scale", "rise/fall swap", "transposed index", "non-monotone row", "min written as max",
-            "undecided", "no cause")
+            "swap cannot be seen", "undecided", "no cause")
 CELLS = ("DFFHQNx1", "DFFLQx4", "SDFHx1", "DHLx2", "DLLx1", "ICGx2")
 RELATIVE_LIMIT = 0.10      # median |error| of a delay or transition table
 PS_FLOOR = 2.0             # ps, below which a constraint or pulse width table is not listed

@@ -27,6 +27,9 @@ def test_report_lists_tables_just_past_each_limit(capsys):
     assert flagged(text, "DLLx1") == [
         "| CLK->CLK min_pulse_width | rise_constraint | -4.10 ps | -9.00 ps | 320 | rise/fall swap |"]
     assert "| undecided | 1 |" in text and "| no cause | 4 |" in text and "| rise/fall swap | 1 |" in text
+    assert "| swap cannot be seen | 1 |" in text
+    assert flagged(text, "DHLx2") == []
+    assert "| D->Q combinational | cell_rise | 49 | -4.0% | swap cannot be seen |" in text
     assert text.count("| CLK->D setup_rising |") == 3      # once past the limit, twice among every table
 
 
