@@ -142,19 +142,29 @@ The library is built as a liberty-parser group tree and printed by the package. 
 
 The signed error is (shipped - measured) / measured for delay and transition, and shipped - measured in ps for setup, hold and pulse width, so a positive error means that the shipped value is the larger. For each corner, `build/findings/<corner>/` holds a CSV of the error at every point of a cell, one histogram of each arc class (clock to output, data to output, setup, hold, pulse width), a Markdown note with the median and worst error of each table and the figures of its rules, and `tables.csv`, which lists every table of the corner. The histograms have fixed bins of 5% from -50 to +50% and of 2 ps from -20 to +20 ps, and the end bins also hold every value beyond them.
 
-Each table gets exactly one verdict: the first cause that a rule names, in the order of the table below, else `undecided` where the min-as-max rule cannot decide, else no cause.
+Each table gets exactly one verdict. It is the first cause that a rule names, in the order of the table below. Where no rule names a cause, the verdict is `swap cannot be seen` where the swap rule says so, else `undecided` where a rule cannot decide, else no cause.
 
-| Cause | Rule |
-| --- | --- |
-| unit scale | the median of shipped / measured lies within 25% of a power of ten other than one (constraints over the points of at least 2 ps only) |
-| rise/fall swap | with the median ratio of both edges divided out (constraints: the median difference subtracted), the shipped rise against the measured fall and the shipped fall against the measured rise each have less than half the median error of the direct comparison |
-| transposed index | with the same division, the shipped table read with its axes swapped has less than half the median error; only square tables whose two indices differ in value |
-| non-monotone row | along a row of a delay or transition table, between two measured loads, the shipped value falls by more than 1% while the measured value rises |
-| min written as max | below |
+| Cause | Needs of the table | Rule |
+| --- | --- | --- |
+| unit scale | one point (constraints: one of at least 2 ps) | the median of shipped / measured lies within 25% of a power of ten other than one (constraints over the points of at least 2 ps only) |
+| rise/fall swap | the partner table of the other edge, with a point measured in both | in both tables the swapped error is less than half the direct error, on raw values |
+| transposed index | two axes of equal length and unlike values, and measured points in two rows and two columns | with the median ratio of each reading taken out (constraints: the median difference), the shipped table read with its axes swapped has less than half the median error of the direct reading |
+| non-monotone row | a load axis (delay and transition only) and two measured loads in one row | along a row, between two measured loads, the shipped value falls by more than 1% while the measured value rises |
+| min written as max | two or more side states at a point, and more than one point | below |
+
+The error of a comparison is the median of |shipped - measured| / |measured| over the points, or of |shipped - measured| in ps for constraints. A defect in one shipped table must not hide a defect in its partner, so the swap rule compares the two tables of an arc on raw values. The only thing taken out is a power of ten that the unit-scale rule has named on either table, which keeps a unit-scaled partner from masking the other table. No median ratio is divided out, because it would also take out the magnitude that a swap moves between the edges. With a rise 1.3 times the fall everywhere and the shipped tables swapped, for example, the direct comparisons miss by -23% and +30% and the swapped ones match, while after each table is divided by its own median ratio (0.77 and 1.30) both directions match.
+
+The direct comparisons set each shipped table against its own measured edge, and the swapped comparisons against the other edge. A swap is named on both tables only when both swapped comparisons have less than half the error of the direct ones. A single table that lies nearer the other edge is not named a swap. This covers a min-as-max table of one point whose shipped and measured values disagree on which edge is the larger.
+
+A swap cannot be seen on a table where the two measured edges lie closer together than the shipped table lies to the nearer of them. The distance between the edges is the median of |other - own| / |own| (constraints: in ps), and the distance to the nearer edge is the smaller of the table's direct and swapped errors. The swap rule then gives `cannot be seen`, its figure holds both distances, and the table's verdict is `swap cannot be seen` unless another rule names a cause. We expect this on many delay tables. At tt the shipped delays are 2.1% to 6.7% faster than ours at the median, while the shipped DFFHQNx1 CLK to QN `cell_rise` and `cell_fall` lie 2.2% apart at the median. Note that a swap is named for certain only where the edges lie about three times the nearer error apart. Between once and three times, whether it is named depends on the sign of the offset, and the table can show no cause.
+
+The transposed-index rule judges one table against itself read with its axes swapped, so the partner takes no part in it. Each reading has its own median ratio taken out (constraints: the median difference) before its error is taken. This cannot hide a transpose, because a table that is k times its own transpose is symmetric with k = 1, and it keeps a unit scale or an offset common to the table from masking one. A table that is both transposed and unit-scaled is named by the transposed-index rule whether or not the unit-scale rule names it, and its verdict follows the order.
+
+A rule that needs a shape names nothing on a table of one point. There the transposed-index and non-monotone rules are not applicable, and the min-as-max rule is `undecided`, because a bias and a choice of state give the same value. Every constraint and pulse-width table of the CI sample has one point, so the unit-scale and swap rules are the only ones that can name a cause on them. The CI sample takes every other load at tt, so a shipped fall between two loads that it skips (DHLx2 D to Q between 5.76 and 11.52 fF, for example) is not seen in CI, and only the full profile can name it.
 
 The min-as-max rule needs two or more side states at a point. The spread of a point is slowest less fastest, over the slowest for delays and pulse widths and in ps for constraints. The shipped bias is taken where the states agree most, as the median of shipped / slowest over the points whose spread is at most the median spread, and the residual scatter is 1.4826 times the median absolute deviation of the residuals there. A point decides only where its spread exceeds twice the scatter. The rule names the cause when, with the bias divided out, the shipped value lies nearer the fastest state than the slowest at more than half of those points. It is `undecided` where no point decides, and also where the spread varies over the table by no more than twice the scatter, because a uniform bias and a uniform choice of state give the same table. Transition tables are not judged by it, because each state's transition is written with its delay.
 
-A table with a failed point, a measured table without a shipped table, a measured point off the shipped grid and a cell of the profile without a measured table are named and not compared, and the command exits non-zero. Two weaknesses on the kit's own tables stand on `signoff/pending` as misses: on the DLLx1 setup tables at tt, where the shipped values sit about 2 ps from ours, a planted swap is not named, and a transposed constraint table is never judged, because both of its axes hold the same transitions.
+A table with a failed point, a measured table without a shipped table, a measured point off the shipped grid and a cell of the profile without a measured table are named and not compared, and the command exits non-zero. A transposed constraint table is never judged, because both of its axes hold the same transitions. A swap planted in the shipped DLLx1 setup tables at tt, which sit about 2 ps from ours, is named on raw values. A swap whose tables lie as far from our values as the edges lie from each other is not named. On DFFHQNx1 CLK to QN at tt the report says that it cannot be seen.
 
 ## Supplies and temperatures
 
