@@ -268,9 +268,12 @@ the pending list until then.
        60 ps name a rise/fall swap that does not exist. A table off by
        1000 with the usual 0.8 offset has a ratio of 800, which the unit
        rule does not accept.
-     - The median ratio common to both edges is divided out before the
-       swap and transpose rules. A swap must match in both directions. The
-       unit rule accepts ratios within 25% of a power of ten.
+     - A swap must match in both directions, and the unit rule accepts
+       ratios within 25% of a power of ten. The median ratio common to both
+       edges was first divided out before the swap rule; that hid a real
+       swap (W2 below), so pairs are now compared on raw values with only a
+       named power of ten taken out, and an offset as large as the gap
+       between the edges reads as a swap that cannot be seen.
      - Built in ``unsure check``. ``tests/test_findings.py``: measured
        40 and 48 ps against shipped 50 and 60 ps name no swap
        (``test_offset_common_to_both_edges_is_no_swap``), a table 800
@@ -619,3 +622,72 @@ Repairs of the command line and the runs
      - The command names the error on one ``unsure:`` line, exit 2.
      - ``test_build_folder_that_is_a_file_is_named_on_one_line`` in
        ``tests/test_command_line.py``.
+
+Repairs of the findings rules
+-----------------------------
+
+A copy of the shipped tt library with defects planted in tables that the
+CI sample measures was given to ``unsure check``. F1 to F5 are serious.
+W2 is the case of the review of every cell in *Design review of the
+architecture*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Entry
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - F1
+     - With the transition tables of one arc planted together, one
+       transposed and its partner unit-scaled, the transposed table scored
+       about equally transposed and direct and got no cause.
+     - The transpose rule judges its own table only, with the median ratio
+       of each reading taken out. A unit scale is named first in the order.
+     - ``test_transposed_table_beside_a_unit_scaled_partner`` and
+       ``test_table_both_transposed_and_unit_scaled_is_named_in_the_fixed_order``
+       in ``tests/test_findings.py``.
+   * - F2 (W2)
+     - An arc whose rise is 1.3 times its fall, with the shipped tables
+       swapped, matches in both directions once each table is divided by
+       its own median ratio.
+     - Pairs are compared on raw values, with only a power of ten that the
+       unit-scale rule named on either table taken out.
+     - ``test_swap_of_rise_1_3_times_fall_is_named`` and
+       ``test_swap_takes_out_a_power_of_ten_named_on_either_table`` in
+       ``tests/test_findings.py``.
+   * - F3
+     - On one-point constraint tables, a min-as-max table was named a
+       rise/fall swap where shipped and measured disagreed on which edge
+       is the larger.
+     - A swap needs both swapped comparisons under half the direct ones.
+       Rules that need a shape name nothing on a table of one point.
+     - ``test_min_as_max_on_one_point_is_not_a_swap`` and
+       ``test_rules_that_need_a_shape_name_nothing_on_one_point`` in
+       ``tests/test_findings.py``.
+   * - F4
+     - With one common median divided out, a pair where only one table lay
+       nearer the other edge was named a swap.
+     - Each table's own swapped and direct errors are compared, and both
+       must pass.
+     - ``test_swap_needs_both_swapped_comparisons`` and
+       ``test_swap_at_half_the_direct_miss`` in ``tests/test_findings.py``.
+   * - F5
+     - A whole-table swap of DFFHQNx1 CLK to QN cell_rise and cell_fall at
+       tt was not named and the table showed no cause, because the edges
+       lie within 4% of each other.
+     - Where the measured edges lie closer together than the table lies to
+       the nearer edge, the swap rule gives ``cannot be seen`` and the
+       table's verdict is ``swap cannot be seen``.
+     - ``test_swap_of_clock_to_qn_says_it_cannot_be_seen`` and
+       ``test_swap_cannot_be_seen_just_past_the_edges_apart`` in
+       ``tests/test_findings.py``. Naming the swap stays a listed miss,
+       ``miss:test:findings/swap/dffhqnx1-clk-qn-tt``.
+   * - F6
+     - A non-monotone row planted between two loads that the CI sample
+       skips at tt (DHLx2 D to Q) was not seen in CI.
+     - The sample's limit, not a rule's. The full profile names it.
+     - ``test_non_monotone_row_of_the_full_grid_is_named`` and
+       ``test_ci_sample_does_not_see_a_fall_between_loads_it_skips`` in
+       ``tests/test_findings.py``.
