@@ -12,7 +12,7 @@ Below some supply, a cell gets faster as it heats, because the device threshold 
 | Runs | the 493 runs of the conditions campaign, read from the cache that `unsure scale` had written, and 8 confirming runs, simulated, none failed |
 | Time | 10 s with 4 workers, the confirming runs 6 s |
 
-`.ci/run` runs the same command after `unsure scale`. The figures below are those printed by the run and written to `build/scaling/ci/inversion.csv`. `.ci/run` at commits d5958b3 and 83c2718, each on a clean clone under `taskset -c 0,1`, printed the same crossings and the same confirming figures to the last digit, and in both the faults check of `signoff run signoff/unsure-uses.toml` passed with the `flipped_k` fault below.
+`.ci/run` runs the same command after `unsure scale`. The figures below are those printed by the run and written to `build/scaling/ci/inversion.csv`. `.ci/run` at commits d5958b3, 83c2718 and b3e8e1c, each on a clean clone under `taskset -c 0,1`, printed the same crossings and the same confirming figures to the last digit, and in each the faults check of `signoff run signoff/unsure-uses.toml` passed with the `flipped_k` fault of its commit (below).
 
 ## Crossings
 
@@ -42,16 +42,18 @@ At the boundary between the forms, the alpha-power form lies 41% to 46% above th
 
 ## The flipped-k fault
 
-`tests/faults/flipped_k.patch` flips the sign of the device slope k where the fitted forms apply the temperature shift. `signoff/unsure-uses.toml` plants it as the `[[fault]]` `flipped_k` and expects `unsure inversion --profile ci` to print `inversion: FAIL`. The same command, on a copy of the clone above with the patch applied and a copy of its build folder, read the 493 runs from the cache, simulated 8 confirming runs at the new crossings and exited 1:
+`tests/faults/flipped_k.patch` flips the sign of the device slope k where the fitted alpha-power form evaluates Va(T) (`AlphaPower._overdrive`). The fit, its bounds and its Va margin compute the temperature shift on their own and keep the right sign, so the fit is whole and only its values away from 25 C are wrong. `signoff/unsure-uses.toml` plants it as the `[[fault]]` `flipped_k` and expects `unsure inversion --profile ci` to print `fitted and direct 85 C minus 25 C of opposite sign`, a line that only the sign comparison prints. A failed run, a failed fit or a second crossing prints `inversion: FAIL` without it.
+
+The first patch flipped k in the fit as well. Once a fit that ends on a bound fails its point, that patch was caught before the sign comparison: on the runs of the CI sample, both fits at the centre point ended with alpha at its top bound of 5 and the fall's Va at its floor of 0 V. In the CI run at b3e8e1c (a clean clone under `taskset -c 0,1`), signoff's faults check passed with the new patch. Its copy read the 493 runs and the 4 confirming runs from the cache and printed:
 
 | Table | Fits cross | Supply | Direct difference | Fitted difference | Sign |
 | --- | --- | --- | --- | --- | --- |
-| cell_rise | 0.4176 V | 0.368 V | -161.127 ps | +24.841 ps | other, FAIL |
-| cell_rise | 0.4176 V | 0.468 V | -18.003 ps | -7.047 ps | same |
-| cell_fall | 0.4413 V | 0.391 V | -83.340 ps | +17.402 ps | other, FAIL |
-| cell_fall | 0.4413 V | 0.491 V | -8.378 ps | -5.201 ps | same |
+| cell_rise | none up to 0.80 V | 0.40 V | -75.113 ps | +389.314 ps | opposite, FAIL |
+| cell_rise | none up to 0.80 V | 0.80 V | +2.975 ps | +17.046 ps | same |
+| cell_fall | none up to 0.80 V | 0.40 V | -67.164 ps | +403.777 ps | opposite, FAIL |
+| cell_fall | none up to 0.80 V | 0.80 V | +3.011 ps | +17.998 ps | same |
 
-With k flipped, the fitted forms make the cell slower hot just above 0.35 V, where the direct runs make it much faster, and the fits cross about 0.15 V below the true crossings. The check fails on the side below each false crossing, where the direct and fitted differences have opposite signs.
+With k flipped, Va(85 C) lies 66 mV above its true value, so the fitted cell is slower hot at every supply of the range and the fits never cross. The check fails at 0.40 V, where the direct runs make the cell much faster hot.
 
 ## Not built
 

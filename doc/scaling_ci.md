@@ -103,10 +103,12 @@ The second and third runs, like every run since commit 8cfe380, size the settled
 | setup | 2.436 | 1.120 | 0.2321 V | +0.28 ps | 2.203 | positive | -0.401 ps at 0.60 V 25 C |
 | hold | 3.262 | 0.990 | 0.0846 V | -0.30 ps | 1.197 | negative | +0.297 ps at 0.60 V 25 C |
 
-The hold at this point falls from -3.1 ps at 0.80 V to -21.1 ps at 0.40 V (25 C), so its gain is negative. With a positive gain only, the hold could not be fitted, and its training residual reached 11.0 ps. In the CI run at d9ac0bb the hold's Va came out at 0 V, the floor of the fit, and the gate still passed.
+The hold at this point falls from -3.1 ps at 0.80 V to -21.1 ps at 0.40 V (25 C), so its gain is negative. With a positive gain only, the hold could not be fitted, and its training residual reached 11.0 ps. In the CI run at d9ac0bb the hold's Va came out at 0 V, the floor of the fit, and the gate still passed. A fit that ends on a bound now fails its point.
 
 ## Scaled libraries
 
-`unsure scale --profile ci` writes the scaled DFFHQNx1 library of each named use from the fits above: CLK to QN on the 4 by 4 grid, the setup and hold `rise_constraint` at 40 by 40 ps, and the pin capacitances run at the use (4 runs a use). Both uses lie inside the training range of the alpha-power form, so neither is marked `extrapolated`. In the CI run at 83c2718, `signoff run signoff/unsure-uses.toml` ended with SIGNOFF PASS: liberty 14 of 14, logic 2 of 2, arcs 24 of 24 and faults 1 of 1 (the `flipped_k` fault of `doc/inversion_ci.md`), with a note that the `fall_constraint` of setup and hold is left out and that setup, hold and capacitance are compared only roughly. signoff compares no table of either use with the kit's, which ships none at 0.45 V or at 85 C.
+`unsure scale --profile ci` writes the scaled DFFHQNx1 library of each named use from the fits above: CLK to QN on the 4 by 4 grid and the pin capacitances run at the use (4 runs a use). It writes them only when the delay gate compared every kept-out condition of the served range at every point and table and the constraint gate passed. The libraries hold no setup or hold table, because the constraint fits stand at one point, and STA applies a table of one point at every transition and, with no `fall_constraint`, checks no falling D at all. The constraint gate stays in CI. Both uses lie inside the training range of the alpha-power form, so neither is marked `extrapolated`: the supply of each lies within the training supplies at its own training temperature (0.35 to 0.80 V at 25 C, 0.325 to 0.80 V at 85 C). Of the gated kept-out conditions, 0.40 V at 105 C would be marked, since the 125 C training holds 0.55 V only, and the gate judges it all the same.
 
-`samples/unsure_seq_r_near_threshold_typ_sample.lib` and `samples/unsure_seq_r_hot_85c_sample.lib` are the libraries of that CI run, written by `scripts/liberty_sample.py`.
+In the CI run at b3e8e1c (a clean clone under `taskset -c 0,1`), the gate printed that it compared 8 of 8 kept-out conditions in the served range and 17 of 17 points, 544 of 544 comparisons with none past the bound, the same figures as in the run above. No alpha-power fit and no simple fit ended on a bound. `signoff run signoff/unsure-uses.toml` ended with SIGNOFF PASS: liberty 14 of 14, logic 2 of 2, arcs 20 of 20 and faults 1 of 1 (the `flipped_k` fault of `doc/inversion_ci.md`). signoff compares no table of either use with the kit's, which ships none at 0.45 V or at 85 C.
+
+`samples/unsure_seq_r_near_threshold_typ_sample.lib` and `samples/unsure_seq_r_hot_85c_sample.lib` are the libraries of that CI run, written by `scripts/liberty_sample.py`. Their CLK to QN tables and capacitances equal those of the run at 83c2718, which also held the two one-point constraint tables.
