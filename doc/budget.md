@@ -170,3 +170,22 @@ The CI plan names the setup and hold point of DFFHQNx1 again, `.ci/run` runs `un
 With the other cores busy, the first cut took CI 1.5 minutes past its bound, and the second, which saves 76 constraint runs and 20 s of reading the kit netlist in each command, ended 1.2 minutes inside it. The same 1,483 characterisation runs took 1,111 s on two free cores at fe60013 and 1,721 to 1,760 s beside the full runs, so the load of the other cores costs CI more than any one step. Yet the 493 delay runs of `unsure scale`, with nothing else running, took 542 s and 18.0 CPU minutes at c879474 against 463 s and 15.3 CPU minutes beside the full run at 83c2718, so the same runs vary by about 15% from one CI run to the next on this machine.
 
 CI ends within its 60 minutes in the last two runs, but on two free cores it passes the 50 minutes at which *UNSURE architecture*, "CI", has a sample shrink by named counts. No sample has been shrunk yet, and `signoff/pending` says so (`brief:budget:ci-50-minutes`). The architecture prefers fewer training conditions to fewer delay points; 0.275 V at 25 C trains only the refused subthreshold form, and the largest costs of the use-case-1 sample are the SDFHx1 and ICGx2 delay tables (14.0 and 11.5 CPU minutes at c879474).
+
+## Repairs of use case 2 and of the command line
+
+The repairs add no run to CI. The cache key holds the source under `unsure/measure/`, which the repairs changed (each measurement names its figures), so every run of the CI sample was simulated again. The column is `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, green with SIGNOFF PASS for both configurations, while two development runs held cores 2 to 7 (test runs of four and two workers and one-core timing runs).
+
+| | b3e8e1c |
+| --- | --- |
+| tests | 1,160 passed, 365 s (441 s with the install) |
+| characterisation | 1,822 s, 1,483 runs, 58 CPU minutes (SDFHx1 23.0, ICGx2 16.7, DFFHQNx1 6.1, DFFLQx4 6.8, DHLx2 5.6) |
+| project checks of use case 1 | 55 s |
+| `unsure scale` | 929 s: 493 delay runs (582 s, 19.3 CPU minutes), 356 constraint runs (319 s, 10.6 CPU minutes), 8 capacitance runs |
+| `unsure inversion`, mapping | 15 s, 8 runs |
+| signoff, `signoff/unsure.toml` | 173 s |
+| signoff at the named uses | 41 s |
+| whole `.ci/run` | 3,476 s (57.9 min) |
+
+CI stays inside its 60 minutes on two cores and past the 50 at which a sample shrinks by named counts, as at c879474 (`brief:budget:ci-50-minutes`). The figures of the characterisation, the gate, the constraint fits and the inversion equal those of the runs before to the last printed digit.
+
+The set-up commands of the README were timed on a clean clone with an empty HOME and a cold cache, on one core (`taskset -c 1`) while other work held other cores. `python3.11 -m venv build/venv && build/venv/bin/pip install -q -e . && build/venv/bin/unsure characterize` took 584 s at 3cb8461, and the install with the test command took 661 s at 4f99146, where two tests failed that b3e8e1c repaired. The same commands on eight cores are in the README.
