@@ -48,6 +48,8 @@ class Outcome:
     cpu: float = 0.0              # CPU seconds of the worker for this run
     garbled: str = None           # cache entry that could not be used, and why
     unfinished: bool = False      # the run ended before the output edge had finished; never cached
+    halted: bool = False          # past its count of time points; never cached
+    resized: bool = False         # set by a search that runs its point again with other sizes
 
 
 _session = None
@@ -172,7 +174,7 @@ def _simulate(job, cache, digest, limit):
     except RunFailed as failure:
         if failure.deterministic:
             cache.put(digest, {"failure": failure.reason})
-        return Outcome(job, failure=failure.reason, unsettled=failure.unsettled,
+        return Outcome(job, failure=failure.reason, unsettled=failure.unsettled, halted=failure.halted,
                        cpu=time.process_time() - started)
     except Unfinished as error:
         # Not cached, because the same point finishes in a longer window.
@@ -260,16 +262,48 @@ class Pool:
 
 
 class Search:
-    """A generator of run requests bound to one corner, for `drive`."""
+    """A generator of run requests bound to one corner, for `drive`. It starts once every search of
+    the same drive that is named in `after` has ended."""
 
-    def __init__(self, corner, steps):
+    def __init__(self, corner, steps, name=None, after=()):
         self.corner = corner
         self.steps = steps
+        self.name = name
+        self.after = tuple(after)
 
 
 def _single(job):
     outcome, = yield [job]
     return outcome
+
+
+def together(steps):
+    """Runs several search generators as one: each request holds the jobs that all of them ask for at
+    that step, and the results come back in order."""
+    steps = list(steps)
+    results = [None] * len(steps)
+    asking = {}
+
+    def advance(index, outcomes):
+        try:
+            jobs = steps[index].send(outcomes)
+            while not jobs:
+                jobs = steps[index].send([])
+        except StopIteration as stop:
+            results[index] = stop.value
+            return
+        asking[index] = jobs
+
+    for index in range(len(steps)):
+        advance(index, None)
+    while asking:
+        current = [(index, asking.pop(index)) for index in sorted(asking)]
+        outcomes = yield [job for _, jobs in current for job in jobs]
+        start = 0
+        for index, jobs in current:
+            advance(index, outcomes[start:start + len(jobs)])
+            start += len(jobs)
+    return results
 
 
 def run_jobs(jobs, workers, description="runs"):
@@ -286,16 +320,17 @@ def drive(searches, workers, description="searches"):
     """Runs generator searches side by side. Each yields a list of jobs and is sent their outcomes;
     its return value is its result. Returns the results in order and the outcome counts, with the
     simulated runs, accepted time points and CPU seconds of each cell and measurement under "cost",
-    the failed runs under "failures", the unusable cache entries, each run again, under "garbled" and
-    the most worker processes started at once under "workers".
+    the failed runs under "failures", the failed runs whose point a search ran again with other sizes
+    under "resized" (not counted as failed), the unusable cache entries, each run again, under
+    "garbled" and the most worker processes started at once under "workers".
 
     A job that another search has already asked for is not run again: its outcome is shared. A run
     that failed to converge after the whole ladder is run once more in a worker of its own, so that
     no such failure is recorded from a session that had run other decks before."""
     counted(workers)
     results = [None] * len(searches)
-    counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}, "failures": [], "garbled": [],
-              "workers": 0}
+    counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}, "failures": [], "resized": [],
+              "garbled": [], "workers": 0}
     if not searches:
         return results, counts
     corners = {}
@@ -317,11 +352,31 @@ def drive(searches, workers, description="searches"):
         running = {}                  # future -> job
         retried = set()
         gathered = {}                 # search index -> list of outcomes
+        lines = {}                    # failed job -> its line
+        names = {}                    # search name -> searches of that name not ended
+        for search in searches:
+            if search.name is not None:
+                names[search.name] = names.get(search.name, 0) + 1
+        waiting = {}                  # search index -> names it waits for
+        for index, search in enumerate(searches):
+            after = [name for name in search.after if name in names]
+            if after:
+                waiting[index] = after
 
         def deliver(index, slot, outcome):
             gathered[index][slot] = outcome
             if all(item is not None for item in gathered[index]):
                 advance(index, gathered.pop(index))
+
+        def ended(name):
+            if name is None:
+                return
+            names[name] -= 1
+            ready = [index for index, after in waiting.items() if not any(names[other] for other in after)]
+            for index in ready:
+                del waiting[index]
+            for index in ready:
+                advance(index, None)
 
         def advance(index, outcomes):
             try:
@@ -329,6 +384,7 @@ def drive(searches, workers, description="searches"):
             except StopIteration as stop:
                 results[index] = stop.value
                 bar.update()
+                ended(searches[index].name)
                 return
             if not jobs:
                 advance(index, [])
@@ -345,7 +401,7 @@ def drive(searches, workers, description="searches"):
                     asked[job] = [(index, slot)]
                     running[pool.submit(job)] = job
 
-        for index in range(len(searches)):
+        for index in [index for index in range(len(searches)) if index not in waiting]:
             advance(index, None)
         while running:
             finished, _ = wait(list(running), return_when=FIRST_COMPLETED)
@@ -360,8 +416,8 @@ def drive(searches, workers, description="searches"):
                     continue
                 counts["failed" if outcome.failure else "cached" if outcome.cached else "simulated"] += 1
                 if outcome.failure:
-                    counts["failures"].append(f"{job.corner} {job.deck.splitlines()[0].lstrip('* ')} "
-                                              f"{dict(sorted(job.label.items()))}: {outcome.failure}")
+                    lines[job] = (f"{job.corner} {job.deck.splitlines()[0].lstrip('* ')} "
+                                  f"{dict(sorted(job.label.items()))}: {outcome.failure}")
                 if not outcome.cached:
                     title = job.deck.lstrip("* ").split(maxsplit=1)
                     kind = f"{title[0] if title else ''} {job.extract.rpartition('.')[2]}".strip()
@@ -372,6 +428,14 @@ def drive(searches, workers, description="searches"):
                 known[job] = outcome
                 for index, slot in asked.pop(job):
                     deliver(index, slot, outcome)
+        if waiting:
+            raise RuntimeError(f"{len(waiting)} searches wait for searches that never end")
+    for job, line in lines.items():
+        if known[job].resized:
+            counts["failed"] -= 1
+            counts["resized"].append(line)
+        else:
+            counts["failures"].append(line)
     counts["workers"] = pool.started
     return results, counts
 

@@ -43,11 +43,12 @@ class RunResult:
 class RunFailed(RuntimeError):
     """A run that produced no usable waveform. `deterministic` failures may be cached, halts never."""
 
-    def __init__(self, reason, deterministic=True, unsettled=False):
+    def __init__(self, reason, deterministic=True, unsettled=False, halted=False):
         super().__init__(reason)
         self.reason = reason
         self.deterministic = deterministic
         self.unsettled = unsettled
+        self.halted = halted
 
 
 def point_limit(tstop, tmax):
@@ -98,7 +99,7 @@ class Session:
             if halted:
                 self._clear()
                 raise RunFailed(f"halted after {points} accepted time points, past the limit of {limit}",
-                                deterministic=False)
+                                deterministic=False, halted=True)
             errors = [line for line in output if re.search(r"error|too small|failed", line, re.I)]
             if errors:
                 last = " | ".join(line.strip() for line in errors[:3])
