@@ -34,7 +34,8 @@ class Characterization:
         self.constraint_plans, self.derived = [], []
         self.pulse_tables = []
         self.failures = []
-        self.counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}, "failures": []}
+        self.counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}, "failures": [],
+                       "resized": []}
 
     def _cells(self):
         """(corner, library, short name, cell, netlist) of every cell at every corner."""
@@ -99,8 +100,9 @@ class Characterization:
                 continue
             if corner.name not in self.profile.constraint_corners.get(name, {}).get(PULSE_TYPE, [corner.name]):
                 continue
+            arcs = [arc for arc in self.arcs if arc.corner is corner and arc.cell.name == cell.name]
             try:
-                tables += pulse_tables.plan(library, cell, corner, netlist, self.profile.pulse_points)
+                tables += pulse_tables.plan(library, cell, corner, netlist, self.profile.pulse_points, arcs)
             except OffGrid as error:
                 raise ProfileError(f"{name}: pulse_points {error.outside} are not in the index of "
                                    f"{error.label}") from None
@@ -118,22 +120,22 @@ class Characterization:
                 netlist = arcs[0].plan.netlist
                 found = self.capacitance.setdefault((corner.name, cell.name), {})
                 searches += capacitance.searches(library, cell, corner, netlist, kit.ports(netlist, cell.name),
-                                                 arcs[0].timing, found)
+                                                 arcs[0].timing, found, arc=arcs[0])
         return searches
 
     # MEASURE
     def _run(self, asked, description):
-        """asked: (arc, transition, load, window). Stores figures or failures on each arc."""
-        _, counts = drive(delay_tables.searches(asked), self.workers, description)
+        """asked: (arc, transition, load). Stores figures or failures on each arc."""
+        _, counts = drive(delay_tables.point_searches(asked), self.workers, description)
         self._add(counts)
 
     def measure(self):
         """The shipped grid of every delay arc, the pin capacitances and the constraint searches, in one
-        campaign so that the long searches and the short runs share the workers."""
+        campaign so that the long searches and the short runs share the workers. The searches sized
+        from a delay arc start when its search has ended."""
         self.plan_constraints()
         searches = constraint_tables.searches(self.constraint_plans, self.profile.constraint_grid != "shipped")
-        asked = delay_tables.requests(self.arcs)
-        searches += delay_tables.searches(asked)
+        searches += delay_tables.searches(self.arcs)
         searches += self._capacitance_searches()
         self.plan_pulses()
         searches += pulse_tables.searches(self.pulse_tables)
@@ -145,17 +147,13 @@ class Characterization:
             raise ProfileError(str(error)) from None
         self.constraints = self.constraint_plans + derived
 
-        again = delay_tables.reruns(asked)
-        if again:
-            self._run(again, "window rerun")
-
     def refine(self):
         """Centres of the grid cells whose tables curve, then the midpoints that their misses choose."""
         centres = delay_tables.refinement_centres(self.arcs)
         if not centres:
             return
         saved = {id(arc): dict(arc.points) for arc in self.arcs}
-        self._run([(arc, x1, x2, window) for arc, _, _, _, x1, x2, window in centres], "refinement centres")
+        self._run([(arc, x1, x2) for arc, _, _, _, x1, x2 in centres], "refinement centres")
         misses = delay_tables.centre_misses(centres)
         for arc in self.arcs:
             arc.points.update(saved[id(arc)])

@@ -151,6 +151,8 @@ def characterize(arguments):
         print(f"garbled cache entry, run again: {line}")
     for line in counts["failures"]:
         print(f"failed run: {line}")
+    for line in counts.get("resized", []):
+        print(f"run halted or unfinished, its point run again with other sizes: {line}")
     for line in listed:
         print(f"left out as the profile lists: {line}")
     for line in missing:

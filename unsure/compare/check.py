@@ -147,6 +147,8 @@ def check(arguments):
           f"in {time.time() - started:.0f} s with {counts.get('workers', 0)} workers")
     for line in counts["failures"]:
         print(f"failed run: {line}")
+    for line in counts.get("resized", []):
+        print(f"run halted or unfinished, its point run again with other sizes: {line}")
     for line in problems:
         print(f"not compared: {line}")
     return 1 if problems or counts["failed"] else 0

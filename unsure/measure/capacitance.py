@@ -1,11 +1,14 @@
 """Input pin capacitance as charge over swing, rise and fall, in each storage state."""
 
+import functools
+
 import numpy
 
 from .. import decks
 from ..spice.pool import Job, Search, produces
-from .flop import STEPS_PER_WINDOW, window_estimate
+from .flop import STEPS_PER_WINDOW
 from .gate import ClockGate
+from .sizing import Sizes
 from .stimulus import Storage, edge_shape
 from .tables import row
 from .waveform import charge
@@ -28,7 +31,13 @@ class PinCapacitance:
         template = next(iter(clock_to_output.tables.values()))
         self.transition = float(template.index_1[len(template.index_1) // 2])
         self.fast = float(template.index_1[0])
-        self.window = window_scale * window_estimate(clock_to_output, self.transition, float(template.index_2[0]))
+        self.load = float(template.index_2[0])
+        self.window_scale = window_scale
+        self.sizes = Sizes(library, clock_to_output, corner)
+
+    @property
+    def window(self):
+        return self.window_scale * self.sizes.at(self.transition, self.load).window
 
     def states(self):
         """(pin, state label, levels of the other inputs) for every planned run.
@@ -124,17 +133,22 @@ def measure(vectors, params, arguments):
 
 
 # PLANNING
-def searches(library, cell, corner, netlist, ports, clock_to_output, found, window_scale=1.0):
+def searches(library, cell, corner, netlist, ports, clock_to_output, found, window_scale=1.0, arc=None):
     """One search a pin and state of `cell` at the condition `corner`. Each fills
     found[pin][state] with its figures, or with {"failure": reason}. The windows come from the shipped
-    tables, times `window_scale` at a condition away from their supply and temperature."""
+    tables, times `window_scale` at a condition away from their supply and temperature. At a kit
+    corner the searches wait for `arc`, the search of the `clock_to_output` group, whose measured
+    points bound the window."""
     measured = PinCapacitance(library, cell, corner, netlist, ports, clock_to_output, window_scale)
-    return [Search(corner.name, _run(found, pin, state, measured.job(pin, state, levels)))
+    measured.sizes.arc = arc
+    after = (id(arc),) if arc is not None else ()
+    return [Search(corner.name, _run(found, pin, state, functools.partial(measured.job, pin, state, levels)),
+                   after=after)
             for pin, state, levels in measured.states()]
 
 
-def _run(found, pin, state, job):
-    outcome, = yield [job]
+def _run(found, pin, state, make_job):
+    outcome, = yield [make_job()]
     found.setdefault(pin, {})[state] = outcome.figures if not outcome.failure else {"failure": outcome.failure}
 
 

@@ -8,7 +8,8 @@ import numpy
 from .. import decks, kit
 from ..liberty.read import LibertyError
 from ..spice.pool import Job, produces
-from .flop import SETUP_ALLOWANCE_PS, max_step, window_estimate
+from .flop import SETUP_ALLOWANCE_PS, max_step
+from .sizing import Sizes
 from .stimulus import Storage, edge_shape
 from .waveform import MeasureError, crossing
 
@@ -85,6 +86,7 @@ class FlopConstraint:
         self.data, self.clock = data, self.storage.clock
         self.output = delay_timing.pin
         self.delay_timing = delay_timing
+        self.sizes = Sizes(library, delay_timing, corner)
         clock_pin, data_pin = cell.pins[self.clock], cell.pins[data]
         rising = self.storage.active_rising
         self.active_shape = edge_shape(library, clock_pin, rising)
@@ -137,13 +139,14 @@ class FlopConstraint:
             ports=" ".join(kit.ports(self.netlist, self.cell.name)))
 
     def window(self, clock_slew, ratio):
-        return ratio * window_estimate(self.delay_timing, clock_slew, self.load)
+        return ratio * self.sizes.at(clock_slew, self.load).window
 
     def job(self, deck, point, offset, vdd, ratio, label=None):
         """One run with the constrained data edge `offset` before (setup) or after (hold) the clock edge,
         both taken at their delay-threshold crossings."""
         first, before, after, captured = self.levels(point)
-        window = self.window(point.clock_slew, ratio)
+        expected = self.sizes.at(point.clock_slew, self.load)
+        window = ratio * expected.window
         active_full = self.active_shape[-1][0]
         fast_full = active_full * self.fast
         data_full = max(shape[-1][0] for shape in self.data_shapes.values())
@@ -163,7 +166,7 @@ class FlopConstraint:
         params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
         params.update(vdd=vdd, cload=self.load * self.library.cap_scale, sclk=point.clock_slew,
                       sdata=point.data_slew, sfast=self.fast,
-                      tmax=max_step(self.delay_timing, point.clock_slew, self.load, window, scale),
+                      tmax=max_step(self.delay_timing, point.clock_slew, self.load, window, scale, expected),
                       tstop=times["tstop"] * scale)
         arguments = {"clock": self.clock.lower(), "output": self.output.lower(), "vdd": vdd,
                      "active_rising": self.storage.active_rising, "clock_threshold": self.threshold["clock"],
@@ -244,6 +247,7 @@ class LatchConstraint:
         self.data, self.clock = data, self.storage.clock
         self.output = data_timing.pin
         self.data_timing = data_timing
+        self.sizes = Sizes(library, data_timing, corner)
         clock_pin, data_pin = cell.pins[self.clock], cell.pins[data]
         self.open_shape = edge_shape(library, clock_pin, self.storage.active_rising)
         self.close_shape = edge_shape(library, clock_pin, closing_rising)
@@ -279,12 +283,13 @@ class LatchConstraint:
             ports=" ".join(kit.ports(self.netlist, self.cell.name)))
 
     def window(self, data_slew, ratio):
-        return ratio * window_estimate(self.data_timing, data_slew, self.load)
+        return ratio * self.sizes.at(data_slew, self.load).window
 
     def job(self, deck, point, offset, vdd, ratio, label=None):
         """One run with the data edge `offset` before (setup) or after (hold) the closing edge."""
         old, new, final = self.levels(point)
-        window = self.window(point.data_slew, ratio)
+        expected = self.sizes.at(point.data_slew, self.load)
+        window = ratio * expected.window
         open_full = self.open_shape[-1][0] * self.fast
         close_full = self.close_shape[-1][0] * point.clock_slew
         data_full = self.data_shapes[bool(new)][-1][0] * point.data_slew
@@ -302,7 +307,7 @@ class LatchConstraint:
         params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
         params.update(vdd=vdd, cload=self.load * self.library.cap_scale, sclk=point.clock_slew,
                       sdata=point.data_slew, sfast=self.fast,
-                      tmax=max_step(self.data_timing, point.data_slew, self.load, window, scale),
+                      tmax=max_step(self.data_timing, point.data_slew, self.load, window, scale, expected),
                       tstop=times["tstop"] * scale)
         held = self.storage.output_level(self.output, {self.data: old})
         arguments = {"clock": self.clock.lower(), "data": self.data.lower(), "output": self.output.lower(),

@@ -63,7 +63,8 @@ def plan(library, cell, corner, netlist, delays, timing_types, grid="shipped", p
     """(tables, derived) of the constraint groups of `cell` whose type is in `timing_types`, at the
     condition `corner`. A table is measured on the shipped grid, on its outer 2 by 2 subgrid
     (`grid` "outer"), or on named (index_1, index_2) drawn from the shipped grid. `delays` are the
-    cell's measured delay arcs at the condition, which size the windows. `pins` limits the
+    cell's delay arcs at the condition: their shipped tables size the windows, and at a kit corner
+    their measured points bound those sizes. `pins` limits the
     constrained pins. `derived` lists the groups (corner, cell, timing) that `derive` makes the worst
     of their `when` tables."""
     tables, derived = [], []
@@ -95,6 +96,7 @@ def plan(library, cell, corner, netlist, delays, timing_types, grid="shipped", p
             if not gate_arcs:
                 raise PlanError(f"{cell_name(cell)}: clock gate constraints need the CLK to GCLK arc in the profile")
             measured = GateConstraint(library, cell, corner, netlist, timing.pin, gate_arcs[0].timing, timing.when)
+            measured.sizes.arc = gate_arcs[0]
         elif any(group.group_name == "latch" for group in cell.storage):
             data_arcs = [arc for arc in delays if arc.timing.timing_type == "combinational"
                          and arc.timing.related_pin == timing.pin]
@@ -102,6 +104,7 @@ def plan(library, cell, corner, netlist, delays, timing_types, grid="shipped", p
                 raise PlanError(f"{cell_name(cell)}: latch constraints need the D to Q arc in the profile")
             measured = constraint.LatchConstraint(library, cell, corner, netlist, timing.pin,
                                                   data_arcs[0].timing, timing.timing_type)
+            measured.sizes.arc = data_arcs[0]
         else:
             clock_arcs = [arc for arc in delays if arc.timing.timing_type in ("rising_edge", "falling_edge")]
             if not clock_arcs:
@@ -124,6 +127,7 @@ def plan(library, cell, corner, netlist, delays, timing_types, grid="shipped", p
             for levels in states:
                 measured = constraint.FlopConstraint(library, cell, corner, netlist, timing.pin,
                                                      clock_arcs[0].timing, levels, timing.timing_type)
+                measured.sizes.arc = clock_arcs[0]
                 tables += tables_of(timing, measured, levels)
             continue
         tables += tables_of(timing, measured)
@@ -132,15 +136,19 @@ def plan(library, cell, corner, netlist, delays, timing_types, grid="shipped", p
 
 def searches(tables, per_point=False):
     """One search a table, so that each point can start from the points found before it, or one
-    search a point (`per_point`) on a subgrid where no two points are grid neighbours."""
+    search a point (`per_point`) on a subgrid where no two points are grid neighbours. Each starts
+    when the search of the delay arc that sizes it has ended."""
     found = []
     for table in tables:
         grid = [[constraint.Point(table.kind, table.edge, data_slew, clock_slew) for clock_slew in table.index_2]
                 for data_slew in table.index_1]
+        arc = table.plan.sizes.arc
+        after = (id(arc),) if arc is not None else ()
         if per_point:
-            found += [Search(table.corner.name, grid_search(table, [[point]])) for row_ in grid for point in row_]
+            found += [Search(table.corner.name, grid_search(table, [[point]]), after=after)
+                      for row_ in grid for point in row_]
         else:
-            found.append(Search(table.corner.name, grid_search(table, grid)))
+            found.append(Search(table.corner.name, grid_search(table, grid), after=after))
     return found
 
 

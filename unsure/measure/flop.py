@@ -39,11 +39,15 @@ def step_rule(window, transition):
     return min(max(window / STEPS_PER_WINDOW, STEP_FLOOR), transition / STEPS_PER_TRANSITION)
 
 
-def max_step(timing, transition_value, load, window, time_scale):
+def max_step(timing, transition_value, load, window, time_scale, expected=None):
     """Maximum time step (s) of a run sized for `window` (library time unit). The expected output
-    transition is the shipped one, scaled as `window` is scaled from the shipped window."""
-    transition = transition_estimate(timing, transition_value, load) * window / window_estimate(
-        timing, transition_value, load)
+    transition is scaled as `window` is scaled from the expected window. Both are the shipped ones
+    unless `expected` gives them."""
+    if expected is None:
+        transition = transition_estimate(timing, transition_value, load) * window / window_estimate(
+            timing, transition_value, load)
+    else:
+        transition = expected.transition * window / expected.window
     return step_rule(window * time_scale, transition * time_scale)
 
 
@@ -155,7 +159,7 @@ class ClockToOutput:
         names = sorted(self.job_params(self.fast, 1.0, 100.0))
         return ".param " + " ".join(f"{name}=1" for name in names)
 
-    def job_params(self, transition_value, load, window):
+    def job_params(self, transition_value, load, window, expected=None):
         clock_full = self.active_shape[-1][0] * transition_value
         fast_full = self.active_shape[-1][0] * self.fast
         data_full = max(self.data_rise[-1][0], self.data_fall[-1][0]) * self.fast
@@ -163,11 +167,12 @@ class ClockToOutput:
         scale = self.library.time_scale
         params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
         params.update(sclk=transition_value, sfast=self.fast, cload=load * self.library.cap_scale,
-                      tmax=max_step(self.sizing, transition_value, load, window, scale), tstop=times["tstop"] * scale)
+                      tmax=max_step(self.sizing, transition_value, load, window, scale, expected),
+                      tstop=times["tstop"] * scale)
         return params
 
-    def job(self, deck, transition_value, load, window, label=None):
-        params = self.job_params(transition_value, load, window)
+    def job(self, deck, transition_value, load, window, label=None, expected=None):
+        params = self.job_params(transition_value, load, window, expected)
         scale = self.library.time_scale
         thresholds = self.library.thresholds
         rising = self.storage.active_rising
@@ -292,17 +297,18 @@ class DataToOutput:
 
     expected_window = ClockToOutput.expected_window
 
-    def job_params(self, transition_value, load, window):
+    def job_params(self, transition_value, load, window, expected=None):
         times = {"td1": FIRST_EDGE_PS + window}
         times["tstop"] = times["td1"] + self.shape[-1][0] * transition_value + 1.2 * window
         scale = self.library.time_scale
         params = {"td1": round(float(times["td1"]), 6)}
         params.update(sdata=transition_value, cload=load * self.library.cap_scale,
-                      tmax=max_step(self.sizing, transition_value, load, window, scale), tstop=times["tstop"] * scale)
+                      tmax=max_step(self.sizing, transition_value, load, window, scale, expected),
+                      tstop=times["tstop"] * scale)
         return params
 
-    def job(self, deck, transition_value, load, window, label=None):
-        params = self.job_params(transition_value, load, window)
+    def job(self, deck, transition_value, load, window, label=None, expected=None):
+        params = self.job_params(transition_value, load, window, expected)
         thresholds = self.library.thresholds
         sense = "rise" if self.rising else "fall"
         arguments = {

@@ -11,6 +11,7 @@ from ..liberty.read import LibertyError
 from ..spice.pool import Job, produces
 from .constraint import KEPT_WINDOWS, FlopConstraint, LatchConstraint, Point, constrained_levels
 from .flop import FIRST_EDGE_PS, SETUP_ALLOWANCE_PS, max_step, window_estimate
+from .sizing import Sizes
 from .stimulus import edge_shape
 from .waveform import MeasureError, crossing
 
@@ -108,7 +109,7 @@ class GateClockToOutput:
     def expected_window(self, transition_value, load):
         return window_estimate(self.sizing, transition_value, load)
 
-    def job_params(self, transition_value, load, window):
+    def job_params(self, transition_value, load, window, expected=None):
         full = self.clock_rise[-1][0]
         fast_full, clock_full = full * self.fast, full * transition_value
         times = {"ta1": FIRST_EDGE_PS}
@@ -121,11 +122,12 @@ class GateClockToOutput:
         scale = self.library.time_scale
         params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
         params.update(vdd=self.corner.vdd, sclk=transition_value, sfast=self.fast, cload=load * self.library.cap_scale,
-                      tmax=max_step(self.sizing, transition_value, load, window, scale), tstop=times["tstop"] * scale)
+                      tmax=max_step(self.sizing, transition_value, load, window, scale, expected),
+                      tstop=times["tstop"] * scale)
         return params
 
-    def job(self, deck, transition_value, load, window, label=None):
-        params = self.job_params(transition_value, load, window)
+    def job(self, deck, transition_value, load, window, label=None, expected=None):
+        params = self.job_params(transition_value, load, window, expected)
         thresholds = self.library.thresholds
         arguments = {
             "input": self.gate.clock.lower(), "output": self.gate.output.lower(), "vdd": self.corner.vdd,
@@ -192,6 +194,7 @@ class GateConstraint:
             if not self.gate.allows(when, {**self.side, data: level}):
                 raise LibertyError(f"{cell.name}: when {when!r} does not hold with {self.side} and {data}={level}")
         self.delay_timing = delay_timing
+        self.sizes = Sizes(library, delay_timing, corner)
         self.rise = edge_shape(library, cell.pins[self.clock], True)
         self.fall = edge_shape(library, cell.pins[self.clock], False)
         self.data_shapes = {True: edge_shape(library, cell.pins[data], True), False: edge_shape(library, cell.pins[data], False)}
@@ -221,11 +224,12 @@ class GateConstraint:
             saved=f"v({self.clock.lower()}) v({self.output.lower()})")
 
     def window(self, clock_slew, ratio):
-        return ratio * window_estimate(self.delay_timing, clock_slew, self.load)
+        return ratio * self.sizes.at(clock_slew, self.load).window
 
     def job(self, deck, point, offset, vdd, ratio, label=None):
         old, new, acted = self.levels(point)
-        window = self.window(point.clock_slew, ratio)
+        expected = self.sizes.at(point.clock_slew, self.load)
+        window = ratio * expected.window
         rise_full, fall_full = self.rise[-1][0], self.fall[-1][0]
         data_full = self.data_shapes[bool(new)][-1][0] * point.data_slew
         clock_cross = FlopConstraint._time_at(self.rise, self.threshold["clock"]) * point.clock_slew
@@ -246,7 +250,7 @@ class GateConstraint:
         params = {name: round(float(value), 6) for name, value in times.items() if name != "tstop"}
         params.update(vdd=vdd, cload=self.load * self.library.cap_scale, sclk=point.clock_slew,
                       sdata=point.data_slew, sfast=self.fast,
-                      tmax=max_step(self.delay_timing, point.clock_slew, self.load, window, scale),
+                      tmax=max_step(self.delay_timing, point.clock_slew, self.load, window, scale, expected),
                       tstop=times["tstop"] * scale)
         thresholds = self.library.thresholds
         arguments = {"clock": self.clock.lower(), "output": self.output.lower(), "vdd": vdd,

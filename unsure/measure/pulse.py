@@ -38,7 +38,8 @@ from ..liberty.read import LibertyError
 from ..spice.pool import Job, produces
 from .constraint import KEPT_WINDOWS, LEVEL_TOLERANCE, PUSHOUT, RESOLUTION_PS, FlopConstraint, SearchError, passes
 from .constraint import measure as measure_storage_edge
-from .flop import FIRST_EDGE_PS, SETUP_ALLOWANCE_PS, max_step, window_estimate
+from .flop import FIRST_EDGE_PS, SETUP_ALLOWANCE_PS, max_step
+from .sizing import Sizes
 from .gate import DISABLED_LEVEL, GATED_LEVEL, ClockGate, measure_constraint
 from .stimulus import Storage, edge_shape
 from .waveform import MeasureError, crossing
@@ -165,6 +166,7 @@ class PulseWidth:
         self.shapes = {True: edge_shape(library, clock_pin, True), False: edge_shape(library, clock_pin, False)}
         self.pin_shapes = {name: {True: edge_shape(library, cell.pins[name], True),
                                   False: edge_shape(library, cell.pins[name], False)} for name in self.levels}
+        self.sizes = Sizes(library, self.delay_timing, corner)
         index = self.delay_timing.tables[next(iter(self.delay_timing.tables))]
         self.fast = float(index.index_1[0])
         self.load = float(index.index_2[0])
@@ -235,13 +237,14 @@ class PulseWidth:
             output_node=self.output.lower())
 
     def window(self, transition_value, ratio):
-        return ratio * window_estimate(self.delay_timing, transition_value, self.load)
+        return ratio * self.sizes.at(transition_value, self.load).window
 
     def job_params(self, point, width, ratio, vdd=None):
         """Edge start times (library time unit) for a pulse `width` wide between its 50% crossings."""
         high = self.polarity == "high"
         transition_value = point.transition
-        window = self.window(transition_value, ratio)
+        expected = self.sizes.at(transition_value, self.load)
+        window = ratio * expected.window
         fast_full = self.full_ramp(self.fast)
         data_full = max(shape[-1][0] for shapes in self.pin_shapes.values() for shape in shapes.values()) \
             * self.fast if self.pin_shapes else 0.0
@@ -267,7 +270,8 @@ class PulseWidth:
         params = {name: round(float(value), 6) for name, value in times.items()}
         params.update(vdd=self.corner.vdd if vdd is None else vdd, cload=self.load * self.library.cap_scale,
                       sclk=transition_value, sfast=self.fast,
-                      tmax=max_step(self.delay_timing, transition_value, self.load, window, scale), tstop=stop * scale)
+                      tmax=max_step(self.delay_timing, transition_value, self.load, window, scale, expected),
+                      tstop=stop * scale)
         return params
 
     def job(self, deck, point, offset, vdd, ratio, label=None):

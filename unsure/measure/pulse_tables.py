@@ -55,9 +55,10 @@ class PulseTable:
         return found
 
 
-def plan(library, cell, corner, netlist, points=None):
+def plan(library, cell, corner, netlist, points=None, arcs=()):
     """One PulseTable a pulse table of every min_pulse_width group of `cell` at the condition
-    `corner`, at the clock transitions `points` or at every transition of the shipped index."""
+    `corner`, at the clock transitions `points` or at every transition of the shipped index. Of the
+    cell's delay `arcs` at the condition, the one of the group that sizes the runs bounds their sizes."""
     tables = []
     for timing in cell.timings(PULSE_TYPE):
         for table_name in EDGES:
@@ -70,13 +71,17 @@ def plan(library, cell, corner, netlist, points=None):
                 raise OffGrid(cell.name, f"{timing.label} {table_name}", outside)
             plans = [PulseWidth(library, cell, corner, netlist, timing, table_name, levels)
                      for levels in pulse_states(cell, timing, table_name)]
+            for measured in plans:
+                measured.sizes.arc = next((arc for arc in arcs if arc.timing is measured.delay_timing), None)
             tables.append(PulseTable(corner, cell, timing, table_name, plans, list(chosen)))
     return tables
 
 
 def searches(tables):
-    """One search a state of each table, over its transitions."""
-    return [Search(table.corner.name, state_row(table, measured, deck))
+    """One search a state of each table, over its transitions, started when the search of the delay
+    arc that sizes it has ended."""
+    return [Search(table.corner.name, state_row(table, measured, deck),
+                   after=(id(measured.sizes.arc),) if measured.sizes.arc is not None else ())
             for table in tables for measured, deck in zip(table.plans, table.decks)]
 
 
