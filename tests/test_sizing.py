@@ -6,7 +6,7 @@ import pytest
 
 from unsure import kit
 from unsure.liberty.read import read_library
-from unsure.measure import delay_tables, sizing
+from unsure.measure import capacitance, constraint, delay_tables, sizing
 from unsure.measure.flop import step_rule
 from unsure.measure.sizing import BOUND, DEFAULT_SLOPE, Expected, SizingError, bounded, measured, predicted
 from unsure.spice.pool import Job, Outcome, Search, drive, produces
@@ -331,3 +331,49 @@ def test_searches_that_wait_for_each_other_fail(build):
 
     with pytest.raises(RuntimeError, match="never end"):
         drive([Search("tt", step(), name="a", after=("b",)), Search("tt", step(), name="b", after=("a",))], 1)
+
+
+# CONSTRAINT, PULSE AND CAPACITANCE SIZES
+class Measured:
+    def __init__(self, points):
+        self.points = points
+
+
+def test_constraint_window_is_bounded_by_its_delay_arc_at_a_kit_corner(arc):
+    corner = kit.corner("tt")
+    plan = constraint.FlopConstraint(arc.plan.library, arc.cell, corner, arc.plan.netlist, "D", arc.timing)
+    shipped = sizing.shipped(arc.timing, 5.0, 0.72)
+    assert plan.window(5.0, 1.0) == shipped.window
+    plan.sizes.arc = Measured({(5.0, 0.72): figures(shipped.window * 0.9, shipped.transition * 1.1)})
+    assert plan.sizes.at(5.0, 0.72) == shipped
+    plan.sizes.arc = Measured({(5.0, 0.72): figures(shipped.window / 1000, shipped.transition / 1000)})
+    assert plan.window(5.0, 1.0) == pytest.approx(shipped.window / 1000)
+    point = constraint.Point("setup", "rise", 5.0, 5.0)
+    job = plan.job(plan.deck(point), point, 10.0, corner.vdd, 1.0)
+    assert job.tmax == pytest.approx(step_rule(shipped.window / 1000 * 1e-12, shipped.transition / 1000 * 1e-12))
+
+
+def test_sizes_away_from_the_kit_corners_stay_shipped(arc):
+    condition = kit.Corner("tt", "tt", 0.45, 25.0, shipped=False)
+    sizes = sizing.Sizes(arc.plan.library, arc.timing, condition)
+    sizes.arc = Measured({(5.0, 0.72): figures(0.07, 0.02)})
+    assert sizes.at(5.0, 0.72) == sizing.shipped(arc.timing, 5.0, 0.72)
+
+
+def test_sizes_without_a_measured_point_hold_the_floor(arc):
+    sizes = sizing.Sizes(arc.plan.library, arc.timing, kit.corner("tt"))
+    sizes.arc = Measured({})
+    found = sizes.at(5.0, 0.72)
+    assert found == sizing.unpredicted(sizing.shipped(arc.timing, 5.0, 0.72), arc.plan.library, 5.0, 0.72)
+
+
+def test_capacitance_window_is_bounded_by_its_delay_arc(arc):
+    corner = kit.corner("tt")
+    found = {}
+    searches = capacitance.searches(arc.plan.library, arc.cell, corner, arc.plan.netlist,
+                                    kit.ports(arc.plan.netlist, arc.cell.name), arc.timing, found, arc=arc)
+    assert all(search.after == (id(arc),) for search in searches)
+    shipped = sizing.shipped(arc.timing, 40.0, 0.72)
+    arc.points[(40.0, 0.72)] = figures(shipped.window / 1000, shipped.transition / 1000)
+    job, = searches[0].steps.send(None)
+    assert job.tmax == pytest.approx(shipped.window / 1000 / 200 * 1e-12)

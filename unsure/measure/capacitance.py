@@ -136,9 +136,9 @@ def measure(vectors, params, arguments):
 def searches(library, cell, corner, netlist, ports, clock_to_output, found, window_scale=1.0, arc=None):
     """One search a pin and state of `cell` at the condition `corner`. Each fills
     found[pin][state] with its figures, or with {"failure": reason}. The windows come from the shipped
-    tables, times `window_scale` at a condition away from their supply and temperature. At a kit
-    corner the searches wait for `arc`, the search of the `clock_to_output` group, whose measured
-    points bound the window."""
+    tables, times `window_scale` at a condition away from their supply and temperature. The searches
+    wait for the search of `arc`, the delay arc of the `clock_to_output` group, whose measured points
+    bound the window at a kit corner."""
     measured = PinCapacitance(library, cell, corner, netlist, ports, clock_to_output, window_scale)
     measured.sizes.arc = arc
     after = (id(arc),) if arc is not None else ()

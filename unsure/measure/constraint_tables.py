@@ -64,9 +64,8 @@ def plan(library, cell, corner, netlist, delays, timing_types, grid="shipped", p
     condition `corner`. A table is measured on the shipped grid, on its outer 2 by 2 subgrid
     (`grid` "outer"), or on named (index_1, index_2) drawn from the shipped grid. `delays` are the
     cell's delay arcs at the condition: their shipped tables size the windows, and at a kit corner
-    their measured points bound those sizes. `pins` limits the
-    constrained pins. `derived` lists the groups (corner, cell, timing) that `derive` makes the worst
-    of their `when` tables."""
+    their measured points bound those sizes. `pins` limits the constrained pins. `derived` lists the
+    groups (corner, cell, timing) that `derive` makes the worst of their `when` tables."""
     tables, derived = [], []
 
     def tables_of(timing, measured, state=None):

@@ -39,8 +39,8 @@ from ..spice.pool import Job, produces
 from .constraint import KEPT_WINDOWS, LEVEL_TOLERANCE, PUSHOUT, RESOLUTION_PS, FlopConstraint, SearchError, passes
 from .constraint import measure as measure_storage_edge
 from .flop import FIRST_EDGE_PS, SETUP_ALLOWANCE_PS, max_step
-from .sizing import Sizes
 from .gate import DISABLED_LEVEL, GATED_LEVEL, ClockGate, measure_constraint
+from .sizing import Sizes
 from .stimulus import Storage, edge_shape
 from .waveform import MeasureError, crossing
 
