@@ -11,7 +11,7 @@ Each cell's `.subckt` is taken from `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp
 A worker is one process with its own libngspice, its own run folder under `build/runs/` and one corner for its life. It loads `bsimcmg.osdi` once, sets one thread, sources a deck once and then sets each point with `alterparam` and `reset`. Every deck sets `.options klu method=gear`.
 
 - Only the probed nodes are saved, and every plot is destroyed once it has been read.
-- A run is limited by its count of accepted time points, counted in the SendData callback: 20 times the expected count (stop time over maximum step), and never more than 100,000. A run past the limit is halted and recorded as failed.
+- A run is limited by its count of accepted time points, counted in the SendData callback: 20 times the expected count (stop time over maximum step), and never more than 100,000. A run past the limit is halted and recorded as failed, unless its delay point runs again with other sizes ("Run sizes"), which the commands print as a run halted or unfinished and run again.
 - When a run does not converge, it is repeated with the stop time moved by half a maximum step (a stop time a hair past the last breakpoint makes ngspice stop with "timestep too small"), then with fixed gmin stepping (20 steps), then with fixed source stepping (20 steps), then with ngspice's own stepping and 1000 operating-point iterations in place of 100, which the operating point of DFFHQNx1 CLK to QN at 0.55 V and -40 C needs, and last with a 1e12 ohm shunt from every node to ground as well, which the DFFHQNx1 hold deck at 0.55 V and -40 C needs. The first try uses ngspice's own dynamic gmin and source stepping. Every rung sets the iteration count and the shunt itself, because an option set in a session stays set for its later runs and ngspice cannot remove a shunt once set; the rungs without one set a 1e30 ohm shunt, which left every figure of a CLK to QN, setup and hold run at 0.55 V the same to the last printed digit. A run that fails every rung is run once more in a new worker and is not cached.
 - A failed run is never written to a table. A deterministic failure (an ngspice error, a missing crossing) is cached as a failure, and a halted run is not cached.
 
@@ -21,7 +21,7 @@ A worker that cannot load libngspice (from `UNSURE_LIBNGSPICE`, else the system'
 
 ## Planning
 
-Each measurement kind in `unsure/measure/` plans its own points for a cell, a condition and a grid, runs them as searches on the pool, and gathers its own tables from the results: `delay_tables.py` (clock-to-output and data-to-output delays and transitions, with the window reruns and the grid refinement), `constraint_tables.py` (setup and hold searches, with the tables derived as the worst of their `when` tables), `pulse_tables.py` (minimum pulse width) and `capacitance.py` (pin capacitance). A condition is a kit corner, or the tt models at a supply and temperature of use case 2. `unsure/characterize.py` only chooses, from the profile, which kinds run on which cells, corners and grids, and drives their searches as one campaign; `unsure/scaling/campaign.py` plans its conditions through the same delay kind. The profile is read in `unsure/profile.py`.
+Each measurement kind in `unsure/measure/` plans its own points for a cell, a condition and a grid, runs them as searches on the pool, and gathers its own tables from the results: `delay_tables.py` (clock-to-output and data-to-output delays and transitions, one search an arc, with the window reruns and the grid refinement), `constraint_tables.py` (setup and hold searches, with the tables derived as the worst of their `when` tables), `pulse_tables.py` (minimum pulse width) and `capacitance.py` (pin capacitance). A condition is a kit corner, or the tt models at a supply and temperature of use case 2. `unsure/characterize.py` only chooses, from the profile, which kinds run on which cells, corners and grids, and drives their searches as one campaign, in which a constraint, pulse-width or capacitance search starts when the search of the delay arc that sizes it has ended; `unsure/scaling/campaign.py` plans its conditions through the same delay kind. The profile is read in `unsure/profile.py`.
 
 The move of this planning out of `characterize.py` changed no figure. `scripts/same_runs.py` characterises a profile with the moved code but keys every run by the measurement source of the earlier checkout, so that the moved code reads the earlier code's cache. Run on 2026-12-21 with the CI profile against a build folder that the code of b13be44 had characterised the same day (1,483 runs simulated there), it read all 1,523 runs from that cache, simulated none, and wrote the three CI libraries equal line for line to the earlier ones (but for the comment that names the commit) and the same 2,394 result rows (but for the deck hash, which covers the build folder's path). The conditions campaign builds the same deck and jobs through the delay kind as before; that was compared in one Python session at 0.45 V and 85 C, and its figures in CI are not compared with the earlier code's.
 
@@ -38,15 +38,29 @@ One transient measures both output edges at one table point. The flop is first l
 | inactive edge and second data change | 1.2 windows after the measured edge | smallest index |
 | measured active edge (second output edge) | one window after the data change | table index |
 
-The window is the expected settled delay plus output transition at the point. On the kit corners the shipped table of that corner gives the expected window and output transition, only to size the stimulus and the step. A point whose measured window lies outside 0.5 to 1.25 times the expected one is run again with its own measured window, and its expected transition is scaled by the same ratio.
+The window is the expected settled delay plus output transition at the point, of the slower edge. It sizes the stimulus and, with the expected output transition of the faster edge, the step. On the kit corners both are taken from the shipped tables of that corner and bounded by the cell's own runs ("Run sizes").
 
-The maximum time step is the window over 200, never less than 0.5 ps and never more than a twentieth of the expected output transition (the faster of the two edges), so an output edge keeps at least 20 steps. A constraint run takes the step of its settled reference: the window and transition of the delay arc that it is judged on, times the settled-delay ratio. The floor was set by runs at a quarter of the step where it binds most (`doc/budget.md`). There every delay and transition agrees within 0.2% or 0.1 ps, whichever is larger, and the last bracket of an ICGx2 enabling setup keeps its verdicts (`tests/test_step.py`).
+The maximum time step is the window over 200, never less than 0.5 ps and never more than a twentieth of the expected output transition (the faster of the two edges), so an output edge keeps at least 20 steps. The ceiling takes the step below the floor only for an expected transition that the cell's own runs confirm. A constraint run takes the step of its settled reference: the window and transition of the delay arc that it is judged on, at its clock transition and the smallest load, times the settled-delay ratio. The floor was set by runs at a quarter of the step where it binds most (`doc/budget.md`). There every delay and transition agrees within 0.2% or 0.1 ps, whichever is larger, and the last bracket of an ICGx2 enabling setup keeps its verdicts (`tests/test_step.py`).
 
 Input edges follow the pin's `normalized_driver_waveform`, scaled to the transition. The ASAP7 waveform is one shape scaled by the transition at every index, so scaling equals the library's own interpolation. A waveform that is not one shape is refused. The output load is an ideal capacitor equal to the load index.
 
 Delays are taken between the clock and output crossings at the header's delay thresholds, and transitions between the slew thresholds times the slew derate. Before each measured edge the output must be within 10% of the supply of its expected level, or the point fails.
 
-An output edge must cross after its active clock crossing and before the clock's next crossing in the other direction, so an edge caused by the wrong clock edge fails the point. This guards the falling-edge flop (DFFLQx4), whose clock starts high and whose measured edges are falling. An output edge that has not crossed when the run ends, or crosses only after the clock's next edge, is unfinished and never cached. At a kit corner it fails the point. Away from the kit corners, where the window is a guess, the point runs again with four times the window, up to 1000 times the window at 0.70 V, before it fails.
+An output edge must cross after its active clock crossing and before the clock's next crossing in the other direction, so an edge caused by the wrong clock edge fails the point. This guards the falling-edge flop (DFFLQx4), whose clock starts high and whose measured edges are falling. An output edge that has not crossed when the run ends, or crosses only after the clock's next edge, is unfinished and never cached. At a kit corner the point runs once more with other sizes ("Run sizes") and fails if that run is unfinished too. Away from the kit corners, where the window is a guess, the point runs again with four times the window, up to 1000 times the window at 0.70 V, before it fails.
+
+### Run sizes
+
+The shipped tables size the runs because that costs nothing, but a shipped value never decides whether a point can be measured. The points of an arc run in rings: the first is the point of the largest transition and load, and each later ring holds the points one index step further from it, so that every point after the first has a measured neighbour. Arcs, cells and corners still run side by side.
+
+- A point's prediction comes from the arc's own measured points. The nearest one (by the logarithm of each index) is carried to the point along each index by the log-log slope between it and its nearest measured point in the same row or column. The slope is held between 0 and 1, because a window or transition grows with each index and at most in proportion, and is 0.5 where no such point has been measured. The window predicted is the measured window, and the transition the faster measured edge.
+- A shipped window or transition more than 4 times away from its prediction is replaced by the prediction. `scripts/sizing_replay.py` replays the rings on the shipped tables, with each point's shipped values standing in for its measured ones. There the shipped guess lies within 2.0 times of its prediction on the CI grids and within 1.42 times on the full grids (`tests/test_sizing_replay.py`).
+- The first point has nothing measured to predict from. Its shipped sizes stand, with the expected transition held at 10 ps or more, so that the step there stays at or above the floor. The first point is the slowest of its arc (227 ps of output transition or more on the CI and full grids), so the hold binds there only for a wrong table. A first point whose shipped window is longer than a probe window of 300 ps + the transition + 40 ps/fF times the load first runs a probe with that window and is sized from what the probe measured. Every shipped window of the six cells at the three corners stays below 0.48 times the probe window, so a cell twice as slow still finishes inside a probe, and a longer window costs the probe no time points because its step is its window over 200.
+- Runs halted on their count or unfinished are run once more before the point fails. At the first point they take what a probe measured. Elsewhere an unfinished run takes 4 times its window, and a halted run takes the prediction where it ran with shipped sizes.
+- A point whose measured window lies outside 0.5 to 1.25 times the one it ran with is run again with its own measured window, and its expected transition is scaled by the same ratio.
+
+The constraint, pulse-width and capacitance searches of a cell start when the search of the delay arc that sizes them has ended. At a kit corner their shipped window and transition, at the clock transition and the smallest load, are bounded by the prediction of that arc in the same way. Away from the kit corners the shipped tt tables size the runs as before ("Supplies and temperatures").
+
+The run sizes are part of the cache key, so a changed shipped delay or transition table runs its arc again, together with the searches sized from it. Where the shipped guess stands, the runs are those of the code before the bound: `scripts/same_runs.py` on the CI profile, keyed by the measurement source of commit 4f99146 and against a build folder that the code of that commit had characterised (1,483 runs simulated), read all 1,523 runs from that cache, simulated none, and wrote the three libraries and the 2,394 result rows unchanged. A DFFHQNx1 CLK to QN `fall_transition` table divided by 1000 and `cell_rise` and `cell_fall` tables multiplied by 1000 are each measured and named unit scale by `unsure check` (`tests/test_planted_tables.py`).
 
 ### Side states of a flop
 
