@@ -691,3 +691,64 @@ architecture*.
      - ``test_non_monotone_row_of_the_full_grid_is_named`` and
        ``test_ci_sample_does_not_see_a_fall_between_loads_it_skips`` in
        ``tests/test_findings.py``.
+
+Run sizes from the cell's own runs
+----------------------------------
+
+A copy of the shipped tt library with defects planted in tables that the
+CI sample measures stopped ``unsure check``. Z1 and Z2 are serious. Z2 is
+W4 of the review of every cell in *Design review of the architecture*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Entry
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - Z1
+     - A DFFHQNx1 CLK to QN ``fall_transition`` divided by 1000 put the
+       step ceiling near 0.001 ps, every CLK to QN run and 4 setup-search
+       runs halted, and every DFFHQNx1 table came out not compared.
+     - The points of an arc run in rings from the largest point, and a
+       window or transition more than 4 times from the prediction of the
+       arc's own measured points is replaced by it. The first point holds
+       its transition at 10 ps or more, so its step never goes below the
+       floor.
+     - ``test_transition_table_in_ns_is_measured_and_named`` in
+       ``tests/test_planted_tables.py``.
+   * - Z2 (W4)
+     - ``cell_rise`` and ``cell_fall`` multiplied by 1000 gave windows of
+       47 to 54 ns, every run halted, and the arc was never compared.
+     - A first point whose window is longer than a probe's runs the probe
+       first, later points take the predicted window, and constraint,
+       pulse-width and capacitance searches wait for their delay arc and
+       are bounded by it.
+     - ``test_delay_tables_a_thousand_times_too_large_are_measured_and_named``
+       in ``tests/test_planted_tables.py``.
+   * - Z3
+     - A wrong table could change a measured figure through its run sizes.
+     - Sizes from the prediction give the figures of the right sizes within
+       the step's own tolerance. A changed shipped delay or transition
+       table re-runs its arc, because the run sizes are part of the cache
+       key.
+     - ``test_wrong_delay_table_gives_the_figures_of_the_right_one`` in
+       ``tests/test_planted_tables.py``, on one delay point and its setup.
+   * - Z4
+     - The bound needs limit cases, the choice of the nearest point and
+       garbled input.
+     - A guess within 4 times stands, one past it is replaced, the nearest
+       measured point predicts, and garbled figures fail.
+     - ``tests/test_sizing.py``, and
+       ``test_every_shipped_guess_stands_against_the_shipped_values`` in
+       ``tests/test_sizing_replay.py``, which holds the CI and full grids
+       of the kit's correct tables inside the bound.
+   * - Z5
+     - A halted run failed its point at once.
+     - A halted or unfinished run is run once more with the prediction, 4
+       times its window or a probe's sizes, and a second failure fails the
+       point. A run sized again is not counted as failed.
+     - ``test_halted_run_is_retried_once_with_the_prediction`` and
+       ``test_first_point_halted_is_retried_with_a_probe`` in
+       ``tests/test_sizing.py``.
