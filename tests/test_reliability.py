@@ -11,7 +11,7 @@ import pandas
 import pytest
 
 from processes import alive, children, kill_left
-from unsure import cli, kit
+from unsure import cli, files, kit
 from unsure.liberty.read import read_library
 from unsure.measure.constraint import FlopConstraint, Point
 from unsure.measure.flop import ClockToOutput
@@ -94,7 +94,7 @@ def test_failed_write_leaves_no_entry(tmp_path, monkeypatch):
     def full(number):
         raise OSError(28, "No space left on device")
 
-    monkeypatch.setattr(cache.os, "fsync", full)
+    monkeypatch.setattr(files.os, "fsync", full)
     with pytest.raises(OSError):
         cache.Cache(tmp_path).put("ab" * 32, {"figures": {"final": 0.7}})
     assert not list(tmp_path.rglob("*.tmp")) and not list(tmp_path.rglob("*.json"))
@@ -298,3 +298,16 @@ def test_run_whose_extractor_gives_fewer_figures_than_it_names_fails_uncached(bu
     outcome, counts = run_once(dataclasses.replace(rc_job(), extract="tests.test_reliability:short_of_a_figure"))
     assert outcome.failure and "peak" in outcome.failure and counts["failed"] == 1
     assert not list((build / "cache").rglob("*.json"))
+
+
+def test_partial_entry_of_a_cache_write_ends_in_the_writer_pid(tmp_path, monkeypatch):
+    seen = []
+    original = files.os.fsync
+
+    def kept(number):
+        seen.extend(path.name for path in tmp_path.rglob("*.tmp"))
+        return original(number)
+
+    monkeypatch.setattr(files.os, "fsync", kept)
+    cache.Cache(tmp_path).put("ab" * 32, {"figures": {"final": 0.7}})
+    assert len(seen) == 1 and seen[0].endswith(f".{os.getpid()}.tmp")

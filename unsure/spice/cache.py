@@ -3,11 +3,11 @@
 import functools
 import hashlib
 import json
-import os
 import re
 from pathlib import Path
 
 from .. import kit
+from ..files import write_text
 
 PACKAGE = Path(__file__).resolve().parent.parent
 
@@ -115,17 +115,8 @@ class Cache:
     def put(self, digest, value):
         path = self._path(digest)
         path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-        try:
-            # Synced before the rename so that a crash or a full disk never leaves a short entry.
-            with open(temporary, "w") as stream:
-                stream.write(json.dumps(value, sort_keys=True))
-                stream.flush()
-                os.fsync(stream.fileno())
-            temporary.replace(path)
-        except BaseException:
-            temporary.unlink(missing_ok=True)
-            raise
+        # The temporary name ends in the writer's pid, which remove_partial looks for.
+        write_text(path, json.dumps(value, sort_keys=True))
 
     def remove_partial(self, pids):
         """Removes the temporary files of entries that the given processes had not finished."""
