@@ -188,4 +188,4 @@ The repairs add no run to CI. The cache key holds the source under `unsure/measu
 
 CI stays inside its 60 minutes on two cores and past the 50 at which a sample shrinks by named counts, as at c879474 (`brief:budget:ci-50-minutes`). The figures of the characterisation, the gate, the constraint fits and the inversion equal those of the runs before to the last printed digit.
 
-The set-up commands of the README were timed on a clean clone with an empty HOME and a cold cache, on one core (`taskset -c 1`) while other work held other cores. `python3.11 -m venv build/venv && build/venv/bin/pip install -q -e . && build/venv/bin/unsure characterize` took 584 s at 3cb8461, and the install with the test command took 661 s at 4f99146, where two tests failed that b3e8e1c repaired. The same commands on eight cores are in the README.
+The set-up commands of the README were timed on a clean clone with an empty HOME and a cold cache, on one core (`taskset -c 1`) while other work held other cores. `python3.11 -m venv build/venv && build/venv/bin/pip install -q -e . && build/venv/bin/unsure characterize` took 584 s at 3cb8461, and the install with the test command took 661 s at 4f99146, where two tests failed that b3e8e1c repaired. At ecf070f, after the run sizes were bounded, the first command took 781 s on one core (`taskset -c 7`) for the same 231 runs and 523,144 time points, 11.5 CPU minutes against 8.4, beside the one-core test run on core 6, and the second took 1,108 s. On eight free cores they took 200 s and 283 s (README).
