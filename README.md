@@ -46,7 +46,7 @@ InSpice is not used, because it does not import on Python 3.11 (its 1.6 releases
 | --- | --- | --- |
 | `unsure characterize` | `profiles/default.toml` | measures the profile's cells at its corners, writes `build/lib/<corner>/unsure_seq_r_<corner>.lib` and `build/results/<profile>.csv` (with `UNSURE_BUILD=build/full` for the full profile, which `signoff/unsure-full.toml` reads) |
 | `unsure check-median` | `profiles/ci.toml` | median error of the measured tables against the shipped tables as our reader parsed them, at each corner, against the 25% bound of `signoff/unsure.limits.toml` |
-| `unsure check` | `profiles/ci.toml` | each measured table against the shipped one: signed error at every point, a histogram of each arc class and one verdict a table (a named cause, `undecided` or no cause), written under `build/findings/<corner>/` (`doc/method.md`, "Findings") |
+| `unsure check` | `profiles/ci.toml` | each measured table against the shipped one: signed error at every point, a histogram of each arc class and one verdict a table (a named cause, `swap cannot be seen`, `undecided` or no cause). A shipped table sizes the runs only within four times of what the cell's own runs predict, so a table in the wrong unit costs runs and is still measured and named, written under `build/findings/<corner>/` (`doc/method.md`, "Findings") |
 | `unsure scale` | `profiles/ci.toml`, its `[scaling]` table | use case 2 on DFFHQNx1 (below) |
 | `unsure inversion` | `profiles/ci.toml`, its `[scaling]` table | use case 2: the supply where the 25 C and 85 C fits of DFFHQNx1 CLK to QN cross at the centre point of the table, for each output edge, confirmed by direct runs at both temperatures 50 mV either side; fails when a direct 85 C minus 25 C difference has the other sign than the fitted one (`doc/inversion_ci.md`) |
 | `unsure check-path` | the tt library, `build/lib/tt/unsure_seq_r_tt.lib` | arrival at the end of the timed path (ICGx2, DFFHQNx1, transparent DHLx2, DFFHQNx1) in OpenSTA with the written library, against the same chain of kit netlists in ngspice, within 10%, with each stage's delay and input slew from both (`doc/timed_path.md`) |
@@ -68,4 +68,4 @@ The full profile's runs and their signoff verdict are reported corner by corner 
 
 ## CI
 
-`.ci/run` prints `signoff/pending`, runs the test command above, characterises `profiles/ci.toml`, runs `unsure check-median`, `unsure check`, `unsure check-path`, `unsure scale` and `unsure check-mapping`, and runs `signoff run signoff/unsure.toml` and `signoff run signoff/unsure-uses.toml`, whose last lines must both be `SIGNOFF PASS`.
+`.ci/run` looks for `python3.11`, ngspice, signoff, OpenSTA and Yosys and stops with a message naming any that is missing, prints `signoff/pending`, runs the test command above, characterises `profiles/ci.toml`, runs `unsure check-median`, `unsure check`, `unsure check-path`, `unsure scale` and `unsure check-mapping`, and runs `signoff run signoff/unsure.toml` and `signoff run signoff/unsure-uses.toml`, whose last lines must both be `SIGNOFF PASS`.
