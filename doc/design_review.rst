@@ -752,3 +752,51 @@ W4 of the review of every cell in *Design review of the architecture*.
      - ``test_halted_run_is_retried_once_with_the_prediction`` and
        ``test_first_point_halted_is_retried_with_a_probe`` in
        ``tests/test_sizing.py``.
+
+Review of every cell, the fit rules and use cases 3 and 4
+---------------------------------------------------------
+
+W1 to W5 are the serious entries of that review in *Design review of the
+architecture*. G1 to G4 above cover its fit rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Entry
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - W1
+     - CI could not hold the constraint tables that the scaled libraries
+       were to carry: the four tables on the 3 by 3 subgrid at 16
+       conditions are about 6,600 runs.
+     - The CI scaled libraries hold no constraint table, CI keeps its
+       centre-point constraint gate, and the path at the uses is an
+       unconstrained arrival, outside CI.
+     - G5 above and ``doc/budget.md``. The path at the uses waits for the
+       fits of DHLx2 and ICGx2 (``brief:path:named-uses``).
+   * - W2
+     - Each table divided by its own median ratio hid a swap of an arc
+       whose rise is 1.3 times its fall.
+     - Pairs are compared on raw values, with only a named power of ten
+       taken out.
+     - F2 above.
+   * - W3
+     - A Dask worker with several threads would drive one ngspice session
+       from each.
+     - The pool refuses a worker with more than one thread before any job
+       is sent.
+     - Not built: ``brief:pool:dask``.
+   * - W4
+     - A delay table 1,000 times too large at the first corner run halted
+       every run, and the arc was never compared.
+     - The first point is sized from a probe where the shipped window is
+       longer than a probe's, and a halted run is retried once.
+     - Z2 above.
+   * - W5
+     - The analytic study had no subthreshold training of its own and
+       trained at a named use.
+     - The study fits on the 25 C training supplies of use case 2, which
+       leave out the named use.
+     - Not built: ``brief:usecase:3-analytic``.
