@@ -43,6 +43,8 @@ class Characterization:
             library = read_library(corner.liberty)
             _check_header(library, corner)
             for name in self.cells:
+                if corner.name not in self.profile.corners_of(name):
+                    continue
                 cell = library.cell(kit.full_name(name))
                 self._check_arcs(name, cell, library)
                 yield corner, library, name, cell, kit.prepare_netlist(name)

@@ -81,6 +81,42 @@ def constraint_tables(tables, leaves_out):
     return list(written.values()), problems, listed
 
 
+def _cell_group(job, profile, corner, shipped, cell_name):
+    """(cell group, problems, omissions that the profile lists) of one measured cell at one corner. A
+    cell with any failed part has no group at this corner."""
+    cell = shipped.cell(kit.full_name(cell_name))
+    problems, pins = [], {}
+    for arc in job.arcs:
+        if arc.corner is not corner or arc.cell is not cell:
+            continue
+        if not arc.complete() or arc.failures:
+            problems.append(f"{arc.name}: {len(arc.failures)} failed points")
+            continue
+        tables = {table_name: arc.table(table_name) for table_name in arc.tables}
+        pins.setdefault(arc.timing.pin, (None, []))[1].append((arc.timing, tables))
+    tables, table_problems, table_listed = constraint_tables(
+        [table for table in job.constraints + job.pulse_tables if table.corner is corner and table.cell is cell],
+        lambda timing, table_name: profile.leaves_out(cell.name, corner.name, timing, table_name))
+    problems += table_problems
+    for timing, by_name in tables:
+        pins.setdefault(timing.pin, (None, []))[1].append((timing, by_name))
+    for pin, states in job.capacitance.get((corner.name, cell.name), {}).items():
+        failed = [state for state, figures in states.items() if "failure" in figures]
+        if failed:
+            problems.append(f"{pin} capacitance: failed in {', '.join(failed)}")
+            continue
+        figures = {"rise": [entry["rise_capacitance"] for entry in states.values()],
+                   "fall": [entry["fall_capacitance"] for entry in states.values()]}
+        pins[pin] = (figures, pins.get(pin, (None, []))[1])
+
+    where = f"{cell.name}/{corner.name}"
+    listed = [f"{where}: {line}" for line in table_listed]
+    if problems:
+        return None, [f"{where}: {problem}" for problem in problems], listed
+    ordered = {pin: pins[pin] for pin in cell.pins if pin in pins}
+    return write.cell_group(cell, kit.lef_area(cell_name), ordered), [], listed
+
+
 def characterize(arguments):
     profile = Profile.load(arguments.profile)
     job = Characterization(profile, arguments.jobs, arguments.corners, arguments.cells)
@@ -98,45 +134,33 @@ def characterize(arguments):
     missing, listed = [], []
     for corner in job.corners:
         shipped = read_library(corner.liberty)
-        name = f"unsure_seq_r_{corner.name}"
-        comment = (f"Measured by UNSURE in ngspice from {kit.NETLIST.format(flavour='R')} and "
-                   f"{kit.MODELS.format(process=corner.process.upper())}, profile {profile.name}, commit {kit.commit()}")
-        library = write.header(name, shipped, comment)
+        groups = {True: [], False: []}        # measured at every corner of the profile, or at some
         for cell_name in job.cells:
-            cell = shipped.cell(kit.full_name(cell_name))
-            problems, pins = [], {}
-            for arc in job.arcs:
-                if arc.corner is not corner or arc.cell is not cell:
-                    continue
-                if not arc.complete() or arc.failures:
-                    problems.append(f"{arc.name}: {len(arc.failures)} failed points")
-                    continue
-                tables = {table_name: arc.table(table_name) for table_name in arc.tables}
-                pins.setdefault(arc.timing.pin, (None, []))[1].append((arc.timing, tables))
-            tables, table_problems, table_listed = constraint_tables(
-                [table for table in job.constraints + job.pulse_tables if table.corner is corner and table.cell is cell],
-                lambda timing, table_name: profile.leaves_out(cell.name, corner.name, timing, table_name))
-            problems += table_problems
-            listed += [f"{cell.name}/{corner.name}: {line}" for line in table_listed]
-            for timing, by_name in tables:
-                pins.setdefault(timing.pin, (None, []))[1].append((timing, by_name))
-            for pin, states in job.capacitance.get((corner.name, cell.name), {}).items():
-                failed = [state for state, figures in states.items() if "failure" in figures]
-                if failed:
-                    problems.append(f"{pin} capacitance: failed in {', '.join(failed)}")
-                    continue
-                figures = {"rise": [entry["rise_capacitance"] for entry in states.values()],
-                           "fall": [entry["fall_capacitance"] for entry in states.values()]}
-                pins[pin] = (figures, pins.get(pin, (None, []))[1])
-
-            # A cell with any failed part is left out whole at this corner.
-            if problems:
-                missing += [f"{cell.name}/{corner.name}: {problem}" for problem in problems]
+            if corner.name not in profile.corners_of(cell_name):
                 continue
-            ordered = {name: pins[name] for name in cell.pins if name in pins}
-            library.groups.append(write.cell_group(cell, kit.lef_area(cell_name), ordered))
-        path = write.write(library, kit.BUILD / "lib" / corner.name / f"{name}.lib")
-        print(f"wrote {path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path}")
+            group, problems, cell_listed = _cell_group(job, profile, corner, shipped, cell_name)
+            listed += cell_listed
+            if problems:
+                missing += problems
+                continue
+            groups[profile.everywhere(cell_name)].append(group)
+
+        # Cells measured at some corners only go to a part library of their own, so that each
+        # signoff configuration reads libraries whose cells it judges at all of its corners.
+        for everywhere, suffix in ((True, ""), (False, "_part")):
+            name = f"unsure_seq_r_{corner.name}{suffix}"
+            target = kit.BUILD / "lib" / corner.name / f"{name}.lib"
+            if not everywhere and not groups[False]:
+                target.unlink(missing_ok=True)
+                continue
+            held = "" if everywhere else ", the cells it measures at some of its corners only"
+            comment = (f"Measured by UNSURE in ngspice from {kit.NETLIST.format(flavour='R')} and "
+                       f"{kit.MODELS.format(process=corner.process.upper())}, profile {profile.name}{held}, "
+                       f"commit {kit.commit()}")
+            library = write.header(name, shipped, comment)
+            library.groups += groups[everywhere]
+            path = write.write(library, target)
+            print(f"wrote {path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path}")
 
     counts = job.counts
     garbled = counts.get("garbled", [])

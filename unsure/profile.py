@@ -37,6 +37,7 @@ class Profile:
     delay_points: dict = field(default_factory=dict)    # cell -> [(index_1, index_2, corners)] sampled from the shipped grid
     constraint_points: dict = field(default_factory=dict)  # cell -> (index_1, index_2, corners), in place of constraint_grid
     constraint_pins: dict = field(default_factory=dict)  # cell -> pins whose setup and hold are measured, where not all
+    cell_corners: dict = field(default_factory=dict)     # cell -> corners it is measured at, where not all
 
     @classmethod
     def load(cls, name):
@@ -56,6 +57,7 @@ class Profile:
             pins = {entry["name"]: entry["constraint_pins"] for entry in data["cell"] if "constraint_pins" in entry}
             constraint_subgrids = {entry["name"]: dict(entry["constraint_points"]) for entry in data["cell"]
                                    if "constraint_points" in entry}
+            cell_corners = {entry["name"]: entry["corners"] for entry in data["cell"] if "corners" in entry}
             corners = data["corners"]
         except (KeyError, TypeError) as error:
             raise ProfileError(f"{path}: missing {error}") from None
@@ -75,6 +77,10 @@ class Profile:
         for name, listed in arcs.items():
             if not _names(listed):
                 raise ProfileError(f"{path}: arcs of {name} must list timing types, not {listed!r}")
+        for name, listed in cell_corners.items():
+            if not _names(listed) or _twice(listed) or set(listed) - set(corners):
+                raise ProfileError(f"{path}: corners of {name} must list corners of the profile once each, "
+                                   f"not {listed!r}")
         unknown = [cell for cell in cells if cell not in kit.FIRST_RELEASE]
         if unknown:
             raise ProfileError(f"{path}: {', '.join(unknown)} not among the cells of this release")
@@ -106,7 +112,7 @@ class Profile:
             if not isinstance(axes, dict):
                 raise ProfileError(f"{path}: {key} of {name} must be a table of index_1 and index_2, not {axes!r}")
             values = {axis: axes.get(axis) for axis in ("index_1", "index_2")}
-            listed = axes.get("corners", corners)
+            listed = axes.get("corners", cell_corners.get(name, corners))
             if set(axes) - {"index_1", "index_2", "corners"} or not all(
                     isinstance(found, list) and found and all(isinstance(value, (int, float)) and not isinstance(value, bool)
                                                               for value in found) for found in values.values()):
@@ -125,7 +131,17 @@ class Profile:
                 raise ProfileError(f"{path}: delay_points of {name} name a corner twice or hold no subgrid")
             delay_points[name] = grids
         constraint_points = {name: subgrid("constraint_points", name, axes) for name, axes in constraint_subgrids.items()}
+
+        # A corner named for a cell's tables must be one that the cell is measured at.
+        for name, own in cell_corners.items():
+            named = [corner for _, _, listed in delay_points.get(name, []) for corner in listed]
+            named += constraint_points.get(name, (None, None, []))[2]
+            named += [corner for listed in sampled.get(name, {}).values() for corner in listed]
+            outside = sorted(set(named) - set(own))
+            if outside:
+                raise ProfileError(f"{path}: {name} names tables at {', '.join(outside)}, where it is not measured")
         profile = cls(data.get("name", path.stem), cells, corners, arcs, grid, left_out, sampled)
+        profile.cell_corners = {name: list(listed) for name, listed in cell_corners.items()}
         profile.pulse_cells = pulse_cells
         profile.delay_points = delay_points
         profile.constraint_points = constraint_points
@@ -135,6 +151,14 @@ class Profile:
         profile.constraint_pins = {name: list(listed) for name, listed in pins.items()}
         profile.pulse_points = None if pulse_points is None else sorted(float(value) for value in pulse_points)
         return profile
+
+    def corners_of(self, cell):
+        """The corners that a cell of the profile is measured at."""
+        return self.cell_corners.get(cell, self.corners)
+
+    def everywhere(self, cell):
+        """Whether the cell is measured at every corner of the profile."""
+        return set(self.corners_of(cell)) == set(self.corners)
 
     def leaves_out(self, cell, corner, timing, table):
         """The profile's entry that keeps this measured table out of the written library, or None."""

@@ -120,6 +120,8 @@ def check(arguments):
     rows = []
     for corner in job.corners:
         for name in cells:
+            if corner.name not in profile.corners_of(name):
+                continue
             chosen = [table for table in tables if table.corner == corner.name and table.cell == name]
             if not chosen:
                 problems.append(f"{name}/{corner.name}: no table measured")

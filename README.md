@@ -4,7 +4,7 @@ UNSURE re-measures the timing of the ASAP7 sequential cells in ngspice, writes i
 
 This release measures DFFHQNx1, DFFLQx4, SDFHx1, DHLx2 and ICGx2 at the three kit corners (tt, ff, ss): every delay and transition table, refined where linear interpolation would miss, with the slowest side state where a table has no `when`; the setup and hold tables by a bracketed search to 0.1 ps, with each `when` state of the scan flop; the `min_pulse_width` tables by the same search on the clock pulse; and the pin capacitance of every input. The full profile (`profiles/full.toml`) holds every shipped arc of the six cells, DLLx1 included, on the whole shipped grid. `unsure check` compares every measured table with the shipped one and gives each a named cause, `undecided` or no cause. `unsure scale` fits DFFHQNx1 CLK to QN and its setup and hold at one point over supply and temperature and gates the fits at conditions kept out of them. It serves supplies from Vth(T) + 0.07 V up and refuses the subthreshold range, where its form misses, and its scaled libraries of the two named uses hold CLK to QN and the pin capacitances of DFFHQNx1. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
 
-The CI profile (`profiles/ci.toml`) is a fixed sample of that, chosen by name. The three cells of the timed path (DFFHQNx1, DHLx2, ICGx2) keep every shipped transition with every other load at tt and take every other index of both at ff and ss. DFFLQx4 takes every other index, and SDFHx1 every third transition and every other load, at all three corners. Refinement adds points where linear interpolation would miss. DFFHQNx1 setup is measured at tt and hold at ff, the setup and hold of the SDFHx1 select pin and of the DFFLQx4 data pin at tt, and the DFFLQx4 pulse widths at tt, each at one point of its table (the smallest transitions). `doc/budget.md` says why. Its `[scaling]` table holds the use-case-2 sample: 17 points of DFFHQNx1 CLK to QN at 29 conditions (`doc/scaling_ci.md`).
+The CI profile (`profiles/ci.toml`) is a fixed sample of that, chosen by name. The three cells of the timed path (DFFHQNx1, DHLx2, ICGx2) keep every shipped transition with every other load at tt and take every other index of both at ff and ss. DFFLQx4 takes every other index at all three corners, and SDFHx1 every third transition and every other load at tt only, which `signoff/unsure-tt.toml` judges. Refinement adds points where linear interpolation would miss. DFFHQNx1 setup is measured at tt and hold at ff, the setup and hold of the SDFHx1 select pin and of the DFFLQx4 data pin at tt, and the DFFLQx4 pulse widths at tt, each at one point of its table (the smallest transitions). `doc/budget.md` says why. Its `[scaling]` table holds the use-case-2 sample: 17 points of DFFHQNx1 CLK to QN at 29 conditions (`doc/scaling_ci.md`).
 
 ## Set-up
 
@@ -38,19 +38,19 @@ The build folder is `build/` beside the source unless `UNSURE_BUILD` names anoth
 
 InSpice is not used, because it does not import on Python 3.11 (its 1.6 releases use Python 3.12 f-string syntax and 1.7 is not served for 3.11). libngspice is therefore driven through ctypes.
 
-`signoff run signoff/unsure.toml` judges the written libraries of the CI profile, and `signoff run signoff/unsure-full.toml` those of the full profile, which CI does not run. Only a last line of `SIGNOFF PASS` is signed off. SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not.
+`signoff run signoff/unsure.toml` judges the written libraries of the CI profile at tt, ff and ss, `signoff run signoff/unsure-tt.toml` its part library of tt (the cells it measures at tt only), `signoff run signoff/unsure-uses.toml` the scaled libraries of the named uses, and `signoff run signoff/unsure-full.toml` those of the full profile, which CI does not run. Only a last line of `SIGNOFF PASS` is signed off. SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not.
 
 ## Commands
 
 | Command | Reads by default | Does |
 | --- | --- | --- |
-| `unsure characterize` | `profiles/default.toml` | measures the profile's cells at its corners, writes `build/lib/<corner>/unsure_seq_r_<corner>.lib` and `build/results/<profile>.csv` (with `UNSURE_BUILD=build/full` for the full profile, which `signoff/unsure-full.toml` reads) |
+| `unsure characterize` | `profiles/default.toml` | measures the profile's cells at their corners, writes `build/lib/<corner>/unsure_seq_r_<corner>.lib` with the cells measured at every corner of the profile, `unsure_seq_r_<corner>_part.lib` beside it with the cells that a profile measures at some corners only, and `build/results/<profile>.csv` (with `UNSURE_BUILD=build/full` for the full profile, which `signoff/unsure-full.toml` reads) |
 | `unsure check-median` | `profiles/ci.toml` | median error of the measured tables against the shipped tables as our reader parsed them, at each corner, against the 25% bound of `signoff/unsure.limits.toml` |
 | `unsure check` | `profiles/ci.toml` | each measured table against the shipped one: signed error at every point, a histogram of each arc class and one verdict a table (a named cause, `swap cannot be seen`, `undecided` or no cause). A shipped table sizes the runs only within four times of what the cell's own runs predict, so a table in the wrong unit costs runs and is still measured and named, written under `build/findings/<corner>/` (`doc/method.md`, "Findings") |
 | `unsure scale` | `profiles/ci.toml`, its `[scaling]` table | use case 2 on DFFHQNx1 (below) |
 | `unsure inversion` | `profiles/ci.toml`, its `[scaling]` table | use case 2: the supply where the 25 C and 85 C fits of DFFHQNx1 CLK to QN cross at the centre point of the table, for each output edge, confirmed by direct runs at both temperatures 50 mV either side; fails when a direct 85 C minus 25 C difference has the other sign than the fitted one (`doc/inversion_ci.md`) |
 | `unsure check-path` | the tt library, `build/lib/tt/unsure_seq_r_tt.lib` | arrival at the end of the timed path (ICGx2, DFFHQNx1, transparent DHLx2, DFFHQNx1) in OpenSTA with the written library, against the same chain of kit netlists in ngspice, within 10%, with each stage's delay and input slew from both (`doc/timed_path.md`) |
-| `unsure check-mapping` | `profiles/ci.toml` and the libraries it writes | Yosys maps a small design with each written library, the scaled libraries of the named uses included: every flop and latch to a written cell, and `clockgate` converts flops where an ICG is held |
+| `unsure check-mapping` | `profiles/ci.toml` and the libraries it writes | Yosys maps a small design with the library of each corner, the scaled libraries of the named uses included (not the part library, whose one CI cell is the scan flop SDFHx1, which `dfflibmap` cannot take for a plain flop): every flop and latch to a written cell, and `clockgate` converts flops where an ICG is held |
 
 `--profile` names another profile in `profiles/` or a `.toml` path, and `check-path` takes `--corner`. Each command prints how many runs were simulated, read from the cache and failed, and exits non-zero when any point failed. `unsure characterize` also prints the runs, accepted time points and CPU minutes of each cell and measurement, the runs that each constraint point's search took, every failed run with its reason, and every cache entry that could not be read or lacked a figure of its measurement and was run again. SIGTERM or SIGINT ends the workers, leaves no partial cache entry and exits with 128 plus the signal number. `--jobs` sets the number of ngspice workers, at least one (by default one for each core that the command may run on, which a CPU set can make fewer than the machine has), and the summary says how many were started. A bad argument or profile ends the command with one `unsure:` line and exit code 2.
 
@@ -68,4 +68,4 @@ The full profile's runs and their signoff verdict are reported corner by corner 
 
 ## CI
 
-`.ci/run` looks for `python3.11`, ngspice, signoff, OpenSTA and Yosys and stops with a message naming any that is missing, prints `signoff/pending`, runs the test command above, characterises `profiles/ci.toml`, runs `unsure check-median`, `unsure check`, `unsure check-path`, `unsure scale` and `unsure check-mapping`, and runs `signoff run signoff/unsure.toml` and `signoff run signoff/unsure-uses.toml`, whose last lines must both be `SIGNOFF PASS`.
+`.ci/run` looks for `python3.11`, ngspice, signoff, OpenSTA and Yosys and stops with a message naming any that is missing, prints `signoff/pending`, runs the test command above, characterises `profiles/ci.toml`, runs `unsure check-median`, `unsure check`, `unsure check-path`, `unsure scale`, `unsure inversion` and `unsure check-mapping`, and runs `signoff run` on `signoff/unsure.toml`, `signoff/unsure-tt.toml` and `signoff/unsure-uses.toml`, whose last lines must all be `SIGNOFF PASS`.

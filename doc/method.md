@@ -23,6 +23,8 @@ A worker that cannot load libngspice (from `UNSURE_LIBNGSPICE`, else the system'
 
 Each measurement kind in `unsure/measure/` plans its own points for a cell, a condition and a grid, runs them as searches on the pool, and gathers its own tables from the results: `delay_tables.py` (clock-to-output and data-to-output delays and transitions, one search an arc, with the window reruns and the grid refinement), `constraint_tables.py` (setup and hold searches, with the tables derived as the worst of their `when` tables), `pulse_tables.py` (minimum pulse width) and `capacitance.py` (pin capacitance). A condition is a kit corner, or the tt models at a supply and temperature of use case 2. `unsure/characterize.py` only chooses, from the profile, which kinds run on which cells, corners and grids, and drives their searches as one campaign, in which a constraint, pulse-width or capacitance search starts when the search of the delay arc that sizes it has ended; `unsure/scaling/campaign.py` plans its conditions through the same delay kind. The profile is read in `unsure/profile.py`.
 
+A profile names its corners once, and a cell may name fewer of them (`corners` in its `[[cell]]` table), as the CI profile does for SDFHx1 at tt. The library of a corner, `unsure_seq_r_<corner>.lib`, holds the cells that the profile measures at every one of its corners, and a part library beside it, `unsure_seq_r_<corner>_part.lib`, holds the cells measured at some corners only. signoff judges each cell of a configuration at every corner of it, and fails a library that holds a cell the configuration does not list, so the part library has a configuration of its own (`signoff/unsure-tt.toml` for the CI profile). A corner without such cells has no part library, and a stale one is removed.
+
 The move of this planning out of `characterize.py` changed no figure. `scripts/same_runs.py` characterises a profile with the moved code but keys every run by the measurement source of the earlier checkout, so that the moved code reads the earlier code's cache. Run on 2026-12-21 with the CI profile against a build folder that the code of b13be44 had characterised the same day (1,483 runs simulated there), it read all 1,523 runs from that cache, simulated none, and wrote the three CI libraries equal line for line to the earlier ones (but for the comment that names the commit) and the same 2,394 result rows (but for the deck hash, which covers the build folder's path). The conditions campaign builds the same deck and jobs through the delay kind as before; that was compared in one Python session at 0.45 V and 85 C, and its figures in CI are not compared with the earlier code's.
 
 ## Clock to output
