@@ -189,3 +189,24 @@ The repairs add no run to CI. The cache key holds the source under `unsure/measu
 CI stays inside its 60 minutes on two cores and past the 50 at which a sample shrinks by named counts, as at c879474 (`brief:budget:ci-50-minutes`). The figures of the characterisation, the gate, the constraint fits and the inversion equal those of the runs before to the last printed digit.
 
 The set-up commands of the README were timed on a clean clone with an empty HOME and a cold cache, on one core (`taskset -c 1`) while other work held other cores. `python3.11 -m venv build/venv && build/venv/bin/pip install -q -e . && build/venv/bin/unsure characterize` took 584 s at 3cb8461, and the install with the test command took 661 s at 4f99146, where two tests failed that b3e8e1c repaired. At ecf070f, after the run sizes were bounded, the first command took 781 s on one core (`taskset -c 7`) for the same 231 runs and 523,144 time points, 11.5 CPU minutes against 8.4, beside the one-core test run on core 6, and the second took 1,108 s. On eight free cores they took 200 s and 283 s (README).
+
+## Run sizes from the cell's own runs, and SDFHx1 at tt only
+
+The run-size bound changes no run of a correct table, but it orders each arc's points in rings and makes the constraint, pulse-width and capacitance searches wait for their delay arc. `.ci/run` at 92fd37d (clean clone, empty HOME, `taskset -c 0,1`, the other cores idle) was green with SIGNOFF PASS for both configurations, and took 3,999 s (66.7 min), past the 60 minutes. Its runs and time points were those of b3e8e1c, but every step took longer, signoff too, whose runs no change of ours touches (238 s against 173 s), so most of the difference was the machine's speed that hour. The characterisation took 66.6 CPU minutes against 60 at b3e8e1c for the same 1,523 runs.
+
+So the CI sample was cut by the named count that *UNSURE architecture*, "CI", gives first: SDFHx1 is measured at tt only, its tables go to the part library of tt, and `signoff/unsure-tt.toml` (on the locked `signoff/unsure-tt.limits.toml`) judges it there. Its delay tables at ff and ss (about 190 runs) and its capacitance there leave CI; its tt tables, its select-pin setup and hold and its findings stay.
+
+| | 92fd37d | 0e91973 |
+| --- | --- | --- |
+| other cores | idle | idle |
+| tests | 425 s, 1,253 passed (503 s with the install) | 508 s, 1,261 passed (587 s with the install) |
+| characterisation | 2,040 s, 1,483 runs, 66.6 CPU minutes | 1,471 s, 1,271 runs, 47.8 CPU minutes (SDFHx1 10.6) |
+| project checks of use case 1 | 51 s | 47 s |
+| `unsure scale` | 1,096 s | 895 s: 493 delay runs (479 s, 15.9 CPU minutes), 356 constraint runs (388 s, 12.9 CPU minutes) |
+| `unsure inversion`, mapping | 24 s | 23 s |
+| signoff, `signoff/unsure.toml` | 238 s | 161 s |
+| signoff, `signoff/unsure-tt.toml` | | 57 s |
+| signoff at the named uses | 43 s | 50 s |
+| whole `.ci/run` | 3,999 s (66.7 min) | 3,294 s (54.9 min), green, SIGNOFF PASS for all three configurations |
+
+At 0e91973 CI ends 5.1 minutes inside its bound, while the tests alone took 83 s more than at 92fd37d for 8 more tests. It is still past 50 minutes (`brief:budget:ci-50-minutes`). The next cuts are cheaper runs where fewer time points give the same figures within 0.1%, then fewer training conditions of the scaling sample.
