@@ -194,7 +194,7 @@ The set-up commands of the README were timed on a clean clone with an empty HOME
 
 The run-size bound changes no run of a correct table, but it orders each arc's points in rings and makes the constraint, pulse-width and capacitance searches wait for their delay arc. `.ci/run` at 92fd37d (clean clone, empty HOME, `taskset -c 0,1`, the other cores idle) was green with SIGNOFF PASS for both configurations, and took 3,999 s (66.7 min), past the 60 minutes. Its runs and time points were those of b3e8e1c, but every step took longer, signoff too, whose runs no change of ours touches (238 s against 173 s), so most of the difference was the machine's speed that hour. The characterisation took 66.6 CPU minutes against 60 at b3e8e1c for the same 1,523 runs.
 
-So the CI sample was cut by the named count that *UNSURE architecture*, "CI", gives first: SDFHx1 is measured at tt only, its tables go to the part library of tt, and `signoff/unsure-tt.toml` (on the locked `signoff/unsure-tt.limits.toml`) judges it there. Its delay tables at ff and ss (about 190 runs) and its capacitance there leave CI; its tt tables, its select-pin setup and hold and its findings stay.
+So the CI sample was cut by the named count that *UNSURE architecture*, "CI", gives first: SDFHx1 is measured at tt only, its tables go to the part library of tt, and `signoff/unsure-tt.toml` (on the locked `signoff/unsure-tt.limits.toml`) judges it there. Its delay and capacitance runs at ff and ss (192 and 20 runs) leave CI; its tt tables, its select-pin setup and hold and its findings stay.
 
 | | 92fd37d | 0e91973 |
 | --- | --- | --- |
