@@ -377,3 +377,11 @@ def test_capacitance_window_is_bounded_by_its_delay_arc(arc):
     arc.points[(40.0, 0.72)] = figures(shipped.window / 1000, shipped.transition / 1000)
     job, = searches[0].steps.send(None)
     assert job.tmax == pytest.approx(shipped.window / 1000 / 200 * 1e-12)
+
+
+def test_sized_searches_wait_for_the_search_named_by_their_delay_arc(arc):
+    sizes = sizing.Sizes(arc.plan.library, arc.timing, kit.corner("tt"))
+    assert sizes.after == ()
+    sizes.arc = arc
+    named, = delay_tables.searches([arc])
+    assert sizes.after == (named.name,)

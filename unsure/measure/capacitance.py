@@ -141,9 +141,8 @@ def searches(library, cell, corner, netlist, ports, clock_to_output, found, wind
     bound the window at a kit corner."""
     measured = PinCapacitance(library, cell, corner, netlist, ports, clock_to_output, window_scale)
     measured.sizes.arc = arc
-    after = (id(arc),) if arc is not None else ()
     return [Search(corner.name, _run(found, pin, state, functools.partial(measured.job, pin, state, levels)),
-                   after=after)
+                   after=measured.sizes.after)
             for pin, state, levels in measured.states()]
 
 

@@ -141,8 +141,7 @@ def searches(tables, per_point=False):
     for table in tables:
         grid = [[constraint.Point(table.kind, table.edge, data_slew, clock_slew) for clock_slew in table.index_2]
                 for data_slew in table.index_1]
-        arc = table.plan.sizes.arc
-        after = (id(arc),) if arc is not None else ()
+        after = table.plan.sizes.after
         if per_point:
             found += [Search(table.corner.name, grid_search(table, [[point]]), after=after)
                       for row_ in grid for point in row_]

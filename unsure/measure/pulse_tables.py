@@ -80,8 +80,7 @@ def plan(library, cell, corner, netlist, points=None, arcs=()):
 def searches(tables):
     """One search a state of each table, over its transitions, started when the search of the delay
     arc that sizes it has ended."""
-    return [Search(table.corner.name, state_row(table, measured, deck),
-                   after=(id(measured.sizes.arc),) if measured.sizes.arc is not None else ())
+    return [Search(table.corner.name, state_row(table, measured, deck), after=measured.sizes.after)
             for table in tables for measured, deck in zip(table.plans, table.decks)]
 
 

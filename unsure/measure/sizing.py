@@ -129,6 +129,11 @@ class Sizes:
         self.library, self.timing, self.corner = library, timing, corner
         self.arc = None
 
+    @property
+    def after(self):
+        """The search names that a search sized here waits for: that of its delay arc, if any."""
+        return (id(self.arc),) if self.arc is not None else ()
+
     def at(self, transition_value, load):
         guess = shipped(self.timing, transition_value, load)
         if self.arc is None or not self.corner.shipped:
