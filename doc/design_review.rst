@@ -800,3 +800,9 @@ architecture*. G1 to G4 above cover its fit rules.
      - The study fits on the 25 C training supplies of use case 2, which
        leave out the named use.
      - Not built: ``brief:usecase:3-analytic``.
+   * - B1
+     - Setup and hold written on the outer 2 by 2 subgrid missed direct
+       runs by up to 7.2 ps between their points.
+     - A subgrid table gains shipped indices until checks at cell centres
+       and edge middles hold 5% or 2 ps.
+     - ``tests/test_default_constraints.py``, ``tests/test_between.py``.

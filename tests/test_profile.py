@@ -17,12 +17,11 @@ def test_ci_profile_samples_by_name():
     profile = Profile.load("ci")
     constrained = {name for name, arcs in profile.arcs.items()
                    if {"setup_rising", "hold_rising", "setup_falling", "hold_falling"} & set(arcs)}
-    assert constrained == {"DFFHQNx1", "DFFLQx4", "SDFHx1"}
-    assert profile.constraint_corners["DFFHQNx1"] == {"setup_rising": ["tt"], "hold_rising": ["ff"]}
-    assert profile.constraint_pins == {"SDFHx1": ["SE"]}
-    assert profile.constraint_points == {"DFFHQNx1": ([5.0], [5.0], ["tt", "ff", "ss"]),
-                                         "DFFLQx4": ([5.0], [5.0], ["tt"]), "SDFHx1": ([5.0], [5.0], ["tt"])}
-    assert profile.pulse_cells == ["DFFLQx4"] and profile.pulse_points == [5.0]
+    assert constrained == {"DFFHQNx1"}
+    assert profile.constraint_grid == "outer"
+    assert profile.constraint_corners["DFFHQNx1"] == {"setup_rising": ["tt"]}
+    assert profile.constraint_pins == {} and profile.constraint_points == {}
+    assert profile.pulse_cells == []
     # the timed path's cells keep every shipped transition at tt
     for name in ("DFFHQNx1", "DHLx2", "ICGx2"):
         at_tt = [grid for grid in profile.delay_points[name] if "tt" in grid[2]]
@@ -31,14 +30,25 @@ def test_ci_profile_samples_by_name():
     assert not profile.left_out
 
 
-def test_constraint_points_plan_the_named_point(build, tmp_path):
+def test_constraint_points_plan_the_named_points(build, tmp_path):
     path = written(tmp_path, 'name = "DFFHQNx1"\narcs = ["rising_edge", "setup_rising"]\n'
-                             'constraint_points = {index_1 = [320.0], index_2 = [5.0], corners = ["ff"]}\n')
+                             'constraint_points = {index_1 = [5.0, 40.0, 320.0], index_2 = [5.0, 320.0], corners = ["ff"]}\n')
     job = Characterization(Profile.load(path), 1)
     job.plan()
     job.plan_constraints()
     grids = {(table.corner.name, tuple(table.index_1), tuple(table.index_2)) for table in job.constraint_plans}
-    assert grids == {("ff", (320.0,), (5.0,)), ("tt", (5.0, 320.0), (5.0, 320.0))}
+    assert grids == {("ff", (5.0, 40.0, 320.0), (5.0, 320.0)), ("tt", (5.0, 320.0), (5.0, 320.0))}
+
+
+@pytest.mark.parametrize("listed", ['{index_1 = [320.0], index_2 = [5.0, 320.0]}',
+                                    '{index_1 = [5.0, 320.0], index_2 = [5.0, 160.0]}'])
+def test_constraint_points_short_of_the_shipped_ends_are_refused(build, tmp_path, listed):
+    # STA applies a table beyond its last points, so a written table must reach the shipped ends
+    path = written(tmp_path, f'name = "DFFHQNx1"\narcs = ["rising_edge", "setup_rising"]\nconstraint_points = {listed}\n')
+    job = Characterization(Profile.load(path), 1)
+    job.plan()
+    with pytest.raises(ProfileError, match="must hold the shipped ends 5 and 320"):
+        job.plan_constraints()
 
 
 @pytest.mark.parametrize("listed", ['{index_1 = [5.0], index_2 = [5.0], corners = ["ss"]}',

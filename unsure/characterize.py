@@ -2,16 +2,19 @@
 `unsure/measure/` plans its own points and gathers its own tables; this module picks, from the
 profile, which kinds run on which cells, corners and grids, and drives their searches together."""
 
+import dataclasses
+import itertools
+
 import pandas
 
 from . import kit
 from .liberty.read import LibertyError, read_library
-from .measure import capacitance, constraint_tables, delay_tables, pulse_tables
+from .measure import between, capacitance, constraint, constraint_tables, delay_tables, pulse_tables
 from .measure.constraint_tables import CONSTRAINT_TYPES
 from .measure.pulse_tables import PULSE_TYPE
 from .measure.tables import RESULT_COLUMNS, OffGrid, PlanError
 from .profile import ProfileError
-from .spice.pool import add_counts, drive
+from .spice.pool import Search, add_counts, drive
 
 
 class Characterization:
@@ -33,6 +36,7 @@ class Characterization:
         self.constraints = []                 # ConstraintTable, measured and derived
         self.constraint_plans, self.derived = [], []
         self.pulse_tables = []
+        self.between = []                     # between.Group of every table measured on part of the shipped grid
         self.failures = []
         self.counts = {"simulated": 0, "cached": 0, "failed": 0, "shared": 0, "cost": {}, "failures": [],
                        "resized": []}
@@ -89,6 +93,9 @@ class Characterization:
                                    f"of {error.label}") from None
             except PlanError as error:
                 raise ProfileError(str(error)) from None
+            for table in tables:
+                _reaches_ends(name, table, [table.timing.tables[table.name].index_1,
+                                            table.timing.tables[table.name].index_2], [table.index_1, table.index_2])
             plans += tables
             derived += groups
         self.constraint_plans, self.derived = plans, derived
@@ -108,6 +115,8 @@ class Characterization:
             except OffGrid as error:
                 raise ProfileError(f"{name}: pulse_points {error.outside} are not in the index of "
                                    f"{error.label}") from None
+        for table in tables:
+            _reaches_ends(table.cell.name, table, [table.timing.tables[table.name].index_1], [table.index_1])
         self.pulse_tables = tables
 
     def _capacitance_searches(self):
@@ -150,6 +159,11 @@ class Characterization:
         self.constraints = self.constraint_plans + derived
 
     def refine(self):
+        """Delay grids, then the constraint and pulse-width tables measured on part of the shipped grid."""
+        self.refine_delays()
+        self.refine_constraints()
+
+    def refine_delays(self):
         """Centres of the grid cells whose tables curve, then the midpoints that their misses choose."""
         centres = delay_tables.refinement_centres(self.arcs)
         if not centres:
@@ -163,8 +177,69 @@ class Characterization:
         if asked:
             self._run(asked, "refined grids")
 
+    def refine_constraints(self):
+        """Constraint and pulse-width tables measured on part of the shipped grid gain shipped indices
+        where a direct run between their points misses 5% or 2 ps, round by round, until every check
+        point between written indices holds or the table is on the whole shipped grid."""
+        self.between = _groups(self.constraint_plans, self.pulse_tables)
+        while True:
+            asked = [(group, point) for group in self.between if not group.failed for point in group.unrun()]
+            if not asked:
+                break
+            self._between_runs(asked, "checks between table points", checks=True)
+            added = [(group, point) for group in self.between if not group.failed for point in group.judge()]
+            if added:
+                self._between_runs(added, "points added between table points", checks=False)
+        try:
+            derived = constraint_tables.derive(self.constraint_plans, self.derived)
+        except PlanError as error:
+            raise ProfileError(str(error)) from None
+        self.constraints = self.constraint_plans + derived
+
+    def _between_runs(self, asked, description, checks):
+        """Runs each (group, point) in every part of its group: a check point's values go to the group's
+        direct runs, a grid point's to the measured tables, which take the value of a check run at
+        the same point without running it again."""
+        searches, gathered = [], []
+        for group, point in asked:
+            for name, table, measured in group.members:
+                if not checks and point in group.direct:
+                    _store(group, name, table, measured, point, group.direct[point][name], None)
+                    continue
+                shadow, search = _point_search(table, measured, point)
+                searches.append(search)
+                gathered.append((group, name, table, measured, point, shadow))
+        if searches:
+            _, counts = drive(searches, self.workers, description)
+            self._add(counts)
+        for group, name, table, measured, point, shadow in gathered:
+            found = _shadow_value(shadow, measured, point)
+            if isinstance(found, str):
+                _fail(group, point, f"{'check' if checks else 'added point'} at {point} failed: {found}")
+            elif checks:
+                group.direct.setdefault(point, {})[name] = found
+            else:
+                _store(group, name, table, measured, point, found, shadow)
+
+    def between_summary(self):
+        """A line a table measured on part of the shipped grid: its indices and its worst check."""
+        lines = []
+        for group in self.between:
+            axes = " by ".join(f"[{', '.join(f'{x:g}' for x in axis)}]" for axis in group.written)
+            if group.failed:
+                lines.append(f"{group.label}: {group.failed}")
+                continue
+            worst = group.worst()
+            checked = (f"worst check {worst[4]:.2f} ps direct against {worst[3]:.2f} ps between points "
+                       f"({worst[2]}) at {', '.join(f'{x:g}' for x in worst[1])} ps, {worst[0]:.2f} of its bound"
+                       if worst else "no check point left between its points")
+            lines.append(f"{group.label}: written on {axes} ps after {len(group.direct)} checks and "
+                         f"{len(group.misses)} misses, {checked}")
+        return lines
+
     def search_summary(self):
-        return constraint_tables.summary(self.constraint_plans)
+        return constraint_tables.summary(self.constraint_plans) + [
+            f"between table points: {line}" for line in self.between_summary()]
 
     def pulse_summary(self):
         return pulse_tables.summary(self.pulse_tables)
@@ -180,6 +255,102 @@ class Characterization:
         for (corner_name, cell_name), pins in self.capacitance.items():
             rows += capacitance.rows(cell_name, kit.corner(corner_name), pins)
         return pandas.DataFrame(rows, columns=RESULT_COLUMNS)
+
+
+def _reaches_ends(cell, table, shipped, written):
+    """A table written on part of the shipped grid must hold its first and last shipped index on each
+    axis, because STA extrapolates a table beyond its points and applies a table of one point at
+    every transition."""
+    for axis, (full, own) in enumerate(zip(shipped, written), start=1):
+        full = [float(x) for x in full]
+        if not between.spans(own, full):
+            raise ProfileError(f"{cell}: {table.timing.label} {table.name} is measured at index_{axis} "
+                               f"{', '.join(f'{x:g}' for x in own)}, which must hold the shipped ends "
+                               f"{full[0]:g} and {full[-1]:g}")
+
+
+def _groups(constraint_plans, pulse_plans):
+    """A between.Group for each constraint table (its `when` tables and side states together) and each
+    pulse-width table measured on part of the shipped grid."""
+    found = {}
+    for table in constraint_plans:
+        shipped = table.timing.tables[table.name]
+        full = [[float(x) for x in shipped.index_1], [float(x) for x in shipped.index_2]]
+        if [table.index_1, table.index_2] == full:
+            continue
+        key = (table.corner.name, table.cell.name, table.timing.pin, table.timing.timing_type, table.name)
+        group = found.get(key)
+        if group is None:
+            label = f"{table.cell.name}/{table.corner.name} {table.timing.pin} {table.timing.timing_type} {table.name}"
+            group = found[key] = between.Group(label, full, [list(table.index_1), list(table.index_2)], {})
+        if [table.index_1, table.index_2] != group.written:
+            raise PlanError(f"{group.label}: its when tables are measured on different indices")
+        state = " ".join(f"{pin}={level}" for pin, level in sorted(table.state.items()))
+        name = f"{table.timing.when or 'no when'} {state}".strip()
+        group.parts[name] = table.values
+        group.members.append((name, table, None))
+    for table in pulse_plans:
+        full = [float(x) for x in table.timing.tables[table.name].index_1]
+        if table.index_1 == full:
+            continue
+        label = f"{table.cell.name}/{table.corner.name} {table.timing.pin} min_pulse_width {table.name}"
+        group = between.Group(label, [full], [list(table.index_1)], {})
+        for measured in table.plans:
+            name = measured.state or "no state"
+            group.parts[name] = {(x,): table.values[(measured.state, x)]
+                                 for x in table.index_1 if (measured.state, x) in table.values}
+            group.members.append((name, table, measured))
+        found[id(table)] = group
+    for group in found.values():
+        if any(point not in values for values in group.parts.values() for point in itertools.product(*group.written)):
+            group.failed = "not checked, a point of its subgrid failed"
+    return list(found.values())
+
+
+def _point_search(table, measured, point):
+    """(shadow table, Search) of one point of a constraint table, or of one state of a pulse table, run
+    into a shadow copy so that the table's own values stay those of its indices."""
+    if measured is None:
+        shadow = dataclasses.replace(table, index_1=[point[0]], index_2=[point[1]], settled={}, ratio={},
+                                     values={}, failures={}, runs={}, reference_runs=[])
+        grid = [[constraint.Point(table.kind, table.edge, point[0], point[1])]]
+        return shadow, Search(table.corner.name, constraint_tables.grid_search(shadow, grid))
+    shadow = dataclasses.replace(table, plans=[measured], index_1=[point[0]], values={}, failures={}, runs={},
+                                 reference_runs=[])
+    return shadow, Search(table.corner.name, pulse_tables.state_row(shadow, measured, shadow.decks[0]))
+
+
+def _shadow_value(shadow, measured, point):
+    """The value that a shadow search found, or the reason it failed."""
+    key = point if measured is None else (measured.state, point[0])
+    if key in shadow.values:
+        return shadow.values[key]
+    return shadow.failures.get(key, "no value")
+
+
+def _store(group, name, table, measured, point, value, shadow):
+    """A value at a point added to the grid, in its measured table and in the group's part."""
+    if measured is None:
+        table.values[point] = value
+        table.index_1, table.index_2 = (list(axis) for axis in group.written)
+        if shadow is not None:
+            table.runs[point] = shadow.runs.get(point, 0)
+            table.reference_runs += shadow.reference_runs
+    else:
+        table.values[(measured.state, point[0])] = value
+        table.index_1 = list(group.written[0])
+        if shadow is not None:
+            table.runs[(measured.state, point[0])] = shadow.runs.get((measured.state, point[0]), 0)
+            table.reference_runs += shadow.reference_runs
+    group.parts[name][point] = value
+
+
+def _fail(group, point, reason):
+    """A check or added point that failed leaves its tables incomplete, so the cell is left out."""
+    group.failed = reason
+    for name, table, measured in group.members:
+        key = point if measured is None else (measured.state, point[0])
+        table.failures[key] = reason
 
 
 def _check_header(library, corner):

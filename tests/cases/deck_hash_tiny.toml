@@ -2,7 +2,7 @@
 name = "deck_hash_tiny"
 corners = ["tt"]
 constraint_grid = "outer"
-pulse_points = [5.0]
+pulse_points = [5.0, 320.0]
 
 [[cell]]
 name = "DFFLQx4"

@@ -2,9 +2,9 @@
 
 UNSURE re-measures the timing of the ASAP7 sequential cells in ngspice, writes its own Liberty from those runs, and compares every measured point with the tables that the kit ships. Every number in a written library comes from the project's own runs on the kit's extracted R netlist and BSIM-CMG models. No table is copied from the shipped library, and a failed run is never given a value.
 
-This release measures DFFHQNx1, DFFLQx4, SDFHx1, DHLx2 and ICGx2 at the three kit corners (tt, ff, ss): every delay and transition table, refined where linear interpolation would miss, with the slowest side state where a table has no `when`; the setup and hold tables by a bracketed search to 0.1 ps, with each `when` state of the scan flop; the `min_pulse_width` tables by the same search on the clock pulse; and the pin capacitance of every input. The full profile (`profiles/full.toml`) holds every shipped arc of the six cells, DLLx1 included, on the whole shipped grid. `unsure check` compares every measured table with the shipped one and gives each a named cause, `undecided` or no cause. `unsure scale` fits DFFHQNx1 CLK to QN and its setup and hold at one point over supply and temperature and gates the fits at conditions kept out of them. It serves supplies from Vth(T) + 0.07 V up and refuses the subthreshold range, where its form misses, and its scaled libraries of the two named uses hold CLK to QN and the pin capacitances of DFFHQNx1. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
+This release measures DFFHQNx1, DFFLQx4, SDFHx1, DHLx2 and ICGx2 at the three kit corners (tt, ff, ss): every delay and transition table, refined where linear interpolation would miss, with the slowest side state where a table has no `when`; the setup and hold tables by a bracketed search to 0.1 ps, with each `when` state of the scan flop; the `min_pulse_width` tables by the same search on the clock pulse, each constraint and pulse-width table on the shipped grid or on a subgrid that gains shipped indices until a direct run between its points lies within 5% or 2 ps of it; and the pin capacitance of every input. The full profile (`profiles/full.toml`) holds every shipped arc of the six cells, DLLx1 included, on the whole shipped grid. `unsure check` compares every measured table with the shipped one and gives each a named cause, `undecided` or no cause. `unsure scale` fits DFFHQNx1 CLK to QN and its setup and hold at one point over supply and temperature and gates the fits at conditions kept out of them. It serves supplies from Vth(T) + 0.07 V up and refuses the subthreshold range, where its form misses, and its scaled libraries of the two named uses hold CLK to QN and the pin capacitances of DFFHQNx1. What the design holds and this release does not is listed, row by row, in `signoff/pending`.
 
-The CI profile (`profiles/ci.toml`) is a fixed sample of that, chosen by name. The three cells of the timed path (DFFHQNx1, DHLx2, ICGx2) keep every shipped transition with every other load at tt and take every other index of both at ff and ss. DFFLQx4 takes every other index at all three corners, and SDFHx1 every third transition and every other load at tt only, which `signoff/unsure-tt.toml` judges. Refinement adds points where linear interpolation would miss. DFFHQNx1 setup is measured at tt and hold at ff, the setup and hold of the SDFHx1 select pin and of the DFFLQx4 data pin at tt, and the DFFLQx4 pulse widths at tt, each at one point of its table (the smallest transitions). `doc/budget.md` says why. Its `[scaling]` table holds the use-case-2 sample: 17 points of DFFHQNx1 CLK to QN at 29 conditions (`doc/scaling_ci.md`).
+The CI profile (`profiles/ci.toml`) is a fixed sample of that, chosen by name. The three cells of the timed path (DFFHQNx1, DHLx2, ICGx2) keep every shipped transition with every other load at tt and take every other index of both at ff and ss. DFFLQx4 takes every other index at all three corners, and SDFHx1 every third transition and every other load at tt only, which `signoff/unsure-tt.toml` judges. Refinement adds points where linear interpolation would miss. The one constraint measured is DFFHQNx1 setup at tt, which the timed path needs, from the outer 2 by 2 subgrid with the points that its checks between table points add. `doc/budget.md` says why. Its `[scaling]` table holds the use-case-2 sample: 17 points of DFFHQNx1 CLK to QN at 29 conditions (`doc/scaling_ci.md`).
 
 ## Set-up
 
@@ -14,7 +14,7 @@ The stack is Python 3.11. On a machine with ngspice 45 (with libngspice), OpenST
 python3.11 -m venv build/venv && build/venv/bin/pip install -q -e . && build/venv/bin/unsure characterize
 ```
 
-measures DFFHQNx1 at tt (setup and hold on the 2 by 2 subgrid of the outer indices) and writes `build/lib/tt/unsure_seq_r_tt.lib`, and
+measures DFFHQNx1 at tt (setup and hold on the whole shipped grid) and writes `build/lib/tt/unsure_seq_r_tt.lib`, and
 
 ```
 python3.11 -m venv build/venv && build/venv/bin/pip install -q -e ".[test]" && build/venv/bin/python -m pytest -q -n "$(nproc)"
@@ -52,7 +52,7 @@ InSpice is not used, because it does not import on Python 3.11 (its 1.6 releases
 | `unsure check-path` | the tt library, `build/lib/tt/unsure_seq_r_tt.lib` | arrival at the end of the timed path (ICGx2, DFFHQNx1, transparent DHLx2, DFFHQNx1) in OpenSTA with the written library, against the same chain of kit netlists in ngspice, within 10%, with each stage's delay and input slew from both (`doc/timed_path.md`) |
 | `unsure check-mapping` | `profiles/ci.toml` and the libraries it writes | Yosys maps a small design with the library of each corner, the scaled libraries of the named uses included (not the part library, whose one CI cell is the scan flop SDFHx1, which `dfflibmap` cannot take for a plain flop): every flop and latch to a written cell, and `clockgate` converts flops where an ICG is held |
 
-`--profile` names another profile in `profiles/` or a `.toml` path, and `check-path` takes `--corner`. Each command prints how many runs were simulated, read from the cache and failed, and exits non-zero when any point failed. `unsure characterize` also prints the runs, accepted time points and CPU minutes of each cell and measurement, the runs that each constraint point's search took, every failed run with its reason, and every cache entry that could not be read or lacked a figure of its measurement and was run again. SIGTERM or SIGINT ends the workers, leaves no partial cache entry and exits with 128 plus the signal number. `--jobs` sets the number of ngspice workers, at least one (by default one for each core that the command may run on, which a CPU set can make fewer than the machine has), and the summary says how many were started. A bad argument or profile ends the command with one `unsure:` line and exit code 2.
+`--profile` names another profile in `profiles/` or a `.toml` path, and `check-path` takes `--corner`. Each command prints how many runs were simulated, read from the cache and failed, and exits non-zero when any point failed. `unsure characterize` also prints the runs, accepted time points and CPU minutes of each cell and measurement, the runs that each constraint point's search took, the indices, misses and worst check of each constraint or pulse-width table measured on a subgrid, every failed run with its reason, and every cache entry that could not be read or lacked a figure of its measurement and was run again. SIGTERM or SIGINT ends the workers, leaves no partial cache entry and exits with 128 plus the signal number. `--jobs` sets the number of ngspice workers, at least one (by default one for each core that the command may run on, which a CPU set can make fewer than the machine has), and the summary says how many were started. A bad argument or profile ends the command with one `unsure:` line and exit code 2.
 
 ### unsure scale
 

@@ -121,7 +121,7 @@ Every data change leads the next active edge by at least 100 ps (the setup allow
 
 A flop's setup or hold table with a `when` is measured in each legal state of the other data inputs: the `when` holds at both levels of the constrained pin and toggling that pin toggles `next_state`. The captured level follows from `next_state` with the side levels, so a rise of SDFHx1's SE with D=1 and SI=0 stores SI and QN rises. Each SDFHx1 `when` table has exactly one legal state. A table without `when` of a pin that also has `when` tables is their worst at each point and costs no run, and only where their legal states together are exactly its own; otherwise planning stops and names the states left out.
 
-The CI profile measures constraints on the 2 by 2 subgrid of the outer indices, where no two points are grid neighbours, so each point is seeded by its shipped value. The full profile measures the shipped 7 by 7 grid one row at a time. The written tables keep the shipped template and carry their own indices.
+The default and full profiles measure the shipped 7 by 7 grid one row at a time. A profile may instead start from the 2 by 2 subgrid of the outer indices (`constraint_grid = "outer"`, as the CI profile does) or from named points, where no two points need be grid neighbours, so each point is a search of its own seeded by its shipped value, and the table then gains points where it misses between them ("Grid refinement"). The written tables keep the shipped template and carry their own indices.
 
 ## Minimum pulse width
 
@@ -142,7 +142,16 @@ The settled value is a pulse at the far end of the first bracket, from 0.1 ps to
 
 ## Grid refinement
 
-The written grid is the shipped grid. A grid cell is a refinement candidate when the second differences of any of the four tables predict more than 2.5% linear-interpolation error at its centre (h²/8 times the second derivative, over the centre value). A direct run at each candidate centre decides. Where linear interpolation misses that run by more than 2.5%, the midpoint is added to the axis that predicted it and the new rows and columns are measured. At most two points are added to an axis, the worst misses first. The written tables carry their own `index_1` and `index_2`.
+The written grid of a delay arc is the shipped grid. A grid cell is a refinement candidate when the second differences of any of the four tables predict more than 2.5% linear-interpolation error at its centre (h²/8 times the second derivative, over the centre value). A direct run at each candidate centre decides. Where linear interpolation misses that run by more than 2.5%, the midpoint is added to the axis that predicted it and the new rows and columns are measured. At most two points are added to an axis, the worst misses first. The written tables carry their own `index_1` and `index_2`.
+
+A setup, hold or pulse-width table is written on the shipped grid, or on a subgrid of it that holds the first and last shipped index of each axis, because STA extends a table's end intervals past its points and applies a table of one point at every transition. A profile whose subgrid falls short of those ends is refused. A table on a subgrid must hold 5% or 2 ps, whichever is larger, between its points:
+
+- Each grid cell is checked at its centre and at the middle of each edge. On an axis whose interval holds shipped indices, the middle is the one nearest the interval's centre. An axis whose interval ends on shipped neighbours has no middle, so such a cell is checked only along its other axis.
+- A check is the same search as a grid point of the subgrid, seeded by its shipped value. Where the table's bilinear lookup misses it by more than the bound, the point's coordinates are added on the axes where it lies between written indices, the new rows and columns are measured (a check at a new grid point is not run again), and the new cells are checked in turn.
+- The `when` tables of one constraint share their indices and are judged each alone and as their worst, which the library writes for the table without `when`. The states of one pulse width are judged as their widest.
+- The rounds end when every check between written indices holds, at worst on the whole shipped grid, whose cells are not checked. A check or added point that fails leaves the cell out of that corner's library, as a failed grid point does, so a written table has held every check.
+
+`unsure characterize` prints each such table's indices, its misses and its worst check. Checks at cell centres alone were not enough. `scripts/between_replay.py` replays the rounds on a table measured on the whole shipped grid, with its own values standing in for the direct runs. On DFFHQNx1 at tt (`samples/unsure_seq_r_tt_default_sample.lib`), centre checks alone left the `rise_constraint` tables of setup and hold on their outer 2 by 2 subgrid, 4.67 and 2.78 times the bound away from the measured value at 320 by 80 ps, and with the edges every one of the 49 points of the four tables lies within 0.92 of its bound after 25 to 30 searched points (`tests/test_between_replay.py`).
 
 ## Pin capacitance
 
