@@ -64,7 +64,7 @@ Only when both gates pass does it write the scaled libraries of the named uses u
 
 The method is described in `doc/method.md`, the measured run times and CI time in `doc/budget.md`, and the findings of the design review with what covers each in `doc/design_review.rst`.
 
-The full profile's runs and their signoff verdict are reported corner by corner (`doc/full_run_tt.md`, `doc/full_run_ff.md`, `doc/full_run_ss.md`), the findings of each table against the shipped one likewise (`doc/findings_tt.md`, `doc/findings_ff.md`, `doc/findings_ss.md`), and `samples/` holds a small Liberty sample of each reported corner, written by `scripts/liberty_sample.py`.
+The full profile's runs and their signoff verdict are reported corner by corner (`doc/full_run_tt.md`, `doc/full_run_ff.md`, `doc/full_run_ss.md`), the findings of each table against the shipped one likewise (`doc/findings_tt.md`, `doc/findings_ff.md`, `doc/findings_ss.md`), and `samples/` holds a small Liberty sample of each reported corner, written by `scripts/liberty_sample.py`. `samples/unsure_seq_r_tt_default_sample.lib` is DFFHQNx1 from the library of the default profile, whose setup and hold tables `tests/test_default_constraints.py` compares with direct searches between grid points and `scripts/between_replay.py` replays the checks between table points on.
 
 ## CI
 
