@@ -22,7 +22,7 @@ python3.11 -m venv build/venv && build/venv/bin/pip install -q -e ".[test]" && b
 
 installs and runs the tests, one pytest worker for each core that the command may run on (pytest-xdist). The package must be installed editable, because it finds the locked corners and its build folder beside its own source. `unsure` in the tables below is `build/venv/bin/unsure`.
 
-On this project's development machine, from a clean clone with an empty HOME and a cold cache at commit ecf070f, the first command took 781 s on one core (`taskset -c 7`, while other work held other cores) and 200 s on eight, and the second took 1,108 s on one core (`taskset -c 6`) and 283 s on eight (1,252 tests). Most of the test time is the simulation of their small characterisations and searches.
+On this project's development machine, from a clean clone with an empty HOME and a cold cache, the first command took 373 s on eight cores at commit 8af0677 (1,457 runs, most of them the setup and hold searches) and 1,501 s on one core (`taskset -c 7`) at 7aecdd5, which differs only in a sample. The second took 143 s on eight cores in the same clone after the first, whose venv it reused, and 599 s on one core (`taskset -c 6`) in a clone of its own (1,319 tests). The one-core runs shared the machine with a CI run on two other cores. Most of the test time is the simulation of their small characterisations and searches.
 
 ngspice is driven only through its shared library, libngspice, never the `ngspice` program. The library is found by the system's loader, or at the path that `UNSURE_LIBNGSPICE` names. A library that cannot be loaded ends the command with one `unsure:` line that names the cause.
 

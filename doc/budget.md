@@ -210,3 +210,24 @@ So the CI sample was cut by the named count that *UNSURE architecture*, "CI", gi
 | whole `.ci/run` | 3,999 s (66.7 min) | 3,294 s (54.9 min), green, SIGNOFF PASS for all three configurations |
 
 At 0e91973 CI ends 5.1 minutes inside its bound, while the tests alone took 83 s more than at 92fd37d for 8 more tests. It is still past 50 minutes (`brief:budget:ci-50-minutes`). The next cuts are cheaper runs where fewer time points give the same figures within 0.1%, then fewer training conditions of the scaling sample.
+
+## Setup and hold between their points
+
+A setup or hold table must now hold 5% or 2 ps between its points (`doc/method.md`, "Grid refinement"). The default profile measures DFFHQNx1 setup and hold at tt on the whole shipped grid: 196 points and 1,404 constraint runs, against 16 points and 178 runs on the outer 2 by 2 subgrid before (`unsure characterize --profile default` at 2e982ff, two workers, 231 runs in all). On a clean clone with an empty HOME and a cold cache, the default characterisation took 373 s on eight cores at 8af0677 (1,457 runs, 25.4 CPU minutes, with the install) and 1,501 s on one core at 7aecdd5.
+
+The CI sample lost its one-point constraint and pulse-width tables (DFFHQNx1 hold at ff, DFFLQx4 setup, hold and pulse width and SDFHx1 select-pin setup and hold at tt) and measures DFFHQNx1 setup at tt from its outer 2 by 2 subgrid with the checks between table points. Each of its two tables took 26 checks and was written on 4 by 5 points, 747 constraint runs in all. The column for 7aecdd5 is `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, while the one-core runs of the default profile and of the tests held cores 7 and 6.
+
+| | 0e91973 | 7aecdd5 |
+| --- | --- | --- |
+| other cores | idle | one-core runs on cores 6 and 7 |
+| tests | 508 s, 1,261 passed (587 s with the install) | 280 s, 1,319 passed (331 s with the install) |
+| characterisation | 1,471 s, 1,271 runs, 47.8 CPU minutes | 907 s, 1,773 runs, 29.7 CPU minutes (DFFHQNx1 setup 12.7) |
+| project checks of use case 1 | 47 s | 25 s |
+| `unsure scale` | 895 s | 483 s: 493 delay runs (261 s, 8.7 CPU minutes), 343 constraint runs (206 s, 6.8 CPU minutes) |
+| `unsure inversion`, mapping | 23 s | 12 s |
+| signoff, `signoff/unsure.toml` | 161 s | 61 s |
+| signoff, `signoff/unsure-tt.toml` | 57 s | 19 s |
+| signoff at the named uses | 50 s | 25 s |
+| whole `.ci/run` | 3,294 s (54.9 min) | 1,865 s (31.1 min), green, SIGNOFF PASS for all three configurations |
+
+The machine of this run simulated the same runs at about half the CPU of the machine of the earlier columns: the 408 ICGx2 CLK to GCLK runs took 6.8 CPU minutes against 11.5 at c879474, and the 493 delay runs of `unsure scale` 8.7 against 15.3 to 19.3. So the two columns do not compare the samples. On this machine with eight workers, the CI characterisation of 2e982ff (one-point tables, 1,271 runs) took 23.8 CPU minutes and that of 7aecdd5 27.7, so the change adds about 4 CPU minutes of characterisation (16%). At the earlier machine's speed that is about 8 CPU minutes, or 4 minutes on two cores, which would take the 54.9 minutes of 0e91973 to about 59. CI is inside its 60 minutes on both counts and past 50 on the second (`brief:budget:ci-50-minutes`).
