@@ -17,37 +17,17 @@ from unsure.measure.between import Group, bound  # noqa: E402
 CONSTRAINTS = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 
 
-def centre_only(written, shipped):
-    """The checks at cell centres alone, for comparison: each axis takes the inner index nearest the
-    interval's centre, or both ends where there is none."""
-    per_axis = []
-    for axis_written, axis_shipped in zip(written, shipped):
-        ordered = sorted(axis_written)
-        cells = []
-        for low, high in zip(ordered, ordered[1:]):
-            middle = between.inner(axis_shipped, low, high)
-            cells.append([middle] if middle is not None else [low, high])
-        per_axis.append(cells)
-    found = {}
-    for cell in itertools.product(*per_axis):
-        for point in itertools.product(*cell):
-            axes = {axis + 1 for axis, x in enumerate(point) if x not in written[axis]}
-            if axes:
-                found.setdefault(point, set()).update(axes)
-    return found
-
-
-def replay(table, checks=None):
-    """(written indices, points searched, (worst share of bound, point)) of one shipped-grid table."""
+def replay(table, edges=True):
+    """(written indices, points searched, (worst share of bound, point)) of one shipped-grid table,
+    checked at cell centres and edge middles, or at centres alone without `edges`."""
     index = [[float(x) for x in table.index_1], [float(x) for x in table.index_2]]
     measured = {(x1, x2): float(table.values[i, j]) for i, x1 in enumerate(index[0]) for j, x2 in enumerate(index[1])}
     outer = [[axis[0], axis[-1]] for axis in index]
     group = Group("replay", index, outer, {"measured": {point: measured[point] for point in itertools.product(*outer)}})
-    unrun = (lambda: [point for point in checks(group.written, group.shipped) if point not in group.direct]) \
-        if checks else group.unrun
     searched = 4
     while True:
-        asked = unrun()
+        asked = [point for point in between.check_points(group.written, group.shipped, edges)
+                 if point not in group.direct]
         for point in asked:
             group.direct[point] = {"measured": measured[point]}
         searched += len(asked)
@@ -73,7 +53,7 @@ def main(argv=None):
         if timing.timing_type not in CONSTRAINTS:
             continue
         for name, table in timing.tables.items():
-            written, searched, (share, point) = replay(table, centre_only if arguments.centre_only else None)
+            written, searched, (share, point) = replay(table, edges=not arguments.centre_only)
             axes = " by ".join(f"[{', '.join(f'{x:g}' for x in axis)}]" for axis in written)
             print(f"{timing.pin} {timing.timing_type} {name}: written on {axes} ps, {searched} points searched, "
                   f"worst {share:.2f} of its bound at {point[0]:g}/{point[1]:g} ps")

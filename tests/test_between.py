@@ -53,6 +53,12 @@ def test_the_shipped_grid_has_no_check_point():
     assert check_points([SHIPPED], [SHIPPED]) == {}
 
 
+def test_centres_alone_without_edges():
+    assert check_points([[5.0, 320.0], [5.0, 320.0]], [SHIPPED, SHIPPED], edges=False) == {(160.0, 160.0): {1, 2}}
+    assert check_points([[5.0, 160.0, 320.0], [5.0, 320.0]], [SHIPPED, SHIPPED], edges=False) == {
+        (80.0, 160.0): {1, 2}, (160.0, 160.0): {2}, (320.0, 160.0): {2}}
+
+
 def test_one_axis():
     assert check_points([[5.0, 320.0]], [SHIPPED]) == {(160.0,): {1}}
     assert check_points([[5.0, 40.0, 320.0]], [SHIPPED]) == {(20.0,): {1}, (160.0,): {1}}
@@ -181,21 +187,20 @@ def test_worst_picks_the_largest_share_of_its_bound_in_either_order():
 
 
 def test_lookup_between_points_is_bilinear_off_the_grid_in_the_last_interval():
-    # a table whose four corners all differ, read by hand at (200, 250) in the last interval of
-    # both axes of a 3 by 3 grid
+    # a table whose four corners of the last cell all differ, read at (200, 250) in the last interval
+    # of both axes of a 3 by 3 grid, against the bilinear weights written out here
     written = [[5.0, 160.0, 320.0], [5.0, 160.0, 320.0]]
     values = {(x1, x2): 1.0 + 0.01 * x1 + 0.02 * x2 + 0.0001 * x1 * x2 + (7.0 if (x1, x2) == (320.0, 320.0) else 0.0)
               for x1, x2 in itertools.product(*written)}
     found = Group("test", [SHIPPED, SHIPPED], written, {"part 0": values})
     (_, table, _), = found.tables()
-    # corners of the last cell: 160/160 3.2+2.56+... computed from the same formula
-    f = {key: value for key, value in values.items() if key[0] >= 160.0 and key[1] >= 160.0}
+    corners = {key: value for key, value in values.items() if key[0] >= 160.0 and key[1] >= 160.0}
     t, u = (200.0 - 160.0) / 160.0, (250.0 - 160.0) / 160.0
-    by_hand = ((1 - t) * (1 - u) * f[(160.0, 160.0)] + t * (1 - u) * f[(320.0, 160.0)]
-               + (1 - t) * u * f[(160.0, 320.0)] + t * u * f[(320.0, 320.0)])
-    assert len(set(f.values())) == 4
-    assert table.at(200.0, 250.0) == pytest.approx(by_hand, rel=1e-12)
-    assert table.at(250.0, 200.0) != pytest.approx(by_hand, rel=1e-3)
+    weighted = ((1 - t) * (1 - u) * corners[(160.0, 160.0)] + t * (1 - u) * corners[(320.0, 160.0)]
+                + (1 - t) * u * corners[(160.0, 320.0)] + t * u * corners[(320.0, 320.0)])
+    assert len(set(corners.values())) == 4
+    assert table.at(200.0, 250.0) == pytest.approx(weighted, rel=1e-12)
+    assert table.at(250.0, 200.0) != pytest.approx(weighted, rel=1e-3)
 
 
 def test_a_point_added_to_the_grid_is_no_longer_judged():

@@ -35,7 +35,7 @@ def test_checks_at_centres_and_edges_bring_every_shipped_point_within_its_bound(
 
 def test_checks_at_centres_alone_leave_setup_rise_on_its_outer_square_past_its_bound():
     written, searched, (share, point) = between_replay.replay(tables()[("setup_rising", "rise_constraint")],
-                                                              between_replay.centre_only)
+                                                              edges=False)
     assert written == [[5.0, 320.0], [5.0, 320.0]] and searched == 5
     assert share > 2.0 and point == (320.0, 80.0)
 

@@ -37,14 +37,16 @@ def spans(written, shipped):
     return bool(written) and min(written) == min(shipped) and max(written) == max(shipped)
 
 
-def check_points(written, shipped):
+def check_points(written, shipped, edges=True):
     """The points at which a direct run judges a table between its points, as {point: axes}.
 
     `written` and `shipped` hold one index list an axis. In each grid cell, an axis whose interval
     holds shipped indices takes its ends and the one of them nearest the interval's centre, and an
     axis whose interval ends on shipped neighbours takes its ends, so a cell is checked at its centre
     and at the middle of each edge. The axes of a point are those on which it lies between written
-    indices; the cell's corners are grid points and are not checked."""
+    indices; the cell's corners are grid points and are not checked. Without `edges` an axis with a
+    middle takes the middle alone, so a cell is checked at its centre only, which
+    `scripts/between_replay.py` compares and the characterisation never uses."""
     for axis_written, axis_shipped in zip(written, shipped):
         if not spans(axis_written, axis_shipped) or any(x not in axis_shipped for x in axis_written):
             raise BetweenError(f"index {axis_written} does not reach the ends of {axis_shipped} "
@@ -55,7 +57,10 @@ def check_points(written, shipped):
         cells = []
         for low, high in zip(ordered, ordered[1:]):
             middle = inner(axis_shipped, low, high)
-            cells.append([low, middle, high] if middle is not None else [low, high])
+            if middle is None:
+                cells.append([low, high])
+            else:
+                cells.append([low, middle, high] if edges else [middle])
         per_axis.append(cells or [[ordered[0]]])
     found = {}
     for cell in itertools.product(*per_axis):
